@@ -1,0 +1,173 @@
+// Testbench driver that runs the front end inside ngspice and writes what it did to events.txt.
+`timescale 1ns/1ps
+
+// Each port stays within 32 bits, because d_cosim stalls on a wider one.
+module ronsel_drive (
+    input  logic [1:0]  from_analog,  // osc_clk, clk
+    output logic [29:0] hu_d,
+    output logic [3:0]  lsb_d,
+    output logic [29:0] tsel,
+    output logic        osc_en
+);
+
+    logic         clk;
+    logic         osc_clk;
+    logic         rst_n = 1'b0;
+    logic [7:0]   code = 8'd0;
+    logic [119:0] map;
+    logic         test_en = 1'b0;
+    logic [4:0]   test_sel = 5'd0;
+    logic         test_start = 1'b0;
+    logic [3:0]   gate_log2 = 4'd0;
+    logic [17:0]  count;
+    logic         count_valid;
+    logic         map_error;
+
+    assign clk = from_analog[0];
+    assign osc_clk = from_analog[1];
+
+    ronsel_fe fe (.*);
+
+    // IDENTITY MAP AND OVERRIDE
+    initial begin
+        for (int half = 0; half < 30; half++) map[4*half +: 4] = half / 2;
+        if ($value$plusargs("map:%h", map)) ;
+    end
+
+    // EVENT LOG
+    integer events;
+    logic [7:0] latched_code = 8'd0;
+
+    initial events = $fopen("events.txt", "w");
+
+    always @(negedge clk) latched_code <= fe.code_q;
+
+    always @(posedge clk)
+        if (rst_n && !$isunknown(latched_code))
+            $fdisplay(events, "edge %0.4f %0d %0d", $realtime, latched_code, test_en);
+
+    always @(fe.gate)
+        if (rst_n) $fdisplay(events, "gate %0.4f %0d", $realtime, fe.gate);
+
+    always @(posedge osc_clk)
+        if (test_en) $fdisplay(events, "osc %0.4f", $realtime);
+
+    always @(posedge count_valid)
+        $fdisplay(events, "count %0.4f %0d %0d", $realtime, fe.selection, count);
+
+    // STIMULUS
+    task automatic cycles(input int number);
+        repeat (number) @(negedge clk);
+    endtask
+
+    task automatic apply(input int value);
+        @(negedge clk) code <= value[7:0];
+    endtask
+
+    task automatic measure(input int selection, input int exponent);
+        @(negedge clk) begin
+            test_sel   <= selection[4:0];
+            gate_log2  <= exponent[3:0];
+            test_start <= 1'b1;
+        end
+        @(negedge clk) test_start <= 1'b0;
+        wait (count_valid === 1'b0);
+        wait (count_valid === 1'b1);
+    endtask
+
+    task automatic transitions();
+        apply(0);
+        for (int unit = 1; unit < 16; unit++) begin
+            apply(16 * unit - 1);
+            apply(16 * unit);
+        end
+        apply(255);
+        apply(255);
+    endtask
+
+    task automatic park(input int selection, input int hold);
+        @(negedge clk) begin
+            test_sel   <= selection[4:0];
+            test_start <= 1'b1;
+        end
+        @(negedge clk) test_start <= 1'b0;
+        $fdisplay(events, "park %0.4f %0d", $realtime, selection);
+        cycles(hold);
+    endtask
+
+    string bench;
+    int    first, second, exponent, hold;
+
+    initial begin
+        if (!$value$plusargs("bench:%s", bench)) begin
+            $display("ronsel_drive: no +bench: given");
+            $finish;
+        end
+        if (!$value$plusargs("first:%d", first)) first = 0;
+        if (!$value$plusargs("second:%d", second)) second = 1;
+        if (!$value$plusargs("gate:%d", exponent)) exponent = 2;
+        if (!$value$plusargs("hold:%d", hold)) hold = 5;
+        $fdisplay(events, "bench %s map %h", bench, map);
+
+        repeat (3) @(negedge clk);
+        rst_n <= 1'b1;
+        cycles(4);
+        $fdisplay(events, "map_error %0d", map_error);
+
+        if (bench == "ramp") begin
+            for (int value = 0; value < 256; value++) apply(value);
+            apply(255);
+        end
+        else if (bench == "convert")
+            for (int index = 0; index < 32; index++) apply(convert_code(index));
+        else if (bench == "dnl") begin
+            transitions();
+            @(negedge clk) for (int half = 0; half < 30; half++) map[4*half +: 4] = half / 2;
+            cycles(2);
+            $fdisplay(events, "identity %0.4f", $realtime);
+            transitions();
+        end
+        else if (bench == "settle")
+            repeat (2) begin
+                apply(0);
+                apply(0);
+                apply(255);
+                apply(255);
+            end
+        else if (bench == "power")
+            for (int sample = 0; sample < 64; sample++)
+                apply($rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 29.0 * sample / 64.0) + 0.5));
+        else if (bench == "testmode") begin
+            apply(255);
+            cycles(hold);
+            @(negedge clk) test_en <= 1'b1;
+            cycles(2);
+            for (int half = 0; half < 30; half++) park(half, hold);
+            @(negedge clk) test_en <= 1'b0;
+        end
+        else if (bench == "osc") begin
+            apply(255);
+            @(negedge clk) test_en <= 1'b1;
+            park(first, hold);
+        end
+        else if (bench == "count") begin
+            apply(255);
+            @(negedge clk) test_en <= 1'b1;
+            measure(first, exponent);
+            measure(second, exponent);
+        end
+        else if (bench != "none") $display("ronsel_drive: unknown bench %s", bench);
+
+        cycles(2);
+        $fdisplay(events, "end %0.4f", $realtime);
+        $fflush(events);
+    end
+
+    // 32 codes: both ends, large steps both ways and the mid-scale transition
+    function automatic int convert_code(input int index);
+        logic [7:0] codes [32] = '{0, 255, 128, 127, 1, 254, 16, 15, 64, 63, 192, 191, 32, 224, 8, 247,
+                                   100, 155, 48, 207, 80, 175, 112, 143, 3, 252, 240, 239, 17, 238, 129, 0};
+        return codes[index];
+    endfunction
+
+endmodule

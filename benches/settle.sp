@@ -1,0 +1,14 @@
+* settle: full-scale steps both ways, timed from clk at the core, 1 pF a side
+.model frontend d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ronsel_drive.vvp" "+bench:settle"] delay=300p
+.include ../spice/ronsel_core.spice
+.include include/harness.spice
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save outp outn clk xcore.ck_b xcore.xcell29.gp xcore.xcell29.gn
+tran 100p 190n
+wrdata wave.txt v(outp) v(outn) v(clk) v(xcore.ck_b) v(xcore.xcell29.gp) v(xcore.xcell29.gn)
+.endc
+.end

@@ -1,0 +1,111 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had no part in it.
+They worked concrete cases through the plan by reading and arithmetic and ran no
+circuit simulation. The table keeps each fault that they could show, its
+severity, the fix taken into the plan, and the run of this project that covers it.
+Where the covering run is not built yet, the table says so, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Data changes on clk falling and reached a level-sensitive latch just before
+       its delayed clock closed on that same edge, so pairs switched half a cycle early.
+     - breaks settle and convert
+     - Each cell's latch is edge-triggered: a full-swing master transparent while ck is
+       low feeds the low-swing slave.
+     - ``convert`` at every corner; the latch block deck
+       ``benches/blocks/ronsel_latch_tran.sp`` moves the data edge from 0.2 to 4 ns
+       after clk falling at tt, ss_cold and ff_hot and finds every gate crossing after
+       a rising edge.
+   * - R2
+     - Stage 2 of the sorting pairs 15 units into 7 groups and leaves one over, so two
+       half-units had no position and the identity map was used.
+     - breaks dnl_sorted
+     - The median unit stays single at position 7, and the procedure checks that every
+       position holds exactly two half-units.
+     - ``tests/test_sorting.py``; ``dnl`` raises if the front end reports map_error.
+   * - R3
+     - The count deck was four times over its CPU budget, a random phase spent half the
+       2-count limit, and a path with half the gain still passed.
+     - eats count_check and CI time
+     - Two seeds at tt, the seed's highest and lowest half-units, the phase from the
+       deck's own gate edges, and the error of their difference in the figure.
+     - ``count`` (row count_check). The unit test with a halved gain against recorded
+       counts is not written yet (pending ``count_path_halved_gain_test``).
+   * - R4
+     - Settling was timed from clk at the core, but the budget left out the clock tree
+       and the drains of wide switches.
+     - eats settle
+     - Budget 0.8 ns for the gate and buffers with at most 17 latches each and count the
+       switch drains, 3.9 ns in all.
+     - ``settle`` prints tree_ns, latch_ns and output_ns beside settle_ns.
+   * - R5
+     - With test_sel of 30 or a stopped oscillator no done flag returned and
+       count_valid never rose.
+     - breaks the port contract
+     - A clk-domain watchdog ends the count 64 cycles after the gate closes and presents
+       zero with count_valid.
+     - Built into ``rtl/ronsel_fe.sv``. Its bench is not built yet (pending
+       ``frontend_bench``).
+   * - R6
+     - gate_log2 was too narrow and the latency was stated as two cycles, where the path
+       gives one.
+     - minor
+     - G = 6 + gate_log2, one cycle of latency.
+     - ``ramp`` at tt reads each code one cycle after it is registered.
+   * - R7
+     - With no mismatch every half-unit is equal, so a reversed nibble order or a
+       misrouted tsel passes every row and leaves silicon unsorted.
+     - breaks inl_p90_sorted in silicon
+     - testmode runs on two seeds at every corner, dnl drives the map through the front
+       end's map pins, and the front end's bench checks each code's on-set.
+     - ``testmode`` (2 seeds, 3 corners) and ``dnl``. The front end's bench is pending.
+   * - R8
+     - A parked pair held at the low-swing off level leaked 0.6% of the half-unit at
+       ff_hot.
+     - eats test_saturation
+     - tsel pulls both gates of the parked pair to vdd.
+     - ``testmode`` prints parked_leak_pct.
+   * - R9
+     - test_sel changed during a gate moved the oscillator to another half-unit and the
+       count was still flagged valid.
+     - minor
+     - test_sel and gate_log2 are captured at test_start, and a fall of test_en ends
+       the count through the watchdog path.
+     - Built into ``rtl/ronsel_fe.sv``; the front end's bench is pending.
+   * - R10
+     - A switch in a well at vdd had too little overdrive at ss_cold, and the nMOS test
+       switch on a 0.75 V bus had almost none.
+     - eats test_saturation and settle
+     - Each switch pair sits in an n-well tied to its tail, and the osc bus is held at or
+       below 0.60 V by a wide low-Vt diode.
+     - ``testmode`` prints both tails and the osc bus voltage at every corner.
+   * - R11
+     - Rows ran in file order and the count deck queued behind 41 runs, and the whole
+       run neared the CI limit on 2 cores.
+     - eats CI time
+     - Longest rows first, dnl on 6 seeds, model_agreement on 3, faults aimed at short
+       benches.
+     - The whole signoff run timed in the README.
+   * - R12
+     - A nominal oscillator frequency near clk/2 or clk/3 can be pulled by the latches
+       switching at 100 MHz.
+     - eats osc_gain and the sorting
+     - The latch clock is gated off in test mode, the nominal frequency stays away from
+       33 and 50 MHz, and the osc bench runs with clk running.
+     - ``osc`` at every corner.
+   * - R13
+     - The count resolution was stated at one frequency only.
+     - minor
+     - The resolution is stated at the band edges.
+     - none needed

@@ -1,0 +1,132 @@
+"""Deck assembly for the command benches, which run ngspice themselves."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from ronsel.countpath import Oscillator
+from ronsel.waves import BenchDataError
+
+ROOT = Path(__file__).resolve().parents[2]
+NOMINAL_CURRENT = 31.37e-6
+TABLE_RATIOS = (0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15)
+
+
+class Run:
+    """One corner and sample of a command bench, as signoff hands it over."""
+
+    def __init__(self, folder=None, header=None, netlist=None, corner=None, seed=0):
+        try:
+            self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+            self.header = Path(header or os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
+            self.corner = corner or os.environ["SIGNOFF_CORNER"]
+            self.seed = int(seed or os.environ.get("SIGNOFF_SEED") or 0)
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+        vvp = ROOT / "build/cosim/ronsel_drive.vvp"
+        if not vvp.is_file():
+            raise SystemExit(f"{vvp} is missing: run make first")
+        link = self.folder / "ronsel_drive.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(vvp)
+
+    def typical_header(self):
+        """The header of this sample at tt and 27 C, for what is measured once at the typical corner."""
+        text = self.header.read_text()
+        changes = [(r"parameters_fet_\w+\.spice", "parameters_fet_tt.spice"),
+                   (r"parameters_res_\w+\.spice", "parameters_res_nom.spice"),
+                   (r"parameters_cap_\w+\.spice", "parameters_cap_nom.spice"),
+                   (r"corners/\w+\.spice", "corners/tt.spice"),
+                   (r"corners/\w+/specialized_cells", "corners/tt/specialized_cells"),
+                   (r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice", lambda match: f"rescap/res_typical__cap_typical{match[1] or ''}.spice"),
+                   (r"(?m)^\.temp .*$", ".temp 27"),
+                   (r"(?m)^\.param vdd=\S+", ".param vdd=1.8"),
+                   (r"(?m)^\.param dvdd=\S+", ".param dvdd=1.8")]
+        for pattern, replacement in changes:
+            text, found = re.subn(pattern, replacement, text)
+            if not found:
+                raise BenchDataError(f"the header has no line that matches {pattern!r}, so its tt copy cannot be made")
+        path = self.folder / "header_tt.spice"
+        path.write_text(text)
+        return path
+
+    def simulate(self, name, body, header=None):
+        """Run one deck in the run folder; return its log. Any ngspice error fails the bench."""
+        deck = self.folder / f"{name}.sp"
+        cells = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        if not cells.is_file():
+            raise BenchDataError(f"the kit's standard cells are not at {cells}; set PDK_ROOT")
+        deck.write_text(f"* {name}\n.include {header or self.header}\n.include {self.netlist}\n.include {cells}\n{body}\n.end\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        bad = [line for line in log.split("\n") if re.search(r"(?i)\berror\b|failed|singular|aborted", line) and "measure" not in line.lower()]
+        if done.returncode or bad:
+            raise BenchDataError(f"ngspice failed on {name}.sp: {(bad or ['exit ' + str(done.returncode)])[0]}")
+        return log
+
+
+def core_deck(plusargs, control):
+    """The whole circuit with the front end, as the plain decks build it."""
+    arguments = " ".join(f'"+{key}:{value}"' for key, value in plusargs.items())
+    return "\n".join([
+        f'.model frontend d_cosim simulation="ivlng" sim_args=["./ronsel_drive.vvp" {arguments}] delay=300p',
+        f".include {ROOT}/spice/ronsel_core.spice",
+        f".include {ROOT}/benches/include/harness.spice",
+        ".options klu",
+        ".control", "set num_threads=1", control, ".endc"])
+
+
+def printed(log, name):
+    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if not match:
+        raise BenchDataError(f"the log holds no value of {name}")
+    return float(match[1])
+
+
+def half_unit_currents(run, header=None):
+    """Each half-unit's current at the operating point of the whole circuit, through its three switches."""
+    probes = [f"@m.xcore.xcell{half}.{device}[id]" for half in range(30)
+              for device in ("xmsp.msky130_fd_pr__pfet_01v8_lvt", "xmsn.msky130_fd_pr__pfet_01v8_lvt", "xmt.msky130_fd_pr__nfet_01v8")]
+    control = "op\n" + "\n".join(f"print {probe}" for probe in probes)
+    log = run.simulate("currents", core_deck({"bench": "none"}, control), header)
+    values = [abs(printed(log, probe)) for probe in probes]
+    return [sum(values[3 * half:3 * half + 3]) for half in range(30)]
+
+
+def supply(header):
+    match = re.search(r"(?m)^\.param vdd=(\S+)", Path(header).read_text())
+    if not match:
+        raise BenchDataError(f"{header} sets no vdd")
+    return float(match[1])
+
+
+def oscillator_table(run, header=None):
+    """Oscillator frequency against bus current, from a transistor run of ronsel_osc."""
+    half = supply(header or run.header) / 2
+    lines = ["xosc vdd 0 bus vdd out ronsel_osc",
+             "vsupply vdd 0 {vdd}",
+             "* the current reaches the bus through a closed test switch, as from a cell",
+             "xswitch bus vdd feed 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "ibus vdd feed 31.37u",
+             "xload out 0 0 vdd vdd sensed sky130_fd_sc_hd__buf_2",
+             ".control", "set num_threads=1"]
+    for index, ratio in enumerate(TABLE_RATIOS):
+        lines += [f"alter ibus dc={NOMINAL_CURRENT * ratio:.6e}",
+                  "tran 0.1n 1.2u",
+                  f"meas tran first_{index} when v(out)={half} rise=6",
+                  f"meas tran last_{index} when v(out)={half} rise=36",
+                  f"echo frequency_{index} = $&last_{index} $&first_{index}"]
+    lines.append(".endc")
+    log = run.simulate("oscillator", "\n".join(lines), header)
+    frequencies = []
+    for index in range(len(TABLE_RATIOS)):
+        match = re.search(rf"(?m)^frequency_{index} = (\S+) (\S+)", log)
+        if not match:
+            raise BenchDataError(f"oscillator run {index} printed no edge times")
+        frequencies.append(30 / (float(match[1]) - float(match[2])))
+    return Oscillator(np.array(TABLE_RATIOS) * NOMINAL_CURRENT, np.array(frequencies))

@@ -1,0 +1,96 @@
+"""Figures taken from bench waves: settled levels, endpoint-line error, DNL, settling time, count error and current shift."""
+
+import numpy as np
+
+from ronsel.waves import BenchDataError
+
+# The output is read over the last nanosecond of each 10 ns cycle, short of the next edge.
+WINDOW = (1.2e-9, 0.2e-9)
+
+
+def settled_levels(wave, edges, window=WINDOW):
+    """(code, differential level) for each latch edge that has a whole cycle after it in the wave."""
+    levels = []
+    for (time, code, _), (next_time, _, _) in zip(edges, edges[1:]):
+        start, stop = next_time - window[0], next_time - window[1]
+        if stop > wave.time[-1]:
+            break
+        levels.append((code, wave.mean("v(outp)", start, stop) - wave.mean("v(outn)", start, stop)))
+    if not levels:
+        raise BenchDataError("no latch edge has a settled cycle in the wave")
+    return levels
+
+
+def level_by_code(levels, codes):
+    """The last settled level of each code asked for; every one must be there."""
+    found = {}
+    for code, level in levels:
+        found[code] = level
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise BenchDataError(f"no settled level for codes {missing[:8]}")
+    return {code: found[code] for code in codes}
+
+
+def endpoint_line(low, high, codes=255):
+    """LSB size and the line through codes 0 and 255. The output must rise with the code."""
+    if not high > low:
+        raise BenchDataError(f"code 255 gives {high:.4g} V and code 0 gives {low:.4g} V: the output does not rise with the code")
+    step = (high - low) / codes
+    return step, lambda code: low + code * step
+
+
+def endpoint_error(levels):
+    """Largest |level - endpoint line| in LSB over every code measured, with 0 and 255 among them."""
+    found = level_by_code(levels, [0, 255])
+    step, line = endpoint_line(found[0], found[255])
+    return max(abs(level - line(code)) / step for code, level in levels)
+
+
+def unit_dnl(levels):
+    """DNL in LSB at the 15 unit transitions (16k-1 to 16k), against the endpoint line."""
+    codes = [0, 255] + [code for unit in range(1, 16) for code in (16 * unit - 1, 16 * unit)]
+    found = level_by_code(levels, codes)
+    step, _ = endpoint_line(found[0], found[255])
+    return [(found[16 * unit] - found[16 * unit - 1]) / step - 1 for unit in range(1, 16)]
+
+
+def settling_time(time, differential, start, stop, band):
+    """Time from start to the last exit from final value +/- band, where the final value is the mean of the last 0.5 ns before stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchDataError(f"step window {start:.4g} to {stop:.4g} s lies outside the wave")
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], differential[inside]
+    final = float(np.mean(values[times >= stop - 0.5e-9]))
+    outside = np.abs(values - final) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last + 1 >= len(times):
+        raise BenchDataError("the output never settles inside the band before the window ends")
+    # interpolate the crossing back into the band
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = abs(values[last] - final), abs(values[last + 1] - final)
+    crossing = t0 + (v0 - band) / (v0 - v1) * (t1 - t0) if v0 != v1 else t1
+    return crossing - start
+
+
+def count_error(measured, predicted):
+    """Worst of the two count errors and of the error in their difference, in counts."""
+    if len(measured) != 2 or len(predicted) != 2:
+        raise BenchDataError(f"need two measured and two predicted counts, got {len(measured)} and {len(predicted)}")
+    errors = [abs(measured[0] - predicted[0]), abs(measured[1] - predicted[1]),
+              abs((measured[0] - measured[1]) - (predicted[0] - predicted[1]))]
+    return max(errors)
+
+
+def current_shift(normal, test):
+    """Largest |test - normal| / normal in percent over the half-units, and which half-unit it is."""
+    if len(normal) != len(test) or not normal:
+        raise BenchDataError(f"normal and test-mode currents differ in number ({len(normal)} and {len(test)})")
+    shifts = []
+    for index, (before, after) in enumerate(zip(normal, test)):
+        if not before > 0:
+            raise BenchDataError(f"half-unit {index} carries {before:.4g} A in normal mode")
+        shifts.append((abs(after - before) / before * 100, index))
+    return max(shifts)

@@ -1,0 +1,144 @@
+import math
+
+import numpy as np
+import pytest
+
+from ronsel.measure import (count_error, current_shift, endpoint_error, settled_levels, settling_time,
+                            unit_dnl)
+from ronsel.waves import BenchDataError, Wave, read_events, read_wave
+
+LSB = 0.5 / 255
+
+
+def line_levels(codes, offsets=None):
+    offsets = offsets or {}
+    return [(code, -0.25 + code * LSB + offsets.get(code, 0) * LSB) for code in codes]
+
+
+def test_endpoint_error_of_a_straight_line_is_zero():
+    assert endpoint_error(line_levels(range(256))) == pytest.approx(0, abs=1e-9)
+
+
+def test_endpoint_error_finds_one_bent_code():
+    assert endpoint_error(line_levels(range(256), {100: 0.3})) == pytest.approx(0.3, rel=1e-6)
+    assert endpoint_error(line_levels(range(256), {100: -0.6})) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_endpoint_error_is_in_lsb_of_the_measured_span():
+    # a half-size output with the same bend in volts reads twice the error
+    levels = [(code, 0.5 * level) for code, level in line_levels(range(256))]
+    levels[50] = (50, levels[50][1] + 0.3 * LSB)
+    assert endpoint_error(levels) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_endpoint_error_refuses_a_falling_output():
+    levels = [(code, -level) for code, level in line_levels(range(256))]
+    with pytest.raises(BenchDataError, match="does not rise"):
+        endpoint_error(levels)
+
+
+def test_endpoint_error_needs_both_ends():
+    with pytest.raises(BenchDataError, match="no settled level"):
+        endpoint_error(line_levels(range(1, 256)))
+
+
+def test_unit_dnl_known_step():
+    codes = [0, 255] + [code for unit in range(1, 16) for code in (16 * unit - 1, 16 * unit)]
+    dnl = unit_dnl(line_levels(codes, {48: 0.4, 144: -0.7}))
+    assert dnl[2] == pytest.approx(0.4, abs=1e-9)
+    assert dnl[8] == pytest.approx(-0.7, abs=1e-9)
+    assert max(abs(value) for index, value in enumerate(dnl) if index not in (2, 8)) < 1e-9
+
+
+def test_settled_levels_reads_the_end_of_each_cycle():
+    time = np.linspace(0, 40e-9, 4001)
+    outp = np.where(time < 10e-9, 0.1, np.where(time < 20e-9, 0.2, 0.3))
+    wave = Wave(time, {"v(outp)": outp, "v(outn)": np.zeros_like(time)})
+    edges = [(0.0, 5, 0), (10e-9, 6, 0), (20e-9, 7, 0), (30e-9, 8, 0)]
+    levels = settled_levels(wave, edges)
+    assert levels == [(5, pytest.approx(0.1)), (6, pytest.approx(0.2)), (7, pytest.approx(0.3))]
+
+
+def exponential_step(tau, amplitude=0.5):
+    time = np.linspace(0, 20e-9, 20001)
+    start = 2e-9
+    value = np.where(time < start, 0, amplitude * (1 - np.exp(-(time - start) / tau)))
+    return time, value, start
+
+
+def test_settling_time_of_an_exponential():
+    tau = 0.5e-9
+    time, value, start = exponential_step(tau)
+    band = 0.5 * LSB
+    expected = tau * math.log(0.5 / band)
+    assert settling_time(time, value, start, 20e-9, band) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_doubles_with_tau():
+    band = 0.5 * LSB
+    first = settling_time(*exponential_step(0.4e-9)[:2], 2e-9, 20e-9, band)
+    second = settling_time(*exponential_step(0.8e-9)[:2], 2e-9, 20e-9, band)
+    assert second == pytest.approx(2 * first, rel=0.02)
+
+
+def test_settling_time_falling_step():
+    time, value, start = exponential_step(0.5e-9)
+    falling = settling_time(time, 0.5 - value, start, 20e-9, 0.5 * LSB)
+    rising = settling_time(time, value, start, 20e-9, 0.5 * LSB)
+    assert falling == pytest.approx(rising, rel=1e-3)
+
+
+def test_settling_time_refuses_a_window_outside_the_wave():
+    time, value, _ = exponential_step(0.5e-9)
+    with pytest.raises(BenchDataError):
+        settling_time(time, value, 2e-9, 30e-9, 0.001)
+
+
+def test_count_error_takes_the_worst_of_three():
+    assert count_error([100, 80], [99, 83]) == 4
+    assert count_error([80, 100], [83, 99]) == 4
+    assert count_error([100, 80], [100, 80]) == 0
+
+
+def test_count_error_needs_two_counts():
+    with pytest.raises(BenchDataError):
+        count_error([100], [100, 80])
+
+
+def test_current_shift_picks_the_worst_in_either_order():
+    normal = [31.0e-6, 32.0e-6, 30.0e-6]
+    test = [31.0e-6, 32.032e-6, 30.0e-6]
+    assert current_shift(normal, test) == (pytest.approx(0.1), 1)
+    assert current_shift(normal[::-1], test[::-1]) == (pytest.approx(0.1), 1)
+    shrunk = [31.0e-6, 32.0e-6, 29.94e-6]
+    assert current_shift(normal, shrunk) == (pytest.approx(0.2), 2)
+
+
+def test_current_shift_refuses_a_dead_half_unit():
+    with pytest.raises(BenchDataError, match="half-unit 1"):
+        current_shift([31e-6, 0.0], [31e-6, 31e-6])
+
+
+def test_current_shift_refuses_unequal_lists():
+    with pytest.raises(BenchDataError):
+        current_shift([31e-6] * 3, [31e-6] * 2)
+
+
+def test_read_wave_missing_and_garbled(tmp_path):
+    with pytest.raises(BenchDataError, match="missing"):
+        read_wave(tmp_path / "wave.txt")
+    (tmp_path / "wave.txt").write_text("time v(outp) v(outn)\n0 0.1 0.2\n1e-9 0.1 zz\n")
+    with pytest.raises(BenchDataError, match="not a row of numbers"):
+        read_wave(tmp_path / "wave.txt")
+    (tmp_path / "wave.txt").write_text("v(outp)\n0 0.1\n")
+    with pytest.raises(BenchDataError, match="header"):
+        read_wave(tmp_path / "wave.txt")
+
+
+def test_read_events_needs_an_end(tmp_path):
+    (tmp_path / "events.txt").write_text("bench ramp map 0\nmap_error 0\nedge 5.0 0 0\n")
+    with pytest.raises(BenchDataError, match="end"):
+        read_events(tmp_path / "events.txt")
+    (tmp_path / "events.txt").write_text("map_error 0\nedge 5.0 zero 0\nend 10\n")
+    with pytest.raises(BenchDataError, match="cannot read"):
+        read_events(tmp_path / "events.txt")
