@@ -47,6 +47,20 @@ Latch and switch cell
   directly, but after gmin stepping both gates sat at 0.585 V. Benches clock the
   latches during reset before they measure.
 
+- **Clock feedthrough holds the settle row open.** The fall of ck, 5 ns after the
+  step, leaves the channel charge of the slave's clocked pull-down on the on switch's
+  gate. The gate dips by 26 mV, the tail follows it, and the output rings by 2 LSB
+  until about 8 ns. Three attempts are recorded, all at tt with ``signoff sim``:
+
+  1. First cut (ck pull-downs W = 1.5, cross nMOS W = 0.5): settle_ns 7.24.
+  2. Half-width dummies on each gate, driven by ckb: 7.38. The inverter delay of ckb
+     turned the dip into a dip and an overshoot.
+  3. ck pull-downs W = 1, cross nMOS W = 2 to hold the on gate at vss: 6.28, with a
+     gate dip of 11 mV and a 3.6 mV output glitch. This cut is kept.
+
+  The row stays pending. A shorter high phase of the latch clock, which would move the
+  glitch ahead of the 5 ns mark, is the next thing to try.
+
 Oscillator and load
 -------------------
 

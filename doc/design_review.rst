@@ -109,3 +109,44 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - minor
      - The resolution is stated at the band edges.
      - none needed
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases, again
+without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Every row is taken against the endpoint line or is a ratio, so a bias mirror
+       wrong by two (0.5 mA full scale) or swapped outputs pass every row.
+     - breaks the full scale unseen
+     - The endpoint line refuses an output that does not rise from code 0 to 255, so
+       ramp, convert, settle and dnl fail on swapped outputs. A row on the steered
+       full-scale current is still to come.
+     - ``tests/test_measure.py`` for the polarity; the full-scale row is pending
+       (``fullscale_row``).
+   * - S2
+     - After a good count, a stopped oscillator leaves the done flag and the counter
+       standing in its own domain, so the watchdog never acts and the old count is
+       presented as valid.
+     - breaks the sorting
+     - Every test_start clears the oscillator-domain synchroniser, counter and done flag
+       from the clk domain, and releases them before the gate opens.
+     - Built into ``rtl/ronsel_fe.sv``. The front end's bench, which must try a stopped
+       oscillator straight after a good count, is pending.
+   * - S3
+     - The model draws errors at its own corner only, so it cannot show that the tt map
+       still cancels errors that move with the corner.
+     - hides an INL loss at ss_cold
+     - The model must draw paired tt and corner errors from the same seeds, sort on the
+       tt member and take INL on the corner member.
+     - The model is pending; the rule stands in its pending row.

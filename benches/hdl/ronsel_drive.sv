@@ -141,8 +141,9 @@ module ronsel_drive (
             apply(255);
             cycles(hold);
             @(negedge clk) test_en <= 1'b1;
-            cycles(2);
+            cycles(4);
             for (int half = 0; half < 30; half++) park(half, hold);
+            cycles(2);
             @(negedge clk) test_en <= 1'b0;
         end
         else if (bench == "osc") begin
@@ -154,7 +155,7 @@ module ronsel_drive (
             apply(255);
             @(negedge clk) test_en <= 1'b1;
             measure(first, exponent);
-            measure(second, exponent);
+            if (second >= 0) measure(second, exponent);
         end
         else if (bench != "none") $display("ronsel_drive: unknown bench %s", bench);
 

@@ -54,14 +54,14 @@ class Run:
         path.write_text(text)
         return path
 
-    def simulate(self, name, body, header=None):
-        """Run one deck in the run folder; return its log. Any ngspice error fails the bench."""
+    def simulate(self, name, body, header=None, cwd=None):
+        """Run one deck in the run folder, or in cwd below it; return its log. Any ngspice error fails the bench."""
         deck = self.folder / f"{name}.sp"
         cells = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         if not cells.is_file():
             raise BenchDataError(f"the kit's standard cells are not at {cells}; set PDK_ROOT")
         deck.write_text(f"* {name}\n.include {header or self.header}\n.include {self.netlist}\n.include {cells}\n{body}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=cwd or self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.split("\n") if re.search(r"(?i)\berror\b|failed|singular|aborted", line) and "measure" not in line.lower()]

@@ -1,6 +1,6 @@
 """Command bench count: transistor counts of the seed's highest and lowest half-units against the count path."""
 
-import re
+from concurrent.futures import ThreadPoolExecutor
 
 from ronsel.benches.common import Run, core_deck, half_unit_currents, oscillator_table
 from ronsel.countpath import phase_at, count
@@ -17,24 +17,31 @@ def main():
     highest = max(range(30), key=lambda half: (currents[half], -half))
     lowest = min(range(30), key=lambda half: (currents[half], half))
 
-    control = "\n".join(["save osc_clk", "tran 1n 5.9u"])
-    run.simulate("core", core_deck({"bench": "count", "first": highest, "second": lowest, "gate": GATE_LOG2}, control))
-    events = read_events(run.folder / "events.txt")
-    if [selection for _, selection, _ in events.counts] != [highest, lowest]:
-        raise BenchDataError(f"the run counted half-units {[selection for _, selection, _ in events.counts]}, not {highest} and {lowest}")
-    opened = [time for time, level in events.gates if level == 1]
-    if len(opened) != 2:
-        raise BenchDataError(f"the gate opened {len(opened)} times, not twice")
-
-    measured, predicted = [], []
-    for (_, selection, value), gate_open in zip(events.counts, opened):
+    # The two counts run as two decks side by side, each in its own folder, to halve the wall time.
+    def measure(role, selection):
+        folder = run.folder / role
+        folder.mkdir(exist_ok=True)
+        (folder / "ronsel_drive.vvp").unlink(missing_ok=True)
+        (folder / "ronsel_drive.vvp").symlink_to(run.folder / "ronsel_drive.vvp")
+        control = "\n".join(["save osc_clk", "tran 1n 3.1u"])
+        run.simulate(f"{role}/core", core_deck({"bench": "count", "first": selection, "second": -1, "gate": GATE_LOG2}, control), cwd=folder)
+        events = read_events(folder / "events.txt")
+        if [chosen for _, chosen, _ in events.counts] != [selection]:
+            raise BenchDataError(f"the {role} run counted half-units {[chosen for _, chosen, _ in events.counts]}, not {selection}")
+        opened = [time for time, level in events.gates if level == 1]
+        if len(opened) != 1:
+            raise BenchDataError(f"the gate opened {len(opened)} times in the {role} run, not once")
         frequency = oscillator.frequency(currents[selection])
-        predicted.append(count(frequency, GATE_LOG2, phase_at(gate_open, events.oscillations, frequency)))
-        measured.append(value)
+        return events.counts[0][2], count(frequency, GATE_LOG2, phase_at(opened[0], events.oscillations, frequency))
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(measure, ("highest", "lowest"), (highest, lowest)))
+
+    for selection, (value, expected) in zip((highest, lowest), results):
         print(f"half_unit_{selection}_current_ua = {currents[selection] * 1e6:.4f}")
         print(f"half_unit_{selection}_measured = {value}")
-        print(f"half_unit_{selection}_predicted = {predicted[-1]}")
-    print(f"error_counts = {count_error(measured, predicted)}")
+        print(f"half_unit_{selection}_predicted = {expected}")
+    print(f"error_counts = {count_error([value for value, _ in results], [expected for _, expected in results])}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,14 @@ from pathlib import Path
 from ronsel.measure import current_shift
 from ronsel.waves import BenchDataError, read_events, read_wave
 
-HOLD_CYCLES = 1
+HOLD_CYCLES = 0
 PERIOD = 10e-9
+
+
+def parked_window(time):
+    """The last 7 ns before the next selection, which the front end takes 15 ns after the park is logged."""
+    end = time + HOLD_CYCLES * PERIOD
+    return (end + 7e-9, end + 14e-9)
 
 
 def probe(kind, half):
@@ -33,13 +39,12 @@ def main():
     normal = [switched(half, normal_window) for half in range(30)]
     test, leak = [], []
     for time, half in events.parks:
-        window = (time + HOLD_CYCLES * PERIOD - 3e-9, time + HOLD_CYCLES * PERIOD + 4e-9)
+        window = parked_window(time)
         test.append(abs(wave.mean(probe("test", half), *window)))
         leak.append(switched(half, window) / normal[half] * 100)
 
     shift, worst = current_shift(normal, test)
-    last_window = (events.parks[-1][0] + HOLD_CYCLES * PERIOD - 3e-9, events.parks[-1][0] + HOLD_CYCLES * PERIOD + 4e-9)
-    first_window = (events.parks[0][0] + HOLD_CYCLES * PERIOD - 3e-9, events.parks[0][0] + HOLD_CYCLES * PERIOD + 4e-9)
+    first_window, last_window = parked_window(events.parks[0][0]), parked_window(events.parks[-1][0])
     print(f"tail_normal_v = {wave.mean('v(xcore.t[0])', *normal_window):.4f}")
     print(f"tail_test_v = {wave.mean('v(xcore.t[0])', *first_window):.4f}")
     print(f"tail_test_last_v = {wave.mean('v(xcore.t[29])', *last_window):.4f}")
