@@ -91,6 +91,33 @@ Front end in the decks
 - **Unknown outputs before reset.** A d_cosim output that is unknown drove the bench
   buffers to half supply at the operating point. The bridges drive 0 for an unknown.
 
+Test path benches
+-----------------
+
+- **Solver tolerance.** The shift is read to 0.01%, and the default reltol of 1e-3
+  lets currents balance only to about 0.1%. The testmode deck runs with reltol=1e-4. A
+  run at 1e-5 took over half an hour of CPU at tt and showed the same spread, so what
+  is left is settling (next note).
+- **Parks read before the bias settles.** Even at reltol=1e-5 the shifts stayed near
+  0.1% either way, and the current was still moving 12 ns after each park. Parking a
+  half-unit moves its tail by about 0.14 V, which couples into the cascode bias, and the
+  bias decoupling recovers with a time constant near 10 ns. The first park also starts
+  the osc bus from 0 V and reads 1.1% low. The row stays pending until the bench parks
+  each half-unit for as long as the front end's 16-cycle settle.
+- **The last parked half-unit read half its current.** The stimulus left test mode one
+  cycle after the last park, inside the measuring window. Two cycles now follow the
+  last park.
+- **Counts off by 3 together.** With the oscillator table taken from a deck of the
+  oscillator alone, both counts of a seed sat 3 counts off in the same direction (one
+  seed high, the other low), while their differences agreed exactly. The oscillator's
+  own mismatch draws differ between a deck of the oscillator alone and the whole
+  circuit, and a 3% offset in frequency is 3 counts at 2^8 cycles. The count bench now
+  takes its table from the core's own oscillator, in a whole-circuit deck with the core
+  as its first instance, stepping the reference by -6%, 0 and +6%.
+- **The count deck was too long for CI.** Both counts in one deck at 2^8 cycles took
+  about 6 us of whole-circuit time. The count bench now runs the two counts as two
+  decks side by side with the same header and seed.
+
 Simulation time
 ---------------
 

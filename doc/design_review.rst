@@ -40,8 +40,11 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - eats count_check and CI time
      - Two seeds at tt, the seed's highest and lowest half-units, the phase from the
        deck's own gate edges, and the error of their difference in the figure.
-     - ``count`` (row count_check). The unit test with a halved gain against recorded
-       counts is not written yet (pending ``count_path_halved_gain_test``).
+     - ``count`` (row count_check), and ``tests/test_count_record.py``, in which a path
+       with twice the oscillator gain misses counts recorded from the count bench on
+       both seeds, and with half the gain on seed 2 only. On seed 1 the two half-units
+       differ by 5 counts and a halved gain misses by exactly 2, so the fix holds for
+       one seed of two (a listed miss).
    * - R4
      - Settling was timed from clk at the core, but the budget left out the clock tree
        and the drains of wide switches.

@@ -2,7 +2,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from ronsel.benches.common import Run, core_deck, half_unit_currents, oscillator_table
+from ronsel.benches.common import Run, core_deck, core_oscillator_table, half_unit_currents
 from ronsel.countpath import phase_at, count
 from ronsel.measure import count_error
 from ronsel.waves import BenchDataError, read_events
@@ -13,12 +13,19 @@ GATE_LOG2 = 2  # 2^8 clock cycles
 def main():
     run = Run()
     currents = half_unit_currents(run)
-    oscillator = oscillator_table(run)
     highest = max(range(30), key=lambda half: (currents[half], -half))
     lowest = min(range(30), key=lambda half: (currents[half], half))
 
-    # The two counts run as two decks side by side, each in its own folder, to halve the wall time.
-    def measure(role, selection):
+    # The table and the two counts run as three decks side by side, each in its own folder.
+    def table():
+        folder = run.folder / "table"
+        folder.mkdir(exist_ok=True)
+        (folder / "ronsel_drive.vvp").unlink(missing_ok=True)
+        (folder / "ronsel_drive.vvp").symlink_to(run.folder / "ronsel_drive.vvp")
+        median = sorted(range(30), key=lambda half: (currents[half], half))[15]
+        return core_oscillator_table(run, median, cwd=folder)
+
+    def measure(role, selection, oscillator):
         folder = run.folder / role
         folder.mkdir(exist_ok=True)
         (folder / "ronsel_drive.vvp").unlink(missing_ok=True)
@@ -31,11 +38,20 @@ def main():
         opened = [time for time, level in events.gates if level == 1]
         if len(opened) != 1:
             raise BenchDataError(f"the gate opened {len(opened)} times in the {role} run, not once")
-        frequency = oscillator.frequency(currents[selection])
-        return events.counts[0][2], count(frequency, GATE_LOG2, phase_at(opened[0], events.oscillations, frequency))
+        return events.counts[0][2], opened[0], events.oscillations
 
-    with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(measure, ("highest", "lowest"), (highest, lowest)))
+    with ThreadPoolExecutor(3) as pool:
+        oscillator = pool.submit(table)
+        runs = list(pool.map(measure, ("highest", "lowest"), (highest, lowest), (None, None)))
+        oscillator = oscillator.result()
+
+    results = []
+    for selection, (value, opened, edges) in zip((highest, lowest), runs):
+        frequency = oscillator.frequency(currents[selection])
+        results.append((value, count(frequency, GATE_LOG2, phase_at(opened, edges, frequency))))
+    for current, frequency in zip(oscillator.currents, oscillator.frequencies):
+        print(f"table {current:.6e} {frequency:.6e}")
+    print(f"oscillator_gain = {oscillator.gain(float(oscillator.currents[1])):.4f}")
 
     for selection, (value, expected) in zip((highest, lowest), results):
         print(f"half_unit_{selection}_current_ua = {currents[selection] * 1e6:.4f}")

@@ -20,11 +20,26 @@ written once to static pins, at 27 C on the typical corner, and holds at every c
 
 ## Results
 
-Figures from `signoff sim signoff/ronsel.toml BENCH --corner tt` on the schematics
-(no block is drawn yet), run on 2026-12-19. The whole `signoff run` result is in
-build/signoff/ronsel/report.json after `make test`.
+Every figure below is on the schematics with estimated wire loads (no block is drawn
+yet), from `signoff sim signoff/ronsel.toml BENCH --corner CORNER` runs made while
+designing on 2026-12-19 and 2026-12-20, with the run named in the last column. The
+whole `signoff run` leaves its own figures in `build/signoff/ronsel/report.json` and
+`spec/table.md` after `make test`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| ramp | <= 0.5 LSB | 0.033 | | | met | ramp, tt |
+| convert | <= 0.5 LSB | 0.110 | 0.094 | 0.146 | met | convert, each corner |
+| dnl_sorted | <= 0.5 LSB | 0.12 to 0.19 | 0.15 to 0.21 | 0.13 to 0.17 | met on 2 seeds | dnl, each corner, seeds 1 and 2 |
+| dnl_unsorted | printed | 0.31 to 0.48 | 0.34 to 0.52 | 0.29 to 0.42 | | dnl, each corner, seeds 1 and 2 |
+| osc_gain | >= 0.5 | 0.88 | 0.89 | 1.11 | met | osc, each corner |
+| power | <= 6 mW | 2.46 (core alone) | | | core met, front end pending | power, tt |
+| settle | <= 5 ns | 6.28 | 6.70 | 5.54 | missed, pending | settle, each corner |
+| count_check | <= 2 counts | 0 | | | met | count, tt, seeds 1 and 2 |
+| test_saturation | <= 0.1 % | 1.11 | 2.24 | | missed, pending | testmode, seed 1 |
+
+The model rows (INL, SFDR, model agreement) and the front end's rows (bench, reset,
+flow) are not built yet and stand in `signoff/pending`.
 
 ## Use
 
