@@ -40,6 +40,9 @@ def main():
                          "wrdata wave.txt v(outp) v(outn)"])
     run.simulate("sine", core_deck({"bench": "power", "map": word}, control))
     levels = settled_levels(read_wave(folder / "wave.txt"), read_events(folder / "events.txt").edges)
+    # the stimulus holds the last sample for a few cycles after the sine
+    while len(levels) > 1 and levels[-1][0] == levels[-2][0]:
+        levels.pop()
     for code, level in levels[-64:]:
         print(f"code {code:>3}  output {level * 1e3:8.2f} mV")
 

@@ -21,22 +21,26 @@ written once to static pins, at 27 C on the typical corner, and holds at every c
 ## Results
 
 Every figure below is on the schematics with estimated wire loads (no block is drawn
-yet), from `signoff sim signoff/ronsel.toml BENCH --corner CORNER` runs made while
-designing on 2026-12-19 and 2026-12-20, with the run named in the last column. The
-whole `signoff run` leaves its own figures in `build/signoff/ronsel/report.json` and
-`spec/table.md` after `make test`.
+yet). All of them come from one run of `.ci/run` (`make test`, so `signoff run
+signoff/ronsel.toml` whole) in a clean clone on 2026-12-20, on a machine with 8 cores.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
-|---|---|---|---|---|---|---|
-| ramp | <= 0.5 LSB | 0.033 | | | met | ramp, tt |
-| convert | <= 0.5 LSB | 0.110 | 0.094 | 0.146 | met | convert, each corner |
-| dnl_sorted | <= 0.5 LSB | 0.12 to 0.19 | 0.15 to 0.21 | 0.13 to 0.17 | met on 2 seeds | dnl, each corner, seeds 1 and 2 |
-| dnl_unsorted | printed | 0.31 to 0.48 | 0.34 to 0.52 | 0.29 to 0.42 | | dnl, each corner, seeds 1 and 2 |
-| osc_gain | >= 0.5 | 0.88 | 0.89 | 1.11 | met | osc, each corner |
-| power | <= 6 mW | 2.46 (core alone) | | | core met, front end pending | power, tt |
-| settle | <= 5 ns | 6.28 | 6.70 | 5.54 | missed, pending | settle, each corner |
-| count_check | <= 2 counts | 0 | | | met | count, tt, seeds 1 and 2 |
-| test_saturation | <= 0.1 % | 1.11 | 2.24 | | missed, pending | testmode, seed 1 |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| count_check | <= 2 counts | 0 (2 seeds) | | | met |
+| ramp | <= 0.5 LSB | 0.033 | | | met |
+| dnl_sorted | <= 0.5 LSB | 0.11 to 0.36 (6 seeds) | 0.12 to 0.40 | 0.09 to 0.32 | met |
+| dnl_unsorted | printed | 0.32 to 0.71 | 0.34 to 0.77 | 0.29 to 0.63 | |
+| convert | <= 0.5 LSB | 0.128 | 0.094 | 0.146 | met |
+| settle | <= 5 ns | 6.28 | 6.70 | 5.54 | missed, pending |
+| power | <= 6 mW | 2.45 (core alone) | | | core met, front end pending |
+| osc_gain | >= 0.5 | 0.85 | 0.89 | 1.11 | met |
+| test_saturation | <= 0.1 % | 1.06 to 1.11 | 2.10 to 2.25 | 0.74 to 0.76 | missed, pending |
+
+The settle figure splits at tt into 0.37 ns of clock tree, 0.29 ns of latch and 5.62 ns
+of output, where the output part holds the ring that the fall of ck starts at 5 ns.
+The whole run took 80 minutes of wall time and 583 CPU minutes on 8 cores, against
+an aim of 30 minutes (R11 of the design review). On a 2-core machine it would not fit
+CI's 120 minutes, and this stands in `signoff/pending`.
 
 The model rows (INL, SFDR, model agreement) and the front end's rows (bench, reset,
 flow) are not built yet and stand in `signoff/pending`.
@@ -47,7 +51,7 @@ Two commands, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make demo` | The whole circuit at tt with a fixed mismatch seed: measures the 30 half-units, sorts them, prints the map, and converts a full-scale sine with it (about 10 minutes). |
+| `make demo` | The whole circuit at tt with a fixed mismatch seed: measures the 30 half-units, sorts them, prints the map, and converts a full-scale sine with it (about 15 minutes of one core). |
 | `make test` | Builds the netlists and the cosimulated front end, runs the Python tests, then `signoff run signoff/ronsel.toml` whole, and prints `signoff/pending`. |
 
 `make test` needs the sign-off command `signoff` on PATH, with ngspice, xschem and
