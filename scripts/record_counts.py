@@ -7,21 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ronsel.benches.common import NOMINAL_CURRENT, TABLE_RATIOS  # noqa: E402
 from ronsel.waves import read_events  # noqa: E402
 
 
 def sample(folder):
     printed = (folder / "command.log").read_text()
     table = [(float(match[1]), float(match[2])) for match in re.finditer(r"(?m)^table (\S+) (\S+)", printed)]
-    if table:
-        table_currents, frequencies = [current for current, _ in table], [frequency for _, frequency in table]
-    else:
-        log = (folder / "oscillator.log").read_text()
-        table_currents, frequencies = [ratio * NOMINAL_CURRENT for ratio in TABLE_RATIOS], []
-        for index in range(len(TABLE_RATIOS)):
-            match = re.search(rf"(?m)^frequency_{index} = (\S+) (\S+)", log)
-            frequencies.append(30 / (float(match[1]) - float(match[2])))
+    if not table:
+        raise SystemExit(f"{folder}/command.log prints no oscillator table")
+    table_currents, frequencies = [current for current, _ in table], [frequency for _, frequency in table]
     currents = {int(match[1]): float(match[2]) * 1e-6 for match in re.finditer(r"half_unit_(\d+)_current_ua = (\S+)", printed)}
     runs = []
     for role in ("highest", "lowest"):

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ronsel.benches.osc import frequency
 from ronsel.countpath import Oscillator
-from ronsel.waves import BenchDataError
+from ronsel.waves import BenchDataError, read_wave
 
 ROOT = Path(__file__).resolve().parents[2]
 NOMINAL_CURRENT = 31.37e-6
@@ -53,6 +54,14 @@ class Run:
         path = self.folder / "header_tt.spice"
         path.write_text(text)
         return path
+
+    def subfolder(self, name):
+        """A folder of its own below the run folder, for a deck that runs beside others, with the front end linked in."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        (folder / "ronsel_drive.vvp").unlink(missing_ok=True)
+        (folder / "ronsel_drive.vvp").symlink_to(self.folder / "ronsel_drive.vvp")
+        return folder
 
     def simulate(self, name, body, header=None, cwd=None):
         """Run one deck in the run folder, or in cwd below it; return its log. Any ngspice error fails the bench."""
@@ -145,9 +154,6 @@ def core_oscillator_table(run, selection, cwd=None):
     The deck is the whole circuit with the core as its first instance, so the oscillator
     carries the same mismatch draws as in every other deck of this sample.
     """
-    from ronsel.benches.osc import frequency
-    from ronsel.waves import read_wave
-
     times = [CORE_TABLE_START + index * CORE_TABLE_STEP for index in range(len(CORE_TABLE_RATIOS))]
     points = " ".join(f"{time:.4g} {(ratio - 1) * NOMINAL_CURRENT:.6g} {time + CORE_TABLE_STEP - 1e-9:.4g} {(ratio - 1) * NOMINAL_CURRENT:.6g}"
                       for time, ratio in zip(times, CORE_TABLE_RATIOS))

@@ -18,18 +18,11 @@ def main():
 
     # The table and the two counts run as three decks side by side, each in its own folder.
     def table():
-        folder = run.folder / "table"
-        folder.mkdir(exist_ok=True)
-        (folder / "ronsel_drive.vvp").unlink(missing_ok=True)
-        (folder / "ronsel_drive.vvp").symlink_to(run.folder / "ronsel_drive.vvp")
         median = sorted(range(30), key=lambda half: (currents[half], half))[15]
-        return core_oscillator_table(run, median, cwd=folder)
+        return core_oscillator_table(run, median, cwd=run.subfolder("table"))
 
-    def measure(role, selection, oscillator):
-        folder = run.folder / role
-        folder.mkdir(exist_ok=True)
-        (folder / "ronsel_drive.vvp").unlink(missing_ok=True)
-        (folder / "ronsel_drive.vvp").symlink_to(run.folder / "ronsel_drive.vvp")
+    def measure(role, selection):
+        folder = run.subfolder(role)
         control = "\n".join(["save osc_clk", "tran 1n 3.1u"])
         run.simulate(f"{role}/core", core_deck({"bench": "count", "first": selection, "second": -1, "gate": GATE_LOG2}, control), cwd=folder)
         events = read_events(folder / "events.txt")
@@ -42,7 +35,7 @@ def main():
 
     with ThreadPoolExecutor(3) as pool:
         oscillator = pool.submit(table)
-        runs = list(pool.map(measure, ("highest", "lowest"), (highest, lowest), (None, None)))
+        runs = list(pool.map(measure, ("highest", "lowest"), (highest, lowest)))
         oscillator = oscillator.result()
 
     results = []
