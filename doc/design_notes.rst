@@ -121,6 +121,15 @@ Test path benches
 Simulation time
 ---------------
 
+- **The ramp bench ran out of time.** With eight or more decks sharing the cores, the
+  256-code run took about 36 minutes and was stopped at its 20-minute limit, which had
+  been set from a run on an idle machine. The whole-circuit benches now have limits of
+  45 to 110 minutes.
+- **Pending rows for stretch rows.** The first clean-clone run failed on the pending
+  rows of inl_p90_unsorted, sfdr_sorted and sfdr_unsorted. A stretch row with no bench
+  is only noted, so nothing fails under such a row. The rows were removed, and the
+  model's pending entry names them.
+
 - **The whole-circuit operating point takes about two minutes.** ngspice needs
   dynamic gmin stepping for the 34 bistable cells, and each whole-circuit run pays it
   once. Starting without an operating point (``uic``) left the bias unsettled after

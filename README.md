@@ -51,7 +51,7 @@ Two commands, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make demo` | The whole circuit at tt with a fixed mismatch seed: measures the 30 half-units, sorts them, prints the map, and converts a full-scale sine with it (about 15 minutes of one core). |
+| `make demo` | The whole circuit at tt with a fixed mismatch seed: measures the 30 half-units, sorts them, prints the map, and converts a full-scale sine with it (about 15 minutes in the run of 2026-12-19, with other simulations sharing the machine). |
 | `make test` | Builds the netlists and the cosimulated front end, runs the Python tests, then `signoff run signoff/ronsel.toml` whole, and prints `signoff/pending`. |
 
 `make test` needs the sign-off command `signoff` on PATH, with ngspice, xschem and
