@@ -1,9 +1,9 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
-CELLS := ronsel_array ronsel_bias ronsel_latch ronsel_osc ronsel_load
+CELLS := ronsel_array ronsel_bias ronsel_latch ronsel_latch_lsb ronsel_osc ronsel_load
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists kit cosim test pytest signoff demo clean
+.PHONY: all netlists kit cosim test pytest signoff demo count-record crossed-corners clean
 
 all: netlists kit cosim
 
@@ -42,18 +42,54 @@ build/models/%.spice: scripts/model_header.sh
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := signoff/ronsel_array.toml signoff/ronsel.toml
+
 signoff: netlists cosim
-	signoff run signoff/ronsel.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
 
 # Unit tests, then every row of the specification through signoff; the pending list is printed either way.
 test: netlists cosim
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run signoff/ronsel.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # The whole circuit at tt: measure every half-unit, sort them and convert a sine with the map
 demo: netlists cosim
 	$(PYTHON) -m ronsel.demo
 
+# Transistor counts at a gate of 2^9 on two seeds, for the count path's unit test (about an hour a seed)
+count-record: netlists cosim
+	$(PYTHON) scripts/record_counts.py
+
+# Each block deck at the crossings of the specification's ranges, recorded in doc/records
+CROSSED := ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSED_DECKS := benches/blocks/ronsel_array_dc.sp benches/blocks/ronsel_latch_static.sp \
+  benches/blocks/ronsel_latch_rail_tt.sp benches/blocks/ronsel_osc_tran.sp benches/blocks/ronsel_load_dc.sp
+crossed-corners: netlists $(CROSSED:%=build/models/%.spice)
+	$(PYTHON) scripts/crossed_corners.py $(CROSSED_DECKS)
+
 clean:
 	rm -rf build
+
+# SOURCE ARRAY LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-plot
+layout: build/layout/ronsel_array.gds
+
+build/layout/ronsel_array.gds: layout/ronsel_array.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_array.log 2>&1 || { tail -20 ronsel_array.log; exit 1; }
+	@test -s $@
+
+# Plot for the documents, committed
+PYTHON_EXE ?= python3
+layout-plot: build/layout/ronsel_array.gds layout/ronsel_array_png.py
+	$(PYTHON_EXE) layout/ronsel_array_png.py $< doc/ronsel_array_layout.png
+
+test signoff: layout
+
+# TEST PATH RECORD
+# One settled transient park of the whole core at ss_cold beside its operating point (about 15 CPU minutes)
+.PHONY: park-record
+park-record: netlists kit
+	$(PYTHON) -m ronsel.benches.park_record

@@ -1,22 +1,253 @@
-* testmode: each half-unit parked in turn, its current into the oscillator against its normal-mode current
-.model frontend d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ronsel_drive.vvp" "+bench:testmode" "+hold:0"] delay=300p
+* testmode: operating points of the whole core, normal mode and then each half-unit parked
 .include ../spice/ronsel_core.spice
-.include include/harness.spice
-* the shift is read to 0.01%, so currents must balance well below that
-.options klu reltol=1e-4
+
+* The core comes first, so that the array takes the same mismatch draws as in every other deck.
+xcore vdd 0 iref clk
++ hu_d[29] hu_d[28] hu_d[27] hu_d[26] hu_d[25] hu_d[24] hu_d[23] hu_d[22] hu_d[21] hu_d[20] hu_d[19] hu_d[18] hu_d[17] hu_d[16] hu_d[15] hu_d[14] hu_d[13] hu_d[12] hu_d[11] hu_d[10] hu_d[9] hu_d[8] hu_d[7] hu_d[6] hu_d[5] hu_d[4] hu_d[3] hu_d[2] hu_d[1] hu_d[0]
++ lsb_d[3] lsb_d[2] lsb_d[1] lsb_d[0]
++ tsel[29] tsel[28] tsel[27] tsel[26] tsel[25] tsel[24] tsel[23] tsel[22] tsel[21] tsel[20] tsel[19] tsel[18] tsel[17] tsel[16] tsel[15] tsel[14] tsel[13] tsel[12] tsel[11] tsel[10] tsel[9] tsel[8] tsel[7] tsel[6] tsel[5] tsel[4] tsel[3] tsel[2] tsel[1] tsel[0]
++ osc_en osc_clk outp outn
++ ronsel_core
+
+* SUPPLIES AND REFERENCE
+vvdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iiref iref 0 31.37u
+
+* LOADS
+* 1 pF a side
+xcloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
+xcloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
+
+* INPUTS
+* Normal mode at code 255 with clk low. The .control section parks each half-unit in turn.
+vclock clock_source 0 0
+vcode code 0 {dvdd}
+vtest test 0 0
+vtsel0 park0 0 0
+vtsel1 park1 0 0
+vtsel2 park2 0 0
+vtsel3 park3 0 0
+vtsel4 park4 0 0
+vtsel5 park5 0 0
+vtsel6 park6 0 0
+vtsel7 park7 0 0
+vtsel8 park8 0 0
+vtsel9 park9 0 0
+vtsel10 park10 0 0
+vtsel11 park11 0 0
+vtsel12 park12 0 0
+vtsel13 park13 0 0
+vtsel14 park14 0 0
+vtsel15 park15 0 0
+vtsel16 park16 0 0
+vtsel17 park17 0 0
+vtsel18 park18 0 0
+vtsel19 park19 0 0
+vtsel20 park20 0 0
+vtsel21 park21 0 0
+vtsel22 park22 0 0
+vtsel23 park23 0 0
+vtsel24 park24 0 0
+vtsel25 park25 0 0
+vtsel26 park26 0 0
+vtsel27 park27 0 0
+vtsel28 park28 0 0
+vtsel29 park29 0 0
+xclock clock_source 0 0 dvdd dvdd clk sky130_fd_sc_hd__clkbuf_4
+xbhu0 code 0 0 dvdd dvdd hu_d[0] sky130_fd_sc_hd__buf_2
+xbhu1 code 0 0 dvdd dvdd hu_d[1] sky130_fd_sc_hd__buf_2
+xbhu2 code 0 0 dvdd dvdd hu_d[2] sky130_fd_sc_hd__buf_2
+xbhu3 code 0 0 dvdd dvdd hu_d[3] sky130_fd_sc_hd__buf_2
+xbhu4 code 0 0 dvdd dvdd hu_d[4] sky130_fd_sc_hd__buf_2
+xbhu5 code 0 0 dvdd dvdd hu_d[5] sky130_fd_sc_hd__buf_2
+xbhu6 code 0 0 dvdd dvdd hu_d[6] sky130_fd_sc_hd__buf_2
+xbhu7 code 0 0 dvdd dvdd hu_d[7] sky130_fd_sc_hd__buf_2
+xbhu8 code 0 0 dvdd dvdd hu_d[8] sky130_fd_sc_hd__buf_2
+xbhu9 code 0 0 dvdd dvdd hu_d[9] sky130_fd_sc_hd__buf_2
+xbhu10 code 0 0 dvdd dvdd hu_d[10] sky130_fd_sc_hd__buf_2
+xbhu11 code 0 0 dvdd dvdd hu_d[11] sky130_fd_sc_hd__buf_2
+xbhu12 code 0 0 dvdd dvdd hu_d[12] sky130_fd_sc_hd__buf_2
+xbhu13 code 0 0 dvdd dvdd hu_d[13] sky130_fd_sc_hd__buf_2
+xbhu14 code 0 0 dvdd dvdd hu_d[14] sky130_fd_sc_hd__buf_2
+xbhu15 code 0 0 dvdd dvdd hu_d[15] sky130_fd_sc_hd__buf_2
+xbhu16 code 0 0 dvdd dvdd hu_d[16] sky130_fd_sc_hd__buf_2
+xbhu17 code 0 0 dvdd dvdd hu_d[17] sky130_fd_sc_hd__buf_2
+xbhu18 code 0 0 dvdd dvdd hu_d[18] sky130_fd_sc_hd__buf_2
+xbhu19 code 0 0 dvdd dvdd hu_d[19] sky130_fd_sc_hd__buf_2
+xbhu20 code 0 0 dvdd dvdd hu_d[20] sky130_fd_sc_hd__buf_2
+xbhu21 code 0 0 dvdd dvdd hu_d[21] sky130_fd_sc_hd__buf_2
+xbhu22 code 0 0 dvdd dvdd hu_d[22] sky130_fd_sc_hd__buf_2
+xbhu23 code 0 0 dvdd dvdd hu_d[23] sky130_fd_sc_hd__buf_2
+xbhu24 code 0 0 dvdd dvdd hu_d[24] sky130_fd_sc_hd__buf_2
+xbhu25 code 0 0 dvdd dvdd hu_d[25] sky130_fd_sc_hd__buf_2
+xbhu26 code 0 0 dvdd dvdd hu_d[26] sky130_fd_sc_hd__buf_2
+xbhu27 code 0 0 dvdd dvdd hu_d[27] sky130_fd_sc_hd__buf_2
+xbhu28 code 0 0 dvdd dvdd hu_d[28] sky130_fd_sc_hd__buf_2
+xbhu29 code 0 0 dvdd dvdd hu_d[29] sky130_fd_sc_hd__buf_2
+xblsb0 code 0 0 dvdd dvdd lsb_d[0] sky130_fd_sc_hd__buf_2
+xblsb1 code 0 0 dvdd dvdd lsb_d[1] sky130_fd_sc_hd__buf_2
+xblsb2 code 0 0 dvdd dvdd lsb_d[2] sky130_fd_sc_hd__buf_2
+xblsb3 code 0 0 dvdd dvdd lsb_d[3] sky130_fd_sc_hd__buf_2
+xbtsel0 park0 0 0 dvdd dvdd tsel[0] sky130_fd_sc_hd__buf_2
+xbtsel1 park1 0 0 dvdd dvdd tsel[1] sky130_fd_sc_hd__buf_2
+xbtsel2 park2 0 0 dvdd dvdd tsel[2] sky130_fd_sc_hd__buf_2
+xbtsel3 park3 0 0 dvdd dvdd tsel[3] sky130_fd_sc_hd__buf_2
+xbtsel4 park4 0 0 dvdd dvdd tsel[4] sky130_fd_sc_hd__buf_2
+xbtsel5 park5 0 0 dvdd dvdd tsel[5] sky130_fd_sc_hd__buf_2
+xbtsel6 park6 0 0 dvdd dvdd tsel[6] sky130_fd_sc_hd__buf_2
+xbtsel7 park7 0 0 dvdd dvdd tsel[7] sky130_fd_sc_hd__buf_2
+xbtsel8 park8 0 0 dvdd dvdd tsel[8] sky130_fd_sc_hd__buf_2
+xbtsel9 park9 0 0 dvdd dvdd tsel[9] sky130_fd_sc_hd__buf_2
+xbtsel10 park10 0 0 dvdd dvdd tsel[10] sky130_fd_sc_hd__buf_2
+xbtsel11 park11 0 0 dvdd dvdd tsel[11] sky130_fd_sc_hd__buf_2
+xbtsel12 park12 0 0 dvdd dvdd tsel[12] sky130_fd_sc_hd__buf_2
+xbtsel13 park13 0 0 dvdd dvdd tsel[13] sky130_fd_sc_hd__buf_2
+xbtsel14 park14 0 0 dvdd dvdd tsel[14] sky130_fd_sc_hd__buf_2
+xbtsel15 park15 0 0 dvdd dvdd tsel[15] sky130_fd_sc_hd__buf_2
+xbtsel16 park16 0 0 dvdd dvdd tsel[16] sky130_fd_sc_hd__buf_2
+xbtsel17 park17 0 0 dvdd dvdd tsel[17] sky130_fd_sc_hd__buf_2
+xbtsel18 park18 0 0 dvdd dvdd tsel[18] sky130_fd_sc_hd__buf_2
+xbtsel19 park19 0 0 dvdd dvdd tsel[19] sky130_fd_sc_hd__buf_2
+xbtsel20 park20 0 0 dvdd dvdd tsel[20] sky130_fd_sc_hd__buf_2
+xbtsel21 park21 0 0 dvdd dvdd tsel[21] sky130_fd_sc_hd__buf_2
+xbtsel22 park22 0 0 dvdd dvdd tsel[22] sky130_fd_sc_hd__buf_2
+xbtsel23 park23 0 0 dvdd dvdd tsel[23] sky130_fd_sc_hd__buf_2
+xbtsel24 park24 0 0 dvdd dvdd tsel[24] sky130_fd_sc_hd__buf_2
+xbtsel25 park25 0 0 dvdd dvdd tsel[25] sky130_fd_sc_hd__buf_2
+xbtsel26 park26 0 0 dvdd dvdd tsel[26] sky130_fd_sc_hd__buf_2
+xbtsel27 park27 0 0 dvdd dvdd tsel[27] sky130_fd_sc_hd__buf_2
+xbtsel28 park28 0 0 dvdd dvdd tsel[28] sky130_fd_sc_hd__buf_2
+xbtsel29 park29 0 0 dvdd dvdd tsel[29] sky130_fd_sc_hd__buf_2
+xbosc_en test 0 0 dvdd dvdd osc_en sky130_fd_sc_hd__buf_2
+* the front end's input pin on the oscillator output
+xosc_load osc_clk 0 0 dvdd dvdd osc_sensed sky130_fd_sc_hd__buf_2
+
+* LATCH STATES
+* Every cell holds d = 1, so q is high and outp is on. With ck low the master follows d and the slave holds q.
+.nodeset v(xcore.xcell0.m)=1.6 v(xcore.xcell0.mb)=0 v(xcore.xcell0.sb)=0 v(xcore.xcell0.q)=1.6 v(xcore.xcell0.qb)=0
+.nodeset v(xcore.xcell1.m)=1.6 v(xcore.xcell1.mb)=0 v(xcore.xcell1.sb)=0 v(xcore.xcell1.q)=1.6 v(xcore.xcell1.qb)=0
+.nodeset v(xcore.xcell2.m)=1.6 v(xcore.xcell2.mb)=0 v(xcore.xcell2.sb)=0 v(xcore.xcell2.q)=1.6 v(xcore.xcell2.qb)=0
+.nodeset v(xcore.xcell3.m)=1.6 v(xcore.xcell3.mb)=0 v(xcore.xcell3.sb)=0 v(xcore.xcell3.q)=1.6 v(xcore.xcell3.qb)=0
+.nodeset v(xcore.xcell4.m)=1.6 v(xcore.xcell4.mb)=0 v(xcore.xcell4.sb)=0 v(xcore.xcell4.q)=1.6 v(xcore.xcell4.qb)=0
+.nodeset v(xcore.xcell5.m)=1.6 v(xcore.xcell5.mb)=0 v(xcore.xcell5.sb)=0 v(xcore.xcell5.q)=1.6 v(xcore.xcell5.qb)=0
+.nodeset v(xcore.xcell6.m)=1.6 v(xcore.xcell6.mb)=0 v(xcore.xcell6.sb)=0 v(xcore.xcell6.q)=1.6 v(xcore.xcell6.qb)=0
+.nodeset v(xcore.xcell7.m)=1.6 v(xcore.xcell7.mb)=0 v(xcore.xcell7.sb)=0 v(xcore.xcell7.q)=1.6 v(xcore.xcell7.qb)=0
+.nodeset v(xcore.xcell8.m)=1.6 v(xcore.xcell8.mb)=0 v(xcore.xcell8.sb)=0 v(xcore.xcell8.q)=1.6 v(xcore.xcell8.qb)=0
+.nodeset v(xcore.xcell9.m)=1.6 v(xcore.xcell9.mb)=0 v(xcore.xcell9.sb)=0 v(xcore.xcell9.q)=1.6 v(xcore.xcell9.qb)=0
+.nodeset v(xcore.xcell10.m)=1.6 v(xcore.xcell10.mb)=0 v(xcore.xcell10.sb)=0 v(xcore.xcell10.q)=1.6 v(xcore.xcell10.qb)=0
+.nodeset v(xcore.xcell11.m)=1.6 v(xcore.xcell11.mb)=0 v(xcore.xcell11.sb)=0 v(xcore.xcell11.q)=1.6 v(xcore.xcell11.qb)=0
+.nodeset v(xcore.xcell12.m)=1.6 v(xcore.xcell12.mb)=0 v(xcore.xcell12.sb)=0 v(xcore.xcell12.q)=1.6 v(xcore.xcell12.qb)=0
+.nodeset v(xcore.xcell13.m)=1.6 v(xcore.xcell13.mb)=0 v(xcore.xcell13.sb)=0 v(xcore.xcell13.q)=1.6 v(xcore.xcell13.qb)=0
+.nodeset v(xcore.xcell14.m)=1.6 v(xcore.xcell14.mb)=0 v(xcore.xcell14.sb)=0 v(xcore.xcell14.q)=1.6 v(xcore.xcell14.qb)=0
+.nodeset v(xcore.xcell15.m)=1.6 v(xcore.xcell15.mb)=0 v(xcore.xcell15.sb)=0 v(xcore.xcell15.q)=1.6 v(xcore.xcell15.qb)=0
+.nodeset v(xcore.xcell16.m)=1.6 v(xcore.xcell16.mb)=0 v(xcore.xcell16.sb)=0 v(xcore.xcell16.q)=1.6 v(xcore.xcell16.qb)=0
+.nodeset v(xcore.xcell17.m)=1.6 v(xcore.xcell17.mb)=0 v(xcore.xcell17.sb)=0 v(xcore.xcell17.q)=1.6 v(xcore.xcell17.qb)=0
+.nodeset v(xcore.xcell18.m)=1.6 v(xcore.xcell18.mb)=0 v(xcore.xcell18.sb)=0 v(xcore.xcell18.q)=1.6 v(xcore.xcell18.qb)=0
+.nodeset v(xcore.xcell19.m)=1.6 v(xcore.xcell19.mb)=0 v(xcore.xcell19.sb)=0 v(xcore.xcell19.q)=1.6 v(xcore.xcell19.qb)=0
+.nodeset v(xcore.xcell20.m)=1.6 v(xcore.xcell20.mb)=0 v(xcore.xcell20.sb)=0 v(xcore.xcell20.q)=1.6 v(xcore.xcell20.qb)=0
+.nodeset v(xcore.xcell21.m)=1.6 v(xcore.xcell21.mb)=0 v(xcore.xcell21.sb)=0 v(xcore.xcell21.q)=1.6 v(xcore.xcell21.qb)=0
+.nodeset v(xcore.xcell22.m)=1.6 v(xcore.xcell22.mb)=0 v(xcore.xcell22.sb)=0 v(xcore.xcell22.q)=1.6 v(xcore.xcell22.qb)=0
+.nodeset v(xcore.xcell23.m)=1.6 v(xcore.xcell23.mb)=0 v(xcore.xcell23.sb)=0 v(xcore.xcell23.q)=1.6 v(xcore.xcell23.qb)=0
+.nodeset v(xcore.xcell24.m)=1.6 v(xcore.xcell24.mb)=0 v(xcore.xcell24.sb)=0 v(xcore.xcell24.q)=1.6 v(xcore.xcell24.qb)=0
+.nodeset v(xcore.xcell25.m)=1.6 v(xcore.xcell25.mb)=0 v(xcore.xcell25.sb)=0 v(xcore.xcell25.q)=1.6 v(xcore.xcell25.qb)=0
+.nodeset v(xcore.xcell26.m)=1.6 v(xcore.xcell26.mb)=0 v(xcore.xcell26.sb)=0 v(xcore.xcell26.q)=1.6 v(xcore.xcell26.qb)=0
+.nodeset v(xcore.xcell27.m)=1.6 v(xcore.xcell27.mb)=0 v(xcore.xcell27.sb)=0 v(xcore.xcell27.q)=1.6 v(xcore.xcell27.qb)=0
+.nodeset v(xcore.xcell28.m)=1.6 v(xcore.xcell28.mb)=0 v(xcore.xcell28.sb)=0 v(xcore.xcell28.q)=1.6 v(xcore.xcell28.qb)=0
+.nodeset v(xcore.xcell29.m)=1.6 v(xcore.xcell29.mb)=0 v(xcore.xcell29.sb)=0 v(xcore.xcell29.q)=1.6 v(xcore.xcell29.qb)=0
+.nodeset v(xcore.xlsb0.m)=1.6 v(xcore.xlsb0.mb)=0 v(xcore.xlsb0.sb)=0 v(xcore.xlsb0.q)=1.6 v(xcore.xlsb0.qb)=0
+.nodeset v(xcore.xlsb1.m)=1.6 v(xcore.xlsb1.mb)=0 v(xcore.xlsb1.sb)=0 v(xcore.xlsb1.q)=1.6 v(xcore.xlsb1.qb)=0
+.nodeset v(xcore.xlsb2.m)=1.6 v(xcore.xlsb2.mb)=0 v(xcore.xlsb2.sb)=0 v(xcore.xlsb2.q)=1.6 v(xcore.xlsb2.qb)=0
+.nodeset v(xcore.xlsb3.m)=1.6 v(xcore.xlsb3.mb)=0 v(xcore.xlsb3.sb)=0 v(xcore.xlsb3.q)=1.6 v(xcore.xlsb3.qb)=0
+* ring nodes near their trip point, a start from which the oscillator alone converges
+.nodeset v(xcore.xosc.n[1])=0.9 v(xcore.xosc.n[2])=0.9 v(xcore.xosc.n[3])=0.9 v(xcore.xosc.n[4])=0.9 v(xcore.xosc.n[5])=0.9
+
+* The shift is read to 0.01%, so currents must balance well below that.
+* The whole core never converges by plain Newton from the nodesets, so each op goes to gmin stepping at once.
+.options klu reltol=1e-5 noopiter
+
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* test switches, then the outp and outn switches, of every half-unit
-save outp outn xcore.osc xcore.t[0] xcore.t[29] xcore.xcell0.gp xcore.xcell0.gn
-save @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell2.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell3.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell4.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell5.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell6.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell7.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell8.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell9.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell10.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell11.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell12.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell13.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell14.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell15.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell16.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell17.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell18.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell19.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell20.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell21.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell22.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell23.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell24.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell25.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell26.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell27.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell28.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell29.xmt.msky130_fd_pr__nfet_01v8[id]
-save @m.xcore.xcell0.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell1.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell2.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell3.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell4.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell5.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell6.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell7.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell8.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell9.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell10.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell11.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell12.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell13.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell14.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell15.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell16.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell17.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell18.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell19.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell20.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell21.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell22.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell23.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell24.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell25.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell26.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell1.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell2.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell3.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell4.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell5.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell6.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell7.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell8.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell9.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell10.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell11.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell12.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell13.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell14.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell15.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell16.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell17.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell18.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell19.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell20.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell21.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell22.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell23.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell24.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell25.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell26.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n 800n
-wrdata wave.txt v(outp) v(outn) v(xcore.osc) v("xcore.t[0]") v("xcore.t[29]") v(xcore.xcell0.gp) v(xcore.xcell0.gn)
-+ @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell2.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell3.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell4.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell5.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell6.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell7.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell8.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell9.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell10.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell11.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell12.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell13.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell14.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell15.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell16.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell17.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell18.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell19.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell20.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell21.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell22.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell23.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell24.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell25.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell26.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell27.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell28.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell29.xmt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xcell0.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell1.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell2.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell3.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell4.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell5.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell6.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell7.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell8.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell9.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell10.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell11.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell12.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell13.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell14.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell15.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell16.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell17.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell18.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell19.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell20.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell21.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell22.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell23.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell24.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell25.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell26.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell1.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell2.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell3.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell4.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell5.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell6.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell7.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell8.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell9.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell10.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell11.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell12.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell13.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell14.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell15.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell16.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell17.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell18.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell19.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell20.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell21.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell22.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell23.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell24.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell25.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell26.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* SAVED VECTORS
+save xcore.osc xcore.vbp xcore.vbc xcore.t[0] xcore.t[1] xcore.t[2] xcore.t[3] xcore.t[4] xcore.t[5] xcore.t[6]
+save xcore.t[7] xcore.t[8] xcore.t[9] xcore.t[10] xcore.t[11] xcore.t[12] xcore.t[13] xcore.t[14] xcore.t[15] xcore.t[16]
+save xcore.t[17] xcore.t[18] xcore.t[19] xcore.t[20] xcore.t[21] xcore.t[22] xcore.t[23] xcore.t[24] xcore.t[25] xcore.t[26]
+save xcore.t[27] xcore.t[28] xcore.t[29] xcore.xcell0.gp xcore.xcell0.gn xcore.xcell1.gp xcore.xcell1.gn xcore.xcell2.gp xcore.xcell2.gn xcore.xcell3.gp
+save xcore.xcell3.gn xcore.xcell4.gp xcore.xcell4.gn xcore.xcell5.gp xcore.xcell5.gn xcore.xcell6.gp xcore.xcell6.gn xcore.xcell7.gp xcore.xcell7.gn xcore.xcell8.gp
+save xcore.xcell8.gn xcore.xcell9.gp xcore.xcell9.gn xcore.xcell10.gp xcore.xcell10.gn xcore.xcell11.gp xcore.xcell11.gn xcore.xcell12.gp xcore.xcell12.gn xcore.xcell13.gp
+save xcore.xcell13.gn xcore.xcell14.gp xcore.xcell14.gn xcore.xcell15.gp xcore.xcell15.gn xcore.xcell16.gp xcore.xcell16.gn xcore.xcell17.gp xcore.xcell17.gn xcore.xcell18.gp
+save xcore.xcell18.gn xcore.xcell19.gp xcore.xcell19.gn xcore.xcell20.gp xcore.xcell20.gn xcore.xcell21.gp xcore.xcell21.gn xcore.xcell22.gp xcore.xcell22.gn xcore.xcell23.gp
+save xcore.xcell23.gn xcore.xcell24.gp xcore.xcell24.gn xcore.xcell25.gp xcore.xcell25.gn xcore.xcell26.gp xcore.xcell26.gn xcore.xcell27.gp xcore.xcell27.gn xcore.xcell28.gp
+save xcore.xcell28.gn xcore.xcell29.gp xcore.xcell29.gn xcore.xlsb0.gp xcore.xlsb0.gn xcore.xlsb1.gp xcore.xlsb1.gn xcore.xlsb2.gp xcore.xlsb2.gn xcore.xlsb3.gp
+save xcore.xlsb3.gn
+save @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell0.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell1.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell2.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell2.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell2.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell3.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell3.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell3.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell4.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell4.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell4.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell5.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell5.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell5.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell6.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell6.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell6.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell7.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell7.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell7.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell8.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell8.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell8.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell9.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell9.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell9.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell10.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell10.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell10.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell11.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell11.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell11.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell12.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell12.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell12.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell13.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell13.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell13.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell14.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell14.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell14.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell15.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell15.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell15.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell16.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell16.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell16.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell17.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell17.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell17.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell18.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell18.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell18.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell19.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell19.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell19.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell20.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell20.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell20.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell21.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell21.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell21.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell22.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell22.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell22.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell23.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell23.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell23.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell24.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell24.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell24.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell25.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell25.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell25.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell26.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell26.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell26.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell27.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell27.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell28.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell28.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xcell29.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell29.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xcore.xarray.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc6.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc7.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc7.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc9.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc9.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc10.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc10.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc11.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc12.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc12.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc13.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc13.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc14.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc16.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc16.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc17.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc18.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc18.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc19.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc20.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc21.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc22.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc22.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc23.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc23.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc24.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc24.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc25.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc25.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc26.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc26.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xarray.xmc27.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc27.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc28.msky130_fd_pr__pfet_01v8_lvt[vds]
+save @m.xcore.xarray.xmc28.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc29.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc29.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* NORMAL MODE
+op
+echo "plot $curplot" > normal.txt
+print all >> normal.txt
+
+* EACH HALF-UNIT PARKED
+* osc_en high gates the latch clock off, as in the core. Every op starts afresh from the nodesets.
+let supply = @vdvdd[dc]
+set supply = "$&supply"
+alter vtest dc = $supply
+foreach half 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
+  alter vtsel$half dc = $supply
+  op
+  echo "plot $curplot" > park$half
+  print all >> park$half
+  alter vtsel$half dc = 0
+end
 .endc
 .end

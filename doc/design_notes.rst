@@ -11,18 +11,38 @@ Source array and bias
   pfet_01v8_lvt with its body at vdd.
 - **Low output resistance in the first cut.** With a 2/0.5 cascode and the source
   at only 0.30 V of Vsd at ss_cold, the 0.1% drop point of a half-unit was at a tail
-  of 0.56 V (about 3 Mohm). The bias now leaves 0.43 V across the source (MTOP 1/1)
-  and the cascode is 6/1.5, which puts the 0.1% point at 0.986 V at ss_cold.
+  of 0.56 V (about 3 Mohm). The bias now leaves 0.42 V across the source (MTOP 1/1),
+  and each half-unit's shared cascode is 48/1.5, which puts the 0.1% point at 0.993 V
+  at ss_cold and the output resistance at 22 Mohm.
 - **Cascode margin at ss_cold.** At a 0.97 V tail the cascode is 0.086 V above Vdsat,
   short of the 0.10 V budget. Moving drop from the cascode to the source lowers the
   0.1% point, so this balance is kept, and test mode sits lower on the tail.
 - **Device parameters under bracketed names.** ngspice finds no device for
-  ``@m.xarray.xh0[0]...`` probes. The array block deck reads Vdsat from a probe atom
-  on the same vbp and vbc instead.
+  ``@m.xarray.xh0[0]...`` probes. The array block deck reads Vdsat from the cascode
+  ``xarray.xmc1``, whose name has no brackets.
 - **A parameter named after a function.** A deck parameter ``ln`` shadowed ln() and
   broke the kit model. Parameters are not named after functions.
 - **iref and vbp are one node.** Two ports can't share a net, so a metal link
   (res_generic_m1, well under 1 ohm) joins them.
+- **One cascode a cell.** A 6/1.5 cascode beside every 0.84/0.84 atom made the
+  matched area about 13 times that of the sources. Each half-unit and binary cell now
+  has one cascode (48/1.5 for a half-unit, nf = 4), placed in a block of 6 by 6 slots
+  outside the matrix, and the drawn array is 9,450 um2.
+- **Series resistance in the schematic only.** The extracted array gave 1.0092 mA at
+  tt against 0.9997 mA on the schematic. xschem's symbol sets nrd and nrs to 0.29/W,
+  Magic writes none, and the kit then takes 0.14/W, which the pfet's diffusion turns
+  into 1% of current. Atoms and cascodes now state 0.14/W, and both views give
+  0.9997 mA.
+- **Dummy gates.** The first LVS found one merged pfet more in the layout. The
+  schematic's dummies had their gates on vdd, while the drawn ones share the row's
+  vbp rail. The schematic's dummies now sit on vbp.
+- **Contact and via overlaps.** The first draw had 7,760 errors in Magic's full rules,
+  because the li straps were exactly a contact wide (li.5) and the metal2 tracks were
+  narrower than via1 and via2 (met2.5, via2.4a). The straps are 0.33 um, and every via
+  has a metal2 pad.
+- **Tail wiring lost with the schematic's loads.** The extraction covers only the 6 to
+  15 fF of wiring inside the array. The route from the array to the cell row (about
+  22 fF a tail) is now a kit MIM capacitor on each tail in ``ronsel_core``.
 
 Latch and switch cell
 ---------------------
@@ -58,8 +78,44 @@ Latch and switch cell
   3. ck pull-downs W = 1, cross nMOS W = 2 to hold the on gate at vss: 6.28, with a
      gate dip of 11 mV and a 3.6 mV output glitch. This cut is kept.
 
-  The row stays pending. A shorter high phase of the latch clock, which would move the
-  glitch ahead of the 5 ns mark, is the next thing to try.
+  The row was closed by the cell below.
+
+- **Clocked devices off the switch gates.** A full-swing master-slave flip-flop now
+  takes d on the rising edge of ck, and its static outputs q and qb drive nMOS
+  pull-downs on gp and gn. Cross-coupled lvt pMOS pull each gate up from the rail
+  only after the other has fallen, so the cross-point stays low. The largest
+  excursion after the fall of ck is 0.06 LSB, and settle reads 2.46, 3.23 and
+  2.12 ns at tt, ss_cold and ff_hot on the schematics.
+- **Weak per-cell rail.** The 5.5 uA replica into 200 fF recovered with a time
+  constant near 10 ns, so the off level at an edge moved with the cell's recent data.
+  Each cell now has a native follower (nfet_03v3_nvt, mult 4) into 400 fF with a
+  1 uA replica stack, and the rail at every rising edge of ck is within 3.5 mV of
+  static for the patterns 0101, 0011 and 0111 at every corner (5.1 mV in the 1 LSB
+  cell).
+- **Native replica in triode.** The nvt threshold is negative at tt and ff_hot, so
+  the replica diode runs with almost no voltage across it and the follower takes more
+  current than its width ratio. It is kept, because the off level stays 0.54 V above
+  the tail at ff_hot and a cell idles at 7.1 uA at tt and 14 uA at ff_hot.
+- **First follower too costly.** With mult 8 a cell idled at 25 uW at tt. Mult 4
+  gives 14 uW with the same edge deviation.
+- **No subcircuit parameters from xschem.** With ``top_is_subckt`` the netlister
+  writes no parameters on the ``.subckt`` line. The binary cells use a 1 LSB cell
+  (ronsel_latch_lsb) scaled with the instance multiplier to 2 and 4 LSB, and the
+  8 LSB cell is the half-unit's.
+- **A cell nodeset overrides the bench's.** A subcircuit's nodeset is expanded at its
+  instance line, and ngspice keeps the last one given for a node. The cell carries
+  none, and benches that need a state set q and qb themselves.
+- **Overshoot near 3 ns at ss_cold.** The old rail sagged from 0.983 to 0.891 V after
+  an edge, so the off-going gate rose slowly (0.85 V only 2.5 ns after clk). While it
+  rose, its gate-to-tail charge left through the newly-on switch, which carried up to
+  2.0 uA more than its final current at 1.75 to 2.0 ns, in every cell at once. That
+  charge arrived after the output RC had nearly settled and showed as +1.10 and
+  -1.58 LSB near 3 ns. vbc moved at most 2.2 mV, so the bias was not the cause. In
+  the new cell the off gate reaches 0.90 V 2.0 ns after clk, and the same charge
+  returns inside the main transition.
+- **Control-language traps.** ``$cell.rail`` is read as one variable name, so each
+  rail is copied to a plain vector first. Bracketed core nets such as ``t[29]``
+  cannot be saved, so switch currents are probed with ``@m...[id]``.
 
 Oscillator and load
 -------------------
@@ -130,10 +186,18 @@ Simulation time
   is only noted, so nothing fails under such a row. The rows were removed, and the
   model's pending entry names them.
 
-- **The whole-circuit operating point takes about two minutes.** ngspice needs
-  dynamic gmin stepping for the 34 bistable cells, and each whole-circuit run pays it
-  once. Starting without an operating point (``uic``) left the bias unsettled after
-  100 ns, so the operating point is kept.
+- **The set-up, not the operating point, is the cost.** The operating point was
+  blamed for about two minutes of each whole-circuit run. Timed on an idle machine,
+  a whole-circuit deck spends 83 to 89 s building its devices and 4 to 8 s on the
+  operating point, with or without gmin stepping, at tt and ss_cold. Fewer decks is
+  what saves time.
+- **The count deck ran past its last count.** Its stop time allowed 100 cycles a
+  count beyond the gate, where a count takes 22, so 1.5 us of the 4 us run followed
+  the last count. The stop now allows 24 cycles.
+- **The table's bias still moves.** 100 ns after a 6% step of the reference the
+  parked current was still rising by 0.3%. Each table point pairs the frequency with
+  the current read over the same window, so the point stays on the oscillator's curve,
+  and the recorded run at a gate of 2^9 uses 300 ns steps.
 - **Time step.** The KLU solver with a print step of 1 ns runs the whole circuit at
   about 0.35 s of CPU a simulated ns at tt, against 5 s with the default solver and
   reltol=1e-4.

@@ -153,3 +153,137 @@ without simulation.
      - The model must draw paired tt and corner errors from the same seeds, sort on the
        tt member and take INL on the corner member.
      - The model is pending; the rule stands in its pending row.
+
+Review of the first landed circuit
+----------------------------------
+
+The first landed circuit was read as netlists and waveforms, through single bench runs
+and one timed clean-clone run. Each fault below was shown in a waveform, a netlist or
+that run, and the plan was fixed before the work that answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The fall of ck, 5.4 ns after a full-scale step, left the slave's clocked
+       pull-down charge on all 34 on-gates at once, so the output took a 2.2 LSB
+       doublet and settle read 6.28 ns at tt.
+     - breaks settle
+     - No clocked device touches a switch gate. A full-swing flip-flop drives a
+       static low-swing cross-coupled stage.
+     - ``settle`` at every corner, which prints the largest excursion after the fall
+       of ck.
+   * - L2
+     - Each cell's slave rail recovered from an edge in about 40 ns, so the off level
+       at an edge moved with the cell's recent data by 60 to 90 mV, and the rails drew
+       19% of the full scale.
+     - eats settle and dynamic linearity
+     - The rail at each rising edge stays within 10 mV of its static value for any
+       data history.
+     - The latch rail decks ``benches/blocks/ronsel_latch_rail_*.sp`` with the patterns
+       0101, 0011 and 0111 at tt, ss_cold and ff_hot.
+   * - L3
+     - The testmode bench read each park 12 to 19 ns after selection, before the osc
+       bus had settled and inside a window that aliased the oscillator's ripple, and
+       reported 2.2% where the settled shift is about 0.03%.
+     - holds test_saturation open
+     - The bench takes operating points of the whole core with every latch's state
+       set. A recorded transient park at ss_cold shows that the two agree.
+     - ``testmode`` on two seeds at every corner; ``make park-record``.
+   * - L4
+     - A clean-clone run took 83 minutes and 536 CPU minutes on 8 cores, and the work
+       still to come would pass CI's 120 minutes.
+     - blocks every later landing
+     - A CPU budget for each bench, one ngspice run at a time in each worker, and
+       each run only as long as its figure needs.
+     - The whole ``.ci/run``, timed bench by bench in the README.
+   * - L5
+     - The binary cells used the half-unit's switches, so the 1 and 2 LSB cells had
+       switches 8 to 16 times wider than their current needs.
+     - eats settle
+     - Binary cells with switch and driver widths scaled to their current.
+     - ``settle`` and ``convert`` at every corner.
+   * - L6
+     - The oscillator ran at 31 to 32 MHz at ss_cold, within 3 to 7% of clk/3.
+     - eats osc_gain and the sorting
+     - The nominal frequency stays at least 10% away from 33.3 and 50 MHz at every
+       corner.
+     - ``osc`` prints the nominal frequency at every corner.
+   * - L7
+     - Every atom carried its own cascode, which would make the matched matrix about
+       13 times the area of the sources and added 221 devices to every whole-circuit run.
+     - eats dnl_sorted after layout, and CI time
+     - One cascode per half-unit and per binary cell, in a block beside the matrix.
+     - The drawn array (DRC, LVS, extraction) and ``dnl`` on its extracted netlist.
+   * - L8
+     - No row held the full-scale current, so a bias mirror wrong by two passed every
+       row.
+     - breaks the product unseen
+     - A row of the array's own configuration holds the full scale to 1 mA +/- 5% at
+       every corner. convert and ramp refuse a falling output.
+     - ``fullscale`` in ``signoff/ronsel_array.toml``.
+   * - L9
+     - The bias takes about 160 ns to settle at power-up at ss_cold, and a cell
+       released from test mode holds no defined state until the next edge of ck.
+     - minor
+     - The datasheet states the power-up time and that the first sample after test
+       mode is not valid.
+     - The datasheet, which is not written yet (``datasheet`` in ``signoff/pending``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L10
+     - The first CPU budget matched an idle machine. At the loaded rate, count, dnl
+       and ramp alone came to 463 CPU minutes against a budget of 240.
+     - eats CI time
+     - Budgets from the loaded rate. count runs one deck at a gate of 2^6, dnl takes
+       its unsorted figure from the same deck's operating point, and testmode takes
+       operating points.
+     - The whole run, bench by bench, in the README.
+   * - L11
+     - Run one after another, the count bench's three decks would pass the bench's
+       time limit and CI's 120 minutes.
+     - breaks count_check
+     - One deck with the table and both counts at 2^6. The guard against a wrong path
+       gain moves to a unit test against counts recorded at 2^9.
+     - ``count_check``; ``tests/test_count_record.py`` against ``make count-record``.
+   * - L12
+     - Parking all 30 half-units in a transient until each settles costs over an hour
+       a run.
+     - eats CI time
+     - testmode takes operating points, and one settled transient park is a recorded
+       ``make`` run.
+     - ``test_saturation``; ``make park-record``.
+   * - L13
+     - ngspice draws mismatch in device order, so a model fed from a deck of the array
+       alone gets other atom errors than the whole-circuit deck it is compared with.
+     - breaks model_agreement
+     - The agreement bench probes the half-unit and binary currents at the operating
+       point of the same whole-circuit deck, and the model pairs tt and corner draws in
+       decks of the same device order.
+     - ``model_agreement`` and ``inl_p90_sorted``, both still pending with the model.
+   * - L14
+     - All 256 codes on transistors cost about 44 CPU minutes a seed, and an off level
+       0.1 V above the tail was stated where 0.35 V is needed at ff_hot.
+     - eats CI time; minor
+     - CI compares the model at the 15 unit transitions and the first segment's
+       binary transitions, a recorded ``make`` run compares all 255, and the off-level
+       rule reads 0.35 V at ff_hot.
+     - ``model_agreement`` (pending with the model); the latch's off level in the
+       latch rail decks.

@@ -3,7 +3,7 @@
 import subprocess
 from pathlib import Path
 
-from ronsel.benches.common import ROOT, Run, core_deck, half_unit_currents, oscillator_table
+from ronsel.benches.common import CELLS, ROOT, Run, core_deck, half_unit_currents, oscillator_table
 from ronsel.countpath import counts
 from ronsel.measure import settled_levels
 from ronsel.sorting import map_hex, sort_half_units
@@ -11,7 +11,6 @@ from ronsel.waves import read_events, read_wave
 
 SEED = 1
 GATE_LOG2 = 8
-CELLS = ["ronsel_array", "ronsel_bias", "ronsel_latch", "ronsel_osc", "ronsel_load"]
 
 
 def main():

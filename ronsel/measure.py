@@ -1,4 +1,4 @@
-"""Figures taken from bench waves: settled levels, endpoint-line error, DNL, settling time, count error and current shift."""
+"""Figures taken from bench waves: settled levels, endpoint-line error, DNL, settling time, excursion, count error and current shift."""
 
 import numpy as np
 
@@ -55,6 +55,20 @@ def unit_dnl(levels):
     return [(found[16 * unit] - found[16 * unit - 1]) / step - 1 for unit in range(1, 16)]
 
 
+def unit_dnl_from_currents(half_units, binary, positions):
+    """DNL in LSB at the 15 unit transitions from static currents, half-unit h switched by thermometer bit positions[h]."""
+    if len(half_units) != 30 or len(binary) != 4 or len(positions) != 30:
+        raise BenchDataError(f"need 30 half-unit currents, 4 binary currents and 30 positions, got {len(half_units)}, {len(binary)} and {len(positions)}")
+    currents = np.asarray(list(half_units) + list(binary), dtype=float)
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise BenchDataError("every cell current must be a positive number")
+    if sorted(positions) != sorted(list(range(15)) * 2):
+        raise BenchDataError("every position 0 to 14 must hold exactly two half-units")
+    units = [sum(current for current, position in zip(half_units, positions) if position == unit) for unit in range(15)]
+    lsb = currents.sum() / 255
+    return [(units[unit - 1] - sum(binary)) / lsb - 1 for unit in range(1, 16)]
+
+
 def settling_time(time, differential, start, stop, band):
     """Time from start to the last exit from final value +/- band, where the final value is the mean of the last 0.5 ns before stop."""
     if not time[0] <= start < stop <= time[-1]:
@@ -73,6 +87,26 @@ def settling_time(time, differential, start, stop, band):
     v0, v1 = abs(values[last] - final), abs(values[last + 1] - final)
     crossing = t0 + (v0 - band) / (v0 - v1) * (t1 - t0) if v0 != v1 else t1
     return crossing - start
+
+
+def largest_excursion(time, differential, start, stop, step):
+    """Signed excursion of largest size from the final value between start and stop, in units of step.
+
+    The final value is taken as in settling_time, the mean of the last 0.5 ns before stop.
+    """
+    if not step > 0:
+        raise BenchDataError(f"step size {step:.4g} V is not positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchDataError(f"excursion window {start:.4g} to {stop:.4g} s lies outside the wave")
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], differential[inside]
+    tail = values[times >= stop - 0.5e-9]
+    if len(values) < 2 or len(tail) == 0:
+        raise BenchDataError(f"excursion window {start:.4g} to {stop:.4g} s holds too few points")
+    if not np.all(np.isfinite(values)):
+        raise BenchDataError("the output holds a value that is not a number inside the excursion window")
+    deviation = values - float(np.mean(tail))
+    return float(deviation[np.argmax(np.abs(deviation))]) / step
 
 
 def count_error(measured, predicted):
@@ -94,3 +128,23 @@ def current_shift(normal, test):
             raise BenchDataError(f"half-unit {index} carries {before:.4g} A in normal mode")
         shifts.append((abs(after - before) / before * 100, index))
     return max(shifts)
+
+
+def period_mean(time, values, clock, level, start, stop):
+    """Mean of values over the whole clock periods inside [start, stop], from the first to the last rising crossing of level."""
+    time, values, clock = (np.asarray(array, dtype=float) for array in (time, values, clock))
+    if not len(time) == len(values) == len(clock) or len(time) < 2:
+        raise BenchDataError(f"time, values and clock differ in length ({len(time)}, {len(values)}, {len(clock)})")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.isfinite(clock))):
+        raise BenchDataError("the wave holds a value that is not a finite number")
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchDataError(f"window {start:.4g} to {stop:.4g} s lies outside the wave")
+    rising = np.nonzero((clock[:-1] < level) & (clock[1:] >= level))[0]
+    edges = time[rising] + (level - clock[rising]) / (clock[rising + 1] - clock[rising]) * (time[rising + 1] - time[rising])
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise BenchDataError(f"only {len(edges)} rising clock edges between {start:.4g} and {stop:.4g} s, need 3")
+    inside = (time > edges[0]) & (time < edges[-1])
+    span = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    samples = np.interp(span, time, values)
+    return float(np.trapezoid(samples, span) / (edges[-1] - edges[0])), len(edges) - 1

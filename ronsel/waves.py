@@ -70,7 +70,6 @@ class Events:
     parks: list        # (time in s, selection)
     map_error: int
     ended: float
-    identity_from: float = None  # time from which a dnl run drives the identity map
 
 
 def read_events(path):
@@ -97,8 +96,6 @@ def read_events(path):
                 found.parks.append((float(words[1]) * 1e-9, int(words[2])))
             elif kind == "map_error":
                 found.map_error = int(words[1])
-            elif kind == "identity":
-                found.identity_from = float(words[1]) * 1e-9
             elif kind == "end":
                 found.ended = float(words[1]) * 1e-9
             elif kind != "bench":

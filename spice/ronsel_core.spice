@@ -12,6 +12,42 @@ xarray vdd vbp vbc
 + b[3] b[2] b[1] b[0]
 + ronsel_array
 
+* tail routing from the array to the cell row, about 22 fF a tail
+xtwire0 t[0] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire1 t[1] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire2 t[2] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire3 t[3] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire4 t[4] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire5 t[5] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire6 t[6] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire7 t[7] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire8 t[8] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire9 t[9] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire10 t[10] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire11 t[11] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire12 t[12] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire13 t[13] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire14 t[14] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire15 t[15] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire16 t[16] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire17 t[17] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire18 t[18] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire19 t[19] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire20 t[20] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire21 t[21] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire22 t[22] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire23 t[23] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire24 t[24] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire25 t[25] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire26 t[26] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire27 t[27] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire28 t[28] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xtwire29 t[29] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xbwire0 b[0] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xbwire1 b[1] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xbwire2 b[2] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+xbwire3 b[3] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+
 * LATCH CLOCK
 * The latch clock stops while the oscillator runs, so that 34 switching latches cannot pull it.
 xrun osc_en vss vss vdd vdd run sky130_fd_sc_hd__inv_1
@@ -56,9 +92,10 @@ xcell29 vdd vss ck_b hu_d[29] tsel[29] t[29] outp outn osc ronsel_latch
 
 * BINARY CELLS
 * Their test switches are shorted out, tail to tail, so that they add no leakage to the osc bus.
-xlsb0 vdd vss ck_b lsb_d[0] vss b[0] outp outn b[0] ronsel_latch
-xlsb1 vdd vss ck_b lsb_d[1] vss b[1] outp outn b[1] ronsel_latch
-xlsb2 vdd vss ck_b lsb_d[2] vss b[2] outp outn b[2] ronsel_latch
+* ronsel_latch_lsb is sized for 1 LSB and m scales it to 2 and 4 LSB, so every switch runs at the half-unit's current density.
+xlsb0 vdd vss ck_b lsb_d[0] vss b[0] outp outn b[0] ronsel_latch_lsb
+xlsb1 vdd vss ck_b lsb_d[1] vss b[1] outp outn b[1] ronsel_latch_lsb m=2
+xlsb2 vdd vss ck_b lsb_d[2] vss b[2] outp outn b[2] ronsel_latch_lsb m=4
 xlsb3 vdd vss ck_b lsb_d[3] vss b[3] outp outn b[3] ronsel_latch
 
 * TEST PATH

@@ -1,4 +1,4 @@
-"""The count path against transistor counts recorded from the count bench at tt on two seeds."""
+"""The count path against transistor counts recorded at a gate of 2^9 on two seeds (make count-record)."""
 
 import json
 
@@ -7,7 +7,7 @@ import pytest
 from ronsel.countpath import Oscillator, count
 
 RECORD = json.load(open("tests/cases/count_record.json"))
-GATE_LOG2 = 2
+SAMPLES = range(len(RECORD["samples"]))
 
 
 def predicted(sample, gain_scale=1.0):
@@ -17,7 +17,7 @@ def predicted(sample, gain_scale=1.0):
     for run in sample["runs"]:
         frequency = centre + (oscillator.frequency(run["current"]) - centre) * gain_scale
         phase = ((run["gate_open"] - run["edge_before"]) * frequency) % 1.0
-        counts.append(count(frequency, GATE_LOG2, phase))
+        counts.append(count(frequency, sample["gate_log2"], phase))
     return counts
 
 
@@ -27,18 +27,24 @@ def difference_error(sample, gain_scale=1.0):
     return abs((measured[0] - measured[1]) - (expected[0] - expected[1]))
 
 
-@pytest.mark.parametrize("index", [0, 1])
-def test_path_difference_matches_the_transistors(index):
-    assert difference_error(RECORD["samples"][index]) <= 2
+def test_record_holds_two_seeds_at_the_long_gate():
+    assert len(RECORD["samples"]) == 2
+    assert all(sample["gate_log2"] == 3 for sample in RECORD["samples"])
 
 
-# Listed miss: seed 1's two half-units differ by only 5 counts, so half the gain misses
-# their difference by 2 counts, which the 2-count limit still allows.
-@pytest.mark.parametrize("index", [pytest.param(0, marks=pytest.mark.xfail(reason="seed 1: halved gain misses the difference by exactly 2 counts", strict=True)), 1])
+@pytest.mark.parametrize("index", SAMPLES)
+def test_path_matches_the_transistors(index):
+    sample = RECORD["samples"][index]
+    errors = [abs(run["measured"] - value) for run, value in zip(sample["runs"], predicted(sample))]
+    assert max(errors) <= 2
+    assert difference_error(sample) <= 2
+
+
+@pytest.mark.parametrize("index", SAMPLES)
 def test_halved_gain_misses_the_transistors(index):
     assert difference_error(RECORD["samples"][index], gain_scale=0.5) > 2
 
 
-@pytest.mark.parametrize("index", [0, 1])
+@pytest.mark.parametrize("index", SAMPLES)
 def test_doubled_gain_misses_the_transistors(index):
     assert difference_error(RECORD["samples"][index], gain_scale=2.0) > 2

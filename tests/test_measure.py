@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ronsel.measure import (count_error, current_shift, endpoint_error, settled_levels, settling_time,
-                            unit_dnl)
+from ronsel.measure import (count_error, current_shift, endpoint_error, largest_excursion, settled_levels, settling_time,
+                            unit_dnl, unit_dnl_from_currents)
 from ronsel.waves import BenchDataError, Wave, read_events, read_wave
 
 LSB = 0.5 / 255
@@ -94,6 +94,55 @@ def test_settling_time_refuses_a_window_outside_the_wave():
         settling_time(time, value, 2e-9, 30e-9, 0.001)
 
 
+def glitch_wave(pulses, points=20001):
+    """A settled level of 0.25 V from 0 to 20 ns with Gaussian pulses of (centre, height in LSB)."""
+    time = np.linspace(0, 20e-9, points)
+    value = np.full_like(time, 0.25)
+    for centre, height in pulses:
+        value += height * LSB * np.exp(-(((time - centre) / 0.2e-9) ** 2))
+    return time, value
+
+
+def test_excursion_of_a_known_glitch():
+    time, value = glitch_wave([(8e-9, 2.2)])
+    assert largest_excursion(time, value, 6e-9, 19e-9, LSB) == pytest.approx(2.2, rel=1e-3)
+
+
+def test_excursion_keeps_its_sign_and_scales_with_the_step():
+    time, value = glitch_wave([(8e-9, -1.5)])
+    assert largest_excursion(time, value, 6e-9, 19e-9, LSB) == pytest.approx(-1.5, rel=1e-3)
+    assert largest_excursion(time, value, 6e-9, 19e-9, 2 * LSB) == pytest.approx(-0.75, rel=1e-3)
+
+
+def test_excursion_picks_the_larger_in_both_orders():
+    first = glitch_wave([(8e-9, 1.0), (12e-9, -1.5)])
+    second = glitch_wave([(8e-9, -1.5), (12e-9, 1.0)])
+    assert largest_excursion(*first, 6e-9, 19e-9, LSB) == pytest.approx(-1.5, rel=1e-3)
+    assert largest_excursion(*second, 6e-9, 19e-9, LSB) == pytest.approx(-1.5, rel=1e-3)
+
+
+def test_excursion_ignores_what_comes_before_the_window():
+    # the main step at 2 ns must not count against the glitch after the fall of ck
+    time, value = glitch_wave([(2e-9, 40.0), (8e-9, 0.8)])
+    assert largest_excursion(time, value, 6e-9, 19e-9, LSB) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_excursion_refuses_bad_input():
+    time, value = glitch_wave([(8e-9, 1.0)])
+    with pytest.raises(BenchDataError, match="outside"):
+        largest_excursion(time, value, 6e-9, 30e-9, LSB)
+    with pytest.raises(BenchDataError, match="outside"):
+        largest_excursion(time, value, 12e-9, 6e-9, LSB)
+    with pytest.raises(BenchDataError, match="not positive"):
+        largest_excursion(time, value, 6e-9, 19e-9, 0.0)
+    garbled = value.copy()
+    garbled[9000] = np.nan
+    with pytest.raises(BenchDataError, match="not a number"):
+        largest_excursion(time, garbled, 6e-9, 19e-9, LSB)
+    with pytest.raises(BenchDataError, match="too few"):
+        largest_excursion(time[:3], value[:3], 0.0, 0.5e-12, LSB)
+
+
 def test_count_error_takes_the_worst_of_three():
     assert count_error([100, 80], [99, 83]) == 4
     assert count_error([80, 100], [83, 99]) == 4
@@ -142,3 +191,50 @@ def test_read_events_needs_an_end(tmp_path):
     (tmp_path / "events.txt").write_text("map_error 0\nedge 5.0 zero 0\nend 10\n")
     with pytest.raises(BenchDataError, match="cannot read"):
         read_events(tmp_path / "events.txt")
+
+
+# DNL FROM CURRENTS
+IDENTITY = [half // 2 for half in range(30)]
+HALF = 8.0
+LSB_CELLS = [1.0, 2.0, 4.0, 8.0]
+
+
+def test_dnl_from_equal_currents_is_zero():
+    assert unit_dnl_from_currents([HALF] * 30, LSB_CELLS, IDENTITY) == pytest.approx([0.0] * 15, abs=1e-12)
+
+
+def test_dnl_from_currents_finds_one_strong_unit():
+    halves = [HALF] * 30
+    halves[6] = HALF + 0.5   # position 3, switched on at code 64
+    dnl = unit_dnl_from_currents(halves, LSB_CELLS, IDENTITY)
+    lsb = (30 * HALF + 15 + 0.5) / 255
+    assert dnl[3] == pytest.approx((16.5 - 15) / lsb - 1, abs=1e-9)
+    assert dnl[3] > 0.45
+    assert dnl[2] < 0
+
+
+def test_dnl_from_currents_follows_the_map():
+    halves = [HALF] * 30
+    halves[0] = HALF - 1.0
+    positions = list(IDENTITY)
+    positions[0], positions[28] = 14, 0
+    dnl = unit_dnl_from_currents(halves, LSB_CELLS, positions)
+    assert dnl[14] < -0.9
+    assert abs(dnl[0]) < 0.1
+
+
+def test_dnl_from_currents_sees_a_doubled_binary_sum():
+    dnl = unit_dnl_from_currents([HALF] * 30, [2.0, 4.0, 8.0, 16.0], IDENTITY)
+    assert dnl[0] == pytest.approx((16 - 30) / ((30 * HALF + 30) / 255) - 1, abs=1e-9)
+
+
+@pytest.mark.parametrize("halves, binary, positions", [
+    ([HALF] * 29, LSB_CELLS, IDENTITY),
+    ([HALF] * 30, LSB_CELLS[:3], IDENTITY),
+    ([HALF] * 29 + [float("nan")], LSB_CELLS, IDENTITY),
+    ([HALF] * 29 + [-1.0], LSB_CELLS, IDENTITY),
+    ([HALF] * 30, LSB_CELLS, [0] * 30),
+])
+def test_dnl_from_currents_refuses_garbled_input(halves, binary, positions):
+    with pytest.raises(BenchDataError):
+        unit_dnl_from_currents(halves, binary, positions)

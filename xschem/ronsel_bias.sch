@@ -13,14 +13,30 @@ T {REFERENCE HALF-UNIT} -100 -360 0 0 0.4 0.4 {}
 C {ronsel_atom.sym} 0 -200 0 0 {name=XREF[7:0]}
 N 0 -270 0 -290 {lab=vdd}
 C {lab_pin.sym} 0 -290 3 0 {name=l1 sig_type=std_logic lab=vdd}
-N -60 -220 -80 -220 {lab=vbp}
-C {lab_pin.sym} -80 -220 0 0 {name=l2 sig_type=std_logic lab=vbp}
-N -60 -180 -80 -180 {lab=vbc}
-C {lab_pin.sym} -80 -180 0 0 {name=l3 sig_type=std_logic lab=vbc}
-N 0 -130 0 -110 {lab=vbp}
-C {lab_pin.sym} 0 -110 1 0 {name=l4 sig_type=std_logic lab=vbp}
-T {Eight atom replicas with their gates on the cascode drains (wide-swing).
-The reference sits at the array's own density, so a half-unit copies iref} 80 -260 0 0 0.2 0.2 {}
+N -60 -200 -80 -200 {lab=vbp}
+C {lab_pin.sym} -80 -200 0 0 {name=l2 sig_type=std_logic lab=vbp}
+N 0 -130 0 -110 {lab=refmid}
+C {lab_pin.sym} 0 -110 1 0 {name=l3 sig_type=std_logic lab=refmid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -160 0 0 {name=MCREF
+W=48
+L=1.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -190 3 0 {name=l31 sig_type=std_logic lab=refmid}
+C {lab_pin.sym} 160 -160 0 0 {name=l32 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 200 -160 2 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -130 1 0 {name=l4 sig_type=std_logic lab=vbp}
+T {Eight atoms into one 48/1.5 cascode with the gates on its drain (wide-swing).
+A copy of one half-unit, so each half-unit mirrors iref exactly} 80 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 300 -150 0 0 {name=RLINK W=1 L=1 model=res_generic_m1 mult=1}
 N 300 -180 300 -200 {lab=iref}
 C {lab_pin.sym} 300 -200 3 0 {name=l5 sig_type=std_logic lab=iref}

@@ -14,36 +14,67 @@ iref iref vss {iref}
 xbias vdd vss iref vbp vbc ronsel_bias
 
 * ATOMS
-xatom0 vdd vbp vbc tail0 ronsel_atom
-xatom1 vdd vbp vbc tail1 ronsel_atom
-xatom2 vdd vbp vbc tail2 ronsel_atom
-xatom3 vdd vbp vbc tail3 ronsel_atom
-xatom4 vdd vbp vbc tail4 ronsel_atom
-xatom5 vdd vbp vbc tail5 ronsel_atom
-xatom6 vdd vbp vbc tail6 ronsel_atom
-xatom7 vdd vbp vbc tail7 ronsel_atom
-xatom8 vdd vbp vbc tail8 ronsel_atom
-xatom9 vdd vbp vbc tail9 ronsel_atom
-xatom10 vdd vbp vbc tail10 ronsel_atom
-xatom11 vdd vbp vbc tail11 ronsel_atom
-xatom12 vdd vbp vbc tail12 ronsel_atom
-xatom13 vdd vbp vbc tail13 ronsel_atom
-xatom14 vdd vbp vbc tail14 ronsel_atom
-xatom15 vdd vbp vbc tail15 ronsel_atom
-xatom16 vdd vbp vbc tail16 ronsel_atom
-xatom17 vdd vbp vbc tail17 ronsel_atom
-xatom18 vdd vbp vbc tail18 ronsel_atom
-xatom19 vdd vbp vbc tail19 ronsel_atom
-xatom20 vdd vbp vbc tail20 ronsel_atom
-xatom21 vdd vbp vbc tail21 ronsel_atom
-xatom22 vdd vbp vbc tail22 ronsel_atom
-xatom23 vdd vbp vbc tail23 ronsel_atom
-xatom24 vdd vbp vbc tail24 ronsel_atom
-xatom25 vdd vbp vbc tail25 ronsel_atom
-xatom26 vdd vbp vbc tail26 ronsel_atom
-xatom27 vdd vbp vbc tail27 ronsel_atom
-xatom28 vdd vbp vbc tail28 ronsel_atom
-xatom29 vdd vbp vbc tail29 ronsel_atom
+* Each atom gets an eighth of a half-unit's cascode, at the same current density
+xatom0 vdd vbp mid0 ronsel_atom
+xcascode0 tail0 vbc mid0 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom1 vdd vbp mid1 ronsel_atom
+xcascode1 tail1 vbc mid1 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom2 vdd vbp mid2 ronsel_atom
+xcascode2 tail2 vbc mid2 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom3 vdd vbp mid3 ronsel_atom
+xcascode3 tail3 vbc mid3 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom4 vdd vbp mid4 ronsel_atom
+xcascode4 tail4 vbc mid4 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom5 vdd vbp mid5 ronsel_atom
+xcascode5 tail5 vbc mid5 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom6 vdd vbp mid6 ronsel_atom
+xcascode6 tail6 vbc mid6 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom7 vdd vbp mid7 ronsel_atom
+xcascode7 tail7 vbc mid7 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom8 vdd vbp mid8 ronsel_atom
+xcascode8 tail8 vbc mid8 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom9 vdd vbp mid9 ronsel_atom
+xcascode9 tail9 vbc mid9 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom10 vdd vbp mid10 ronsel_atom
+xcascode10 tail10 vbc mid10 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom11 vdd vbp mid11 ronsel_atom
+xcascode11 tail11 vbc mid11 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom12 vdd vbp mid12 ronsel_atom
+xcascode12 tail12 vbc mid12 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom13 vdd vbp mid13 ronsel_atom
+xcascode13 tail13 vbc mid13 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom14 vdd vbp mid14 ronsel_atom
+xcascode14 tail14 vbc mid14 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom15 vdd vbp mid15 ronsel_atom
+xcascode15 tail15 vbc mid15 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom16 vdd vbp mid16 ronsel_atom
+xcascode16 tail16 vbc mid16 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom17 vdd vbp mid17 ronsel_atom
+xcascode17 tail17 vbc mid17 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom18 vdd vbp mid18 ronsel_atom
+xcascode18 tail18 vbc mid18 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom19 vdd vbp mid19 ronsel_atom
+xcascode19 tail19 vbc mid19 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom20 vdd vbp mid20 ronsel_atom
+xcascode20 tail20 vbc mid20 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom21 vdd vbp mid21 ronsel_atom
+xcascode21 tail21 vbc mid21 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom22 vdd vbp mid22 ronsel_atom
+xcascode22 tail22 vbc mid22 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom23 vdd vbp mid23 ronsel_atom
+xcascode23 tail23 vbc mid23 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom24 vdd vbp mid24 ronsel_atom
+xcascode24 tail24 vbc mid24 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom25 vdd vbp mid25 ronsel_atom
+xcascode25 tail25 vbc mid25 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom26 vdd vbp mid26 ronsel_atom
+xcascode26 tail26 vbc mid26 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom27 vdd vbp mid27 ronsel_atom
+xcascode27 tail27 vbc mid27 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom28 vdd vbp mid28 ronsel_atom
+xcascode28 tail28 vbc mid28 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xatom29 vdd vbp mid29 ronsel_atom
+xcascode29 tail29 vbc mid29 vdd sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * TAILS
 vtail0 tail0 vss {vtail}

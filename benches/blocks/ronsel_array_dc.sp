@@ -52,12 +52,6 @@ vb1 b1 vss {vtail}
 vb2 b2 vss {vtail}
 vb3 b3 vss {vtail}
 
-* CASCODE PROBE
-* ngspice cannot reach device parameters under a bracketed instance name, so a bench atom
-* on the same vbp and vbc gives the cascode's vdsat at the 0.97 V ceiling of ss_cold.
-xprobe vdd vbp vbc tprobe ronsel_atom
-vprobe tprobe vss 0.97
-
 .control
 set num_threads=1
 
@@ -84,7 +78,7 @@ end
 let total_lsb = total / (iref / 8)
 echo "total_current = $&total"
 echo "total_lsb = $&total_lsb"
-let bias_current = -i(vdd) - total - i(vprobe)
+let bias_current = -i(vdd) - total
 let bias_power = bias_current * v(vdd)
 echo "bias_current = $&bias_current"
 echo "bias_power = $&bias_power"
@@ -92,10 +86,15 @@ let vbp = v(vbp)
 let vbc = v(vbc)
 echo "vbp = $&vbp"
 echo "vbc = $&vbc"
-let source_vsd = v(vdd) - v("xarray.xh0[0].mid")
+let source_vsd = v(vdd) - v(xarray.mid0)
 echo "source_vsd = $&source_vsd"
-let cascode_margin_097 = v(xprobe.mid) - v(tprobe) - @m.xprobe.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* CASCODE AT THE CEILING
+alter vt1 dc=0.97
+op
+let cascode_margin_097 = v(xarray.mid1) - v(t1) - @m.xarray.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "cascode_vsd_minus_vdsat_097 = $&cascode_margin_097"
+alter vt1 dc=0.75
 
 * TAIL CAPACITANCE
 ac lin 1 10meg 10meg

@@ -76,7 +76,7 @@ run
 * NORMAL MODE
 meas tran gate_low find v(xn.x1.gn) at=28e-9
 meas tran gate_off find v(xn.x1.gp) at=28e-9
-meas tran slave_rail find v(xn.x1.rail) at=28e-9
+meas tran driver_rail find v(xn.x1.rail) at=28e-9
 meas tran tail_normal find v(tail_n) at=28e-9
 meas tran outn_normal find v(outn_n) at=28e-9
 meas tran off_current find v.xln.vmp#branch at=28e-9
@@ -104,7 +104,7 @@ meas tran leak_0v6 find i(vleak) at=48e-9
 let leak_osc_0v_na = leak_0v * 1e9
 let leak_osc_0v6_na = leak_0v6 * 1e9
 
-print gate_low gate_off slave_rail tail_normal off_above_tail off_switch_share_pct on_switch_vsd cell_idle_ua
+print gate_low gate_off driver_rail tail_normal off_above_tail off_switch_share_pct on_switch_vsd cell_idle_ua
 print tail_test osc_bus test_switch_drop test_current_ua parked_gate_p parked_gate_n parked_share_pct
 print leak_osc_0v_na leak_osc_0v6_na
 .endc

@@ -96,7 +96,7 @@ module ronsel_drive (
     endtask
 
     string bench;
-    int    first, second, exponent, hold;
+    int    first, second, table_sel, exponent, hold;
 
     initial begin
         if (!$value$plusargs("bench:%s", bench)) begin
@@ -105,6 +105,7 @@ module ronsel_drive (
         end
         if (!$value$plusargs("first:%d", first)) first = 0;
         if (!$value$plusargs("second:%d", second)) second = 1;
+        if (!$value$plusargs("table:%d", table_sel)) table_sel = -1;
         if (!$value$plusargs("gate:%d", exponent)) exponent = 2;
         if (!$value$plusargs("hold:%d", hold)) hold = 5;
         $fdisplay(events, "bench %s map %h", bench, map);
@@ -120,13 +121,8 @@ module ronsel_drive (
         end
         else if (bench == "convert")
             for (int index = 0; index < 32; index++) apply(convert_code(index));
-        else if (bench == "dnl") begin
+        else if (bench == "dnl")
             transitions();
-            @(negedge clk) for (int half = 0; half < 30; half++) map[4*half +: 4] = half / 2;
-            cycles(2);
-            $fdisplay(events, "identity %0.4f", $realtime);
-            transitions();
-        end
         else if (bench == "settle")
             repeat (2) begin
                 apply(0);
@@ -154,6 +150,7 @@ module ronsel_drive (
         else if (bench == "count") begin
             apply(255);
             @(negedge clk) test_en <= 1'b1;
+            if (table_sel >= 0) park(table_sel, hold);
             measure(first, exponent);
             if (second >= 0) measure(second, exponent);
         end

@@ -13,7 +13,9 @@ from ronsel.waves import BenchDataError, read_wave
 
 ROOT = Path(__file__).resolve().parents[2]
 NOMINAL_CURRENT = 31.37e-6
-TABLE_RATIOS = (0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15)
+TABLE_RATIOS = (0.9, 1.0, 1.1)
+# leaf cells as make netlists them, for decks run outside signoff
+CELLS = ("ronsel_array", "ronsel_bias", "ronsel_latch", "ronsel_latch_lsb", "ronsel_osc", "ronsel_load")
 
 
 class Run:
@@ -140,35 +142,3 @@ def oscillator_table(run, header=None):
             raise BenchDataError(f"oscillator run {index} printed no edge times")
         frequencies.append(30 / (float(match[1]) - float(match[2])))
     return Oscillator(np.array(TABLE_RATIOS) * NOMINAL_CURRENT, np.array(frequencies))
-
-
-# Reference steps of the in-core table: 300 ns each, read over the last 150 ns
-CORE_TABLE_RATIOS = (0.94, 1.0, 1.06)
-CORE_TABLE_START = 300e-9
-CORE_TABLE_STEP = 300e-9
-
-
-def core_oscillator_table(run, selection, cwd=None):
-    """Frequency against the parked half-unit's current, from the core's own oscillator.
-
-    The deck is the whole circuit with the core as its first instance, so the oscillator
-    carries the same mismatch draws as in every other deck of this sample.
-    """
-    times = [CORE_TABLE_START + index * CORE_TABLE_STEP for index in range(len(CORE_TABLE_RATIOS))]
-    points = " ".join(f"{time:.4g} {(ratio - 1) * NOMINAL_CURRENT:.6g} {time + CORE_TABLE_STEP - 1e-9:.4g} {(ratio - 1) * NOMINAL_CURRENT:.6g}"
-                      for time, ratio in zip(times, CORE_TABLE_RATIOS))
-    extra = f"istep iref 0 pwl(0 0 {times[0] - 1e-9:.4g} 0 {points})"
-    current = f"@m.xcore.xcell{selection}.xmt.msky130_fd_pr__nfet_01v8[id]"
-    stop = times[-1] + CORE_TABLE_STEP
-    control = "\n".join(["set wr_singlescale", "set wr_vecnames", f"save osc_clk {current}", f"tran 1n {stop:.4g}",
-                         f"wrdata table.txt v(osc_clk) {current}"])
-    hold = int(stop / 10e-9)
-    run.simulate("table" if cwd is None else f"{cwd.name}/table", core_deck({"bench": "osc", "first": selection, "hold": hold}, control, extra), cwd=cwd)
-    wave = read_wave((cwd or run.folder) / "table.txt")
-    half = supply(run.header) / 2
-    currents, frequencies = [], []
-    for time in times:
-        window = (time + CORE_TABLE_STEP / 2, time + CORE_TABLE_STEP - 2e-9)
-        currents.append(abs(wave.mean(current.lower(), *window)))
-        frequencies.append(frequency(wave.time, wave["v(osc_clk)"], half, window))
-    return Oscillator(np.array(currents), np.array(frequencies))

@@ -1,56 +1,102 @@
 """Command bench count: transistor counts of the seed's highest and lowest half-units against the count path."""
 
-from concurrent.futures import ThreadPoolExecutor
+import numpy as np
 
-from ronsel.benches.common import Run, core_deck, core_oscillator_table, half_unit_currents
-from ronsel.countpath import phase_at, count
+from ronsel.benches.common import NOMINAL_CURRENT, Run, core_deck, half_unit_currents, supply
+from ronsel.benches.osc import frequency
+from ronsel.countpath import Oscillator, count, phase_at
 from ronsel.measure import count_error
-from ronsel.waves import BenchDataError, read_events
+from ronsel.waves import BenchDataError, read_events, read_wave
 
-GATE_LOG2 = 2  # 2^8 clock cycles
+GATE_LOG2 = 0  # 2^6 clock cycles
+PERIOD = 10e-9
+
+# The median half-unit is parked first and the reference stepped under it, so that the
+# deck measures its own oscillator's table before it counts. The last step is the
+# nominal current, at which both counts run. The bias is still moving at the end of a
+# step, so each frequency is paired with the current read over the same window.
+TABLE_RATIOS = (0.94, 1.06, 1.0)
+PARKED = 100e-9  # the median's park, as the driver logs it
+TABLE_START = 160e-9
+TABLE_STEP = 150e-9
+COUNT_OVERHEAD = 35  # clock cycles of a count beyond its gate: start, settle, and three periods of a 20 MHz oscillator through the synchronisers
+
+
+def table_windows(step=TABLE_STEP):
+    starts = [TABLE_START + index * step for index in range(len(TABLE_RATIOS))]
+    return [(start + step / 2 - 5e-9, start + step - 2e-9) for start in starts]
+
+
+def reference_step(step=TABLE_STEP):
+    """Extra reference current under the table: a PWL source in parallel with iref."""
+    points = ["0 0", f"{TABLE_START - 1e-9:.4g} 0"]
+    for index, ratio in enumerate(TABLE_RATIOS):
+        start = TABLE_START + index * step
+        extra = (ratio - 1) * NOMINAL_CURRENT
+        points += [f"{start:.4g} {extra:.6g}", f"{start + step - 1e-9:.4g} {extra:.6g}"]
+    return f"istep iref 0 pwl({' '.join(points)})"
+
+
+def measured_counts(events, selections):
+    """The count and gate opening of each selection, in the order counted after the table."""
+    results = []
+    for time, selection, value in events.counts[-len(selections):]:
+        opened = [gate for gate, level in events.gates if level == 1 and gate < time]
+        if not opened:
+            raise BenchDataError(f"no gate opened before the count of half-unit {selection}")
+        results.append((selection, value, opened[-1]))
+    if [selection for selection, _, _ in results] != list(selections):
+        raise BenchDataError(f"the run counted half-units {[selection for selection, _, _ in results]}, not {list(selections)}")
+    return [(value, opened) for _, value, opened in results]
+
+
+def measure(run, gate_log2=GATE_LOG2, table_step=TABLE_STEP):
+    """One deck: the table under the median half-unit, then the highest and lowest counted. Returns the record of the run."""
+    currents = half_unit_currents(run)
+    ranked = sorted(range(30), key=lambda half: (currents[half], half))
+    lowest, median, highest = ranked[0], ranked[15], ranked[-1]
+
+    probe = f"@m.xcore.xcell{median}.xmt.msky130_fd_pr__nfet_01v8[id]"
+    table_end = TABLE_START + len(TABLE_RATIOS) * table_step
+    hold = round((table_end - PARKED) / PERIOD)
+    stop = table_end + 2 * ((1 << (6 + gate_log2)) + COUNT_OVERHEAD) * PERIOD + 50e-9
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", f"save osc_clk {probe}", f"tran 1n {stop:.4g}",
+                         f"wrdata table.txt v(osc_clk) {probe}"])
+    plusargs = {"bench": "count", "table": median, "hold": hold, "first": highest, "second": lowest, "gate": gate_log2}
+    run.simulate("core", core_deck(plusargs, control, reference_step(table_step)))
+
+    events = read_events(run.folder / "events.txt")
+    parked = [time for time, selection in events.parks if selection == median]
+    if len(parked) != 1 or abs(parked[0] - PARKED) > 5e-9:
+        raise BenchDataError(f"the median half-unit {median} was not parked once well before the table ({parked})")
+    wave = read_wave(run.folder / "table.txt")
+    half = supply(run.header) / 2
+    table = sorted((abs(wave.mean(probe.lower(), *window)), frequency(wave.time, wave["v(osc_clk)"], half, window))
+                   for window in table_windows(table_step))
+    oscillator = Oscillator(np.array([current for current, _ in table]), np.array([value for _, value in table]))
+
+    runs = []
+    for selection, (value, opened) in zip((highest, lowest), measured_counts(events, (highest, lowest))):
+        rate = oscillator.frequency(currents[selection])
+        before = [edge for edge in events.oscillations if edge <= opened]
+        runs.append({"half_unit": selection, "current": currents[selection], "measured": value,
+                     "predicted": count(rate, gate_log2, phase_at(opened, events.oscillations, rate)),
+                     "gate_open": opened, "edge_before": before[-1]})
+    return {"gate_log2": gate_log2, "table_step": table_step, "table_currents": oscillator.currents.tolist(),
+            "table_frequencies": oscillator.frequencies.tolist(), "runs": runs}
 
 
 def main():
-    run = Run()
-    currents = half_unit_currents(run)
-    highest = max(range(30), key=lambda half: (currents[half], -half))
-    lowest = min(range(30), key=lambda half: (currents[half], half))
-
-    # The table and the two counts run as three decks side by side, each in its own folder.
-    def table():
-        median = sorted(range(30), key=lambda half: (currents[half], half))[15]
-        return core_oscillator_table(run, median, cwd=run.subfolder("table"))
-
-    def measure(role, selection):
-        folder = run.subfolder(role)
-        control = "\n".join(["save osc_clk", "tran 1n 3.1u"])
-        run.simulate(f"{role}/core", core_deck({"bench": "count", "first": selection, "second": -1, "gate": GATE_LOG2}, control), cwd=folder)
-        events = read_events(folder / "events.txt")
-        if [chosen for _, chosen, _ in events.counts] != [selection]:
-            raise BenchDataError(f"the {role} run counted half-units {[chosen for _, chosen, _ in events.counts]}, not {selection}")
-        opened = [time for time, level in events.gates if level == 1]
-        if len(opened) != 1:
-            raise BenchDataError(f"the gate opened {len(opened)} times in the {role} run, not once")
-        return events.counts[0][2], opened[0], events.oscillations
-
-    with ThreadPoolExecutor(3) as pool:
-        oscillator = pool.submit(table)
-        runs = list(pool.map(measure, ("highest", "lowest"), (highest, lowest)))
-        oscillator = oscillator.result()
-
-    results = []
-    for selection, (value, opened, edges) in zip((highest, lowest), runs):
-        frequency = oscillator.frequency(currents[selection])
-        results.append((value, count(frequency, GATE_LOG2, phase_at(opened, edges, frequency))))
-    for current, frequency in zip(oscillator.currents, oscillator.frequencies):
-        print(f"table {current:.6e} {frequency:.6e}")
+    record = measure(Run())
+    oscillator = Oscillator(record["table_currents"], record["table_frequencies"])
+    for current, rate in zip(oscillator.currents, oscillator.frequencies):
+        print(f"table {current:.6e} {rate:.6e}")
     print(f"oscillator_gain = {oscillator.gain(float(oscillator.currents[1])):.4f}")
-
-    for selection, (value, expected) in zip((highest, lowest), results):
-        print(f"half_unit_{selection}_current_ua = {currents[selection] * 1e6:.4f}")
-        print(f"half_unit_{selection}_measured = {value}")
-        print(f"half_unit_{selection}_predicted = {expected}")
-    print(f"error_counts = {count_error([value for value, _ in results], [expected for _, expected in results])}")
+    for entry in record["runs"]:
+        print(f"half_unit_{entry['half_unit']}_current_ua = {entry['current'] * 1e6:.4f}")
+        print(f"half_unit_{entry['half_unit']}_measured = {entry['measured']}")
+        print(f"half_unit_{entry['half_unit']}_predicted = {entry['predicted']}")
+    print(f"error_counts = {count_error([entry['measured'] for entry in record['runs']], [entry['predicted'] for entry in record['runs']])}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,21 @@
-"""Command bench dnl: sort on the tt counts of this sample, then DNL at the unit transitions at this corner, with and without the map."""
+"""Command bench dnl: sort on the tt counts of this sample, then DNL at the unit transitions at this corner."""
 
 from ronsel.benches.common import Run, core_deck, half_unit_currents, oscillator_table
 from ronsel.countpath import counts
-from ronsel.measure import settled_levels, unit_dnl
-from ronsel.sorting import map_hex, sort_half_units
+from ronsel.measure import settled_levels, unit_dnl, unit_dnl_from_currents
+from ronsel.sorting import identity_map, map_hex, sort_half_units
 from ronsel.waves import BenchDataError, read_events, read_wave
 
 GATE_LOG2 = 8  # the production gate of 2^14 cycles
+
+SWITCHES = ("xmsp.msky130_fd_pr__pfet_01v8_lvt", "xmsn.msky130_fd_pr__pfet_01v8_lvt")
+TEST_SWITCH = "xmt.msky130_fd_pr__nfet_01v8"
+
+
+def cell_probes():
+    halves = [[f"@m.xcore.xcell{half}.{device}[id]" for device in SWITCHES + (TEST_SWITCH,)] for half in range(30)]
+    binary = [[f"@m.xcore.xlsb{bit}.{device}[id]" for device in SWITCHES] for bit in range(4)]
+    return halves, binary
 
 
 def main():
@@ -16,23 +25,26 @@ def main():
     oscillator = oscillator_table(run, typical)
     word = map_hex(sort_half_units(counts(currents, oscillator, GATE_LOG2, run.seed)))
 
-    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn", "tran 1n 800n",
-                         "wrdata wave.txt v(outp) v(outn)"])
+    # The operating point of the transient gives this corner's cell currents, from which
+    # the figure before sorting is taken without a second run of the codes.
+    halves, binary = cell_probes()
+    probes = [probe for cell in halves + binary for probe in cell]
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn " + " ".join(probes), "tran 1n 420n",
+                         "wrdata wave.txt v(outp) v(outn)", "wrdata cells.txt " + " ".join(probes)])
     run.simulate("core", core_deck({"bench": "dnl", "map": word}, control))
     events = read_events(run.folder / "events.txt")
     if events.map_error:
         raise BenchDataError(f"the front end refused the map {word}")
-    if events.identity_from is None:
-        raise BenchDataError("the run never reached the identity map")
-    levels = settled_levels(read_wave(run.folder / "wave.txt"), events.edges)
-    edge_times = [time for time, _, _ in events.edges[:len(levels)]]
-    sorted_levels = [level for level, time in zip(levels, edge_times) if time < events.identity_from]
-    identity_levels = [level for level, time in zip(levels, edge_times) if time > events.identity_from]
+    cells = read_wave(run.folder / "cells.txt")
 
-    sorted_dnl, identity_dnl = unit_dnl(sorted_levels), unit_dnl(identity_levels)
+    def at_start(cell):
+        return sum(abs(float(cells[probe.lower()][0])) for probe in cell)
+
+    sorted_dnl = unit_dnl(settled_levels(read_wave(run.folder / "wave.txt"), events.edges))
+    unsorted_dnl = unit_dnl_from_currents([at_start(cell) for cell in halves], [at_start(cell) for cell in binary], identity_map())
     print(f"map {word}")
     print(f"sorted_lsb = {max(abs(value) for value in sorted_dnl):.4f}")
-    print(f"unsorted_lsb = {max(abs(value) for value in identity_dnl):.4f}")
+    print(f"unsorted_lsb = {max(abs(value) for value in unsorted_dnl):.4f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ from ronsel.waves import BenchDataError, read_events, read_wave
 STEP_TIME = 400e-9
 BEFORE = (220e-9, 390e-9)
 AFTER = (550e-9, 715e-9)
+NOMINAL_CURRENT = 31.37e-6
+CLOCK = 100e6
 
 
 def frequency(time, values, level, window):
@@ -36,9 +38,17 @@ def main():
     current_change = current_after / current_before - 1
     if not current_change > 0.002:
         raise BenchDataError(f"the half-unit current moved by {current_change * 100:.3f}%, not about 1%")
+    gain = (second / first - 1) / current_change
+
+    # The parked half-unit is not exactly nominal, so its frequency is moved to 31.37 uA along the measured gain.
+    nominal = first * (1 + gain * (NOMINAL_CURRENT / current_before - 1))
+    clearance = min(abs(nominal / (CLOCK / divider) - 1) for divider in (2, 3)) * 100
+    print(f"current_ua = {current_before * 1e6:.4f}")
     print(f"frequency_mhz = {first * 1e-6:.4f}")
+    print(f"frequency_nominal_mhz = {nominal * 1e-6:.4f}")
+    print(f"clock_harmonic_clearance_pct = {clearance:.2f}")
     print(f"current_step_pct = {current_change * 100:.4f}")
-    print(f"gain = {(second / first - 1) / current_change:.4f}")
+    print(f"gain = {gain:.4f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ronsel.measure import level_by_code, settled_levels, settling_time
+from ronsel.measure import largest_excursion, level_by_code, settled_levels, settling_time
 from ronsel.waves import BenchDataError, read_events, read_wave
 
 
@@ -37,13 +37,17 @@ def main():
             settle = settling_time(wave.time, differential, start, next_time, band)
             tree = crossing(wave.time, wave["v(xcore.ck_b)"], supply / 2, start, True) - start
             gate = crossing(wave.time, wave["v(xcore.xcell29.gp)"] - wave["v(xcore.xcell29.gn)"], 0.0, start, code == 0)
-            steps.append((settle, tree, gate - start - tree, "rising" if code == 255 else "falling"))
+            clock_fall = crossing(wave.time, wave["v(xcore.ck_b)"], supply / 2, start + tree, False)
+            excursion = largest_excursion(wave.time, differential, clock_fall, next_time, 2 * band)
+            steps.append((settle, tree, gate - start - tree, excursion, "rising" if code == 255 else "falling"))
     if len({direction for *_, direction in steps}) != 2:
         raise BenchDataError("the run did not hold a full-scale step in each direction")
 
     worst = max(steps)
-    for settle, tree, latch, direction in steps:
+    for settle, *_, direction in steps:
         print(f"settle_{direction}_ns = {settle * 1e9:.4f}")
+    # largest output excursion after the fall of ck, in LSB
+    print(f"ck_fall_excursion_lsb = {max(abs(step[3]) for step in steps):.4f}")
     print(f"tree_ns = {worst[1] * 1e9:.4f}")
     print(f"latch_ns = {worst[2] * 1e9:.4f}")
     print(f"output_ns = {(worst[0] - worst[1] - worst[2]) * 1e9:.4f}")

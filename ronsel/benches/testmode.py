@@ -1,55 +1,119 @@
 """Post script of the testmode bench: each half-unit's current into the oscillator against its normal-mode current."""
 
+import math
 import os
 from pathlib import Path
 
 from ronsel.measure import current_shift
-from ronsel.waves import BenchDataError, read_events, read_wave
+from ronsel.waves import BenchDataError
 
-HOLD_CYCLES = 0
-PERIOD = 10e-9
+HALF_UNITS = 30
+CELLS = [f"xcell{half}" for half in range(HALF_UNITS)] + [f"xlsb{bit}" for bit in range(4)]
+
+# An on switch's gate sits near vss and the off one at the driver's rail, about 0.9 V higher.
+STEERING_SWING = 0.3
+# tsel pulls both gates of the parked pair to vdd.
+PARKED_DROP = 0.05
 
 
-def parked_window(time):
-    """The last 7 ns before the next selection, which the front end takes 15 ns after the park is logged."""
-    end = time + HOLD_CYCLES * PERIOD
-    return (end + 7e-9, end + 14e-9)
+def read_point(path):
+    """Plot name and values of one operating point, as the deck prints them."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("plot "):
+        raise BenchDataError(f"{path}: the first line does not name the plot")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        name, equals, text = line.partition(" = ")
+        try:
+            number_value = float(text)
+        except ValueError:
+            number_value = math.nan
+        if not equals or not math.isfinite(number_value):
+            raise BenchDataError(f"{path}:{number}: not 'name = number': {line[:80]!r}")
+        values[name.strip().lower()] = number_value
+    return lines[0].split()[1], values
 
 
-def probe(kind, half):
-    device = {"test": "xmt.msky130_fd_pr__nfet_01v8", "outp": "xmsp.msky130_fd_pr__pfet_01v8_lvt",
-              "outn": "xmsn.msky130_fd_pr__pfet_01v8_lvt"}[kind]
-    return f"@m.xcore.xcell{half}.{device}[id]"
+def read_points(folder, parks):
+    """Normal mode and each park. A point that did not converge leaves the previous plot behind, so every plot must differ."""
+    plot, normal = read_point(Path(folder) / "normal.txt")
+    plots, points = [plot], []
+    for half in range(parks):
+        plot, point = read_point(Path(folder) / f"park{half}")
+        plots.append(plot)
+        points.append(point)
+    if len(set(plots)) != len(plots):
+        raise BenchDataError(f"an operating point did not converge: the deck printed the plots {plots}")
+    return normal, points
+
+
+def value(point, name, where):
+    try:
+        return point[name]
+    except KeyError:
+        raise BenchDataError(f"{where} has no value for {name}") from None
+
+
+def current(point, half, device, where):
+    model = "nfet_01v8" if device == "xmt" else "pfet_01v8_lvt"
+    return abs(value(point, f"@m.xcore.xcell{half}.{device}.msky130_fd_pr__{model}[id]", where))
+
+
+def check_states(point, parked, supply, where):
+    """Every cell steers into outp, except the parked one, whose gates are both at vdd."""
+    for cell in CELLS:
+        high = value(point, f"xcore.{cell}.gn", where)
+        low = value(point, f"xcore.{cell}.gp", where)
+        if cell == parked:
+            if min(high, low) < supply - PARKED_DROP:
+                raise BenchDataError(f"{where}: parked {cell} has gates at {low:.3f} and {high:.3f} V, not at vdd")
+        elif high - low < STEERING_SWING:
+            raise BenchDataError(f"{where}: {cell} does not steer into outp (gp {low:.3f} V, gn {high:.3f} V)")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    events = read_events(folder / "events.txt")
-    wave = read_wave(folder / "wave.txt")
-    if [half for _, half in events.parks] != list(range(30)):
-        raise BenchDataError("the run did not park each of the 30 half-units once, in order")
+    supply = float(os.environ["SIGNOFF_VDD"])
 
-    # normal mode: the last cycle before test mode, every half-unit steered to outp
-    entering = next(time for time, _, test_en in events.edges if test_en)
-    normal_window = (entering - 8e-9, entering - 1e-9)
+    # normal mode, then each half-unit parked
+    normal_point, parks = read_points(folder, HALF_UNITS)
+    check_states(normal_point, None, supply, "normal mode")
+    for half, point in enumerate(parks):
+        check_states(point, f"xcell{half}", supply, f"park {half}")
 
-    def switched(half, window):
-        return abs(wave.mean(probe("outp", half), *window)) + abs(wave.mean(probe("outn", half), *window))
-
-    normal = [switched(half, normal_window) for half in range(30)]
-    test, leak = [], []
-    for time, half in events.parks:
-        window = parked_window(time)
-        test.append(abs(wave.mean(probe("test", half), *window)))
-        leak.append(switched(half, window) / normal[half] * 100)
-
+    # currents
+    normal = [current(normal_point, half, "xmsp", "normal mode") + current(normal_point, half, "xmsn", "normal mode")
+              for half in range(HALF_UNITS)]
+    test = [current(point, half, "xmt", f"park {half}") for half, point in enumerate(parks)]
+    leak = [(current(point, half, "xmsp", f"park {half}") + current(point, half, "xmsn", f"park {half}")) / normal[half] * 100
+            for half, point in enumerate(parks)]
     shift, worst = current_shift(normal, test)
-    first_window, last_window = parked_window(events.parks[0][0]), parked_window(events.parks[-1][0])
-    print(f"tail_normal_v = {wave.mean('v(xcore.t[0])', *normal_window):.4f}")
-    print(f"tail_test_v = {wave.mean('v(xcore.t[0])', *first_window):.4f}")
-    print(f"tail_test_last_v = {wave.mean('v(xcore.t[29])', *last_window):.4f}")
-    print(f"osc_bus_v = {wave.mean('v(xcore.osc)', *first_window):.4f}")
-    print(f"parked_leak_pct = {max(leak):.6f}")
+
+    # headroom
+    tails_normal = [value(normal_point, f"xcore.t[{half}]", "normal mode") for half in range(HALF_UNITS)]
+    tails_test = [value(point, f"xcore.t[{half}]", f"park {half}") for half, point in enumerate(parks)]
+    buses = [value(point, "xcore.osc", f"park {half}") for half, point in enumerate(parks)]
+    margins = [abs(value(point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vds]", f"park {half}"))
+               - abs(value(point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vdsat]", f"park {half}"))
+               for half, point in enumerate(parks)]
+    margins_normal = [abs(value(normal_point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vds]", "normal mode"))
+                      - abs(value(normal_point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vdsat]", "normal mode"))
+                      for half in range(HALF_UNITS)]
+    bias_move = max(abs(value(point, node, "a park") - value(normal_point, node, "normal mode")) for point in parks
+                    for node in ("xcore.vbp", "xcore.vbc"))
+
+    print(f"tail_normal_max_v = {max(tails_normal):.4f}")
+    print(f"tail_test_max_v = {max(tails_test):.4f}")
+    print(f"tail_test_min_v = {min(tails_test):.4f}")
+    print(f"osc_bus_normal_v = {value(normal_point, 'xcore.osc', 'normal mode'):.4f}")
+    print(f"osc_bus_max_v = {max(buses):.4f}")
+    print(f"bias_move_mv = {bias_move * 1e3:.3e}")
+    print(f"cascode_margin_normal_min_v = {min(margins_normal):.4f}")
+    print(f"cascode_margin_test_min_v = {min(margins):.4f}")
+    print(f"parked_leak_pct = {max(leak):.3e}")
     print(f"worst_half_unit = {worst}")
     print(f"shift_pct = {shift:.5f}")
 
