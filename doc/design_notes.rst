@@ -130,6 +130,16 @@ Oscillator and load
   plot. Values carry across runs in ``set`` variables.
 - **Bus diode too narrow.** At W = 64 the bus sat at 0.568 V at ss_cold, 32 mV under
   the ceiling. W = 80 gives 0.559 V.
+- **Oscillator next to clk/3.** With 3.2 um stage capacitors the ring ran at 40.4,
+  31.2 and 35.3 MHz at tt, ss_cold and ff_hot (block deck, 31.37 uA), so ss_cold and
+  ff_hot sat 6% from clk/3. The stage capacitors are now 2.28 um, and the ring runs at
+  75.4, 58.1 and 62.8 MHz, at least 15% from clk/2 and clk/3 at every corner.
+- **A loose time step locks the ring to clk.** With ``xtrtol=7`` the whole-core ring
+  locked to 75.0 MHz (3/4 of clk) at tt and osc_gain read -0.24. With the 3.2 um
+  capacitors it sat at 40.00 MHz (2/5 of clk) and read 0.54, against 40.37 MHz and
+  0.85 at trtol = 1. The lock is numerical: a run with the ring and clk together
+  accepts steps that drag the ring's edges onto clk's breakpoints. Decks with the
+  oscillator running (osc, count) keep trtol at 1, and the others set ``xtrtol=7``.
 
 Front end in the decks
 ----------------------
@@ -154,12 +164,32 @@ Test path benches
   lets currents balance only to about 0.1%. The testmode deck runs with reltol=1e-4. A
   run at 1e-5 took over half an hour of CPU at tt and showed the same spread, so what
   is left is settling (next note).
-- **Parks read before the bias settles.** Even at reltol=1e-5 the shifts stayed near
-  0.1% either way, and the current was still moving 12 ns after each park. Parking a
-  half-unit moves its tail by about 0.14 V, which couples into the cascode bias, and the
-  bias decoupling recovers with a time constant near 10 ns. The first park also starts
-  the osc bus from 0 V and reads 1.1% low. The row stays pending until the bench parks
-  each half-unit for as long as the front end's 16-cycle settle.
+- **Parks read before they settle.** The first cut read each park 12 to 19 ns after
+  it was selected. The first park starts the osc bus from 0 V (0.30 V at 25 ns and
+  0.55 V at 40 ns at ss_cold), and the 7 ns window aliases the oscillator's current
+  ripple (1.5% peak to peak), so the bench reported 2.2% at ss_cold where the settled
+  shift is +0.03%. The cascode bias was wrongly blamed. In a recorded park vbp moves by
+  3 uV, and vbc by 0.27 mV when the first park starts and 0.09 mV at the second. The
+  bench now takes operating points, and the recorded transient park at ss_cold
+  (``make park-record``, ``doc/records/testmode_park_ss_cold.txt``) agrees with its
+  operating point.
+- **A transient cannot afford settled parks.** About 3.9 us of the whole core would be
+  needed, over an hour a run. The bench takes an operating point for normal mode and
+  one for each parked half-unit, with every latch's state set by nodesets on its
+  flip-flop.
+- **Every operating point needs gmin stepping.** Plain Newton failed on the whole core
+  even with itl1 = 1000, and each point spent 12 to 31 s trying. ``noopiter`` sends
+  each point straight to gmin stepping, which brings a 31-point run to about 4.6 CPU
+  minutes at tt.
+- **One sweep through the parks failed.** With behavioural select sources even a plain
+  operating point needed source stepping (6,046 iterations, 120 s), against 236 with
+  plain DC sources. The bench uses plain DC sources and one ``op`` a point.
+- **Ring nodes have no good start.** With nodesets at 0.9 V on the ring, the
+  oscillator converges directly in 17 to 75 iterations, against 160 to 340 with gmin
+  stepping.
+- **A failed point keeps the last plot.** ngspice leaves the previous plot current when
+  an ``op`` fails, so the post script refuses two points with one plot name and checks
+  every cell's gates at every point.
 - **The last parked half-unit read half its current.** The stimulus left test mode one
   cycle after the last park, inside the measuring window. Two cycles now follow the
   last park.

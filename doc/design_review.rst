@@ -21,12 +21,12 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - Data changes on clk falling and reached a level-sensitive latch just before
        its delayed clock closed on that same edge, so pairs switched half a cycle early.
      - breaks settle and convert
-     - Each cell's latch is edge-triggered: a full-swing master transparent while ck is
-       low feeds the low-swing slave.
+     - Each cell is edge-triggered: a full-swing master-slave flip-flop takes the data on
+       the rising edge of ck and drives the low-swing stage on the switch gates.
      - ``convert`` at every corner; the latch block deck
        ``benches/blocks/ronsel_latch_tran.sp`` moves the data edge from 0.2 to 4 ns
-       after clk falling at tt, ss_cold and ff_hot and finds every gate crossing after
-       a rising edge.
+       after clk falling and finds every gate crossing after a rising edge (18 of 18
+       for the flip-flop cell, run at tt only).
    * - R2
      - Stage 2 of the sorting pairs 15 units into 7 groups and leaves one over, so two
        half-units had no position and the identity map was used.
@@ -41,10 +41,8 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - Two seeds at tt, the seed's highest and lowest half-units, the phase from the
        deck's own gate edges, and the error of their difference in the figure.
      - ``count`` (row count_check), and ``tests/test_count_record.py``, in which a path
-       with twice the oscillator gain misses counts recorded from the count bench on
-       both seeds, and with half the gain on seed 2 only. On seed 1 the two half-units
-       differ by 5 counts and a halved gain misses by exactly 2, so the fix holds for
-       one seed of two (a listed miss).
+       with half or twice the oscillator gain must miss transistor counts recorded at a
+       gate of 2^9 on both seeds (``make count-record``).
    * - R4
      - Settling was timed from clk at the core, but the budget left out the clock tree
        and the drains of wide switches.

@@ -29,7 +29,8 @@ def run(deck, corner):
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     figures = re.findall(r"(?m)^(\w+) = (\S+)\s*$", log)
-    failures = [line for line in log.split("\n") if re.search(r"(?i)\berror\b|measure_failed|failed|aborted", line)]
+    failures = [line for line in log.split("\n") if re.search(r"(?i)\berror\b|measure_failed|failed!|aborted", line)]
+    failures += [f"{name} = {value}" for name, value in figures if name == "failed_measures" and float(value) != 0]
     if done.returncode:
         failures.append(f"ngspice exit {done.returncode}")
     return figures, failures

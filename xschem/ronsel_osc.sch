@@ -183,10 +183,10 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l41 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {starving nMOS, quarter of MD} 110 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.28 L=2.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l44 sig_type=std_logic lab=n[1]}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {stage load, about 23 fF, sets the frequency} 810 -20 0 0 0.25 0.25 {}
+T {stage load, about 11 fF, sets the frequency: 75, 58 and 63 MHz at tt, ss_cold and ff_hot, clear of clk/2 and clk/3} 810 -20 0 0 0.25 0.25 {}
 T {STAGES 2 TO 5} -400 340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MPS[5:2]
 W=4
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 20 720 0 1 {name=l58 sig_type=std_logic lab=vn[5:2]}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l59 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 550 0 0 {name=C[5:2] model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 550 0 0 {name=C[5:2] model=cap_mim_m3_1 W=2.28 L=2.28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 520 0 1 {name=l62 sig_type=std_logic lab=n[5:2]}
 C {devices/lab_pin.sym} 700 580 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {OUTPUT BUFFER} -400 900 0 0 0.4 0.4 {}

@@ -141,8 +141,9 @@ foreach cell h0101 h0011 h0111 l0101 l0011 l0111
   let deviation_mv = signed * 1e3
   let sag_mv = (static - lowest) * 1e3
   echo "rail $cell static $&static V, largest deviation at an edge $&deviation_mv mV over $&k rising edges, deepest sag between edges $&sag_mv mV"
+  echo "edge_deviation_mv_$cell = $&deviation_mv"
 end
-echo "measures that failed: $&failures"
+echo "failed_measures = $&failures"
 
 * SUPPLY
 * each cell's supply over the 20 pattern cycles, and the clock buffer's share of one latch out of 17

@@ -9,9 +9,6 @@ xcore vdd 0 iref clk
 + osc_en osc_clk outp outn
 + ronsel_core
 
-* XSPICE devices would cut trtol to 1 and triple the time points, for the same settled levels.
-.options xtrtol=7
-
 * SUPPLIES AND REFERENCE
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

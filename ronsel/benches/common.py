@@ -81,15 +81,20 @@ class Run:
         return log
 
 
-def core_deck(plusargs, control, extra=""):
-    """The whole circuit with the front end, as the plain decks build it."""
+def core_deck(plusargs, control, extra="", oscillator=False):
+    """The whole circuit with the front end, as the plain decks build it.
+
+    Without the oscillator running, trtol stays at 7 in spite of the XSPICE devices, which
+    cuts the time points to a third for the same settled levels. A running ring keeps 1,
+    because the looser step locks it to clk.
+    """
     arguments = " ".join(f'"+{key}:{value}"' for key, value in plusargs.items())
     return "\n".join([
         f'.model frontend d_cosim simulation="ivlng" sim_args=["./ronsel_drive.vvp" {arguments}] delay=300p',
         f".include {ROOT}/spice/ronsel_core.spice",
         f".include {ROOT}/benches/include/harness.spice",
         extra,
-        ".options klu",
+        ".options klu" if oscillator else ".options klu xtrtol=7",
         ".control", "set num_threads=1", control, ".endc"])
 
 

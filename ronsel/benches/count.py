@@ -63,7 +63,7 @@ def measure(run, gate_log2=GATE_LOG2, table_step=TABLE_STEP):
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", f"save osc_clk {probe}", f"tran 1n {stop:.4g}",
                          f"wrdata table.txt v(osc_clk) {probe}"])
     plusargs = {"bench": "count", "table": median, "hold": hold, "first": highest, "second": lowest, "gate": gate_log2}
-    run.simulate("core", core_deck(plusargs, control, reference_step(table_step)))
+    run.simulate("core", core_deck(plusargs, control, reference_step(table_step), oscillator=True))
 
     events = read_events(run.folder / "events.txt")
     parked = [time for time, selection in events.parks if selection == median]
