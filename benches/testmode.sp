@@ -211,26 +211,6 @@ save @m.xcore.xcell26.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell26.xmsp.msk
 save @m.xcore.xcell27.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell27.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xcore.xcell28.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell28.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xcore.xcell29.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell29.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xarray.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc5.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc6.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc6.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc7.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc7.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc8.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc9.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc9.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc10.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc10.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc11.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc12.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc12.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc13.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc13.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc14.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc14.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc16.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc16.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc17.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc17.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc18.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc18.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc19.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc19.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc20.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc20.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc21.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc21.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc22.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc22.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc23.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc23.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc24.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc24.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc25.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc25.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc26.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc26.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcore.xarray.xmc27.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc27.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc28.msky130_fd_pr__pfet_01v8_lvt[vds]
-save @m.xcore.xarray.xmc28.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcore.xarray.xmc29.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xarray.xmc29.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * NORMAL MODE
 op

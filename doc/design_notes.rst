@@ -203,6 +203,11 @@ Test path benches
 - **The count deck was too long for CI.** Both counts in one deck at 2^8 cycles took
   about 6 us of whole-circuit time. The count bench now runs the two counts as two
   decks side by side with the same header and seed.
+- **Device probes into the drawn array.** The testmode bench printed each cascode's
+  Vsd less Vdsat through ``@m.xcore.xarray.xmcN...`` probes. The extracted netlist
+  renumbers its devices, so in the clean-clone run every testmode run failed on a
+  missing vector. The probes were removed, and the cascode margin is read on the
+  array's block deck (``benches/blocks/ronsel_array_dc.sp``) instead.
 
 Simulation time
 ---------------
@@ -231,3 +236,25 @@ Simulation time
 - **Time step.** The KLU solver with a print step of 1 ns runs the whole circuit at
   about 0.35 s of CPU a simulated ns at tt, against 5 s with the default solver and
   reltol=1e-4.
+
+Crossed corners
+---------------
+
+Every block deck was run once at the crossings of the specification's ranges
+(``make crossed-corners``, recorded in ``doc/records/crossed_corners.txt``): ss at
+-40 C and 1.62 V with resistors and capacitors high (the slow corner) and low, ff at
+125 C and 1.62 V with them low, and ff at 125 C and 1.98 V with them high.
+
+- **Source array and bias.** The full scale stays within 0.07% of 1 mA. At ff and
+  1.62 V the cascode has no margin at a 0.97 V tail, but the 0.1% drop point is
+  0.83 V against a normal-mode tail near 0.47 V there.
+- **Latch and rail.** The rail at every rising edge of ck stays within 5.1 mV of
+  static. The off gate sits 0.40 V above the tail at ff and 1.62 V and 0.51 V at ff
+  with high resistors, above the 0.35 V needed.
+- **Oscillator.** The ring's frequency follows the MIM capacitors' corner. With
+  capacitors high at ff, 1.98 V and 125 C it runs at 45.3 MHz, 9.5% from clk/2, so it
+  misses the 10% clearance by half a percent. With capacitors low at ss it runs at
+  83.7 MHz. The sensitivity stays between 0.87 and 1.17 everywhere. The case stands in
+  ``signoff/pending`` (``osc_band_crossed``); a ring whose load is mostly device
+  capacitance would follow the MIM corner less.
+- **Load.** 209 to 298 ohm across the crossings.

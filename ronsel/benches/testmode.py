@@ -96,12 +96,6 @@ def main():
     tails_normal = [value(normal_point, f"xcore.t[{half}]", "normal mode") for half in range(HALF_UNITS)]
     tails_test = [value(point, f"xcore.t[{half}]", f"park {half}") for half, point in enumerate(parks)]
     buses = [value(point, "xcore.osc", f"park {half}") for half, point in enumerate(parks)]
-    margins = [abs(value(point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vds]", f"park {half}"))
-               - abs(value(point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vdsat]", f"park {half}"))
-               for half, point in enumerate(parks)]
-    margins_normal = [abs(value(normal_point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vds]", "normal mode"))
-                      - abs(value(normal_point, f"@m.xcore.xarray.xmc{half}.msky130_fd_pr__pfet_01v8_lvt[vdsat]", "normal mode"))
-                      for half in range(HALF_UNITS)]
     bias_move = max(abs(value(point, node, "a park") - value(normal_point, node, "normal mode")) for point in parks
                     for node in ("xcore.vbp", "xcore.vbc"))
 
@@ -111,8 +105,6 @@ def main():
     print(f"osc_bus_normal_v = {value(normal_point, 'xcore.osc', 'normal mode'):.4f}")
     print(f"osc_bus_max_v = {max(buses):.4f}")
     print(f"bias_move_mv = {bias_move * 1e3:.3e}")
-    print(f"cascode_margin_normal_min_v = {min(margins_normal):.4f}")
-    print(f"cascode_margin_test_min_v = {min(margins):.4f}")
     print(f"parked_leak_pct = {max(leak):.3e}")
     print(f"worst_half_unit = {worst}")
     print(f"shift_pct = {shift:.5f}")

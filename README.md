@@ -20,7 +20,63 @@ written once to static pins, at 27 C on the typical corner, and holds at every c
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The source array is drawn (Magic Tcl) and every whole-circuit row below runs on its
+extracted netlist (capacitance only). The bias, latch, oscillator and load are
+schematics with estimated wire loads. Unless a row says otherwise, the figures come
+from one run of `.ci/run` (`make test`) in a clean clone on 2026-12-20, on a machine
+with 8 cores. That run ended SIGNOFF OPEN for the array's configuration and SIGNOFF
+FAIL for the main one, on test_saturation alone: the bench still probed the array's
+cascodes by their schematic names, which the extracted netlist does not have. The
+probes were removed, and the testmode figures below come from `signoff sim
+signoff/ronsel.toml testmode` on the same tree after that change.
+
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| count_check | <= 2 counts | 0 (2 seeds) | | | extracted array | met |
+| ramp | <= 0.5 LSB | 0.0008 | | | extracted array | met |
+| dnl_sorted | <= 0.5 LSB | 0.085 to 0.325 (6 seeds) | 0.093 to 0.349 | 0.076 to 0.294 | extracted array | met |
+| dnl_unsorted | printed | 0.210 to 0.503 | 0.226 to 0.543 | 0.190 to 0.451 | extracted array | |
+| convert | <= 0.5 LSB | 0.0174 | 0.0317 | 0.0111 | extracted array | met |
+| settle | <= 5 ns | 2.70 | 3.47 | 2.57 | extracted array | met |
+| power | <= 6 mW | 2.67 (core alone) | | | extracted array | core met, front end pending |
+| osc_gain | >= 0.5 | 1.12 | 0.92 | 1.14 | extracted array | met |
+| test_saturation | <= 0.1 % | 0.0119 (2 seeds) | 0.0319 to 0.0323 | 0.0038 | extracted array | met (signoff sim after the run) |
+| fullscale (array's own row) | 0.95 to 1.05 mA | 0.99968 | 0.99921 | 1.00000 | extracted array, bias schematic | met, pending until the bias is drawn |
+
+At ss_cold settle splits into 0.61 ns of clock tree, 0.67 ns of latch and 2.18 ns of
+output, and the largest output excursion after the fall of ck is 0.054 LSB. The
+oscillator runs at 75.0, 57.4 and 64.1 MHz at tt, ss_cold and ff_hot in the whole core
+with clk running. The drawn array measures 60.4 by 156.5 um (9,450 um2), with zero
+errors in both of the kit's DRC decks and an LVS match. Both planted faults were
+caught in the same run: a load resistor drawn twice as long fails settle, and an
+atom's drain on the neighbouring tail track fails LVS.
+
+The model rows (INL, SFDR, model agreement) and the front end's rows (bench, reset,
+flow) are not built yet and stand in `signoff/pending`.
+
+## Sign-off time
+
+The clean-clone run took 54 minutes of wall time (3,229 s for the whole `.ci/run`).
+Each bench's CPU minutes, from the run folders of that run (`scripts/bench_minutes.py`),
+against the budget of the plan:
+
+| Bench | Runs | CPU minutes a run | Budget a run | Total |
+|---|---|---|---|---|
+| count | 2 | 49.5 | 25 | 99.0 |
+| ramp | 1 | 32.4 | 30 | 32.4 |
+| dnl | 18 | 6.6 | 6 | 118.6 |
+| convert | 3 | 5.3 | 5 | 15.8 |
+| osc | 3 | 11.7 | 5 | 35.2 |
+| settle | 3 | 3.2 | 4 | 9.5 |
+| power | 1 | 8.1 | 8 | 8.1 |
+| testmode | 6 | 5.1 | 4 | 30.6 |
+| planted circuit fault (settle) | 3 | about 3.5 | | 10.6 |
+| array configuration (DRC, LVS, extraction, fullscale, layout fault) | | | | under 1 |
+
+The benches add up to about 360 CPU minutes. count and osc run the oscillator with
+trtol at 1, because a looser step locks the ring to clk, and they take twice their
+budgets. On a 2-core machine the run would take about three hours, so it stands in
+`signoff/pending` (`ci_time`).
 
 ## Use
 
