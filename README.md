@@ -58,7 +58,7 @@ flow) are not built yet and stand in `signoff/pending`.
 
 The clean-clone run took 54 minutes of wall time (3,229 s for the whole `.ci/run`).
 Each bench's CPU minutes, from the run folders of that run (`scripts/bench_minutes.py`),
-against the budget of the plan:
+against its budget:
 
 | Bench | Runs | CPU minutes a run | Budget a run | Total |
 |---|---|---|---|---|
