@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ronsel.benches.osc import frequency
+from ronsel.benches.testmode import read_point
 from ronsel.measure import period_mean
 from ronsel.waves import BenchDataError, read_wave
 
@@ -26,17 +27,9 @@ OUTN = "@m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 def read_op(path):
     """Values printed after the op analysis; the plot must be an op plot."""
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or not lines[0].startswith("plot op"):
+    plot, values = read_point(path)
+    if not plot.startswith("op"):
         raise BenchDataError(f"{path}: the operating point did not converge")
-    values = {}
-    for line in lines[1:]:
-        name, equals, text = line.partition(" = ")
-        if not equals:
-            raise BenchDataError(f"{path}: not 'name = number': {line[:80]!r}")
-        values[name.strip().lower()] = float(text)
     return values
 
 
