@@ -228,7 +228,13 @@ Simulation time
   what saves time.
 - **The count deck ran past its last count.** Its stop time allowed 100 cycles a
   count beyond the gate, where a count takes 22, so 1.5 us of the 4 us run followed
-  the last count. The stop now allows 24 cycles.
+  the last count. The stop was cut to 24 cycles a count, and then a run ended before
+  its second count at a 40 MHz ring, because the done flag crosses back through the
+  synchronisers in up to three oscillator periods. The stop now allows 35 cycles,
+  enough for a 20 MHz ring.
+- **A cell list kept in three places.** The count record and the demo listed the leaf
+  cells themselves and failed on the new ronsel_latch_lsb. Both now take the list
+  from ``ronsel/benches/common.py``.
 - **The table's bias still moves.** 100 ns after a 6% step of the reference the
   parked current was still rising by 0.3%. Each table point pairs the frequency with
   the current read over the same window, so the point stays on the oscillator's curve,
@@ -258,3 +264,18 @@ Every block deck was run once at the crossings of the specification's ranges
   ``signoff/pending`` (``osc_band_crossed``); a ring whose load is mostly device
   capacitance would follow the MIM corner less.
 - **Load.** 209 to 298 ohm across the crossings.
+
+Planted faults
+--------------
+
+A circuit fault must move settle, osc_gain or test_saturation past its limit with a
+figure, not a crash. Three slips were tried at one corner before one was kept:
+
+- **Switch wells tied to vdd.** settle read 3.75 ns at ss_cold against 3.47 ns, still
+  inside 5 ns, so the slip is not caught by settle.
+- **Rail follower's gate on vdd.** settle read 3.68 ns at tt, not caught.
+- **An inverting clock buffer on one tree.** Half the cells then take data on the
+  falling edge, and the settle post script stopped on a missing window, which is a
+  crash and no catch.
+- **Load resistors twice as long.** settle reads 5.42 ns at ss_cold, so this slip is
+  the planted circuit fault.
