@@ -93,3 +93,10 @@ test signoff: layout
 .PHONY: park-record
 park-record: netlists kit
 	$(PYTHON) -m ronsel.benches.park_record
+
+# DATASHEET
+# doc/datasheet.md and doc/plots from a sign-off run's folder, e.g. RUN=build/signoff COMMIT=b1feb2b DATE=2026-12-20
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" && test -n "$(COMMIT)" && test -n "$(DATE)" || { echo "make datasheet needs RUN, COMMIT and DATE" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(RUN) --commit $(COMMIT) --date $(DATE) $(LEAVE_OUT:%=--leave-out %)

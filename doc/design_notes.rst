@@ -322,3 +322,16 @@ figure, not a crash. Three slips were tried at one corner before one was kept:
   crash and no catch.
 - **Load resistors twice as long.** settle reads 5.42 ns at ss_cold, so this slip is
   the planted circuit fault.
+
+Datasheet and spectrum
+----------------------
+
+- **The power bench's sine cannot show the converter's SFDR.** Its 64 samples hold 29
+  periods, so the record is coherent and the quantisation error of the codes repeats
+  with it. The codes alone give 54.97 dBc, and the whole circuit at tt with the
+  identity map gives 54.97 dBc too (power bench of the clean-clone run of b1feb2b,
+  2026-12-20). The demo prints both figures, and the SFDR rows stay with the model.
+- **A windowed spur search read the DC lobe.** The first spur search of a record that
+  is not coherent summed each spur over its main lobe and started two bins from DC, so
+  a tone with a harmonic at -60 dBc read 51.3 dB. Spur centres now keep two lobes
+  clear of DC as well as of the tone.

@@ -7,10 +7,12 @@ from ronsel.benches.common import CELLS, ROOT, Run, core_deck, half_unit_current
 from ronsel.countpath import counts
 from ronsel.measure import settled_levels
 from ronsel.sorting import map_hex, sort_half_units
+from ronsel.spectrum import SINE_CYCLES, analyse, find_record, plot, sine_codes
 from ronsel.waves import read_events, read_wave
 
 SEED = 1
 GATE_LOG2 = 8
+SAMPLE_RATE = 100e6
 
 
 def main():
@@ -38,12 +40,24 @@ def main():
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn", "tran 1n 780n",
                          "wrdata wave.txt v(outp) v(outn)"])
     run.simulate("sine", core_deck({"bench": "power", "map": word}, control))
+    sine_spectrum(folder, folder / "spectrum.png")
+
+
+def sine_spectrum(folder, picture):
+    """Settled level of each sample of the sine in a run folder, its SFDR and its spectrum plot."""
     levels = settled_levels(read_wave(folder / "wave.txt"), read_events(folder / "events.txt").edges)
-    # the stimulus holds the last sample for a few cycles after the sine
-    while len(levels) > 1 and levels[-1][0] == levels[-2][0]:
-        levels.pop()
-    for code, level in levels[-64:]:
+    record = find_record(levels, sine_codes())
+    for code, level in zip(sine_codes(), record):
         print(f"code {code:>3}  output {level * 1e3:8.2f} mV")
+
+    # The 64 codes of a short 8-bit sine set a floor near 55 dBc of their own, so it is printed beside.
+    result = analyse(record, SAMPLE_RATE, SINE_CYCLES)
+    codes = analyse([float(code) for code in sine_codes()], SAMPLE_RATE, SINE_CYCLES)
+    plot(picture, [("codes alone", codes, "o", "gray"), ("whole circuit", result, "x", "C0")])
+    print(f"tone {result.tone_hz / 1e6:.4f} MHz, largest spur at {result.spur_hz / 1e6:.4f} MHz")
+    print(f"codes_sfdr_dbc = {codes.sfdr_dbc:.2f}")
+    print(f"sfdr_dbc = {result.sfdr_dbc:.2f}")
+    print(f"spectrum written to {picture}")
 
 
 if __name__ == "__main__":
