@@ -71,8 +71,8 @@ FRONT_END_PORTS = {
 REGISTERS = [
     ("code_q", 8, "clk rising", "0", "the registered code"),
     ("hu_d, lsb_d", "30, 4", "clk falling", "0", "decoded and routed data for the cells"),
-    ("selection", 5, "test_start", "31", "captured test_sel, none selected after reset"),
-    ("gate_exponent", 5, "test_start", "6", "captured 6 + gate_log2"),
+    ("selection", 5, "clk rising, at a rise of test_start", "31", "captured test_sel, none selected while test_en is low"),
+    ("gate_exponent", 5, "clk rising, at a rise of test_start", "6", "captured 6 + gate_log2"),
     ("osc_en", 1, "clk rising", "0", "test_en, one cycle later"),
     ("counter", 18, "osc_clk rising", "0", "cycles counted in the gate, cleared at every start"),
     ("count, count_valid", "18, 1", "clk rising", "0", "presented count, or zero after the watchdog's 64 cycles"),
@@ -478,7 +478,7 @@ def document(run, commit, date, output, leave_out):
         "",
         "The front end has no register bus. Its state is held in these registers:",
         "",
-        table(["Register", "Width", "Clocked by", "Reset", "Contents"], REGISTERS),
+        table(["Register", "Width", "Loaded on", "Reset", "Contents"], REGISTERS),
         "",
         "A code registered on a rising edge of clk reaches hu_d and lsb_d on the falling edge that follows, and "
         "the cells take it on the next rising edge of ck, so the output follows the code by one clock cycle.",
