@@ -235,7 +235,10 @@ that run, and the plan was fixed before the work that answers it.
      - minor
      - The datasheet states the power-up time and that the first sample after test
        mode is not valid.
-     - The datasheet, which is not written yet (``datasheet`` in ``signoff/pending``).
+     - The datasheet (``make datasheet``), section "Power-up and test mode", which states
+       that the first sample after test mode is not valid. No recorded run measures the
+       power-up time or the samples lost, so it gives no figure for either
+       (``datasheet`` in ``signoff/pending``).
 
 Review of the revised plan
 --------------------------

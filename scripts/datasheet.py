@@ -506,7 +506,9 @@ def document(run, commit, date, output, leave_out):
         "",
         "## Power-up and test mode",
         "",
-        "- The bias's power-up time has not been measured by any run of the project, so no figure is given.",
+        "- The bias's power-up time is not measured by any recorded run of the project, so no figure is given. "
+        "The design review (review of the first landed circuit, L9) puts it near 160 ns at ss_cold, with no "
+        "recorded run behind that figure.",
         "- The first sample after test mode is not valid. The latch clock is gated off in test mode, so each cell "
         "holds its test-mode state until ck runs again. As the RTL and the core's netlist are written, osc_en "
         "falls on the first rising edge of clk after test_en falls, and the clock gate passes the edge after "

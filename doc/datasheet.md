@@ -152,7 +152,7 @@ Further figures printed by the same benches:
 
 ## Power-up and test mode
 
-- The bias's power-up time has not been measured by any run of the project, so no figure is given.
+- The bias's power-up time is not measured by any recorded run of the project, so no figure is given. The design review (review of the first landed circuit, L9) puts it near 160 ns at ss_cold, with no recorded run behind that figure.
 - The first sample after test mode is not valid. The latch clock is gated off in test mode, so each cell holds its test-mode state until ck runs again. As the RTL and the core's netlist are written, osc_en falls on the first rising edge of clk after test_en falls, and the clock gate passes the edge after that. No run of the project has simulated the output while leaving test mode, so how many samples are not valid is not measured.
 
 ## Production test
