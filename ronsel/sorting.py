@@ -8,6 +8,7 @@ that the running error alternates in sign.
 
 import argparse
 import math
+import re
 import sys
 
 HALF_UNITS = 30
@@ -112,6 +113,7 @@ def map_hex(position):
 
 def read_counts(text, source="counts"):
     counts = []
+    text = re.sub(r"#[^\n]*", " ", text)
     for number, word in enumerate(text.replace(",", " ").split()):
         try:
             value = float(word) if word.lower() == "nan" else int(word, 10)
@@ -123,7 +125,7 @@ def read_counts(text, source="counts"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sort 30 half-unit counts into the 120-bit map word.")
-    parser.add_argument("counts", help="file of 30 counts, half-unit 0 first, or - for standard input")
+    parser.add_argument("counts", help="file of 30 counts, half-unit 0 first, '#' starting a comment, or - for standard input")
     arguments = parser.parse_args(argv)
     try:
         text = sys.stdin.read() if arguments.counts == "-" else open(arguments.counts).read()

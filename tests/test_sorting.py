@@ -115,3 +115,7 @@ def test_command_line_refuses_garbled_case(capsys):
 
 def test_command_line_refuses_missing_file(capsys):
     assert main([f"{CASES}/no_such_counts.txt"]) == 2
+
+
+def test_read_counts_skips_comments():
+    assert read_counts("# tester run 4\n8000 8001  # first two\n8002\n") == [8000, 8001, 8002]
