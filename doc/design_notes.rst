@@ -157,6 +157,24 @@ Front end in the decks
 - **Unknown outputs before reset.** A d_cosim output that is unknown drove the bench
   buffers to half supply at the operating point. The bridges drive 0 for an unknown.
 
+Front end bench
+---------------
+
+- **A closing line from vvp.** Icarus 13 prints "$finish called at" on standard
+  output, and the bench's reader refused it as a line it does not know. The
+  testbenches end with ``$finish(0)``, which prints nothing.
+- **No room for the generator in a count file.** The sorting command line read every
+  word of a file as a count, so a generated count file could not say where it came
+  from. A ``#`` now starts a comment.
+- **Slips that the bench does not see.** Single slips were tried on copies of the RTL,
+  with the bench given one sorted map (11,984 checks). It caught a gate one cycle long
+  (8 failures), a watchdog that presents the counter (1), tsel from test_sel in place
+  of the captured selection (5), hu_d on the rising edge (4,365), a settling time of 2
+  cycles (61) and the reversed nibble order (686). It did not catch a synchroniser one
+  flop short, on the gate or on the done flag, because an RTL simulation has no
+  metastability and the count then moves by less than its tolerance of one at each
+  gate edge.
+
 Test path benches
 -----------------
 

@@ -56,8 +56,8 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - breaks the port contract
      - A clk-domain watchdog ends the count 64 cycles after the gate closes and presents
        zero with count_valid.
-     - Built into ``rtl/ronsel_fe.sv``. Its bench is not built yet (pending
-       ``frontend_bench``).
+     - Built into ``rtl/ronsel_fe.sv``. ``logic`` holds osc_clk low and high, and
+       counts selections 30 and 31 with the oscillator stopped.
    * - R6
      - gate_log2 was too narrow and the latency was stated as two cycles, where the path
        gives one.
@@ -70,7 +70,9 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - breaks inl_p90_sorted in silicon
      - testmode runs on two seeds at every corner, dnl drives the map through the front
        end's map pins, and the front end's bench checks each code's on-set.
-     - ``testmode`` (2 seeds, 3 corners) and ``dnl``. The front end's bench is pending.
+     - ``testmode`` (2 seeds, 3 corners) and ``dnl``. ``logic`` checks every code's
+       on-set against the maps that the procedure's command line writes for four
+       count files, and the planted fault ``map_nibble_reversed`` must fail it.
    * - R8
      - A parked pair held at the low-swing off level leaked 0.6% of the half-unit at
        ff_hot.
@@ -83,7 +85,8 @@ Where the covering run is not built yet, the table says so, and the item stands 
      - minor
      - test_sel and gate_log2 are captured at test_start, and a fall of test_en ends
        the count through the watchdog path.
-     - Built into ``rtl/ronsel_fe.sv``; the front end's bench is pending.
+     - Built into ``rtl/ronsel_fe.sv``. ``logic`` changes test_sel and gate_log2 in
+       the settling time and in the gate, and drops test_en in the gate.
    * - R10
      - A switch in a well at vdd had too little overdrive at ss_cold, and the nMOS test
        switch on a 0.75 V bus had almost none.
@@ -142,8 +145,8 @@ without simulation.
      - breaks the sorting
      - Every test_start clears the oscillator-domain synchroniser, counter and done flag
        from the clk domain, and releases them before the gate opens.
-     - Built into ``rtl/ronsel_fe.sv``. The front end's bench, which must try a stopped
-       oscillator straight after a good count, is pending.
+     - Built into ``rtl/ronsel_fe.sv``. ``logic`` stops the oscillator straight after
+       a good count and in the gate, and expects a count of zero each time.
    * - S3
      - The model draws errors at its own corner only, so it cannot show that the tt map
        still cancels errors that move with the corner.

@@ -49,8 +49,13 @@ errors in both of the kit's DRC decks and an LVS match. Both planted faults were
 caught in the same run: a load resistor drawn twice as long fails settle, and an
 atom's drain on the neighbouring tail track fails LVS.
 
-The model rows (INL, SFDR, model agreement) and the front end's rows (bench, reset,
-flow) are not built yet and stand in `signoff/pending`.
+The front end's bench and reset test have not yet been through a clean-clone run.
+Run one at a time with `signoff sim signoff/ronsel.toml logic` and `reset` on commit
+6c7458e, the bench compared 15,827 outputs with no failure, and no output bit was
+unknown after reset. The planted logic fault (the map read in reversed nibble order)
+was caught with 1,342 failures, in a `signoff run --only faults` of a copy of the
+configuration that held this fault alone. The model rows (INL, SFDR, model agreement)
+and the front end's flow rows are not built yet and stand in `signoff/pending`.
 
 ## Sign-off time
 
@@ -82,6 +87,10 @@ cores, the run would take over two and a half hours on a 2-core machine, past CI
 minutes; runs slow each other less on 2 cores, but that was not measured. The budget
 stands in `signoff/pending` (`ci_time`).
 
+The front end's benches are not in that run. Timed alone under `signoff sim` on commit
+6c7458e, logic took 8.9 CPU seconds and reset 2.3, and the planted logic fault took
+20 CPU seconds, against the 15 minutes that logic, reset and the flow share.
+
 ## Use
 
 From the project's root:
@@ -112,7 +121,7 @@ every failing item stands in `signoff/pending` with its reason.
 | `spice/startup/.spiceinit` | ngspice start-up for the decks that the project runs outside signoff (records), with the settings that signoff gives its own runs |
 | `rtl/ronsel_fe.sv` | Front end: decode, map routing, test control and counter |
 | `ronsel/` | Sorting procedure, count path, measurements and the benches' scripts |
-| `benches/` | Whole-circuit decks, the front end's cosimulation driver, and block decks under `benches/blocks/` |
+| `benches/` | Whole-circuit decks, the front end's cosimulation driver and Icarus testbenches, and block decks under `benches/blocks/` |
 | `signoff/` | The two sign-off configurations, the specification's limits, the array's own limits and the pending list |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, design notes, recorded runs (`doc/records/`) and the layout plot |
