@@ -3,7 +3,7 @@ XSCHEM ?= xschem
 CELLS := ronsel_array ronsel_bias ronsel_latch ronsel_latch_lsb ronsel_osc ronsel_load
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists kit cosim test pytest signoff demo count-record crossed-corners clean
+.PHONY: all netlists kit cosim test pytest signoff demo count-record agree-record crossed-corners clean
 
 all: netlists kit cosim
 
@@ -60,6 +60,10 @@ demo: netlists cosim
 # Transistor counts at a gate of 2^9 on two seeds, for the count path's unit test (about an hour a seed)
 count-record: netlists cosim
 	$(PYTHON) scripts/record_counts.py
+
+# Model DNL against transistor DNL at all 255 transitions of one seed (about 40 CPU minutes)
+agree-record: netlists cosim
+	$(PYTHON) scripts/agree_record.py
 
 # Each block deck at the crossings of the specification's ranges, recorded in doc/records
 CROSSED := ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high

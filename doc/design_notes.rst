@@ -326,6 +326,26 @@ Every block deck was run once at the crossings of the specification's ranges
   capacitance would follow the MIM corner less.
 - **Load.** 209 to 298 ohm across the crossings.
 
+Model
+-----
+
+- **Six mismatched arrays took 51 s to solve.** The model's paired draws come from one
+  deck with six copies of the bias and the extracted array, and its operating point with
+  the default solver took 51 s of CPU at tt. With KLU it takes 17 s. The noise deck keeps
+  the default solver, because KLU breaks ``.noise``.
+- **The settle stimulus outlasts a short step deck.** The model first ran the settle
+  stimulus for 140 ns, and the driver's log had no end line, because that stimulus steps
+  twice each way and ends at 160 ns. A stimulus of one step each way (``step``) ends at
+  about 130 ns and is used for the model's step shape.
+- **The dynamic error sets the SFDR near Nyquist.** The model's full-scale step areas
+  differ by 87 ps at tt and 175 ps at ss_cold between the rising and the falling step,
+  and with a code that swings across most of the range every sample the difference
+  folds into spurs at about -40 to -47 dBc. The power bench's own wave agrees: the mean
+  of each 10 ns period of its 45.3 MHz sine gives 42.5 to 47.8 dBc as the window moves
+  by 0 to 2 ns (clean-clone run of b1feb2b, 2026-12-20), where the settled levels give
+  54.97 dBc. So the stretch SFDR row is not met, and the cause is the asymmetry between
+  the cells' rising and falling transitions, not the static errors.
+
 Planted faults
 --------------
 
@@ -340,6 +360,11 @@ figure, not a crash. Three slips were tried at one corner before one was kept:
   crash and no catch.
 - **Load resistors twice as long.** settle reads 5.42 ns at ss_cold, so this slip is
   the planted circuit fault.
+
+The circuit fault that moves a model figure is a half-unit drawn with seven atoms (a
+second dummy place in the matrix). On the model's own test arrays a half-unit one atom
+short moves the 90th-percentile INL after sorting from 0.29 to about 0.96 LSB, because no
+pairing cancels a whole LSB in one unit.
 
 Datasheet and spectrum
 ----------------------

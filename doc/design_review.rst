@@ -153,7 +153,10 @@ without simulation.
      - hides an INL loss at ss_cold
      - The model must draw paired tt and corner errors from the same seeds, sort on the
        tt member and take INL on the corner member.
-     - The model is pending; the rule stands in its pending row.
+     - ``inl_p90_sorted``: the model bench draws the tt and corner members of each atom
+       in two decks of the same devices, order and seed, fits the corner member to the
+       typical one (slope 1.081 at ss_cold, 0.897 at ff_hot, residual under 0.01%),
+       sorts on the tt member and takes INL on the corner member.
 
 Review of the first landed circuit
 ----------------------------------
@@ -284,7 +287,7 @@ Review of the revised plan
      - The agreement bench probes the half-unit and binary currents at the operating
        point of the same whole-circuit deck, and the model pairs tt and corner draws in
        decks of the same device order.
-     - ``model_agreement`` and ``inl_p90_sorted``, both still pending with the model.
+     - ``model_agreement`` and ``inl_p90_sorted``.
    * - L14
      - All 256 codes on transistors cost about 44 CPU minutes a seed, and an off level
        0.1 V above the tail was stated where 0.35 V is needed at ff_hot.
@@ -292,5 +295,5 @@ Review of the revised plan
      - CI compares the model at the 15 unit transitions and the first segment's
        binary transitions, a recorded ``make`` run compares all 255, and the off-level
        rule reads 0.35 V at ff_hot.
-     - ``model_agreement`` (pending with the model); the latch's off level in the
-       latch rail decks.
+     - ``model_agreement``; ``make agree-record`` (``doc/records/agree_all_codes.txt``);
+       the latch's off level in the latch rail decks.

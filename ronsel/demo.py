@@ -1,9 +1,7 @@
 """Whole circuit at tt: measure every half-unit, sort them, and convert a full-scale sine with the map."""
 
-import subprocess
-from pathlib import Path
 
-from ronsel.benches.common import CELLS, ROOT, Run, core_deck, half_unit_currents, oscillator_table
+from ronsel.benches.common import ROOT, core_deck, half_unit_currents, oscillator_table, typical_run
 from ronsel.countpath import counts
 from ronsel.measure import settled_levels
 from ronsel.sorting import map_hex, sort_half_units
@@ -17,13 +15,7 @@ SAMPLE_RATE = 100e6
 
 def main():
     folder = ROOT / "build/demo"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(subprocess.run(["sh", str(ROOT / "scripts/model_header.sh"), "tt", "mm"], check=True,
-                                     capture_output=True, text=True).stdout + f".option seed={SEED}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
-    run = Run(folder, header, netlist, "tt", SEED)
+    run = typical_run(folder, SEED)
 
     print("measuring the 30 half-units at the operating point")
     currents = half_unit_currents(run)

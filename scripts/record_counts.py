@@ -11,7 +11,6 @@ About 75 minutes of wall time on six cores.
 """
 
 import json
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ronsel.benches.common import CELLS, Run, core_deck, half_unit_currents  # noqa: E402
+from ronsel.benches.common import core_deck, half_unit_currents, typical_run  # noqa: E402
 from ronsel.benches.count import (COUNT_OVERHEAD, PARKED, PERIOD, TABLE_RATIOS, TABLE_START, count_entry,  # noqa: E402
                                   lowest_median_highest, measured_counts, read_table, reference_step)
 from ronsel.waves import read_events  # noqa: E402
@@ -61,14 +60,7 @@ def counted(run, selection):
 
 
 def sample(seed):
-    folder = ROOT / f"build/count_record/seed{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    models = subprocess.run(["sh", str(ROOT / "scripts/model_header.sh"), "tt", "mm"], check=True, capture_output=True, text=True)
-    header.write_text(models.stdout + f".option seed={seed}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
-    run = Run(folder, header, netlist, "tt", seed)
+    run = typical_run(ROOT / f"build/count_record/seed{seed}", seed)
 
     currents = half_unit_currents(run)
     lowest, median, highest = lowest_median_highest(currents)

@@ -123,6 +123,22 @@ module ronsel_drive (
             for (int index = 0; index < 32; index++) apply(convert_code(index));
         else if (bench == "dnl")
             transitions();
+        else if (bench == "agree") begin
+            for (int value = 0; value <= 16; value++) apply(value);
+            for (int unit = 2; unit < 16; unit++) begin
+                apply(16 * unit - 1);
+                apply(16 * unit);
+            end
+            apply(255);
+            apply(255);
+        end
+        else if (bench == "step") begin
+            apply(0);
+            apply(255);
+            apply(255);
+            apply(0);
+            apply(0);
+        end
         else if (bench == "settle")
             repeat (2) begin
                 apply(0);

@@ -81,6 +81,18 @@ class Run:
         return log
 
 
+def typical_run(folder, seed):
+    """A run outside signoff at tt with mismatch on: the kit's models and the cells as make builds them (the array's schematic)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    models = subprocess.run(["sh", str(ROOT / "scripts/model_header.sh"), "tt", "mm"], check=True, capture_output=True, text=True)
+    header.write_text(models.stdout + f".option seed={seed}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
+    return Run(folder, header, netlist, "tt", seed)
+
+
 def startup_environment():
     """The environment of an ngspice run: signoff's start-up file under signoff, the project's own outside it."""
     environment = dict(os.environ)
@@ -129,7 +141,7 @@ def supply(header):
     return float(match[1])
 
 
-def oscillator_table(run, header=None):
+def oscillator_table(run, header=None, ratios=TABLE_RATIOS):
     """Oscillator frequency against bus current, from a transistor run of ronsel_osc."""
     half = supply(header or run.header) / 2
     lines = ["xosc vdd 0 bus vdd out ronsel_osc",
@@ -139,7 +151,7 @@ def oscillator_table(run, header=None):
              "ibus vdd feed 31.37u",
              "xload out 0 0 vdd vdd sensed sky130_fd_sc_hd__buf_2",
              ".control", "set num_threads=1"]
-    for index, ratio in enumerate(TABLE_RATIOS):
+    for index, ratio in enumerate(ratios):
         lines += [f"alter ibus dc={NOMINAL_CURRENT * ratio:.6e}",
                   "tran 0.1n 1.2u",
                   f"meas tran first_{index} when v(out)={half} rise=6",
@@ -148,9 +160,9 @@ def oscillator_table(run, header=None):
     lines.append(".endc")
     log = run.simulate("oscillator", "\n".join(lines), header)
     frequencies = []
-    for index in range(len(TABLE_RATIOS)):
+    for index in range(len(ratios)):
         match = re.search(rf"(?m)^frequency_{index} = (\S+) (\S+)", log)
         if not match:
             raise BenchDataError(f"oscillator run {index} printed no edge times")
         frequencies.append(30 / (float(match[1]) - float(match[2])))
-    return Oscillator(np.array(TABLE_RATIOS) * NOMINAL_CURRENT, np.array(frequencies))
+    return Oscillator(np.array(ratios) * NOMINAL_CURRENT, np.array(frequencies))

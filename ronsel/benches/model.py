@@ -1,0 +1,277 @@
+"""Command bench model: block runs of the extracted array, oscillator, load and core at this corner, then paired mismatch draws."""
+
+import json
+import re
+
+import numpy as np
+
+from ronsel import model, spectrum
+from ronsel.benches.common import Run, core_deck, oscillator_table, supply
+from ronsel.benches.settle import crossing
+from ronsel.measure import level_by_code, settled_levels
+from ronsel.sorting import identity_map
+from ronsel.waves import BenchDataError, read_events, read_wave
+
+DRAWS = 2000
+DRAW_SEED = 8
+MISMATCH_SEED = 11
+COPIES = 6  # arrays in the mismatch deck, each with its own bias
+TAIL = 0.75  # normal-mode tail voltage
+TAIL_STEP = 0.1
+IREF = 31.37e-6
+TABLE_RATIOS = (0.8, 0.9, 1.0, 1.1, 1.2)  # wide enough for a half-unit a whole atom short
+SINE_SAMPLES, SINE_CYCLES = 1024, 463  # 45.2 MHz
+PERIOD = 10e-9
+NOISE_BAND = (1e3, 50e6)
+
+
+# EXTRACTED ARRAY
+
+def array_ports(netlist):
+    match = re.search(r"(?im)^\.subckt\s+ronsel_array\s+(.*)$", netlist)
+    if not match:
+        raise BenchDataError("the netlist holds no subcircuit ronsel_array")
+    return match[1].split()
+
+
+def cell_index(net):
+    match = re.fullmatch(r"mid(b?)(\d+)", net.lower())
+    if not match:
+        return None
+    return model.HALF_UNITS + int(match[2]) if match[1] else int(match[2])
+
+
+def array_atoms(netlist):
+    """(device name, cell) of every source atom in the extracted ronsel_array: gate on vbp, one end on a cell's mid net."""
+    body = re.search(r"(?ims)^\.subckt\s+ronsel_array\b.*?^\.ends", netlist)
+    if not body:
+        raise BenchDataError("the netlist holds no subcircuit ronsel_array")
+    atoms = []
+    for line in body[0].split("\n"):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() != "sky130_fd_pr__pfet_01v8":
+            continue
+        if words[2].lower() != "vbp":
+            continue
+        cells = {cell_index(words[1]), cell_index(words[3])} - {None}
+        if len(cells) == 1:
+            atoms.append((words[0].lower(), cells.pop()))
+    if not atoms:
+        raise BenchDataError("ronsel_array holds no atom on vbp: the model needs the extracted array, not the schematic")
+    return atoms
+
+
+def tail_nodes(ports):
+    """The array's tail ports in cell order, half-units 0 to 29, then b[0] to b[3]."""
+    order = [f"t[{half}]" for half in range(model.HALF_UNITS)] + [f"b[{bit}]" for bit in range(4)]
+    missing = [port for port in order if port not in ports]
+    if missing:
+        raise BenchDataError(f"ronsel_array has no ports {missing}")
+    return order
+
+
+def array_line(name, ports, vbp, vbc, tail_of):
+    nodes = {"vdd": "vdd", "vbp": vbp, "vbc": vbc}
+    return f"{name} " + " ".join(nodes.get(port) or tail_of(port) for port in ports) + " ronsel_array"
+
+
+# HEADERS
+
+def mismatch_header(run, header, name):
+    text = header.read_text()
+    text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?m)^\.option seed=\S+", f".option seed={MISMATCH_SEED}", text)
+    if not switched or not seeded:
+        raise BenchDataError(f"{header} has no mismatch switch or seed line to set")
+    path = run.folder / name
+    path.write_text(text)
+    return path
+
+
+# BLOCK RUNS
+
+def nominal_cells(run, header, ports, name):
+    """Each cell's current at the tail voltage and its output conductance, and the load resistance."""
+    order = tail_nodes(ports)
+    tail = {port: f"tail{index}" for index, port in enumerate(order)}
+    lines = ["xbias vdd 0 iref vbp vbc ronsel_bias",
+             array_line("xarray", ports, "vbp", "vbc", tail.get),
+             *(f"vt{index} tail{index} tailbus 0" for index in range(len(order))),
+             f"vtail tailbus 0 {TAIL}",
+             "vvdd vdd 0 {vdd}",
+             f"iiref iref 0 {IREF}",
+             "xload outp outn 0 ronsel_load",
+             "iloadp 0 outp 0.5m",
+             "iloadn 0 outn 0.5m",
+             ".options klu", ".control", "set num_threads=1", "op"]
+    for step in ("low", "high"):
+        for index in range(len(order)):
+            lines += [f"let current = -i(vt{index})", f"echo {step}_{index} = $&current"]
+        if step == "low":
+            lines += ["let load = v(outp) / 0.5m", "echo load = $&load", f"alter vtail dc={TAIL + TAIL_STEP}", "op"]
+    lines.append(".endc")
+    log = run.simulate(name, "\n".join(lines), header)
+    currents, conductance = [], []
+    for index in range(len(order)):
+        low, high = (re.search(rf"(?m)^{step}_{index} = (\S+)", log) for step in ("low", "high"))
+        if not low or not high:
+            raise BenchDataError(f"{name}: no current of cell {index}")
+        low, high = abs(float(low[1])), abs(float(high[1]))
+        currents.append(low)
+        conductance.append(max((low - high) / TAIL_STEP, 0.0))
+    load = re.search(r"(?m)^load = (\S+)", log)
+    if not load:
+        raise BenchDataError(f"{name}: no load resistance")
+    return np.array(currents), np.array(conductance), float(load[1])
+
+
+def atom_currents(run, header, ports, atoms, name):
+    """Every atom's current (copies x atoms) in arrays that each draw their own mismatch."""
+    lines = [".options klu", f"vtail tail 0 {TAIL}", "vvdd vdd 0 {vdd}"]
+    for copy in range(COPIES):
+        lines += [f"xbias{copy} vdd 0 iref{copy} vbp{copy} vbc{copy} ronsel_bias",
+                  f"iiref{copy} iref{copy} 0 {IREF}",
+                  array_line(f"xarray{copy}", ports, f"vbp{copy}", f"vbc{copy}", lambda port: "tail")]
+    probes = [f"@m.xarray{copy}.{device}.msky130_fd_pr__pfet_01v8[id]" for copy in range(COPIES) for device, _ in atoms]
+    lines += [".control", "set num_threads=1", "op", *(f"print {probe}" for probe in probes), ".endc"]
+    log = run.simulate(name, "\n".join(lines), header)
+    values = {}
+    for match in re.finditer(r"(?m)^(@m\.\S+)\s*=\s*(\S+)", log):
+        values[match[1].lower()] = abs(float(match[2]))
+    missing = [probe for probe in probes if probe.lower() not in values]
+    if missing:
+        raise BenchDataError(f"{name}: {len(missing)} atom currents missing, the first {missing[0]}")
+    return np.array([values[probe.lower()] for probe in probes]).reshape(COPIES, len(atoms))
+
+
+def relative_errors(currents):
+    """Each atom's error against the mean atom of its own copy, so that a copy's bias error drops out."""
+    return currents / currents.mean(axis=1, keepdims=True) - 1
+
+
+def step_areas(run):
+    """Areas between the full-scale step's normalised shape and an ideal step at the clock edge, rising and falling."""
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn clk", "tran 100p 140n",
+                         "wrdata step.txt v(outp) v(outn) v(clk)"])
+    run.simulate("step", core_deck({"bench": "step"}, control))
+    events = read_events(run.folder / "events.txt")
+    wave = read_wave(run.folder / "step.txt")
+    levels = level_by_code(settled_levels(wave, events.edges), [0, 255])
+    span = levels[255] - levels[0]
+    if not span > 0:
+        raise BenchDataError("code 255 does not sit above code 0 in the step run")
+    differential = wave["v(outp)"] - wave["v(outn)"]
+    half = supply(run.header) / 2
+    areas = {}
+    for (time, code, _), (_, previous, _) in zip(events.edges[1:], events.edges):
+        if {code, previous} != {0, 255} or code in areas:
+            continue
+        start = crossing(wave.time, wave["v(clk)"], half, time - 2e-9, True)
+        stop = start + PERIOD
+        if stop > wave.time[-1]:
+            break
+        progress = (differential - levels[previous]) / (levels[code] - levels[previous])
+        inside = (wave.time > start) & (wave.time < stop)
+        times = np.concatenate(([start], wave.time[inside], [stop]))
+        areas[code] = float(np.trapezoid(np.interp(times, wave.time, progress) - 1, times))
+    if set(areas) != {0, 255}:
+        raise BenchDataError("the step run holds no full-scale step in each direction")
+    return areas[255], areas[0]
+
+
+def noise_rms(run, ports):
+    """Differential output noise over the Nyquist band at mid-scale, from .noise of the sources and loads."""
+    order = tail_nodes(ports)
+    side = {port: ("outp" if index < model.HALF_UNITS // 2 else "outn") for index, port in enumerate(order)}
+    lines = ["xbias vdd 0 iref vbp vbc ronsel_bias",
+             array_line("xarray", ports, "vbp", "vbc", side.get),
+             "xload outp outn 0 ronsel_load",
+             "vvdd vdd 0 {vdd}",
+             f"iiref iref 0 dc {IREF} ac 1",
+             ".control", "set num_threads=1",
+             f"noise v(outp,outn) iiref dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+             "setplot noise2", "print onoise_total", ".endc"]
+    log = run.simulate("noise", "\n".join(lines))
+    match = re.search(r"(?m)^onoise_total\s*=\s*(\S+)", log)
+    if not match or not float(match[1]) > 0:
+        raise BenchDataError("the noise run printed no positive onoise_total")
+    return float(match[1])
+
+
+# MAIN
+
+def main():
+    run = Run()
+    netlist = run.netlist.read_text()
+    ports = array_ports(netlist)
+    atoms = array_atoms(netlist)
+    cells = np.array([cell for _, cell in atoms])
+    typical = run.typical_header()
+    at_typical = run.corner == "tt"
+
+    # The typical member is drawn in the same decks as the corner member, with the same seed and device order.
+    nominal_tt, conductance, load = nominal_cells(run, typical, ports, "array_tt")
+    errors_tt = relative_errors(atom_currents(run, mismatch_header(run, typical, "header_tt_mm.spice"), ports, atoms, "atoms_tt"))
+    nominal_corner, errors_corner = nominal_tt, errors_tt
+    if not at_typical:
+        nominal_corner, conductance, load = nominal_cells(run, run.header, ports, "array_corner")
+        errors_corner = relative_errors(atom_currents(run, mismatch_header(run, run.header, "header_mm.spice"), ports, atoms, "atoms_corner"))
+    sigma_tt = float(errors_tt.std())
+    slope = float(np.sum(errors_tt * errors_corner) / np.sum(errors_tt ** 2))
+    residual = float((errors_corner - slope * errors_tt).std())
+
+    oscillator = oscillator_table(run, typical, TABLE_RATIOS)
+    rise_area, fall_area = step_areas(run)
+    noise = noise_rms(run, ports)
+
+    array = model.Array(cells, nominal_tt, nominal_corner, sigma_tt, slope, residual, conductance, load)
+    result, _, corner = model.mismatch_run(array, oscillator, DRAWS, DRAW_SEED)
+
+    # SPECTRUM
+    codes = model.coherent_sine(SINE_SAMPLES, SINE_CYCLES)
+    spectra = {}
+    sfdr = {"sorted": [], "unsorted": []}
+    identity = model.switching(identity_map())
+    for draw in range(DRAWS):
+        for kind, on in (("sorted", model.switching(result.maps[draw])), ("unsorted", identity)):
+            levels = model.output_levels(corner[draw], conductance, load, on)[0]
+            values = model.sample_values(codes, levels, on, corner[draw], load, rise_area, fall_area)
+            values = values + model.noise_samples(len(values), noise, DRAW_SEED + draw)
+            analysed = spectrum.analyse(values, model.SAMPLE_RATE, SINE_CYCLES)
+            sfdr[kind].append(analysed.sfdr_dbc)
+            if draw == 0:
+                spectra[kind] = analysed
+    lsb = 2 * load * nominal_corner.sum() / 255
+
+    print(f"atoms = {len(atoms)}")
+    print(f"atom_sigma_pct = {100 * sigma_tt:.3f}")
+    print(f"corner_slope = {slope:.4f}")
+    print(f"corner_residual_pct = {100 * residual:.4f}")
+    print(f"half_unit_conductance_ns = {1e9 * np.mean(conductance[:model.HALF_UNITS]):.4f}")
+    print(f"load_ohm = {load:.2f}")
+    print(f"step_area_rise_ps = {rise_area * 1e12:.2f}")
+    print(f"step_area_fall_ps = {fall_area * 1e12:.2f}")
+    print(f"osc_gain_tt = {oscillator.gain(IREF):.4f}")
+    # estimate from .noise of the sources and loads, not a transient noise run
+    print(f"noise_lsb = {noise / lsb:.5f}")
+    print(f"inl_p90_sorted_lsb = {result.inl_p90_sorted:.4f}")
+    print(f"inl_p90_unsorted_lsb = {result.inl_p90_unsorted:.4f}")
+    # the SFDR that nine draws in ten meet or beat
+    print(f"sfdr_sorted_dbc = {np.percentile(sfdr['sorted'], 10):.2f}")
+    print(f"sfdr_unsorted_dbc = {np.percentile(sfdr['unsorted'], 10):.2f}")
+
+    (run.folder / "model.json").write_text(json.dumps({
+        "corner": run.corner, "draws": DRAWS,
+        "inl_p90_sorted_lsb": result.inl_p90_sorted, "inl_p90_unsorted_lsb": result.inl_p90_unsorted,
+        "sfdr_sorted_dbc": float(np.percentile(sfdr["sorted"], 10)),
+        "sfdr_unsorted_dbc": float(np.percentile(sfdr["unsorted"], 10)),
+        "worst_inl_sorted_lsb": result.worst_inl_sorted.round(5).tolist(),
+        "worst_inl_unsorted_lsb": result.worst_inl_unsorted.round(5).tolist(),
+        "spectrum": {"frequency_hz": spectra["sorted"].frequency.tolist(),
+                     "sorted_dbc": spectra["sorted"].level_dbc.round(3).tolist(),
+                     "unsorted_dbc": spectra["unsorted"].level_dbc.round(3).tolist()},
+        "tone_hz": SINE_CYCLES * model.SAMPLE_RATE / SINE_SAMPLES, "sample_rate_hz": model.SAMPLE_RATE}))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,199 @@
+"""Behavioural model of the converter: atom errors, cell currents, output impedance, count path, map, dynamic error and noise.
+
+The static part follows Wikner and Tan, "Modeling of CMOS digital-to-analog converters
+for telecommunication", section III: every cell is a current source with a finite output
+conductance, so the current that reaches a load falls as the load voltage rises, and the
+error depends on how many cells are on.
+"""
+
+import dataclasses
+
+import numpy as np
+
+from ronsel.countpath import counts
+from ronsel.sorting import HALF_UNITS, POSITIONS, identity_map, sort_half_units
+
+CELLS = HALF_UNITS + 4  # 30 half-units, then binary cells of 1, 2, 4 and 8 LSB
+CODES = 256
+SAMPLE_RATE = 100e6
+PRODUCTION_GATE_LOG2 = 8  # gate of 2^14 cycles
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Array:
+    """What the block runs give at one corner, with the typical member beside it.
+
+    cell_of_atom: the cell (0 to 33) that each drawn atom feeds, read from the extracted netlist
+    nominal_tt, nominal_corner: each cell's current without mismatch (A)
+    sigma_tt: relative current sigma of one atom at tt
+    slope, residual: the corner member's atom error is slope * typical error + residual * N(0, 1)
+    conductance: each cell's output conductance at the corner (S)
+    load: each load resistor at the corner (ohm)
+    """
+    cell_of_atom: np.ndarray
+    nominal_tt: np.ndarray
+    nominal_corner: np.ndarray
+    sigma_tt: float
+    slope: float
+    residual: float
+    conductance: np.ndarray
+    load: float
+
+    def __post_init__(self):
+        self.cell_of_atom = np.asarray(self.cell_of_atom, dtype=int)
+        for name in ("nominal_tt", "nominal_corner", "conductance"):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (CELLS,) or not np.all(np.isfinite(values)):
+                raise ModelError(f"{name} needs {CELLS} finite values, one a cell")
+            setattr(self, name, values)
+        if np.any(self.nominal_tt <= 0) or np.any(self.nominal_corner <= 0):
+            raise ModelError("every cell must carry a positive nominal current")
+        if np.any(self.conductance < 0):
+            raise ModelError("an output conductance is negative")
+        if self.cell_of_atom.ndim != 1 or np.any(self.cell_of_atom < 0) or np.any(self.cell_of_atom >= CELLS):
+            raise ModelError("every atom must feed a cell from 0 to 33")
+        missing = sorted(set(range(CELLS)) - set(self.cell_of_atom.tolist()))
+        if missing:
+            raise ModelError(f"cells {missing} have no atom")
+        if not (self.sigma_tt > 0 and self.residual >= 0 and self.slope > 0 and self.load > 0):
+            raise ModelError("sigma, slope and load must be positive, and the residual not negative")
+
+    @property
+    def atoms_per_cell(self):
+        return np.bincount(self.cell_of_atom, minlength=CELLS)
+
+
+# ATOMS AND CELLS
+
+def draw_cells(array, draws, seed):
+    """Paired cell currents (draws x 34) at tt and at the corner, from one set of atom draws.
+
+    Each cell is its nominal current times the mean relative error of its own atoms, so a
+    cell drawn with too few atoms keeps the shortfall in its nominal current.
+    """
+    rng = np.random.default_rng(seed)
+    typical_error = array.sigma_tt * rng.standard_normal((draws, len(array.cell_of_atom)))
+    corner_error = array.slope * typical_error + array.residual * rng.standard_normal(typical_error.shape)
+    per_cell = array.atoms_per_cell
+
+    def cells(errors, nominal):
+        summed = np.zeros((draws, CELLS))
+        np.add.at(summed.T, array.cell_of_atom, errors.T)
+        return nominal * (1 + summed / per_cell)
+
+    return cells(typical_error, array.nominal_tt), cells(corner_error, array.nominal_corner)
+
+
+# DECODE
+
+def switching(positions):
+    """On-matrix (256 x 34): 1 where a cell steers into outp at a code, half-unit h by thermometer bit positions[h]."""
+    positions = np.asarray(positions, dtype=int)
+    if positions.shape != (HALF_UNITS,) or sorted(positions.tolist()) != sorted(list(range(POSITIONS)) * 2):
+        raise ModelError("a map gives each of the 15 positions to exactly two half-units")
+    code = np.arange(CODES)[:, None]
+    halves = (code >> 4) > positions[None, :]
+    binary = (code & 15) >> np.arange(4)[None, :] & 1
+    return np.concatenate([halves, binary.astype(bool)], axis=1).astype(float)
+
+
+# OUTPUT WITH FINITE CELL IMPEDANCE
+
+def output_levels(currents, conductance, load, on):
+    """Differential output (draws x 256) of cells whose current falls by g V at a load voltage V.
+
+    With the on cells into one load, V = R sum(I) / (1 + R sum(g)); the off cells feed the other.
+    """
+    currents = np.atleast_2d(currents)
+    off = 1 - on
+    positive = load * (currents @ on.T) / (1 + load * (on @ conductance))[None, :]
+    negative = load * (currents @ off.T) / (1 + load * (off @ conductance))[None, :]
+    return positive - negative
+
+
+def linearity(levels):
+    """INL (draws x 256) and DNL (draws x 255) in LSB against the endpoint line through codes 0 and 255."""
+    levels = np.atleast_2d(levels)
+    step = (levels[:, -1] - levels[:, 0]) / (CODES - 1)
+    if np.any(step <= 0):
+        raise ModelError("code 255 does not sit above code 0")
+    line = levels[:, :1] + step[:, None] * np.arange(CODES)[None, :]
+    inl = (levels - line) / step[:, None]
+    dnl = np.diff(levels, axis=1) / step[:, None] - 1
+    return inl, dnl
+
+
+# COUNT PATH AND MAP
+
+def production_map(half_currents, oscillator, seed, gate_log2=PRODUCTION_GATE_LOG2):
+    """The map that production writes: counts at tt through the oscillator and counter, then sorting."""
+    return sort_half_units(counts(list(half_currents), oscillator, gate_log2, seed))
+
+
+# DYNAMIC ERROR AND SPECTRUM
+
+def coherent_sine(samples, cycles):
+    """Full-scale codes of a sine with a whole, odd number of cycles in the record."""
+    if cycles % 2 == 0 or not 0 < cycles < samples // 2:
+        raise ModelError(f"{cycles} cycles in {samples} samples is not a coherent tone below Nyquist")
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return np.rint(127.5 + 127.49 * np.sin(phase)).astype(int)
+
+
+def sample_values(codes, levels, on, currents, load, rise_area, fall_area, period=1 / SAMPLE_RATE):
+    """Mean differential output over each sample period, with each switched cell's settling error.
+
+    A cell that moves into outp adds 2 I R (A_rise / T) to its period's mean and one that moves
+    out subtracts 2 I R (A_fall / T), where A is the area between the full-scale step's normalised
+    shape and an ideal step at the clock edge. Equal areas only delay the output, so distortion
+    comes from their difference.
+    """
+    codes = np.asarray(codes, dtype=int)
+    state = on[codes]
+    moved = np.diff(np.vstack([state[-1:], state]), axis=0)  # the record repeats, so sample 0 follows the last
+    into = (moved > 0) @ currents
+    out = (moved < 0) @ currents
+    return levels[codes] + 2 * load * (into * rise_area - out * fall_area) / period
+
+
+# NOISE
+
+def noise_samples(count, rms, seed):
+    """White noise on each sample, of the rms that .noise of the sources and loads gives over the Nyquist band."""
+    return rms * np.random.default_rng(seed).standard_normal(count)
+
+
+# WHOLE RUN
+
+@dataclasses.dataclass
+class Result:
+    worst_inl_sorted: np.ndarray
+    worst_inl_unsorted: np.ndarray
+    maps: list
+
+    @property
+    def inl_p90_sorted(self):
+        return float(np.percentile(self.worst_inl_sorted, 90))
+
+    @property
+    def inl_p90_unsorted(self):
+        return float(np.percentile(self.worst_inl_unsorted, 90))
+
+
+def mismatch_run(array, oscillator, draws, seed):
+    """Worst |INL| of each draw with the map sorted on its typical member and without sorting, on the corner member."""
+    typical, corner = draw_cells(array, draws, seed)
+    phase_seeds = np.random.default_rng(seed + 1).integers(0, 2 ** 31, draws)
+    identity = switching(identity_map())
+    sorted_worst, unsorted_worst, maps = [], [], []
+    for draw in range(draws):
+        positions = production_map(typical[draw, :HALF_UNITS], oscillator, int(phase_seeds[draw]))
+        maps.append(positions)
+        for on, worst in ((switching(positions), sorted_worst), (identity, unsorted_worst)):
+            inl, _ = linearity(output_levels(corner[draw], array.conductance, array.load, on))
+            worst.append(float(np.abs(inl).max()))
+    return Result(np.array(sorted_worst), np.array(unsorted_worst), maps), typical, corner

@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from ronsel import model, spectrum
+from ronsel.countpath import Oscillator
+from ronsel.sorting import identity_map
+
+LSB = 1e-3 / 255
+ATOMS = [half for half in range(30) for _ in range(8)] + [30] + [31] * 2 + [32] * 4 + [33] * 8
+NOMINAL = np.array([8 * LSB] * 30 + [LSB, 2 * LSB, 4 * LSB, 8 * LSB])
+OSCILLATOR = Oscillator([0.8 * 31.37e-6, 1.2 * 31.37e-6], [40e6, 80e6])
+
+
+def array(**changes):
+    values = dict(cell_of_atom=ATOMS, nominal_tt=NOMINAL, nominal_corner=NOMINAL, sigma_tt=0.04, slope=1.0,
+                  residual=0.0, conductance=np.zeros(34), load=250.0)
+    values.update(changes)
+    return model.Array(**values)
+
+
+# DECODE
+
+def test_identity_map_switches_half_units_by_unit_and_binary_cells_by_bit():
+    on = model.switching(identity_map())
+    assert on[0].sum() == 0 and on[255].sum() == 34
+    assert np.flatnonzero(on[16]).tolist() == [0, 1]
+    assert np.flatnonzero(on[5]).tolist() == [30, 32]
+    assert np.flatnonzero(on[33]).tolist() == [0, 1, 2, 3, 30]
+
+
+def test_map_that_leaves_a_position_empty_is_refused():
+    positions = identity_map()
+    positions[0] = 1
+    with pytest.raises(model.ModelError):
+        model.switching(positions)
+
+
+# STATIC LINEARITY
+
+def test_ideal_cells_give_zero_inl_and_dnl():
+    levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, model.switching(identity_map()))
+    inl, dnl = model.linearity(levels)
+    assert np.abs(inl).max() < 1e-9 and np.abs(dnl).max() < 1e-9
+
+
+def test_one_half_unit_high_by_one_lsb_gives_its_unit_transition_a_dnl_of_about_one():
+    currents = NOMINAL.copy()
+    currents[0] += LSB
+    _, dnl = model.linearity(model.output_levels(currents, np.zeros(34), 250.0, model.switching(identity_map())))
+    # transition 15 to 16 switches half-units 0 and 1; the endpoint line takes 1/255 of the error
+    assert dnl[0, 15] == pytest.approx(1 - 1 / 256, abs=0.01)
+    assert abs(dnl[0, 31]) < 0.01
+
+
+def test_output_conductance_bows_the_differential_output_by_the_closed_form():
+    conductance = np.full(34, 1e-5)  # an exaggerated 100 kohm a cell
+    levels = model.output_levels(NOMINAL, conductance, 250.0, model.switching(identity_map()))[0]
+    on = model.switching(identity_map())
+    total_on = on @ NOMINAL
+    expected = 250 * total_on / (1 + 250 * (on @ conductance)) - 250 * (1e-3 - total_on) / (1 + 250 * ((1 - on) @ conductance))
+    assert np.allclose(levels, expected)
+    inl, _ = model.linearity(levels)
+    # both ends are on the line and the middle bows away from it
+    assert abs(inl[0, 0]) < 1e-9 and abs(inl[0, 255]) < 1e-9 and np.abs(inl).max() > 0.1
+
+
+def test_falling_output_is_refused():
+    with pytest.raises(model.ModelError):
+        model.linearity(np.linspace(1, 0, 256))
+
+
+# DRAWS
+
+def test_cell_spread_falls_with_the_root_of_its_atoms_and_corner_member_follows_the_slope():
+    typical, corner = model.draw_cells(array(slope=0.5), 4000, seed=3)
+    relative = typical / NOMINAL - 1
+    assert np.std(relative[:, :30]) == pytest.approx(0.04 / np.sqrt(8), rel=0.05)
+    assert np.std(relative[:, 30]) == pytest.approx(0.04, rel=0.05)
+    assert np.allclose(corner / NOMINAL - 1, 0.5 * relative)
+
+
+def test_array_with_a_cell_and_no_atom_is_refused():
+    with pytest.raises(model.ModelError):
+        array(cell_of_atom=ATOMS[8:])
+
+
+def test_sorting_cuts_the_p90_inl_of_a_mismatched_array():
+    result, _, _ = model.mismatch_run(array(), OSCILLATOR, 200, seed=5)
+    assert result.inl_p90_sorted < 0.7 * result.inl_p90_unsorted
+
+
+def test_a_half_unit_one_atom_short_is_not_sorted_away():
+    short = NOMINAL.copy()
+    short[4] *= 7 / 8
+    good, _, _ = model.mismatch_run(array(), OSCILLATOR, 200, seed=5)
+    bad, _, _ = model.mismatch_run(array(nominal_tt=short, nominal_corner=short), OSCILLATOR, 200, seed=5)
+    assert bad.inl_p90_sorted > good.inl_p90_sorted + 0.3
+
+
+# SPECTRUM
+
+def test_coherent_sine_needs_an_odd_number_of_cycles_below_nyquist():
+    codes = model.coherent_sine(1024, 463)
+    assert codes.min() == 0 and codes.max() == 255
+    for cycles in (462, 600):
+        with pytest.raises(model.ModelError):
+            model.coherent_sine(1024, cycles)
+
+
+def test_equal_step_areas_only_filter_and_unequal_ones_distort():
+    on = model.switching(identity_map())
+    levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, on)[0]
+    codes = model.coherent_sine(1024, 463)
+    equal = model.sample_values(codes, levels, on, NOMINAL, 250.0, -1e-9, -1e-9)
+    unequal = model.sample_values(codes, levels, on, NOMINAL, 250.0, -1e-9, -1.1e-9)
+    ideal = levels[codes]
+    assert np.allclose(equal, ideal - 0.1 * (ideal - np.roll(ideal, 1)))
+    assert spectrum.analyse(unequal, 100e6, 463).sfdr_dbc < spectrum.analyse(equal, 100e6, 463).sfdr_dbc - 10
+
+
+def test_a_slower_rise_lowers_the_mean_of_a_rising_sample():
+    on = model.switching(identity_map())
+    levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, on)[0]
+    values = model.sample_values(np.array([0, 255]), levels, on, NOMINAL, 250.0, -1e-9, 0.0)
+    # sample 1 rises by 0.5 V in a step that lags 1 ns of a 10 ns period, so its mean sits 50 mV low
+    assert values[1] == pytest.approx(levels[255] - 0.05, rel=1e-6)
