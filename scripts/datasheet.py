@@ -29,7 +29,7 @@ OPTIONAL = {"model": "the model bench's records (spec/model/CORNER/model.json)",
             "agree": "the agreement bench's records (spec/agree/tt_sample_N/agree.json)"}
 BENCH_VIEWS = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "front end's own layout"}
 PLOT_SIZE = (6, 4)  # inches at 100 dpi
-PLOT_BYTES = 60_000
+PLOT_BYTES = 100_000
 SAMPLE_RATE = 100e6
 
 MODEL_KEYS = ("corner", "draws", "inl_p90_sorted_lsb", "inl_p90_unsorted_lsb", "sfdr_sorted_dbc", "sfdr_unsorted_dbc",
@@ -357,6 +357,9 @@ def model_records(run):
         spectrum = record["spectrum"]
         if not (len(spectrum.get("frequency_hz", [])) == len(spectrum.get("sorted_dbc", [])) == len(spectrum.get("unsorted_dbc", [])) > 0):
             raise DatasheetError(f"{path}: the spectrum's frequency_hz, sorted_dbc and unsorted_dbc differ in length or are missing")
+        missing = [key for key in ("draw", "sorted_sfdr_dbc", "unsorted_sfdr_dbc") if key not in spectrum]
+        if missing:
+            raise DatasheetError(f"{path}: the spectrum has no {', '.join(missing)}")
         records[corner["name"]] = record
     return records
 
@@ -365,8 +368,10 @@ def plot_model_spectrum(record, path):
     spectrum = record["spectrum"]
     frequency = np.array(spectrum["frequency_hz"]) / 1e6
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
-    axes.plot(frequency, spectrum["unsorted_dbc"], color="gray", linewidth=0.8, label=f"identity map, SFDR {record['sfdr_unsorted_dbc']:.1f} dBc")
-    axes.plot(frequency, spectrum["sorted_dbc"], color="C0", linewidth=0.8, label=f"sorted map, SFDR {record['sfdr_sorted_dbc']:.1f} dBc")
+    axes.plot(frequency, spectrum["unsorted_dbc"], color="gray", linewidth=0.6, label=f"identity map, SFDR {spectrum['unsorted_sfdr_dbc']:.1f} dBc")
+    axes.plot(frequency, spectrum["sorted_dbc"], color="C0", linewidth=0.6, label=f"sorted map, SFDR {spectrum['sorted_sfdr_dbc']:.1f} dBc")
+    axes.set_title(f"draw {spectrum['draw']} of {record['draws']}", fontsize=9)
+    axes.set_ylim(-110, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBc)")
     axes.grid(alpha=0.3)

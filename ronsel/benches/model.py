@@ -267,7 +267,8 @@ def main():
         "sfdr_unsorted_dbc": float(np.percentile(sfdr["unsorted"], 10)),
         "worst_inl_sorted_lsb": result.worst_inl_sorted.round(5).tolist(),
         "worst_inl_unsorted_lsb": result.worst_inl_unsorted.round(5).tolist(),
-        "spectrum": {"frequency_hz": spectra["sorted"].frequency.tolist(),
+        "spectrum": {"draw": 1, "sorted_sfdr_dbc": spectra["sorted"].sfdr_dbc, "unsorted_sfdr_dbc": spectra["unsorted"].sfdr_dbc,
+                     "frequency_hz": spectra["sorted"].frequency.tolist(),
                      "sorted_dbc": spectra["sorted"].level_dbc.round(3).tolist(),
                      "unsorted_dbc": spectra["unsorted"].level_dbc.round(3).tolist()},
         "tone_hz": SINE_CYCLES * model.SAMPLE_RATE / SINE_SAMPLES, "sample_rate_hz": model.SAMPLE_RATE}))
