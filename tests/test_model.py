@@ -124,3 +124,40 @@ def test_a_slower_rise_lowers_the_mean_of_a_rising_sample():
     values = model.sample_values(np.array([0, 255]), levels, on, NOMINAL, 250.0, -1e-9, 0.0)
     # sample 1 rises by 0.5 V in a step that lags 1 ns of a 10 ns period, so its mean sits 50 mV low
     assert values[1] == pytest.approx(levels[255] - 0.05, rel=1e-6)
+
+
+# EXTRACTED ARRAY READER
+
+EXTRACTED = """.subckt ronsel_array vdd vbp vbc t[1] t[0]
++ b[0]
+X0 mid1 vbc t[1] vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5
+X1 mid0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.84
+X2 vdd vbp mid1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.84
+X3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.84
+X4 midb0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.84
+Cw5 mid0 vbp 1.6e-15
+.ends
+"""
+
+
+def test_array_ports_run_across_continuation_lines():
+    from ronsel.benches.model import array_ports
+    assert array_ports(EXTRACTED) == ["vdd", "vbp", "vbc", "t[1]", "t[0]", "b[0]"]
+
+
+def test_atoms_are_found_in_either_orientation_and_dummies_and_capacitors_are_left_out():
+    from ronsel.benches.model import array_atoms
+    assert array_atoms(EXTRACTED) == [("x1", 0), ("x2", 1), ("x4", 30)]
+
+
+def test_a_schematic_array_with_no_extracted_atom_is_refused():
+    from ronsel.benches.model import array_atoms
+    from ronsel.waves import BenchDataError
+    with pytest.raises(BenchDataError):
+        array_atoms(".subckt ronsel_array vdd vbp vbc t[0]\nXH0[7] vdd vbp mid0 ronsel_atom\n.ends\n")
+
+
+def test_atom_errors_are_taken_against_their_own_copy():
+    from ronsel.benches.model import relative_errors
+    currents = np.array([[1.0, 3.0], [2.0, 2.0]])
+    assert np.allclose(relative_errors(currents), [[-0.5, 0.5], [0.0, 0.0]])

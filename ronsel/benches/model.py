@@ -28,10 +28,11 @@ NOISE_BAND = (1e3, 50e6)
 # EXTRACTED ARRAY
 
 def array_ports(netlist):
-    match = re.search(r"(?im)^\.subckt\s+ronsel_array\s+(.*)$", netlist)
+    """Ports of ronsel_array in order, across continuation lines."""
+    match = re.search(r"(?im)^\.subckt\s+ronsel_array\s+(.*(?:\n\+.*)*)", netlist)
     if not match:
         raise BenchDataError("the netlist holds no subcircuit ronsel_array")
-    return match[1].split()
+    return [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
 
 
 def cell_index(net):
