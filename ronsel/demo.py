@@ -1,7 +1,7 @@
 """Whole circuit at tt: measure every half-unit, sort them, and convert a full-scale sine with the map."""
 
 
-from ronsel.benches.common import ROOT, core_deck, half_unit_currents, oscillator_table, typical_run
+from ronsel.benches.common import ROOT, core_deck, half_unit_currents, oscillator_table, outside_run
 from ronsel.countpath import counts
 from ronsel.measure import settled_levels
 from ronsel.sorting import map_hex, sort_half_units
@@ -15,7 +15,7 @@ SAMPLE_RATE = 100e6
 
 def main():
     folder = ROOT / "build/demo"
-    run = typical_run(folder, SEED)
+    run = outside_run(folder, SEED)
 
     print("measuring the 30 half-units at the operating point")
     currents = half_unit_currents(run)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ronsel.benches.agree import compare  # noqa: E402
-from ronsel.benches.common import typical_run  # noqa: E402
+from ronsel.benches.common import outside_run  # noqa: E402
 
 SEED = 1
 LIMIT = 0.15
@@ -21,10 +21,10 @@ RECORD = ROOT / "doc/records/agree_all_codes.txt"
 
 
 def main():
-    run = typical_run(ROOT / f"build/agree_record/seed{SEED}", SEED)
+    run = outside_run(ROOT / f"build/agree_record/seed{SEED}", SEED)
 
     result = compare(run, "ramp", list(range(256)), list(range(1, 256)))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     misses = [(code, error) for code, error in zip(result.transitions, result.error) if error > LIMIT]
     lines = [f"# Written by scripts/agree_record.py (make agree-record) at commit {commit or 'unknown'}.",
              f"# Whole circuit at tt, mismatch seed {SEED}, array schematic, every code 0 to 255 with the map {result.word}.",

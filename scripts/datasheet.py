@@ -134,6 +134,36 @@ def read_printed(path, names):
     return found
 
 
+def power_up_section():
+    """The bias's power-up time and the samples after test mode, from the project's recorded runs."""
+    powerup = need(ROOT / "doc/records/bias_powerup.txt").read_text()
+    times = dict(re.findall(r"(?m)^  (\w+)\n(?:    \w+ = \S+\n)*?    powerup_ns = (\S+)$", powerup))
+    if set(times) != {"tt", "ss_cold", "ff_hot"}:
+        raise DatasheetError(f"doc/records/bias_powerup.txt gives power-up times for {sorted(times)}, not the three corners")
+    exit_record = need(ROOT / "doc/records/test_mode_exit.txt").read_text()
+    lost = re.search(r"(?m)^samples_lost = (\d+)$", exit_record)
+    header = re.search(r"(?m)^# Written by .* at commit (\w+)\.$", exit_record)
+    samples = re.findall(r"(?m)^sample \d+: code +(\d+) +error +(\S+) LSB", exit_record)
+    if not lost or not header or not samples:
+        raise DatasheetError("doc/records/test_mode_exit.txt has no samples_lost line, commit or samples")
+    worst = max(abs(float(error)) for _, error in samples)
+    first = f"the first {int(lost[1])} samples"
+    return [
+        "- After the supply reaches its final value, the output current settles to 0.5 LSB of its final value "
+        f"in {float(times['tt']):.0f} ns at tt, {float(times['ss_cold']):.0f} ns at ss_cold and {float(times['ff_hot']):.0f} ns "
+        "at ff_hot (bias and array schematics powering up into one load with a 10 ns supply ramp, "
+        "`make power-up-record`, doc/records/bias_powerup.txt). Codes applied before then are not valid.",
+        "- The first sample after test mode is not valid, and the system must discard it. The latch clock is "
+        "gated off in test mode and each cell keeps its state. osc_en falls on the first rising edge of clk after "
+        "test_en falls, and the clock gate passes the edge after that, so a code registered while test_en is still "
+        "high is not converted. In the one run of leaving test mode (whole circuit at ss_cold, half-unit 0 parked, "
+        f"the first new code given with the fall of test_en), {'no sample' if int(lost[1]) == 0 else first} after "
+        f"the fall of test_en missed its level by more than 0.5 LSB, and the largest error was {worst:.3f} LSB "
+        f"(`make test-exit-record` at commit {header[1]}, doc/records/test_mode_exit.txt). Other corners and other "
+        "parked half-units were not run, so the rule stands.",
+    ]
+
+
 def read_configuration(name):
     """Corners and rows of a sign-off configuration, from the limits file that it includes."""
     configuration = tomllib.loads(need(ROOT / f"signoff/{name}.toml").read_text())
@@ -511,14 +541,7 @@ def document(run, commit, date, output, leave_out):
         "",
         "## Power-up and test mode",
         "",
-        "- The bias's power-up time is not measured by any recorded run of the project, so no figure is given. "
-        "The design review (review of the first landed circuit, L9) puts it near 160 ns at ss_cold, with no "
-        "recorded run behind that figure.",
-        "- The first sample after test mode is not valid. The latch clock is gated off in test mode, so each cell "
-        "holds its test-mode state until ck runs again. As the RTL and the core's netlist are written, osc_en "
-        "falls on the first rising edge of clk after test_en falls, and the clock gate passes the edge after "
-        "that. No run of the project has simulated the output while leaving test mode, so how many samples are "
-        "not valid is not measured.",
+        *power_up_section(),
         "",
         "## Production test",
         "",

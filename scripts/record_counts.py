@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ronsel.benches.common import core_deck, half_unit_currents, typical_run  # noqa: E402
+from ronsel.benches.common import core_deck, half_unit_currents, outside_run  # noqa: E402
 from ronsel.benches.count import (COUNT_OVERHEAD, PARKED, PERIOD, TABLE_RATIOS, TABLE_START, count_entry,  # noqa: E402
                                   lowest_median_highest, measured_counts, read_table, reference_step)
 from ronsel.waves import read_events  # noqa: E402
@@ -60,7 +60,7 @@ def counted(run, selection):
 
 
 def sample(seed):
-    run = typical_run(ROOT / f"build/count_record/seed{seed}", seed)
+    run = outside_run(ROOT / f"build/count_record/seed{seed}", seed)
 
     currents = half_unit_currents(run)
     lowest, median, highest = lowest_median_highest(currents)

@@ -158,6 +158,18 @@ module ronsel_drive (
             cycles(2);
             @(negedge clk) test_en <= 1'b0;
         end
+        else if (bench == "leave") begin
+            apply(255);
+            cycles(hold);
+            @(negedge clk) test_en <= 1'b1;
+            park(first, hold);
+            // the first new code comes with the fall of test_en
+            @(negedge clk) begin
+                test_en <= 1'b0;
+                code    <= 8'd0;
+            end
+            for (int index = 1; index < 8; index++) apply(index % 2 ? 255 : 0);
+        end
         else if (bench == "osc") begin
             apply(255);
             @(negedge clk) test_en <= 1'b1;

@@ -81,16 +81,16 @@ class Run:
         return log
 
 
-def typical_run(folder, seed):
-    """A run outside signoff at tt with mismatch on: the kit's models and the cells as make builds them (the array's schematic)."""
+def outside_run(folder, seed, corner="tt"):
+    """A run outside signoff with mismatch on: the kit's models at the corner and the cells as make builds them (the array's schematic)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    models = subprocess.run(["sh", str(ROOT / "scripts/model_header.sh"), "tt", "mm"], check=True, capture_output=True, text=True)
+    models = subprocess.run(["sh", str(ROOT / "scripts/model_header.sh"), corner, "mm"], check=True, capture_output=True, text=True)
     header.write_text(models.stdout + f".option seed={seed}\n")
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
-    return Run(folder, header, netlist, "tt", seed)
+    return Run(folder, header, netlist, corner, seed)
 
 
 def startup_environment():
