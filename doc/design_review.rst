@@ -241,10 +241,11 @@ that run, and the plan was fixed before the work that answers it.
      - minor
      - The datasheet states the power-up time and that the first sample after test
        mode is not valid.
-     - The datasheet (``make datasheet``), section "Power-up and test mode", which states
-       that the first sample after test mode is not valid. No recorded run measures the
-       power-up time or the samples lost, so it gives no figure for either
-       (``datasheet`` in ``signoff/pending``).
+     - The datasheet (``make datasheet``), section "Power-up and test mode", from
+       ``make power-up-record`` (347, 373 and 331 ns to 0.5 LSB at tt, ss_cold and
+       ff_hot) and ``make test-exit-record`` (whole circuit at ss_cold: no sample after
+       the fall of test_en off by more than 0.03 LSB; the rule stands because one corner
+       and one parked half-unit were run).
 
 Review of the revised plan
 --------------------------

@@ -104,6 +104,9 @@ From the project's root:
 | `make count-record` | Transistor counts at a gate of 2^9 on two seeds, written to `tests/cases/count_record.json` for the count path's unit test (about 75 minutes on six cores). |
 | `make park-record` | One settled transient park at ss_cold beside its operating point, written to `doc/records/testmode_park_ss_cold.txt`. |
 | `make crossed-corners` | Every block deck at the crossings of the specification's ranges, written to `doc/records/crossed_corners.txt`. |
+| `make agree-record` | Model DNL against transistor DNL at all 255 transitions of one seed, whole circuit at tt, written to `doc/records/agree_all_codes.txt` with every transition over 0.15 LSB listed (about 22 CPU minutes). CI's agree bench compares only the 15 unit transitions and the 15 binary transitions of the first segment. |
+| `make power-up-record` | The bias and array powering up into one load at tt, ss_cold and ff_hot, written to `doc/records/bias_powerup.txt`. |
+| `make test-exit-record` | The whole circuit at ss_cold leaving test mode with a parked half-unit, each sample after the fall of test_en against its level, written to `doc/records/test_mode_exit.txt` (about 5 CPU minutes). |
 
 `make test` needs the sign-off command `signoff` on PATH, with ngspice, xschem, Icarus
 Verilog, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Its last
