@@ -32,7 +32,7 @@ PLOT_SIZE = (6, 4)  # inches at 100 dpi
 PLOT_BYTES = 100_000
 SAMPLE_RATE = 100e6
 
-MODEL_KEYS = ("corner", "draws", "inl_p90_sorted_lsb", "inl_p90_unsorted_lsb", "sfdr_sorted_dbc", "sfdr_unsorted_dbc",
+MODEL_KEYS = ("corner", "draws", "noise_lsb", "atom_sigma_pct", "step_area_rise_ps", "step_area_fall_ps", "inl_p90_sorted_lsb", "inl_p90_unsorted_lsb", "sfdr_sorted_dbc", "sfdr_unsorted_dbc",
               "worst_inl_sorted_lsb", "worst_inl_unsorted_lsb", "spectrum", "tone_hz", "sample_rate_hz")
 AGREE_KEYS = ("seed", "codes", "model_sorted_lsb", "model_unsorted_lsb", "transistor_codes", "transistor_lsb",
               "model_lsb", "transitions", "dnl_error_lsb", "map")
@@ -161,6 +161,23 @@ def power_up_section():
         f"the fall of test_en missed its level by more than 0.5 LSB, and the largest error was {worst:.3f} LSB "
         f"(`make test-exit-record` at commit {header[1]}, doc/records/test_mode_exit.txt). Other corners and other "
         "parked half-units were not run, so the rule stands.",
+    ]
+
+
+def agreement_scope():
+    """Which transitions CI compares, and the recorded comparison at every transition."""
+    record = need(ROOT / "doc/records/agree_all_codes.txt").read_text()
+    worst = re.search(r"(?m)^worst_error_lsb = (\S+)$", record)
+    over = re.search(r"(?m)^transitions_over_0.15_lsb = (\d+)$", record)
+    commit = re.search(r"(?m)^# Written by .* at commit (\S+)\.$", record)
+    if not worst or not over or not commit:
+        raise DatasheetError("doc/records/agree_all_codes.txt has no worst error, count over the limit or commit")
+    return [
+        "The agreement bench in CI compares the model with the transistors at the 15 unit transitions (code 16k-1 "
+        "to 16k) and at the 15 binary transitions of the first segment (codes 0 to 16), on three seeds at tt. "
+        "`make agree-record` runs all 256 codes of seed 1 on transistors (array schematic) and compares all 255 "
+        f"transitions: the worst difference is {float(worst[1]):.4f} LSB, and {int(over[1])} transitions are over "
+        f"0.15 LSB (at commit {commit[1]}, doc/records/agree_all_codes.txt).",
     ]
 
 
@@ -598,6 +615,18 @@ def document(run, commit, date, output, leave_out):
             "",
             "![INL distribution](plots/inl_p90.png)",
             "",
+            "The model draws each atom's error with the sigma of the extracted array's atoms at tt "
+            f"({next(iter(models.values()))['atom_sigma_pct']:.2f}%, from six mismatched copies of the array), and "
+            "the corner member of each atom from the same draw. It sorts each draw on its typical member through the "
+            "count path and takes INL on its corner member. "
+            "Its dynamic error is the area between the full-scale step of the whole core and an ideal step, rising "
+            "and falling (" + ", ".join(f"{models[name]['step_area_rise_ps']:.0f} and {models[name]['step_area_fall_ps']:.0f} ps "
+                                          f"at {name}" for name in models) + "). Its noise is an estimate from "
+            "`.noise` of the sources and loads over 1 kHz to 50 MHz at mid-scale (" +
+            ", ".join(f"{models[name]['noise_lsb']:.4f} LSB rms at {name}" for name in models) + "), added as white "
+            "noise to each sample, because ngspice has no periodic noise analysis. The SFDR figures are the value that "
+            "nine draws in ten meet or beat.",
+            "",
         ]
     if agreements is not None:
         record = agreements[0]
@@ -609,6 +638,8 @@ def document(run, commit, date, output, leave_out):
             f"{len(record['transitions'])} transitions run on transistors.",
             "",
             "![DNL and INL](plots/linearity.png)",
+            "",
+            *agreement_scope(),
             "",
         ]
     if leave_out:

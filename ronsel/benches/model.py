@@ -262,7 +262,8 @@ def main():
     print(f"sfdr_unsorted_dbc = {np.percentile(sfdr['unsorted'], 10):.2f}")
 
     (run.folder / "model.json").write_text(json.dumps({
-        "corner": run.corner, "draws": DRAWS,
+        "corner": run.corner, "draws": DRAWS, "noise_lsb": noise / lsb, "atom_sigma_pct": 100 * sigma_tt,
+        "step_area_rise_ps": rise_area * 1e12, "step_area_fall_ps": fall_area * 1e12,
         "inl_p90_sorted_lsb": result.inl_p90_sorted, "inl_p90_unsorted_lsb": result.inl_p90_unsorted,
         "sfdr_sorted_dbc": float(np.percentile(sfdr["sorted"], 10)),
         "sfdr_unsorted_dbc": float(np.percentile(sfdr["unsorted"], 10)),
