@@ -134,18 +134,26 @@ def read_printed(path, names):
     return found
 
 
+def read_record(name, patterns):
+    """A record of doc/records and one match of each whole-line pattern in it."""
+    text = need(ROOT / "doc/records" / name).read_text()
+    found = [re.search(rf"(?m)^{pattern}$", text) for pattern in patterns]
+    missing = [pattern for pattern, match in zip(patterns, found) if not match]
+    if missing:
+        raise DatasheetError(f"doc/records/{name} has no line that matches {missing[0]!r}")
+    return text, found
+
+
 def power_up_section():
     """The bias's power-up time and the samples after test mode, from the project's recorded runs."""
     powerup = need(ROOT / "doc/records/bias_powerup.txt").read_text()
     times = dict(re.findall(r"(?m)^  (\w+)\n(?:    \w+ = \S+\n)*?    powerup_ns = (\S+)$", powerup))
     if set(times) != {"tt", "ss_cold", "ff_hot"}:
         raise DatasheetError(f"doc/records/bias_powerup.txt gives power-up times for {sorted(times)}, not the three corners")
-    exit_record = need(ROOT / "doc/records/test_mode_exit.txt").read_text()
-    lost = re.search(r"(?m)^samples_lost = (\d+)$", exit_record)
-    header = re.search(r"(?m)^# Written by .* at commit (\w+)\.$", exit_record)
+    exit_record, (lost, header) = read_record("test_mode_exit.txt", (r"samples_lost = (\d+)", r"# Written by .* at commit (\S+)\."))
     samples = re.findall(r"(?m)^sample \d+: code +(\d+) +error +(\S+) LSB", exit_record)
-    if not lost or not header or not samples:
-        raise DatasheetError("doc/records/test_mode_exit.txt has no samples_lost line, commit or samples")
+    if not samples:
+        raise DatasheetError("doc/records/test_mode_exit.txt lists no samples")
     worst = max(abs(float(error)) for _, error in samples)
     first = f"the first {int(lost[1])} samples"
     return [
@@ -166,12 +174,8 @@ def power_up_section():
 
 def agreement_scope():
     """Which transitions CI compares, and the recorded comparison at every transition."""
-    record = need(ROOT / "doc/records/agree_all_codes.txt").read_text()
-    worst = re.search(r"(?m)^worst_error_lsb = (\S+)$", record)
-    over = re.search(r"(?m)^transitions_over_0.15_lsb = (\d+)$", record)
-    commit = re.search(r"(?m)^# Written by .* at commit (\S+)\.$", record)
-    if not worst or not over or not commit:
-        raise DatasheetError("doc/records/agree_all_codes.txt has no worst error, count over the limit or commit")
+    _, (worst, over, commit) = read_record("agree_all_codes.txt", (r"worst_error_lsb = (\S+)", r"transitions_over_0.15_lsb = (\d+)",
+                                                                   r"# Written by .* at commit (\S+)\."))
     return [
         "The agreement bench in CI compares the model with the transistors at the 15 unit transitions (code 16k-1 "
         "to 16k) and at the 15 binary transitions of the first segment (codes 0 to 16), on three seeds at tt. "
