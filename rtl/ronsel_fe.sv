@@ -52,23 +52,27 @@ module ronsel_fe (
             thermometer[position] = units > position;
 
     // MAP CHECK
-    // Every position must hold exactly two half-units, else the identity map is used.
-    function automatic logic check_map(input logic [119:0] fields);
-        logic [1:0] uses [POSITIONS];
-        logic       valid;
-        valid = 1'b1;
-        for (int position = 0; position < POSITIONS; position++) uses[position] = 2'd0;
+    // Every position must hold exactly two half-units, else the identity map is used. Thirty
+    // half-units fill fifteen positions, so a position held twice everywhere is exactly two
+    // everywhere, and a field of 15 leaves some position short.
+    logic [POSITIONS-1:0] holds [HALF_UNITS];
+    logic [POSITIONS-1:0] once, twice;
+
+    always_comb begin
         for (int half = 0; half < HALF_UNITS; half++)
-            if (fields[4*half +: 4] >= POSITIONS) valid = 1'b0;
-            else if (uses[fields[4*half +: 4]] != 2'd3) uses[fields[4*half +: 4]] = uses[fields[4*half +: 4]] + 2'd1;
-        for (int position = 0; position < POSITIONS; position++)
-            if (uses[position] != 2'd2) valid = 1'b0;
-        return valid;
-    endfunction
+            for (int position = 0; position < POSITIONS; position++)
+                holds[half][position] = map[4*half +: 4] == position;
+        once  = '0;
+        twice = '0;
+        for (int half = 0; half < HALF_UNITS; half++) begin
+            twice = twice | (once & holds[half]);
+            once  = once | holds[half];
+        end
+    end
 
     logic map_valid;
 
-    assign map_valid = check_map(map);
+    assign map_valid = &twice;
     assign map_error = !map_valid;
 
     // ROUTING
