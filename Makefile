@@ -93,3 +93,10 @@ test signoff: layout
 .PHONY: park-record
 park-record: netlists kit
 	$(PYTHON) -m ronsel.benches.park_record
+
+# FRONT END FLOW
+# The front end through the kit's stock OpenROAD flow in build/flow; renews its power record
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	$(PYTHON) -m ronsel.benches.flow --folder build/flow --record doc/records/front_end_power.txt

@@ -1,0 +1,27 @@
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = ronsel_fe
+export DESIGN_NICKNAME = ronsel_fe
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(FLOW_DIR)../rtl/ronsel_fe.sv
+export SDC_FILE = $(FLOW_DIR)ronsel_fe.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Without -noabc the adders become slow ripple chains on sky130hd
+export SYNTH_ARGS = -noabc
+
+# SLOW AND FAST CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
+export TNS_END_PERCENT = 100
+
+# Signal wires start on met2, because met1 routes shorted against the cells' own met1 in detailed routing.
+export MIN_ROUTING_LAYER = met2
