@@ -157,6 +157,42 @@ Front end in the decks
 - **Unknown outputs before reset.** A d_cosim output that is unknown drove the bench
   buffers to half supply at the operating point. The bridges drive 0 for an unknown.
 
+Front end flow
+--------------
+
+The front end goes through the kit's stock OpenROAD flow on sky130hd with the
+slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, a 5% derate early and late,
+clk at 100 MHz and osc_clk at 200 MHz (``flow/``, ``python3 -m
+ronsel.benches.flow``). Four runs were made on 2 cores on 2026-12-20, in folders
+outside the project. None of them finished detailed routing.
+
+- **The map check is most of the front end.** Synthesis gives 4,862 cells
+  (33,600 um2), and about 6,070 are placed after buffering, tap and repair. A plain
+  Yosys synthesis of a copy with map_valid tied high gave 631 cells, so most of
+  the logic is the check that every position holds exactly two half-units. The
+  map is static, so this logic draws leakage only, but it sets the routing time.
+- **Detailed routing does not converge.** At 40% utilisation and a placement
+  density of 0.6 the detailed router left 3,361 violations after its first pass,
+  2,369 after the second and 2,512 after the third, nearly all met1 shorts, while
+  global routing had used 48% of met1 and 6% of met3. At 30% and 0.45 it left
+  3,303 and then 2,184. With signals kept off met1 (``MIN_ROUTING_LAYER = met2``)
+  the first pass stood at 6,836 violations at 70% done, so that change was
+  dropped. Each pass takes 4 minutes or more of wall time on 2 threads, and the runs
+  were stopped after 5 to 20 minutes of detailed routing.
+- **Pin access is slow.** The router's pin access takes about 6 CPU minutes, once
+  in global routing and again in detailed routing. Synthesis, floorplan,
+  placement and clock tree together take about 2.7 CPU minutes, global routing 7
+  and each detailed pass about 8, so the flow is well over the 15 CPU minutes that
+  the logic, reset and flow benches share.
+- **Output delay.** With a 2 ns output delay, global routing left hu_d[29] at
+  -0.19 ns after repair at the slow corner with signals on met2. The latches take
+  hu_d and lsb_d on ck, which reaches them at least 0.3 ns after clk, so the
+  output delay is now 1 ns.
+- **The counter at 200 MHz.** After clock tree synthesis the worst setup slack was
+  +0.006 ns on counter[13] to counter[15] in the osc_clk domain, and +0.025 ns
+  after global routing and repair. The counter has no margin at the oscillator's
+  200 MHz ceiling on the slow library.
+
 Test path benches
 -----------------
 

@@ -22,6 +22,3 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
 export TNS_END_PERCENT = 100
-
-# Signal wires start on met2, because met1 routes shorted against the cells' own met1 in detailed routing.
-export MIN_ROUTING_LAYER = met2

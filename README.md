@@ -49,8 +49,10 @@ errors in both of the kit's DRC decks and an LVS match. Both planted faults were
 caught in the same run: a load resistor drawn twice as long fails settle, and an
 atom's drain on the neighbouring tail track fails LVS.
 
-The model rows (INL, SFDR, model agreement) and the front end's rows (bench, reset,
-flow) are not built yet and stand in `signoff/pending`.
+The model rows (INL, SFDR, model agreement) and the front end's bench and reset test
+are not built yet. The front end's flow is built, but its detailed routing does not
+converge yet (design notes, "Front end flow"). All of these rows stand in
+`signoff/pending`.
 
 ## Sign-off time
 
@@ -93,6 +95,7 @@ From the project's root:
 | `make layout` | Draws the source array in Magic (`build/layout/ronsel_array.gds`); `make layout-plot` renews `doc/ronsel_array_layout.png`. |
 | `make count-record` | Transistor counts at a gate of 2^9 on two seeds, written to `tests/cases/count_record.json` for the count path's unit test (about 75 minutes on six cores). |
 | `make park-record` | One settled transient park at ss_cold beside its operating point, written to `doc/records/testmode_park_ss_cold.txt`. |
+| `make flow` | The front end through the kit's stock OpenROAD flow in `build/flow`, with its violations, slack and power at tt; renews `doc/records/front_end_power.txt`. |
 | `make crossed-corners` | Every block deck at the crossings of the specification's ranges, written to `doc/records/crossed_corners.txt`. |
 
 `make test` needs the sign-off command `signoff` on PATH, with ngspice, xschem, Icarus
@@ -111,6 +114,7 @@ every failing item stands in `signoff/pending` with its reason.
 | `spice/ronsel_core.spice` | The level above: the cells, the osc bus, tail wiring and the latch clock path |
 | `spice/startup/.spiceinit` | ngspice start-up for the decks that the project runs outside signoff (records), with the settings that signoff gives its own runs |
 | `rtl/ronsel_fe.sv` | Front end: decode, map routing, test control and counter |
+| `flow/` | The front end's configuration and constraints for the stock OpenROAD flow, and its power script |
 | `ronsel/` | Sorting procedure, count path, measurements and the benches' scripts |
 | `benches/` | Whole-circuit decks, the front end's cosimulation driver, and block decks under `benches/blocks/` |
 | `signoff/` | The two sign-off configurations, the specification's limits, the array's own limits and the pending list |
