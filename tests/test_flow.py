@@ -105,3 +105,11 @@ def test_garbled_record_fails(tmp_path):
     with pytest.raises(BenchDataError):
         read_record(path)
 
+
+
+def test_metric_written_twice_fails(tmp_path):
+    write_logs(tmp_path)
+    text = (tmp_path / "6_report.json").read_text()
+    (tmp_path / "6_report.json").write_text(text.replace("{", '{"finish__timing__setup__ws": -1.5, ', 1))
+    with pytest.raises(BenchDataError, match="not a number"):
+        flow_figures(tmp_path)

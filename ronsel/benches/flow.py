@@ -60,9 +60,17 @@ def run_flow(folder):
 
 
 def read_metrics(path):
-    """One metrics file of the flow; duplicated keys (one a corner) keep their last value, and none of those is read."""
+    """One metrics file of the flow, which writes some keys once a corner; such a key reads as a list of its values."""
+    def collect(pairs):
+        metrics = {}
+        for key, value in pairs:
+            if key in metrics:
+                value = (metrics[key] if isinstance(metrics[key], list) else [metrics[key]]) + [value]
+            metrics[key] = value
+        return metrics
+
     try:
-        return json.loads(path.read_text())
+        return json.loads(path.read_text(), object_pairs_hook=collect)
     except FileNotFoundError:
         raise BenchDataError(f"the flow wrote no {path.name} ({path})") from None
     except json.JSONDecodeError as error:
