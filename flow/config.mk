@@ -22,3 +22,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
 export TNS_END_PERCENT = 100
+
+# Spare sites beside each cell for the router's pin access, because abutted cells left thousands of met1 shorts
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -1,8 +1,9 @@
-"""Post script of the power bench: average core supply power over the full-scale sine."""
+"""Post script of the power bench: core supply power over the full-scale sine, plus the front end's recorded share."""
 
 import os
 from pathlib import Path
 
+from ronsel.benches.flow import RECORD, read_record
 from ronsel.waves import BenchDataError, read_events, read_wave
 
 SAMPLES = 64
@@ -20,9 +21,12 @@ def main():
     start = events.edges[-SAMPLES - 2][0]
     stop = start + SAMPLES * PERIOD
     # the supply source's current flows into its positive node, so the core draws -i(vvdd)
-    power = -wave.mean("i(vvdd)", start, stop) * supply
-    print(f"core_power_mw = {power * 1e3:.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    core = -wave.mean("i(vvdd)", start, stop) * supply * 1e3
+    front_end, origin = read_record()
+    print(f"core_power_mw = {core:.4f}")
+    print(f"front_end_power_mw = {front_end:.4f}")
+    print(f"front end power from {RECORD.name}: {origin}")
+    print(f"power_mw = {core + front_end:.4f}")
 
 
 if __name__ == "__main__":
