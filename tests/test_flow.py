@@ -113,3 +113,10 @@ def test_metric_written_twice_fails(tmp_path):
     (tmp_path / "6_report.json").write_text(text.replace("{", '{"finish__timing__setup__ws": -1.5, ', 1))
     with pytest.raises(BenchDataError, match="not a number"):
         flow_figures(tmp_path)
+
+
+def test_count_written_again_takes_the_last_pass(tmp_path):
+    write_logs(tmp_path)
+    text = (tmp_path / "5_2_route.json").read_text()
+    (tmp_path / "5_2_route.json").write_text(text.replace("{", '{"detailedroute__route__drc_errors": 40, ', 1))
+    assert flow_figures(tmp_path)["violations"] == 6

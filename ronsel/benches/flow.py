@@ -77,10 +77,13 @@ def read_metrics(path):
         raise BenchDataError(f"{path} cannot be read: {error}") from None
 
 
-def metric(metrics, key, source):
+def metric(metrics, key, source, last=False):
     if key not in metrics:
         raise BenchDataError(f"{source} has no {key}")
     value = metrics[key]
+    # The router writes its counts again after each antenna repair, and the last pass is the final layout.
+    if last and isinstance(value, list):
+        value = value[-1]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise BenchDataError(f"{source}: {key} is {value!r}, not a number")
     return value
@@ -92,7 +95,7 @@ def flow_figures(logs):
     for name, keys in VIOLATIONS.items():
         metrics = read_metrics(logs / name)
         for key in keys:
-            count = metric(metrics, key, name)
+            count = metric(metrics, key, name, last=True)
             if count < 0 or count != int(count):
                 raise BenchDataError(f"{name}: {key} is {count}, not a count")
             violations += int(count)
