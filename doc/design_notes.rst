@@ -163,35 +163,40 @@ Front end flow
 The front end goes through the kit's stock OpenROAD flow on sky130hd with the
 slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, a 5% derate early and late,
 clk at 100 MHz and osc_clk at 200 MHz (``flow/``, ``python3 -m
-ronsel.benches.flow``). Four runs were made on 2 cores on 2026-12-20, in folders
-outside the project. None of them finished detailed routing.
+ronsel.benches.flow``). Five runs were made on 2 cores on 2026-12-20, in folders
+outside the project. The first four were stopped in detailed routing. The fifth,
+with the committed settings, routed with no violation and met setup by 0.317 ns and
+hold by 0.099 ns, and its power report gave 1.87 mW at tt.
 
 - **The map check is most of the front end.** Synthesis gives 4,862 cells
   (33,600 um2), and about 6,070 are placed after buffering, tap and repair. A plain
   Yosys synthesis of a copy with map_valid tied high gave 631 cells, so most of
   the logic is the check that every position holds exactly two half-units. The
   map is static, so this logic draws leakage only, but it sets the routing time.
-- **Detailed routing does not converge.** At 40% utilisation and a placement
+- **met1 shorts between abutted cells.** At 40% utilisation and a placement
   density of 0.6 the detailed router left 3,361 violations after its first pass,
-  2,369 after the second and 2,512 after the third, nearly all met1 shorts, while
-  global routing had used 48% of met1 and 6% of met3. At 30% and 0.45 it left
-  3,303 and then 2,184. With signals kept off met1 (``MIN_ROUTING_LAYER = met2``)
-  the first pass stood at 6,836 violations at 70% done, so that change was
-  dropped. Each pass takes 4 minutes or more of wall time on 2 threads, and the runs
-  were stopped after 5 to 20 minutes of detailed routing.
-- **Pin access is slow.** The router's pin access takes about 6 CPU minutes, once
-  in global routing and again in detailed routing. Synthesis, floorplan,
-  placement and clock tree together take about 2.7 CPU minutes, global routing 7
-  and each detailed pass about 8, so the flow is well over the 15 CPU minutes that
-  the logic, reset and flow benches share.
+  2,369 after the second and 2,512 after the third, nearly all met1 shorts. At 30%
+  and 0.45 it left 3,303 and then 2,184. With signals kept off met1
+  (``MIN_ROUTING_LAYER = met2``) the first pass stood at 6,836 violations at 70%
+  done, so that change was dropped. Two spare sites beside each cell in global
+  placement and one in detailed placement cleared it: 2,456, 1,197, 1,086, 83, 2
+  and then 0 violations in six passes, and 0 again after the antenna repair.
+- **Flow time.** The routed run took 33.3 CPU minutes and 18.7 minutes of wall time
+  on 2 threads. Detailed routing took 25.1 CPU minutes and global routing 4.6, of
+  which the router's pin access was 3.5. Synthesis took 1.3 and the other steps 2.2 together.
+  This is over the 15 CPU minutes that the logic, reset and flow benches share.
+- **Power over its budget line.** The front end draws 1.87 mW at tt on the sine,
+  against 1.00 mW in the power budget, and the whole circuit 4.54 mW against 6.
+  Registers take 0.77 mW and the clock tree 0.62. The VCD annotates the 227 ports,
+  and OpenSTA propagates activity to the other pins.
 - **Output delay.** With a 2 ns output delay, global routing left hu_d[29] at
-  -0.19 ns after repair at the slow corner with signals on met2. The latches take
-  hu_d and lsb_d on ck, which reaches them at least 0.3 ns after clk, so the
-  output delay is now 1 ns.
-- **The counter at 200 MHz.** After clock tree synthesis the worst setup slack was
-  +0.006 ns on counter[13] to counter[15] in the osc_clk domain, and +0.025 ns
-  after global routing and repair. The counter has no margin at the oscillator's
-  200 MHz ceiling on the slow library.
+  -0.19 ns after repair at the slow corner with signals on met2. hu_d and lsb_d
+  leave on the fall of clk and are taken on the next rise of ck, which lags clk
+  through the clock gate and kit buffers, so the output delay is now 1 ns.
+- **Thin slack before routing.** After clock tree synthesis the worst setup slack
+  was +0.006 to +0.039 ns, on the osc_clk counter at 200 MHz, and after global
+  routing the repair left timer[13] at -0.032 ns in the routed run. The final
+  timing with extracted parasitics is the flow's own figure above.
 
 Test path benches
 -----------------

@@ -28,8 +28,8 @@ set_input_delay -clock clk -min 0.5 $data_inputs
 set_input_delay -clock clk 0.0 [get_ports {map[*] rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [delete_from_list [all_inputs] [get_ports osc_clk]]
 
-# The latches take hu_d and lsb_d on ck, which reaches them through the clock gate and kit buffers
-# at least 0.3 ns after clk, so 1 ns outside covers the core's input buffer and latch setup with margin.
+# hu_d and lsb_d leave on the fall of clk, and the latches take them on the next rise of ck, which lags clk
+# through the clock gate and kit buffers. The 1 ns outside is left for the core's input buffers and latch setup.
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load 0.01 [all_outputs]

@@ -28,6 +28,13 @@ in a clean clone of commit b1feb2b on 2026-12-20, on a machine with 8 cores. Tha
 ended SIGNOFF OPEN for both configurations and exited 0. Earlier clean-clone runs of
 commits ce68d1f and 9a7e83b the same day gave the same figures.
 
+The front end's rows and its share of the power come from other runs of the same day.
+The stock flow was run by hand in a folder outside the project with the settings of
+commit 9d48b7d, and the flow bench's script (`python3 -m ronsel.benches.flow`) read
+its reports and wrote `doc/records/front_end_power.txt`. The power row is from
+`signoff sim signoff/ronsel.toml power` on this record. Neither is from a clean-clone
+run, and the flow bench has not yet run inside signoff.
+
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
 | count_check | <= 2 counts | 0 (2 seeds) | | | extracted array | met |
@@ -36,7 +43,10 @@ commits ce68d1f and 9a7e83b the same day gave the same figures.
 | dnl_unsorted | printed | 0.210 to 0.503 | 0.226 to 0.543 | 0.190 to 0.451 | extracted array | |
 | convert | <= 0.5 LSB | 0.0174 | 0.0317 | 0.0111 | extracted array | met |
 | settle | <= 5 ns | 2.70 | 3.47 | 2.57 | extracted array | met |
-| power | <= 6 mW | 2.67 (core alone) | | | extracted array | core met, front end pending |
+| power | <= 6 mW | 4.54 (core 2.67, front end 1.87) | | | extracted array, routed front end | met |
+| flow_violations | <= 0 | 0 | | | routed front end | met |
+| setup_slack | >= 0 ns | 0.317 (slow and fast libraries, 5% derate) | | | routed front end | met |
+| hold_slack | >= 0 ns | 0.099 (slow and fast libraries, 5% derate) | | | routed front end | met |
 | osc_gain | >= 0.5 | 1.123 | 0.915 | 1.136 | extracted array | met |
 | test_saturation | <= 0.1 % | 0.0119 (2 seeds) | 0.0319 to 0.0323 | 0.0038 | extracted array | met |
 | fullscale (array's own row) | 0.95 to 1.05 mA | 0.99968 | 0.99921 | 1.00000 | extracted array, bias schematic | met, pending until the bias is drawn |
@@ -69,6 +79,7 @@ The clean-clone run of b1feb2b took 46 minutes of wall time (2,773 s for the who
 | osc | 3 | 11.7 | 5 | 35.1 |
 | settle | 3 | 3.3 | 4 | 9.8 |
 | power | 1 | 8.5 | 8 | 8.5 |
+| flow (routed run by hand, not the clean-clone run) | 1 | 33.3 | 15, with logic and reset | 33.3 |
 | testmode | 6 | 4.9 | 4 | 29.6 |
 | planted circuit fault (settle) | 3 | 2.6 | 35 in all, with the array's configuration and all four faults | 7.8 |
 | array configuration (DRC, LVS, extraction, fullscale, layout fault) | | | (in the 35 above) | under 1 |
