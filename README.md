@@ -110,8 +110,9 @@ From the project's root:
 | `make crossed-corners` | Every block deck at the crossings of the specification's ranges, written to `doc/records/crossed_corners.txt`. |
 
 `make test` needs the sign-off command `signoff` on PATH, with ngspice, xschem, Icarus
-Verilog, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Its last
-signoff line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys, the OpenROAD flow scripts under
+`$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Its last signoff line is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending` with its reason.
 
 `.ci/run` installs what the project needs and calls `make test`.
