@@ -165,7 +165,7 @@ slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries, a 5% derate early and lat
 clk at 100 MHz and osc_clk at 200 MHz (``flow/``, ``python3 -m
 ronsel.benches.flow``). Five runs were made on 2 cores on 2026-12-20, in folders
 outside the project. The first four were stopped in detailed routing. The fifth,
-with the committed settings, routed with no violation and met setup by 0.317 ns and
+with the settings now committed, routed with no violation and met setup by 0.317 ns and
 hold by 0.099 ns, and its power report gave 1.87 mW at tt.
 
 - **The map check is most of the front end.** Synthesis gives 4,862 cells
@@ -182,9 +182,10 @@ hold by 0.099 ns, and its power report gave 1.87 mW at tt.
   placement and one in detailed placement cleared it: 2,456, 1,197, 1,086, 83, 2
   and then 0 violations in six passes, and 0 again after the antenna repair.
 - **Flow time.** The routed run took 33.3 CPU minutes and 18.7 minutes of wall time
-  on 2 threads. Detailed routing took 25.1 CPU minutes and global routing 4.6, of
-  which the router's pin access was 3.5. Synthesis took 1.3 and the other steps 2.2 together.
-  This is over the 15 CPU minutes that the logic, reset and flow benches share.
+  on 2 threads. Detailed routing took 25.1 CPU minutes and global routing 4.6, 3.5
+  of it the router's pin access. Synthesis took 1.3 and the other steps 2.2
+  together. This is over the 15 CPU minutes that the logic, reset and flow benches
+  share.
 - **Power over its budget line.** The front end draws 1.87 mW at tt on the sine,
   against 1.00 mW in the power budget, and the whole circuit 4.54 mW against 6.
   Registers take 0.77 mW and the clock tree 0.62. The VCD annotates the 227 ports,
