@@ -115,3 +115,10 @@ park-record: netlists kit
 datasheet:
 	@test -n "$(RUN)" && test -n "$(COMMIT)" && test -n "$(DATE)" || { echo "make datasheet needs RUN, COMMIT and DATE" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py $(RUN) --commit $(COMMIT) --date $(DATE) $(LEAVE_OUT:%=--leave-out %)
+
+# FRONT END FLOW
+# The front end through the kit's stock OpenROAD flow in build/flow; renews its power record
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	$(PYTHON) -m ronsel.benches.flow --folder build/flow --record doc/records/front_end_power.txt
