@@ -191,6 +191,16 @@ hold by 0.099 ns, and its power report gave 1.87 mW at tt.
   Yosys synthesis of a copy with map_valid tied high gave 631 cells, so most of
   the logic is the check that every position holds exactly two half-units. The
   map is static, so this logic draws leakage only, but it sets the routing time.
+  The check now builds, for each position, a chain that marks it held once and
+  held twice over the thirty half-units, and the map is valid when every position is
+  held twice. Thirty half-units in fifteen positions are then exactly two each, and a
+  field of 15 leaves some position short. The logic bench passes unchanged (15,827
+  checks), and an Icarus run of the old and new checks side by side on 200,000 maps
+  (shuffled identity maps with up to three fields changed, and one in ten random)
+  gave no difference, 52,945 of them valid. A SAT proof of the two in Yosys did not
+  finish in 25 minutes and was stopped. Synthesis now gives 2,246 cells (16,800 um2),
+  and ``make flow`` on commit 1ac2909 routed with no violation, setup slack +0.219 ns,
+  hold slack +0.159 ns and 1.70 mW, in 20.6 CPU minutes (11.8 of wall time).
 - **met1 shorts between abutted cells.** At 40% utilisation and a placement
   density of 0.6 the detailed router left 3,361 violations after its first pass,
   2,369 after the second and 2,512 after the third, nearly all met1 shorts. At 30%
