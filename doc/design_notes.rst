@@ -197,8 +197,8 @@ hold by 0.099 ns, and its power report gave 1.87 mW at tt.
   field of 15 leaves some position short. The logic bench passes unchanged (15,827
   checks), and an Icarus run of the old and new checks side by side on 200,000 maps
   (shuffled identity maps with up to three fields changed, and one in ten random)
-  gave no difference, 52,945 of them valid. A SAT proof of the two in Yosys did not
-  finish in 25 minutes and was stopped. Synthesis now gives 2,246 cells (16,800 um2),
+  gave no difference, 52,945 of them valid. A SAT proof of the two in Yosys was
+  stopped unfinished after about ten minutes. Synthesis now gives 2,246 cells (16,800 um2),
   and ``make flow`` on commit 1ac2909 routed with no violation, setup slack +0.219 ns,
   hold slack +0.159 ns and 1.70 mW, in 20.6 CPU minutes (11.8 of wall time).
 - **met1 shorts between abutted cells.** At 40% utilisation and a placement
