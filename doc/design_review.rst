@@ -207,9 +207,9 @@ that run, and the plan was fixed before the work that answers it.
      - A CPU budget for each bench, one ngspice run at a time in each worker, and
        each run only as long as its figure needs.
      - The whole ``.ci/run``, timed bench by bench in the README (clean clone of
-       commit b1feb2b, 2026-12-20: 46 minutes of wall time, about 321 CPU minutes).
-       count, osc and testmode stay over their budgets, listed in
-       ``signoff/pending`` (``ci_time``) with three attempts.
+       commit ff1a295, 2026-12-21: 68 minutes of wall time, about 413 CPU minutes).
+       count, osc, testmode, power and the flow stay over their budgets, listed in
+       ``signoff/pending`` (``ci_time``, ``flow_time``) with three attempts.
    * - L5
      - The binary cells used the half-unit's switches, so the 1 and 2 LSB cells had
        switches 8 to 16 times wider than their current needs.

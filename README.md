@@ -23,17 +23,12 @@ written once to static pins, at 27 C on the typical corner, and holds at every c
 The source array is drawn (Magic Tcl) and every whole-circuit row below runs on its
 extracted netlist (capacitance only). The bias, latch, oscillator and load are
 schematics with estimated wire loads, which is why signoff's own table calls every
-row "met on the schematic". The figures come from one run of `.ci/run` (`make test`)
-in a clean clone of commit b1feb2b on 2026-12-20, on a machine with 8 cores. That run
-ended SIGNOFF OPEN for both configurations and exited 0. Earlier clean-clone runs of
-commits ce68d1f and 9a7e83b the same day gave the same figures.
-
-The front end's rows and its share of the power come from other runs of the same day.
-The stock flow was run by hand in a folder outside the project with the settings of
-commit 9d48b7d, and the flow bench's script (`python3 -m ronsel.benches.flow`) read
-its reports and wrote `doc/records/front_end_power.txt`. The power row is from
-`signoff sim signoff/ronsel.toml power` on this record. Neither is from a clean-clone
-run, and the flow bench has not yet run inside signoff.
+transistor row "met on the schematic". The model rows come from the model bench, which
+takes its parameters from runs of the extracted array, the oscillator, the load and the
+whole core at the same corner. The figures come from one run of `.ci/run` (`make test`)
+in a clean clone of commit ff1a295 on 2026-12-21, on a machine with 8 cores. That run
+ended SIGNOFF PASS for `signoff/ronsel.toml` and SIGNOFF OPEN for the array's
+configuration, whose fullscale row waits for the bias to be drawn, and exited 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -41,66 +36,81 @@ run, and the flow bench has not yet run inside signoff.
 | ramp | <= 0.5 LSB | 0.0008 | | | extracted array | met |
 | dnl_sorted | <= 0.5 LSB | 0.085 to 0.325 (6 seeds) | 0.093 to 0.349 | 0.076 to 0.294 | extracted array | met |
 | dnl_unsorted | printed | 0.210 to 0.503 | 0.226 to 0.543 | 0.190 to 0.451 | extracted array | |
+| inl_p90_sorted | <= 0.5 LSB | 0.302 | 0.327 | 0.272 | model (2,000 draws) | met |
+| inl_p90_unsorted | printed | 0.762 | 0.824 | 0.684 | model | |
+| sfdr_sorted (stretch) | >= 55 dBc | 46.9 | 39.8 | 45.8 | model | not met, listed in `signoff/pending` |
+| sfdr_unsorted | printed | 44.2 | 38.2 | 43.7 | model | |
+| model_agreement | <= 0.15 LSB | 0.0013 to 0.0014 (3 seeds) | | | model against the whole circuit | met |
 | convert | <= 0.5 LSB | 0.0174 | 0.0317 | 0.0111 | extracted array | met |
 | settle | <= 5 ns | 2.70 | 3.47 | 2.57 | extracted array | met |
-| power | <= 6 mW | 4.54 (core 2.67, front end 1.87) | | | extracted array, routed front end | met |
-| flow_violations | <= 0 | 0 | | | routed front end | met |
-| setup_slack | >= 0 ns | 0.317 (slow and fast libraries, 5% derate) | | | routed front end | met |
-| hold_slack | >= 0 ns | 0.099 (slow and fast libraries, 5% derate) | | | routed front end | met |
+| power | <= 6 mW | 4.37 (core 2.67, front end 1.70) | | | extracted array; front end from the flow | met |
 | osc_gain | >= 0.5 | 1.123 | 0.915 | 1.136 | extracted array | met |
 | test_saturation | <= 0.1 % | 0.0119 (2 seeds) | 0.0319 to 0.0323 | 0.0038 | extracted array | met |
+| logic_failures | <= 0 | 0 | | | RTL in Icarus | met |
+| logic_checks | >= 1000 | 15,827 | | | RTL in Icarus | met |
+| reset_unknowns | <= 0 | 0 | | | RTL in Icarus | met |
+| flow_violations | <= 0 | 0 | | | routed front end | met |
+| setup_slack | >= 0 ns | +0.219 (slow and fast, 5% derate) | | | routed front end | met |
+| hold_slack | >= 0 ns | +0.159 (slow and fast, 5% derate) | | | routed front end | met |
 | fullscale (array's own row) | 0.95 to 1.05 mA | 0.99968 | 0.99921 | 1.00000 | extracted array, bias schematic | met, pending until the bias is drawn |
+
+The SFDR figures are the value that nine draws in ten meet or beat, for a 45.2 MHz
+full-scale tone. They are set by the difference between the full-scale step's rising and
+falling transitions (87 ps of area at tt, 175 ps at ss_cold), not by the static errors.
+The power bench's own wave agrees: the mean of each sample period of its 45.3 MHz sine
+gives 42.5 to 47.8 dBc (design notes, "Model"). The model's noise is an estimate from
+`.noise` of the sources and loads (0.011 to 0.015 LSB rms over the Nyquist band),
+because ngspice has no periodic noise analysis.
+
+The agreement bench compares the model with the transistors at the 15 unit transitions
+and the 15 binary transitions of the first segment. `make agree-record` compares all 255
+transitions of one seed: the worst difference is 0.0003 LSB
+(`doc/records/agree_all_codes.txt`).
 
 At ss_cold settle splits into 0.61 ns of clock tree, 0.67 ns of latch and 2.18 ns of
 output, and the largest output excursion after the fall of ck is 0.054 LSB. The
 oscillator runs at 75.0, 57.4 and 64.1 MHz at tt, ss_cold and ff_hot in the whole core
 with clk running. The drawn array measures 60.4 by 156.5 um (9,450 um2), with zero
-errors in both of the kit's DRC decks and an LVS match. Both planted faults were
-caught in the same run: a load resistor drawn twice as long fails settle, and an
-atom's drain on the neighbouring tail track fails LVS.
+errors in both of the kit's DRC decks and an LVS match. The front end routes in the
+kit's stock flow at 2,246 cells. All four planted faults were caught in the same run: a load resistor drawn
+twice as long fails settle (5.42 ns at ss_cold), a half-unit drawn with seven atoms fails
+inl_p90_sorted (0.956 to 0.965 LSB), the map read in reversed nibble order fails
+logic_failures (1,342 failures), and an atom's drain on the neighbouring tail track fails LVS.
 
-The front end's bench and reset test have not yet been through a clean-clone run.
-Run one at a time with `signoff sim signoff/ronsel.toml logic` and `reset` on commit
-6c7458e, the bench compared 15,827 outputs with no failure, and no output bit was
-unknown after reset. The planted logic fault (the map read in reversed nibble order)
-was caught with 1,342 failures, in a `signoff run --only faults` of a copy of the
-configuration that held this fault alone. The model rows (INL, SFDR, model agreement)
-and the front end's flow rows are not built yet and stand in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, is generated from this run by `make datasheet`.
 
 ## Sign-off time
 
-The clean-clone run of b1feb2b took 46 minutes of wall time (2,773 s for the whole
-`.ci/run`). Each bench's CPU minutes, from the run folders of that run
-(`scripts/bench_minutes.py`), against its budget:
+The clean-clone run of ff1a295 took 68 minutes of wall time (4,090 s for
+the whole `.ci/run`). Each bench's CPU minutes, from the run folders of that run
+(`scripts/bench_minutes.py`, which takes a run's wall time as its CPU time because
+signoff gives each run a core; the flow runs on 2 threads and prints its own CPU
+minutes), against its budget:
 
 | Bench | Runs | CPU minutes a run | Budget a run | Total |
 |---|---|---|---|---|
-| count | 2 | 42.7 | 25 | 85.4 |
+| count | 2 | 46.1 | 25 | 92.2 |
 | ramp | 1 | 27.9 | 30 | 27.9 |
-| dnl | 18 | 5.7 | 6 | 102.6 |
-| convert | 3 | 4.8 | 5 | 14.3 |
-| osc | 3 | 11.7 | 5 | 35.1 |
-| settle | 3 | 3.3 | 4 | 9.8 |
-| power | 1 | 8.5 | 8 | 8.5 |
-| flow (routed run by hand, not the clean-clone run) | 1 | 33.3 | 15, with logic and reset | 33.3 |
-| testmode | 6 | 4.9 | 4 | 29.6 |
-| planted circuit fault (settle) | 3 | 2.6 | 35 in all, with the array's configuration and all four faults | 7.8 |
+| dnl | 18 | 5.7 | 6 | 102.4 |
+| model | 3 | 5.3 | 5 | 16.0 |
+| agree | 3 | 7.3 | 8 | 22.0 |
+| convert | 3 | 5.0 | 5 | 15.1 |
+| settle | 3 | 3.5 | 4 | 10.4 |
+| power | 1 | 9.2 | 8 | 9.2 |
+| osc | 3 | 12.6 | 5 | 37.8 |
+| testmode | 6 | 5.3 | 4 | 31.6 |
+| logic, reset, flow | 3 | 0.2, 0.0 and 23.3 | 15 together | 23.5 |
+| planted faults (settle, model, logic) | 3, 3 and 1 | 3.3, 4.7 and 0.1 | 35 in all, with the array's configuration | 24.3 |
 | array configuration (DRC, LVS, extraction, fullscale, layout fault) | | | (in the 35 above) | under 1 |
 
-The benches add up to about 321 CPU minutes. The two earlier clean-clone runs of the
-day, on the same machine, took 48 minutes and about 330 CPU minutes (ce68d1f) and 42
-minutes and about 296 (9a7e83b): the same benches vary by about a tenth from run to run.
-count, osc and testmode are over their budgets in all three runs, and power (8.0 to 8.5)
-is at or over its 8. count and osc run the oscillator with trtol at 1: every cheaper
-time step that was tried moved the ring's frequency, and a shorter osc deck read a ring
-that had not settled (design notes, "Simulation time"). Counting CPU minutes over 2
-cores, the run would take over two and a half hours on a 2-core machine, past CI's 120
-minutes; runs slow each other less on 2 cores, but that was not measured. The budget
-stands in `signoff/pending` (`ci_time`).
-
-The front end's benches are not in that run. Timed alone under `signoff sim` on commit
-6c7458e, logic took 8.9 CPU seconds and reset 2.3, and the planted logic fault took
-20 CPU seconds, against the 15 minutes that logic, reset and the flow share.
+The benches add up to about 413 CPU minutes against the budget's 350. count, osc,
+testmode, power and the flow are over their budgets. count and osc run the oscillator
+with trtol at 1: every cheaper time step that was tried moved the ring's frequency, and
+a shorter osc deck read a ring that had not settled (design notes, "Simulation time").
+The flow is mostly detailed routing. signoff starts the benches in the order of the
+specification's rows, so the flow and the planted faults run last and add to the wall
+time. Counting CPU minutes over 2 cores, the run would take over three hours on a 2-core
+machine, past CI's 120 minutes. The budget stands in `signoff/pending` (`ci_time`).
 
 ## Use
 
