@@ -209,6 +209,10 @@ hold by 0.099 ns, and its power report gave 1.87 mW at tt.
   done, so that change was dropped. Two spare sites beside each cell in global
   placement and one in detailed placement cleared it: 2,456, 1,197, 1,086, 83, 2
   and then 0 violations in six passes, and 0 again after the antenna repair.
+- **The flow starts last.** signoff starts the benches in the order of the
+  specification's rows, and the flow's rows come last, so in the clean-clone run of
+  ff1a295 its 13.6 minutes of wall time and then the planted faults ran after every
+  other bench, and the run took 68 minutes of wall time against 46 for b1feb2b.
 - **Flow time.** The routed run took 33.3 CPU minutes and 18.7 minutes of wall time
   on 2 threads. Detailed routing took 25.1 CPU minutes and global routing 4.6, 3.5
   of it the router's pin access. Synthesis took 1.3 and the other steps 2.2
@@ -389,6 +393,20 @@ Model
   stimulus for 140 ns, and the driver's log had no end line, because that stimulus steps
   twice each way and ends at 160 ns. A stimulus of one step each way (``step``) ends at
   about 130 ns and is used for the model's step shape.
+- **The array's ports on a continuation line.** The first all-code agreement record ran
+  its whole-circuit deck for 20 minutes and then stopped, because the array schematic's
+  ``.subckt`` line goes on in a ``+`` line and the port reader read only the first line.
+  The reader now joins continuation lines, and a unit test holds it.
+- **The test-exit record read the held code after the stimulus.** The driver ends its
+  log and the latches keep the last code, so the run's last samples were all 255 and
+  the record found no final level for code 0. The record keeps only the edges before
+  the log's end line, and the stimulus gives its first new code with the fall of
+  test_en, so that the tightest case is the one run.
+- **One fault run ran the whole clean specification.** A copy of the configuration
+  with only the seven-atom fault, run with ``--only faults``, first ran every bench
+  without the fault to show that the row passes, which is a whole sign-off run. It was
+  stopped once the fault's own model runs had printed 0.956 to 0.965 LSB, and the clean
+  run of ff1a295 caught it with the other faults.
 - **The dynamic error sets the SFDR near Nyquist.** The model's full-scale step areas
   differ by 87 ps at tt and 175 ps at ss_cold between the rising and the falling step,
   and with a code that swings across most of the range every sample the difference
