@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -144,6 +145,15 @@ def read_record(name, patterns):
     return text, found
 
 
+def record_commit(name):
+    """The commit and date that last wrote a record of doc/records, which names its run."""
+    done = subprocess.run(["git", "log", "-1", "--format=%h on %cs", "--", f"doc/records/{name}"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode or not done.stdout.strip():
+        raise DatasheetError(f"git names no commit that wrote doc/records/{name}")
+    return done.stdout.strip()
+
+
 def power_up_section():
     """The bias's power-up time and the samples after test mode, from the project's recorded runs."""
     powerup = need(ROOT / "doc/records/bias_powerup.txt").read_text()
@@ -160,7 +170,8 @@ def power_up_section():
         "- After the supply reaches its final value, the output current settles to 0.5 LSB of its final value "
         f"in {float(times['tt']):.0f} ns at tt, {float(times['ss_cold']):.0f} ns at ss_cold and {float(times['ff_hot']):.0f} ns "
         "at ff_hot (bias and array schematics powering up into one load with a 10 ns supply ramp, "
-        "`make power-up-record`, doc/records/bias_powerup.txt). Codes applied before then are not valid.",
+        f"`make power-up-record`, committed in {record_commit('bias_powerup.txt')}, doc/records/bias_powerup.txt). "
+        "Codes applied before then are not valid.",
         "- The first sample after test mode is not valid, and the system must discard it. The latch clock is "
         "gated off in test mode and each cell keeps its state. osc_en falls on the first rising edge of clk after "
         "test_en falls, and the clock gate passes the edge after that, so a code registered while test_en is still "

@@ -138,7 +138,7 @@ Further figures printed by the same benches:
 
 ## Power-up and test mode
 
-- After the supply reaches its final value, the output current settles to 0.5 LSB of its final value in 347 ns at tt, 373 ns at ss_cold and 331 ns at ff_hot (bias and array schematics powering up into one load with a 10 ns supply ramp, `make power-up-record`, doc/records/bias_powerup.txt). Codes applied before then are not valid.
+- After the supply reaches its final value, the output current settles to 0.5 LSB of its final value in 347 ns at tt, 373 ns at ss_cold and 331 ns at ff_hot (bias and array schematics powering up into one load with a 10 ns supply ramp, `make power-up-record`, committed in de5e8ce on 2026-12-20, doc/records/bias_powerup.txt). Codes applied before then are not valid.
 - The first sample after test mode is not valid, and the system must discard it. The latch clock is gated off in test mode and each cell keeps its state. osc_en falls on the first rising edge of clk after test_en falls, and the clock gate passes the edge after that, so a code registered while test_en is still high is not converted. In the one run of leaving test mode (whole circuit at ss_cold, half-unit 0 parked, the first new code given with the fall of test_en), no sample after the fall of test_en missed its level by more than 0.5 LSB, and the largest error was 0.028 LSB (`make test-exit-record` at commit de5e8ce, doc/records/test_mode_exit.txt). Other corners and other parked half-units were not run, so the rule stands.
 
 ## Production test
