@@ -20,6 +20,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from ronsel import model  # noqa: E402
 from ronsel.benches.settle import crossing  # noqa: E402
 from ronsel.measure import level_by_code, settled_levels  # noqa: E402
 from ronsel.spectrum import SINE_CYCLES, analyse, find_record, plot, sine_codes  # noqa: E402
@@ -468,11 +469,12 @@ def agree_record(run):
 
 
 def linearity(levels):
-    levels = np.asarray(levels, dtype=float)
-    step = (levels[-1] - levels[0]) / 255
-    if not step > 0:
-        raise DatasheetError("the model's output does not rise from code 0 to code 255")
-    return np.diff(levels) / step - 1, (levels - levels[0]) / step - np.arange(256)
+    """DNL and INL in LSB of the model's 256 levels, against the model's own endpoint line."""
+    try:
+        inl, dnl = model.linearity(np.asarray(levels, dtype=float))
+    except model.ModelError:
+        raise DatasheetError("the model's output does not rise from code 0 to code 255") from None
+    return dnl[0], inl[0]
 
 
 def plot_linearity(record, path):
