@@ -1,6 +1,6 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
-CELLS := ronsel_array ronsel_bias ronsel_latch ronsel_latch_lsb ronsel_osc ronsel_load
+CELLS := ronsel_array ronsel_bias ronsel_latch ronsel_latch_lsb1 ronsel_latch_lsb2 ronsel_latch_lsb4 ronsel_osc ronsel_load
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists kit cosim test pytest signoff demo count-record agree-record crossed-corners clean

@@ -10,8 +10,8 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn clk xcore.ck_b xcore.xcell29.gp xcore.xcell29.gn
+save outp outn clk xcore.ck_a xcore.ck_b xcore.xcell29.gp xcore.xcell29.gn
 tran 100p 190n
-wrdata wave.txt v(outp) v(outn) v(clk) v(xcore.ck_b) v(xcore.xcell29.gp) v(xcore.xcell29.gn)
+wrdata wave.txt v(outp) v(outn) v(clk) v(xcore.ck_a) v(xcore.ck_b) v(xcore.xcell29.gp) v(xcore.xcell29.gn)
 .endc
 .end

@@ -43,9 +43,10 @@ xtwire26 t[26] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 xtwire27 t[27] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 xtwire28 t[28] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 xtwire29 t[29] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
-xbwire0 b[0] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
-xbwire1 b[1] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
-xbwire2 b[2] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+* the binary tails' routes scaled with their current, so each carries a half-unit's charge per unit current
+xbwire0 b[0] vss sky130_fd_pr__cap_mim_m3_1 W=1.13 L=1.13 MF=1
+xbwire1 b[1] vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6 MF=1
+xbwire2 b[2] vss sky130_fd_pr__cap_mim_m3_1 W=2.26 L=2.26 MF=1
 xbwire3 b[3] vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
 
 * LATCH CLOCK
@@ -92,10 +93,10 @@ xcell29 vdd vss ck_b hu_d[29] tsel[29] t[29] outp outn osc ronsel_latch
 
 * BINARY CELLS
 * Their test switches are shorted out, tail to tail, so that they add no leakage to the osc bus.
-* ronsel_latch_lsb is sized for 1 LSB and m scales it to 2 and 4 LSB, so every switch runs at the half-unit's current density.
-xlsb0 vdd vss ck_b lsb_d[0] vss b[0] outp outn b[0] ronsel_latch_lsb
-xlsb1 vdd vss ck_b lsb_d[1] vss b[1] outp outn b[1] ronsel_latch_lsb m=2
-xlsb2 vdd vss ck_b lsb_d[2] vss b[2] outp outn b[2] ronsel_latch_lsb m=4
+* One flip-flop a cell with the switch scaled to its current, so ck_b carries 17 latches like ck_a.
+xlsb0 vdd vss ck_b lsb_d[0] vss b[0] outp outn b[0] ronsel_latch_lsb1
+xlsb1 vdd vss ck_b lsb_d[1] vss b[1] outp outn b[1] ronsel_latch_lsb2
+xlsb2 vdd vss ck_b lsb_d[2] vss b[2] outp outn b[2] ronsel_latch_lsb4
 xlsb3 vdd vss ck_b lsb_d[3] vss b[3] outp outn b[3] ronsel_latch
 
 * TEST PATH

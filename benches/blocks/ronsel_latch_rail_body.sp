@@ -1,6 +1,8 @@
-* ronsel_latch and ronsel_latch_lsb driver rail against data history, included by the corner decks
+* ronsel_latch and the binary cells' driver rail against data history, included by the corner decks
 .include build/netlist/ronsel_latch.spice
-.include build/netlist/ronsel_latch_lsb.spice
+.include build/netlist/ronsel_latch_lsb1.spice
+.include build/netlist/ronsel_latch_lsb2.spice
+.include build/netlist/ronsel_latch_lsb4.spice
 
 vlogic vlogic 0 {vdd}
 vclock vclock 0 {vdd}
@@ -70,18 +72,47 @@ vl0111 vl0111 0 {vdd}
 XSl0101 tl0101 vsource source iunit=3.922u w=1 wb=0.42
 XSl0011 tl0011 vsource source iunit=3.922u w=1 wb=0.42
 XSl0111 tl0111 vsource source iunit=3.922u w=1 wb=0.42
-xl0101 vl0101 0 ck d0101 tsel tl0101 pl0101 nl0101 osc ronsel_latch_lsb
-xl0011 vl0011 0 ck d0011 tsel tl0011 pl0011 nl0011 osc ronsel_latch_lsb
-xl0111 vl0111 0 ck d0111 tsel tl0111 pl0111 nl0111 osc ronsel_latch_lsb
+xl0101 vl0101 0 ck d0101 tsel tl0101 pl0101 nl0101 osc ronsel_latch_lsb1
+xl0011 vl0011 0 ck d0011 tsel tl0011 pl0011 nl0011 osc ronsel_latch_lsb1
+xl0111 vl0111 0 ck d0111 tsel tl0111 pl0111 nl0111 osc ronsel_latch_lsb1
 XLl0101 pl0101 nl0101 loads
 XLl0011 pl0011 nl0011 loads
 XLl0111 pl0111 nl0111 loads
+
+* 2 LSB CELLS
+vl20101 vl20101 0 {vdd}
+vl20011 vl20011 0 {vdd}
+vl20111 vl20111 0 {vdd}
+XSl20101 tl20101 vsource source iunit=7.844u w=2 wb=0.42
+XSl20011 tl20011 vsource source iunit=7.844u w=2 wb=0.42
+XSl20111 tl20111 vsource source iunit=7.844u w=2 wb=0.42
+xl20101 vl20101 0 ck d0101 tsel tl20101 pl20101 nl20101 osc ronsel_latch_lsb2
+xl20011 vl20011 0 ck d0011 tsel tl20011 pl20011 nl20011 osc ronsel_latch_lsb2
+xl20111 vl20111 0 ck d0111 tsel tl20111 pl20111 nl20111 osc ronsel_latch_lsb2
+XLl20101 pl20101 nl20101 loads
+XLl20011 pl20011 nl20011 loads
+XLl20111 pl20111 nl20111 loads
+
+* 4 LSB CELLS
+vl40101 vl40101 0 {vdd}
+vl40011 vl40011 0 {vdd}
+vl40111 vl40111 0 {vdd}
+XSl40101 tl40101 vsource source iunit=15.69u w=4 wb=0.5
+XSl40011 tl40011 vsource source iunit=15.69u w=4 wb=0.5
+XSl40111 tl40111 vsource source iunit=15.69u w=4 wb=0.5
+xl40101 vl40101 0 ck d0101 tsel tl40101 pl40101 nl40101 osc ronsel_latch_lsb4
+xl40011 vl40011 0 ck d0011 tsel tl40011 pl40011 nl40011 osc ronsel_latch_lsb4
+xl40111 vl40111 0 ck d0111 tsel tl40111 pl40111 nl40111 osc ronsel_latch_lsb4
+XLl40101 pl40101 nl40101 loads
+XLl40011 pl40011 nl40011 loads
+XLl40111 pl40111 nl40111 loads
 
 XDosc osc osc 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5
 
 .control
 set num_threads=1
 save ck xh0101.rail xh0011.rail xh0111.rail xl0101.rail xl0011.rail xl0111.rail
++ xl20101.rail xl20011.rail xl20111.rail xl40101.rail xl40011.rail xl40111.rail
 + xh0101.gp xh0101.gn th0101 i(vh0101) i(vh0011) i(vh0111) i(vl0101) i(vclock)
 tran 10p 260n
 
@@ -95,13 +126,19 @@ let h0111 = xh0111.rail
 let l0101 = xl0101.rail
 let l0011 = xl0011.rail
 let l0111 = xl0111.rail
+let l20101 = xl20101.rail
+let l20011 = xl20011.rail
+let l20111 = xl20111.rail
+let l40101 = xl40101.rail
+let l40011 = xl40011.rail
+let l40111 = xl40111.rail
 
 * RAIL AT EACH RISING EDGE OF CK
 * 21 edges from 45 ns, the first before any pattern bit is taken
 * A failed meas keeps its old value, so each one starts from an impossible value and is checked.
 let edges = 21
 let failures = 0
-foreach cell h0101 h0011 h0111 l0101 l0011 l0111
+foreach cell h0101 h0011 h0111 l0101 l0011 l0111 l20101 l20011 l20111 l40101 l40011 l40111
   let static = -1
   let lowest = -1
   meas tran static find $cell at=44n

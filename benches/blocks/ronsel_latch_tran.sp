@@ -33,6 +33,8 @@ vtsel tselin 0 0
 XBt tselin 0 0 vlogic vlogic tsel sky130_fd_sc_hd__buf_2
 
 X1 vdd 0 ck d tsel tail outp outn osc ronsel_latch
+* the state that d = 0 leaves, because the two slaves could otherwise start alike
+.nodeset v(x1.m)=0 v(x1.mb)={vdd} v(x1.sb)={vdd} v(x1.q)=0 v(x1.s)=0 v(x1.qb)={vdd}
 
 * LOADS
 * the rest of the array puts outn near 0.29 V
@@ -62,45 +64,60 @@ meas tran supply_avg avg i(vdd) from=10e-9 to=250e-9
 meas tran clock_supply_avg avg i(vclock) from=10e-9 to=250e-9
 
 * PER-EDGE TIMING
+* A crossing with gp falling turns the outp switch on, one with gp rising turns the outn switch on.
 let expected = 18
 let count = 0
 let misplaced = 0
-let delay_min = 1
-let delay_max = 0
 let cross_min = 9
 let cross_max = 0
+let lag_min_p = 1
+let lag_max_p = 0
+let lag_sum_p = 0
+let count_p = 0
+let lag_min_n = 1
+let lag_max_n = 0
+let lag_sum_n = 0
+let count_n = 0
 let k = 1
-while k le expected
-  meas tran tx when v(x1.gp)=v(x1.gn) cross=$&k
-  meas tran vx find v(x1.gp) when v(x1.gp)=v(x1.gn) cross=$&k
-  if tx > 0
+while k le expected / 2
+  meas tran txp when v(x1.gp)=v(x1.gn) fall=$&k
+  meas tran vxp find v(x1.gp) when v(x1.gp)=v(x1.gn) fall=$&k
+  meas tran txn when v(x1.gp)=v(x1.gn) rise=$&k
+  meas tran vxn find v(x1.gp) when v(x1.gp)=v(x1.gn) rise=$&k
+  if txp > 0
     let count = count + 1
-    let nedge = floor((tx - ck_rise_first) / 10e-9 + 0.5)
-    let lag = tx - (ck_rise_first + nedge * 10e-9)
-    if lag < 0
+    let count_p = count_p + 1
+    let lag = txp - (ck_rise_first + floor((txp - ck_rise_first) / 10e-9 + 0.5) * 10e-9)
+    if lag < 0 | lag > 1e-9
       let misplaced = misplaced + 1
     end
-    if lag > 1e-9
-      let misplaced = misplaced + 1
-    end
-    if lag < delay_min
-      let delay_min = lag
-    end
-    if lag > delay_max
-      let delay_max = lag
-    end
-    if vx < cross_min
-      let cross_min = vx
-    end
-    if vx > cross_max
-      let cross_max = vx
-    end
+    let lag_min_p = min(lag_min_p, lag)
+    let lag_max_p = max(lag_max_p, lag)
+    let lag_sum_p = lag_sum_p + lag
+    let cross_min = min(cross_min, vxp)
+    let cross_max = max(cross_max, vxp)
   end
-  let tx = -1
+  if txn > 0
+    let count = count + 1
+    let count_n = count_n + 1
+    let lag = txn - (ck_rise_first + floor((txn - ck_rise_first) / 10e-9 + 0.5) * 10e-9)
+    if lag < 0 | lag > 1e-9
+      let misplaced = misplaced + 1
+    end
+    let lag_min_n = min(lag_min_n, lag)
+    let lag_max_n = max(lag_max_n, lag)
+    let lag_sum_n = lag_sum_n + lag
+    let cross_min = min(cross_min, vxn)
+    let cross_max = max(cross_max, vxn)
+  end
+  let txp = -1
+  let txn = -1
   let k = k + 1
 end
 let extra = 0
 meas tran extra when v(x1.gp)=v(x1.gn) cross=19
+let delay_min = min(lag_min_p, lag_min_n)
+let delay_max = max(lag_max_p, lag_max_n)
 
 * GATE LEVELS BEFORE EACH RISING EDGE
 let off_margin_min = 9
@@ -145,7 +162,12 @@ let cell_supply_ua = -supply_avg * 1e6
 let cell_power_uw = -supply_avg * vdd_value * 1e6
 let clock_power_share_uw = -clock_supply_avg * vdd_value * 1e6 / 17
 print transitions transitions_expected transitions_misplaced
+* worst difference between the two directions over every pair of edges
+let cross_outp_ns = lag_sum_p / count_p * 1e9
+let cross_outn_ns = lag_sum_n / count_n * 1e9
+let cross_difference_ps = max(lag_max_p - lag_min_n, lag_max_n - lag_min_p) * 1e12
 print ck_to_gate_min_ns ck_to_gate_max_ns cross_point_min cross_point_max
+print cross_outp_ns cross_outn_ns cross_difference_ps
 print tail_normal tail_dip off_above_tail_min gate_low_max
 print cell_supply_ua cell_power_uw clock_power_share_uw
 .endc

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 NOMINAL_CURRENT = 31.37e-6
 TABLE_RATIOS = (0.9, 1.0, 1.1)
 # leaf cells as make netlists them, for decks run outside signoff
-CELLS = ("ronsel_array", "ronsel_bias", "ronsel_latch", "ronsel_latch_lsb", "ronsel_osc", "ronsel_load")
+CELLS = ("ronsel_array", "ronsel_bias", "ronsel_latch", "ronsel_latch_lsb1", "ronsel_latch_lsb2", "ronsel_latch_lsb4", "ronsel_osc", "ronsel_load")
 
 
 class Run:

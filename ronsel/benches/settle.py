@@ -36,10 +36,11 @@ def main():
             start = crossing(wave.time, wave["v(clk)"], supply / 2, time - 2e-9, True)
             settle = settling_time(wave.time, differential, start, next_time, band)
             tree = crossing(wave.time, wave["v(xcore.ck_b)"], supply / 2, start, True) - start
+            skew = crossing(wave.time, wave["v(xcore.ck_a)"], supply / 2, start, True) - start - tree
             gate = crossing(wave.time, wave["v(xcore.xcell29.gp)"] - wave["v(xcore.xcell29.gn)"], 0.0, start, code == 0)
             clock_fall = crossing(wave.time, wave["v(xcore.ck_b)"], supply / 2, start + tree, False)
             excursion = largest_excursion(wave.time, differential, clock_fall, next_time, 2 * band)
-            steps.append((settle, tree, gate - start - tree, excursion, "rising" if code == 255 else "falling"))
+            steps.append((settle, tree, gate - start - tree, excursion, skew, "rising" if code == 255 else "falling"))
     if len({direction for *_, direction in steps}) != 2:
         raise BenchDataError("the run did not hold a full-scale step in each direction")
 
@@ -49,6 +50,8 @@ def main():
     # largest output excursion after the fall of ck, in LSB
     print(f"ck_fall_excursion_lsb = {max(abs(step[3]) for step in steps):.4f}")
     print(f"tree_ns = {worst[1] * 1e9:.4f}")
+    # ck_a against ck_b, each tree one net with its wire load in the schematic
+    print(f"tree_skew_ps = {max(abs(step[4]) for step in steps) * 1e12:.2f}")
     print(f"latch_ns = {worst[2] * 1e9:.4f}")
     print(f"output_ns = {(worst[0] - worst[1] - worst[2]) * 1e9:.4f}")
     print(f"settle_ns = {worst[0] * 1e9:.4f}")
