@@ -78,6 +78,13 @@ power-up-record: netlists $(CORNERS:%=build/models/%.spice)
 	$(PYTHON) scripts/crossed_corners.py --corners tt,ss_cold,ff_hot --output doc/records/bias_powerup.txt \
 	  --title "Bias and array power-up at the three corners" --target power-up-record benches/blocks/ronsel_bias_powerup.sp
 
+# The switch cell's crossing time in each direction and the driver rails at the three corners, recorded in doc/records
+.PHONY: latch-record
+latch-record: netlists $(CORNERS:%=build/models/%.spice)
+	$(PYTHON) scripts/crossed_corners.py --corners tt,ss_cold,ff_hot --output doc/records/latch_crossing.txt \
+	  --title "Switch cell crossing and driver rails at the three corners" --target latch-record \
+	  benches/blocks/ronsel_latch_tran.sp benches/blocks/ronsel_latch_rail_tt.sp
+
 # Samples after test mode at ss_cold, whole circuit (about 10 CPU minutes)
 .PHONY: test-exit-record
 test-exit-record: netlists cosim

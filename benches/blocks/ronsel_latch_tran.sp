@@ -114,8 +114,12 @@ while k le expected / 2
   let txn = -1
   let k = k + 1
 end
-let extra = 0
-meas tran extra when v(x1.gp)=v(x1.gn) cross=19
+* every crossing of the gates, to catch one that no edge should have made
+let above = v(x1.gp) gt v(x1.gn)
+let points = length(above)
+let later = above[1,points-1]
+let earlier = above[0,points-2]
+let crossings = mean(abs(later - earlier)) * (points - 1)
 let delay_min = min(lag_min_p, lag_min_n)
 let delay_max = max(lag_max_p, lag_max_n)
 
@@ -144,10 +148,7 @@ while j le 24
 end
 
 * REPORT
-let transitions = count
-if extra > 0
-  let transitions = count + 1
-end
+let transitions = crossings
 let transitions_expected = expected
 let transitions_misplaced = misplaced
 let ck_to_gate_min_ns = delay_min * 1e9
