@@ -32,8 +32,8 @@ class Wave:
         return float(np.trapezoid(values, time) / (stop - start))
 
 
-def read_wave(path):
-    """An ngspice wrdata table written with wr_singlescale and wr_vecnames."""
+def read_wave(path, least=2):
+    """An ngspice wrdata table written with wr_singlescale and wr_vecnames, of at least 'least' rows."""
     path = Path(path)
     if not path.is_file():
         raise BenchDataError(f"{path} is missing")
@@ -52,8 +52,8 @@ def read_wave(path):
         if len(row) != len(header) or not all(math.isfinite(value) for value in row):
             raise BenchDataError(f"{path}:{number}: expected {len(header)} finite numbers")
         rows.append(row)
-    if len(rows) < 2:
-        raise BenchDataError(f"{path} holds fewer than two rows")
+    if len(rows) < least:
+        raise BenchDataError(f"{path} holds fewer than {least} rows")
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0):
         raise BenchDataError(f"{path}: time runs backwards")

@@ -60,49 +60,59 @@ def test_period_mean_refuses_bad_input():
 CURRENT = "@m.xcore.xcell3.xmt.msky130_fd_pr__nfet_01v8[id]"
 
 
+def write_point(stem, plot, values):
+    names = " ".join(values)
+    row = " ".join(f"{value:.6e}" for value in values.values())
+    stem.with_name(stem.name + ".plot").write_text(f"plot {plot}\n")
+    stem.with_name(stem.name + ".txt").write_text(f"time {names}\n0 {row}\n")
+
+
 def write_points(folder, plots):
-    (folder / "normal.txt").write_text(f"plot {plots[0]}\nxcore.osc = 1.4e-02\n")
+    write_point(folder / "normal", plots[0], {"xcore.osc": 1.4e-02})
     for half, plot in enumerate(plots[1:]):
-        (folder / f"park{half}").write_text(f"plot {plot}\n{CURRENT} = 3.1e-05\nxcore.t[3] = 5.9e-01\n")
+        write_point(folder / f"park{half}", plot, {CURRENT: 3.1e-05, "xcore.t[3]": 5.9e-01})
 
 
-def test_read_point_reads_names_and_values(tmp_path):
-    write_points(tmp_path, ["op1", "op2"])
+def test_read_point_takes_the_first_row_by_name(tmp_path):
+    write_points(tmp_path, ["tran1", "tran2"])
     plot, values = read_point(tmp_path / "park0")
-    assert plot == "op2"
+    assert plot == "tran2"
     assert values == {CURRENT.lower(): 3.1e-05, "xcore.t[3]": 0.59}
 
 
 def test_read_points_takes_normal_mode_and_each_park(tmp_path):
-    write_points(tmp_path, ["op1", "op2", "op3"])
+    write_points(tmp_path, ["tran1", "tran2", "tran3"])
     normal, parks = read_points(tmp_path, 2)
     assert normal == {"xcore.osc": 0.014}
     assert len(parks) == 2 and parks[1]["xcore.t[3]"] == 0.59
 
 
 def test_read_points_refuses_a_point_that_did_not_converge(tmp_path):
-    # ngspice leaves the last plot current when an op fails, so the same plot is printed twice
-    write_points(tmp_path, ["op1", "op2", "op2"])
+    # ngspice leaves the last plot current when an analysis fails, so the same plot is written twice
+    write_points(tmp_path, ["tran1", "tran2", "tran2"])
     with pytest.raises(BenchDataError, match="did not converge"):
         read_points(tmp_path, 2)
     short = tmp_path / "short"
     short.mkdir()
-    write_points(short, ["op1", "op2"])
-    with pytest.raises(BenchDataError, match="park1 is missing"):
+    write_points(short, ["tran1", "tran2"])
+    with pytest.raises(BenchDataError, match="park1.plot is missing"):
         read_points(short, 2)
 
 
 def test_read_point_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(BenchDataError, match="missing"):
         read_point(tmp_path / "park0")
-    (tmp_path / "park0").write_text("xcore.osc = 0.5\n")
-    with pytest.raises(BenchDataError, match="plot"):
+    (tmp_path / "park0.plot").write_text("tran2\n")
+    with pytest.raises(BenchDataError, match="plot NAME"):
         read_point(tmp_path / "park0")
-    (tmp_path / "park0").write_text("plot op2\nxcore.osc = nan\n")
-    with pytest.raises(BenchDataError, match="name = number"):
+    (tmp_path / "park0.plot").write_text("plot tran2\n")
+    with pytest.raises(BenchDataError, match="missing"):
         read_point(tmp_path / "park0")
-    (tmp_path / "park0").write_text("plot op2\nError: no such vector\n")
-    with pytest.raises(BenchDataError, match="name = number"):
+    (tmp_path / "park0.txt").write_text("time xcore.osc\n0 nan\n1e-12 0.5\n")
+    with pytest.raises(BenchDataError, match="finite"):
+        read_point(tmp_path / "park0")
+    (tmp_path / "park0.txt").write_text("time xcore.osc\n0 Error: no such vector\n")
+    with pytest.raises(BenchDataError, match="not a row of numbers"):
         read_point(tmp_path / "park0")
 
 

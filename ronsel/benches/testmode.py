@@ -1,11 +1,10 @@
 """Post script of the testmode bench: each half-unit's current into the oscillator against its normal-mode current."""
 
-import math
 import os
 from pathlib import Path
 
 from ronsel.measure import current_shift
-from ronsel.waves import BenchDataError
+from ronsel.waves import BenchDataError, read_wave
 
 HALF_UNITS = 30
 CELLS = [f"xcell{half}" for half in range(HALF_UNITS)] + [f"xlsb{bit}" for bit in range(4)]
@@ -16,30 +15,22 @@ STEERING_SWING = 0.3
 PARKED_DROP = 0.05
 
 
-def read_point(path):
-    """Plot name and values of one operating point, as the deck prints them."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchDataError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or not lines[0].startswith("plot "):
-        raise BenchDataError(f"{path}: the first line does not name the plot")
-    values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        name, equals, text = line.partition(" = ")
-        try:
-            number_value = float(text)
-        except ValueError:
-            number_value = math.nan
-        if not equals or not math.isfinite(number_value):
-            raise BenchDataError(f"{path}:{number}: not 'name = number': {line[:80]!r}")
-        values[name.strip().lower()] = number_value
-    return lines[0].split()[1], values
+def read_point(stem):
+    """Plot name and values of one operating point: the first row of the transient that the deck writes to STEM.txt."""
+    stem = Path(stem)
+    plot_file = stem.with_name(stem.name + ".plot")
+    if not plot_file.is_file():
+        raise BenchDataError(f"{plot_file} is missing")
+    words = plot_file.read_text().split()
+    if len(words) != 2 or words[0] != "plot":
+        raise BenchDataError(f"{plot_file}: not 'plot NAME'")
+    wave = read_wave(stem.with_name(stem.name + ".txt"), least=1)
+    return words[1], {name: float(values[0]) for name, values in wave.columns.items()}
 
 
 def read_points(folder, parks):
     """Normal mode and each park. A point that did not converge leaves the previous plot behind, so every plot must differ."""
-    plot, normal = read_point(Path(folder) / "normal.txt")
+    plot, normal = read_point(Path(folder) / "normal")
     plots, points = [plot], []
     for half in range(parks):
         plot, point = read_point(Path(folder) / f"park{half}")
