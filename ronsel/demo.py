@@ -29,7 +29,7 @@ def main():
     print(f"map word {word}")
 
     print("converting a full-scale sine with the map")
-    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn", "tran 1n 780n",
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn", "tran 1n 860n",
                          "wrdata wave.txt v(outp) v(outn)"])
     run.simulate("sine", core_deck({"bench": "power", "map": word}, control))
     sine_spectrum(folder, folder / "spectrum.png")

@@ -148,3 +148,93 @@ def period_mean(time, values, clock, level, start, stop):
     span = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
     samples = np.interp(span, time, values)
     return float(np.trapezoid(samples, span) / (edges[-1] - edges[0])), len(edges) - 1
+
+
+# STEP SHAPE AND PERIOD MEANS
+
+# The driver logs each edge when it sees clk rise, a bridge delay after the core's own crossing.
+EDGE_MATCH = (1e-9, 0.5e-9)
+# share of its step that the output may have moved at the clock edge
+EARLY_MOVE = 0.1
+
+
+def _checked(time, *columns):
+    arrays = [np.asarray(column, dtype=float) for column in (time, *columns)]
+    if len({len(array) for array in arrays}) != 1 or len(arrays[0]) < 2:
+        raise BenchDataError(f"time and wave columns differ in length or hold fewer than two points ({[len(array) for array in arrays]})")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise BenchDataError("the wave holds a value that is not a finite number")
+    if np.any(np.diff(arrays[0]) < 0):
+        raise BenchDataError("time runs backwards in the wave")
+    return arrays
+
+
+def _mean(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchDataError(f"window {start:.4g} to {stop:.4g} s lies outside the wave ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(span, time, values), span) / (stop - start))
+
+
+def clock_edge(time, clock, level, near):
+    """The clock's rising crossing of level that goes with a driver edge logged at time near."""
+    rising = np.nonzero((clock[:-1] < level) & (clock[1:] >= level))[0]
+    crossings = time[rising] + (level - clock[rising]) / (clock[rising + 1] - clock[rising]) * (time[rising + 1] - time[rising])
+    found = crossings[(crossings >= near - EDGE_MATCH[0]) & (crossings <= near + EDGE_MATCH[1])]
+    if len(found) != 1:
+        raise BenchDataError(f"{len(found)} rising clock crossings of {level:.3g} V near the driver's edge at {near:.4g} s, need exactly 1")
+    return float(found[0])
+
+
+def step_areas(time, output, clock, level, edges, steps, period, window=WINDOW):
+    """Area in seconds between each step's normalised shape and an ideal step at the clock edge, over one period.
+
+    edges are the driver's (time, code, test_en), and steps are (from, to) code pairs in the order
+    of the run; a pair given twice reads its second occurrence the second time. The levels before
+    and after are the settled ends of the two cycles, so a late step reads a negative area.
+    """
+    time, output, clock = _checked(time, output, clock)
+    areas, taken = [], {}
+    for step in steps:
+        step = tuple(step)
+        found = [index for index in range(1, len(edges) - 1) if (edges[index - 1][1], edges[index][1]) == step]
+        occurrence = taken.get(step, 0)
+        if len(found) <= occurrence:
+            raise BenchDataError(f"{len(found)} steps from code {step[0]} to {step[1]} with a whole cycle after them "
+                                 f"among the {len(edges)} edges, need {occurrence + 1}")
+        taken[step] = occurrence + 1
+        index = found[occurrence]
+        before = _mean(time, output, edges[index][0] - window[0], edges[index][0] - window[1])
+        after = _mean(time, output, edges[index + 1][0] - window[0], edges[index + 1][0] - window[1])
+        if after == before:
+            raise BenchDataError(f"the step from code {step[0]} to {step[1]} does not move the output")
+        start = clock_edge(time, clock, level, edges[index][0])
+        stop = start + period
+        if stop > time[-1]:
+            raise BenchDataError(f"the wave ends before one period after the step from code {step[0]} to {step[1]}")
+        progress = (output - before) / (after - before)
+
+        # A clock edge on the wrong side of the step, or a step in the wrong cycle, shows as an output that has already moved.
+        early = float(np.interp(start, time, progress))
+        if abs(early) > EARLY_MOVE:
+            raise BenchDataError(f"the output has moved {early:.2f} of its step from code {step[0]} to {step[1]} at the clock edge")
+        inside = (time > start) & (time < stop)
+        span = np.concatenate(([start], time[inside], [stop]))
+        shape = np.interp(span, time, progress)
+        if not np.any(shape[span <= start + period / 2] >= 0.5):
+            raise BenchDataError(f"the output does not cross half of its step from code {step[0]} to {step[1]} in the half period after the clock edge")
+        areas.append(float(np.trapezoid(shape - 1, span)))
+    return areas
+
+
+def period_means(time, output, clock, level, edges, period):
+    """(code, mean output) over the clock period that each of the driver's edges starts."""
+    time, output, clock = _checked(time, output, clock)
+    if not edges:
+        raise BenchDataError("no edge, so no clock period")
+    means = []
+    for edge, code, _ in edges:
+        start, stop = clock_edge(time, clock, level, edge), clock_edge(time, clock, level, edge + period)
+        means.append((code, _mean(time, output, start, stop)))
+    return means

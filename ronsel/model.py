@@ -10,6 +10,7 @@ import dataclasses
 
 import numpy as np
 
+from ronsel import spectrum
 from ronsel.countpath import counts
 from ronsel.sorting import HALF_UNITS, POSITIONS, identity_map, sort_half_units
 
@@ -103,8 +104,8 @@ def switching(positions):
 
 # OUTPUT WITH FINITE CELL IMPEDANCE
 
-def output_levels(currents, conductance, load, on):
-    """Differential output (draws x 256) of cells whose current falls by g V at a load voltage V.
+def side_levels(currents, conductance, load, on):
+    """Voltage on outp and on outn (each draws x 256) of cells whose current falls by g V at a load voltage V.
 
     With the on cells into one load, V = R sum(I) / (1 + R sum(g)); the off cells feed the other.
     """
@@ -112,6 +113,12 @@ def output_levels(currents, conductance, load, on):
     off = 1 - on
     positive = load * (currents @ on.T) / (1 + load * (on @ conductance))[None, :]
     negative = load * (currents @ off.T) / (1 + load * (off @ conductance))[None, :]
+    return positive, negative
+
+
+def output_levels(currents, conductance, load, on):
+    """Differential output (draws x 256)."""
+    positive, negative = side_levels(currents, conductance, load, on)
     return positive - negative
 
 
@@ -144,20 +151,91 @@ def coherent_sine(samples, cycles):
     return np.rint(127.5 + 127.49 * np.sin(phase)).astype(int)
 
 
-def sample_values(codes, levels, on, currents, load, rise_area, fall_area, period=1 / SAMPLE_RATE):
-    """Mean differential output over each sample period, with each switched cell's settling error.
+@dataclasses.dataclass
+class Dynamics:
+    """The whole core's step shape at one corner.
+
+    rise_area, fall_area: area between the full-scale step's normalised shape and an ideal step
+      at the clock edge, into and out of outp (s)
+    tail_capacitance: each cell's effective capacitance on its tail (F)
+    """
+    rise_area: float
+    fall_area: float
+    tail_capacitance: np.ndarray
+
+    def __post_init__(self):
+        self.tail_capacitance = np.broadcast_to(np.asarray(self.tail_capacitance, dtype=float), (CELLS,)).copy()
+        if not (np.isfinite(self.rise_area) and np.isfinite(self.fall_area)):
+            raise ModelError("the step areas must be finite")
+        if not np.all(np.isfinite(self.tail_capacitance)) or np.any(self.tail_capacitance < 0):
+            raise ModelError("every tail capacitance must be finite and not negative")
+
+
+def sample_values(codes, on, currents, conductance, load, dynamics, period=1 / SAMPLE_RATE):
+    """Mean differential output over each sample period, for a record that repeats.
 
     A cell that moves into outp adds 2 I R (A_rise / T) to its period's mean and one that moves
-    out subtracts 2 I R (A_fall / T), where A is the area between the full-scale step's normalised
-    shape and an ideal step at the clock edge. Equal areas only delay the output, so distortion
-    comes from their difference.
+    out subtracts 2 I R (A_fall / T). Equal areas only delay the output, so the switching
+    distortion comes from their difference.
+
+    Each tail follows the output that its cell feeds, and the charge that it takes is lost to
+    that output. A cell that stays on one side moves its tail with that output, and a cell that
+    crosses moves it by (a + b - 255) I_LSB R from code a to b. Only part of the output's move
+    reaches the tail through the on switch, so the tail capacitance is an effective one.
     """
     codes = np.asarray(codes, dtype=int)
-    state = on[codes]
-    moved = np.diff(np.vstack([state[-1:], state]), axis=0)  # the record repeats, so sample 0 follows the last
+    positive, negative = (side[0] for side in side_levels(currents, conductance, load, on))
+    previous = np.roll(codes, 1)  # sample 0 follows the last
+    state, before = on[codes], on[previous]
+    moved = state - before
     into = (moved > 0) @ currents
     out = (moved < 0) @ currents
-    return levels[codes] + 2 * load * (into * rise_area - out * fall_area) / period
+    switching = 2 * load * (into * dynamics.rise_area - out * dynamics.fall_area)
+
+    tail_after = np.where(state > 0, positive[codes][:, None], negative[codes][:, None])
+    tail_before = np.where(before > 0, positive[previous][:, None], negative[previous][:, None])
+    charge = (tail_after - tail_before) * dynamics.tail_capacitance[None, :]
+    charging = -load * (np.sum(charge * state, axis=1) - np.sum(charge * (1 - state), axis=1))
+
+    return positive[codes] - negative[codes] + (switching + charging) / period
+
+
+def step_area(previous, code, on, currents, conductance, load, dynamics, period=1 / SAMPLE_RATE):
+    """The normalised area (s) of one step as the model gives it, to set against a measured step."""
+    values = sample_values(np.array([code, previous]), on, currents, conductance, load, dynamics, period)
+    levels = output_levels(currents, conductance, load, on)[0]
+    return float((values[0] - levels[code]) * period / (levels[code] - levels[previous]))
+
+
+def fit_tail_capacitance(pairs, currents, conductance, load, rise_area, fall_area):
+    """One capacitance on every tail, fitted to the difference between the two steps of each pair.
+
+    A pair is two (on, from, to, measured area) steps that switch the same half-units the same
+    way at the two ends of the range, so that their own switching cancels and what is left is
+    the charge that the tails take.
+    """
+    unit = Dynamics(rise_area, fall_area, np.ones(CELLS))
+    none = Dynamics(rise_area, fall_area, np.zeros(CELLS))
+    slopes, differences = [], []
+    for pair in pairs:
+        (first_on, *first, first_area), (second_on, *second, second_area) = pair
+        if not np.array_equal(np.diff(first_on[list(first)], axis=0), np.diff(second_on[list(second)], axis=0)):
+            raise ModelError(f"the steps from {first[0]} to {first[1]} and from {second[0]} to {second[1]} switch other cells")
+        modelled = [step_area(*step, on, currents, conductance, load, unit) - step_area(*step, on, currents, conductance, load, none)
+                    for on, step in ((first_on, first), (second_on, second))]
+        slopes.append(modelled[0] - modelled[1])
+        differences.append(first_area - second_area)
+    slopes, differences = np.array(slopes), np.array(differences)
+    if not np.sum(slopes ** 2) > 0:
+        raise ModelError("no pair of steps moves the tails differently, so their capacitance cannot be fitted")
+    return float(np.sum(slopes * differences) / np.sum(slopes ** 2))
+
+
+def tone_spectrum(cycles, on, currents, conductance, load, dynamics, noise_rms, seed, samples=1024):
+    """Spectrum of the sample means of a coherent full-scale tone, with noise on each sample."""
+    codes = coherent_sine(samples, cycles)
+    values = sample_values(codes, on, currents, conductance, load, dynamics) + noise_samples(samples, noise_rms, seed)
+    return spectrum.analyse(values, SAMPLE_RATE, cycles)
 
 
 # NOISE
@@ -165,6 +243,49 @@ def sample_values(codes, levels, on, currents, load, rise_area, fall_area, perio
 def noise_samples(count, rms, seed):
     """White noise on each sample, of the rms that .noise of the sources and loads gives over the Nyquist band."""
     return rms * np.random.default_rng(seed).standard_normal(count)
+
+
+# MODEL AGAINST A TRANSISTOR RECORD
+
+@dataclasses.dataclass
+class Harmonics:
+    orders: tuple
+    run_dbc: np.ndarray  # each harmonic of the run's residual against the run's tone
+    model_dbc: np.ndarray
+
+    @property
+    def error_db(self):
+        """The larger difference in amplitude, in dB, between the model's and the run's residual harmonics."""
+        return float(np.max(np.abs(self.run_dbc - self.model_dbc)))
+
+
+def residual_harmonics(codes, measured, static, on, currents, conductance, load, dynamics, cycles, orders=(2, 3)):
+    """The second and third harmonics of a run's sample means and of the model's, each with every code's static level taken out.
+
+    A short coherent record repeats its quantisation error, which shows as spurs near -55 dBc
+    that hide every dynamic term. static is the run's static level of each sample, and the
+    model's own levels are taken out of its record.
+    """
+    codes = np.asarray(codes, dtype=int)
+    measured, static = np.asarray(measured, dtype=float), np.asarray(static, dtype=float)
+    if not len(codes) == len(measured) == len(static):
+        raise ModelError(f"{len(codes)} codes, {len(measured)} sample means and {len(static)} static levels differ in number")
+    modelled = sample_values(codes, on, currents, conductance, load, dynamics) - output_levels(currents, conductance, load, on)[0][codes]
+    tone = abs(spectrum.harmonics(measured, cycles, (1,))[0])
+    run, own = (np.abs(spectrum.harmonics(residual, cycles, orders)) for residual in (measured - static, modelled))
+    if not (tone > 0 and np.all(run > 0) and np.all(own > 0)):
+        raise ModelError("a residual harmonic or the tone is exactly zero, so the two cannot be compared in dB")
+    return Harmonics(tuple(orders), 20 * np.log10(run / tone), 20 * np.log10(own / tone))
+
+
+# FIGURES OVER DRAWS
+
+def nine_in_ten(values, higher_is_better):
+    """The figure that nine draws in ten meet or beat."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)):
+        raise ModelError("a figure over draws needs at least one finite value a draw")
+    return float(np.percentile(values, 10 if higher_is_better else 90))
 
 
 # WHOLE RUN
@@ -177,11 +298,11 @@ class Result:
 
     @property
     def inl_p90_sorted(self):
-        return float(np.percentile(self.worst_inl_sorted, 90))
+        return nine_in_ten(self.worst_inl_sorted, higher_is_better=False)
 
     @property
     def inl_p90_unsorted(self):
-        return float(np.percentile(self.worst_inl_unsorted, 90))
+        return nine_in_ten(self.worst_inl_unsorted, higher_is_better=False)
 
 
 def mismatch_run(array, oscillator, draws, seed):

@@ -92,6 +92,27 @@ def analyse(record, sample_rate, cycles):
                     float(10 * np.log10(tone / spurs[worst])), coherent)
 
 
+def harmonics(record, cycles, orders):
+    """Complex amplitude of each harmonic of a coherent tone, in the record's units, each folded into the first Nyquist zone."""
+    record = np.asarray(record, dtype=float)
+    size = len(record)
+    if record.ndim != 1 or size < MINIMUM_SAMPLES:
+        raise BenchDataError(f"a record of {size} samples is too short for a spectrum, need {MINIMUM_SAMPLES}")
+    if not np.all(np.isfinite(record)):
+        raise BenchDataError("the record holds a value that is not a finite number")
+    if cycles != int(cycles) or not 0 < cycles < size / 2:
+        raise BenchDataError(f"{cycles} periods in {size} samples is not a coherent tone below half the sample rate")
+    line = np.fft.rfft(record) * 2 / size
+    found = []
+    for order in orders:
+        bin_ = order * int(cycles) % size
+        bin_ = min(bin_, size - bin_)
+        if bin_ in (0, size // 2):
+            raise BenchDataError(f"harmonic {order} of {cycles} periods in {size} samples folds onto DC or half the sample rate")
+        found.append(line[bin_])
+    return np.array(found)
+
+
 def plot(path, traces):
     """Save the spectra as a 600 by 400 pixel PNG; traces are (label, Spectrum, marker, colour)."""
     import matplotlib

@@ -34,8 +34,9 @@ PLOT_SIZE = (6, 4)  # inches at 100 dpi
 PLOT_BYTES = 100_000
 SAMPLE_RATE = 100e6
 
-MODEL_KEYS = ("corner", "draws", "noise_lsb", "atom_sigma_pct", "step_area_rise_ps", "step_area_fall_ps", "inl_p90_sorted_lsb", "inl_p90_unsorted_lsb", "sfdr_sorted_dbc", "sfdr_unsorted_dbc",
-              "worst_inl_sorted_lsb", "worst_inl_unsorted_lsb", "spectrum", "tone_hz", "sample_rate_hz")
+MODEL_KEYS = ("corner", "draws", "noise_lsb", "atom_sigma_pct", "step_area_rise_ps", "step_area_fall_ps", "tail_capacitance_ff",
+              "inl_p90_sorted_lsb", "inl_p90_unsorted_lsb", "sfdr_sorted_dbc", "sfdr_unsorted_dbc", "sfdr_band_sorted_dbc",
+              "sfdr_band_tone_hz", "worst_inl_sorted_lsb", "worst_inl_unsorted_lsb", "spectrum", "tone_hz", "sample_rate_hz")
 AGREE_KEYS = ("seed", "codes", "model_sorted_lsb", "model_unsorted_lsb", "transistor_codes", "transistor_lsb",
               "model_lsb", "transitions", "dnl_error_lsb", "map")
 
@@ -198,10 +199,10 @@ def agreement_scope():
 
 
 def read_configuration(name):
-    """Corners and rows of a sign-off configuration, from the limits file that it includes."""
+    """Corners and rows of a sign-off configuration: the limits file that it includes, then its own rows."""
     configuration = tomllib.loads(need(ROOT / f"signoff/{name}.toml").read_text())
     limits = tomllib.loads(need(ROOT / configuration["include"]).read_text())
-    return limits["corner"], limits["spec"]
+    return limits["corner"], limits["spec"] + configuration.get("spec", [])
 
 
 def front_end_ports():
@@ -269,15 +270,26 @@ def view_text(spec, extracted):
     bench = spec["figure"].split(".")[0]
     if bench in BENCH_VIEWS:
         return BENCH_VIEWS[bench]
-    if bench == "agree":
+    if bench == "agree" or spec["figure"] == "power.harmonic_error_db":
         return "model against " + ("extracted " + ", ".join(extracted) if extracted else "schematic")
     return "extracted " + ", ".join(extracted) if extracted else "schematic"
+
+
+def misses(spec, values):
+    """The (corner, value) of every figure that falls outside the row's limit."""
+    low, high = spec.get("min"), spec.get("max")
+    return [(corner, value) for corner, _, value in values
+            if low is not None and float(value) < low or high is not None and float(value) > high]
 
 
 def status_text(spec, items, values):
     item = items.get(spec["name"])
     if spec.get("stretch"):
-        return "printed" if values else "not measured"
+        if not values:
+            return "not measured"
+        if spec.get("min") is None and spec.get("max") is None:
+            return "printed"
+        return "not met" if misses(spec, values) else "met"
     if item is None:
         raise DatasheetError(f"the run's report has no item for the row {spec['name']}")
     if item["status"] == "pass":
@@ -309,7 +321,11 @@ def figures_section(run):
             cells = [corner_text([(sample, value) for corner, sample, value in found if corner == corner_name]) for corner_name in names]
             status = status_text(spec, items, found)
             rows.append([spec["name"], limit_text(spec), *cells, spec.get("unit", ""), view_text(spec, extracted), status])
-            if status not in ("met", "printed"):
+            if status == "not met":
+                missed = ", ".join(f"{value} at {corner}" for corner, value in misses(spec, found))
+                open_rows.append(f"- {spec['name']}: a stretch row, which gates nothing, is not met: {missed} against "
+                                 f"{limit_text(spec)} {spec.get('unit', '')}".rstrip())
+            elif status not in ("met", "printed"):
                 reason = items.get(spec["name"], {}).get("pending", "a stretch row that no bench printed in this run" if not found else "missed")
                 open_rows.append(f"- {spec['name']}: {reason}")
         lines += [f"### Configuration {name}", ""]
@@ -638,11 +654,20 @@ def document(run, commit, date, output, leave_out):
             "count path and takes INL on its corner member. "
             "Its dynamic error is the area between the full-scale step of the whole core and an ideal step, rising "
             "and falling (" + ", ".join(f"{models[name]['step_area_rise_ps']:.0f} and {models[name]['step_area_fall_ps']:.0f} ps "
-                                          f"at {name}" for name in models) + "). Its noise is an estimate from "
-            "`.noise` of the sources and loads over 1 kHz to 50 MHz at mid-scale (" +
+                                          f"at {name}" for name in models) + "), and the charge that each tail takes as it "
+            "follows the output that its cell feeds. One capacitance on every tail stands for that charge, fitted to "
+            "pairs of mid-code steps of the same half-units at the two ends of the range in the same run (" +
+            ", ".join(f"{models[name]['tail_capacitance_ff']:.1f} fF at {name}" for name in models) + "). Its noise is an "
+            "estimate from `.noise` of the sources and loads over 1 kHz to 50 MHz at mid-scale (" +
             ", ".join(f"{models[name]['noise_lsb']:.4f} LSB rms at {name}" for name in models) + "), added as white "
-            "noise to each sample, because ngspice has no periodic noise analysis. The SFDR figures are the value that "
-            "nine draws in ten meet or beat.",
+            "noise to each sample, because ngspice has no periodic noise analysis.",
+            "",
+            "The SFDR figures are the value that nine draws in ten meet or beat. They are taken from the mean of each "
+            "sample period, so they leave out the sinc of the zero-order hold. The stretch row's tone is "
+            f"{models[spectrum_corner]['tone_hz'] / 1e6:.1f} MHz, and the model also converts tones near 5, 10 and 25 MHz, "
+            "because the tails' charge peaks away from Nyquist. The worst sorted SFDR over the four tones is " +
+            ", ".join(f"{models[name]['sfdr_band_sorted_dbc']:.1f} dBc at {name} ({models[name]['sfdr_band_tone_hz'] / 1e6:.1f} MHz)"
+                      for name in models) + ".",
             "",
         ]
     if agreements is not None:

@@ -101,6 +101,33 @@ def test_datasheet_writes_tables_and_plots(run, tmp_path):
         assert png_size(path) == (600, 400)
 
 
+def test_stretch_row_is_held_to_its_limit(run, tmp_path):
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "doc/datasheet.md").read_text()
+    assert "| sfdr_sorted | at least 55 | 61.2 | 52.1 | 62.0 | dBc | model | not met |" in text
+    assert "- sfdr_sorted: a stretch row, which gates nothing, is not met: 52.1 at ss_cold against at least 55 dBc" in text
+    assert "| sfdr_unsorted | none, printed | 52.4 | 51.9 | 52.8 | dBc | model | printed |" in text
+    assert "| dynamic_agreement | at most 2 | 3.99 |  |  | dB | model against extracted ronsel_array | open |" in text
+    assert "- dynamic_agreement: made-up reason: the model misses the sine's harmonics" in text
+
+
+def test_stretch_row_that_meets_its_limit_reads_met(run, tmp_path):
+    values = run / "ronsel/spec/values.csv"
+    values.write_text(values.read_text().replace("sfdr_sorted,ss_cold,52.1", "sfdr_sorted,ss_cold,55.0"))
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "doc/datasheet.md").read_text()
+    assert "| sfdr_sorted | at least 55 | 61.2 | 55.0 | 62.0 | dBc | model | met |" in text
+    assert "- sfdr_sorted:" not in text
+
+
+def test_sfdr_says_that_it_leaves_out_the_hold(run, tmp_path):
+    assert generate(run, tmp_path) == 0
+    text = (tmp_path / "doc/datasheet.md").read_text()
+    assert "taken from the mean of each sample period, so they leave out the sinc of the zero-order hold" in text
+    assert "The worst sorted SFDR over the four tones is 55.8 dBc at tt (24.9 MHz), 48.6 dBc at ss_cold (24.9 MHz)" in text
+    assert "8.1 fF at tt" in text
+
+
 def test_sine_of_the_codes_alone_is_read_back(run, tmp_path):
     assert generate(run, tmp_path) == 0
     text = (tmp_path / "doc/datasheet.md").read_text()
@@ -118,7 +145,7 @@ def test_garbled_line_fails(run, tmp_path, capsys):
     with open(run / "ronsel/spec/values.csv", "a") as stream:
         stream.write("settle,tt,fast,ns,schematic\n")
     assert generate(run, tmp_path) == 1
-    assert "values.csv:24: cannot read" in capsys.readouterr().err
+    assert "values.csv:34: cannot read" in capsys.readouterr().err
 
 
 def test_row_that_no_limit_names_fails(run, tmp_path, capsys):

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ronsel.measure import (count_error, current_shift, endpoint_error, largest_excursion, settled_levels, settling_time,
-                            unit_dnl, unit_dnl_from_currents)
+from ronsel.measure import (count_error, current_shift, endpoint_error, largest_excursion, period_means, settled_levels,
+                            settling_time, step_areas, unit_dnl, unit_dnl_from_currents)
 from ronsel.waves import BenchDataError, Wave, read_events, read_wave
 
 LSB = 0.5 / 255
@@ -238,3 +238,90 @@ def test_dnl_from_currents_sees_a_doubled_binary_sum():
 def test_dnl_from_currents_refuses_garbled_input(halves, binary, positions):
     with pytest.raises(BenchDataError):
         unit_dnl_from_currents(halves, binary, positions)
+
+
+# STEP AREAS
+PERIOD = 10e-9
+RISE = (0.3e-9, 0.4e-9)  # delay after the clock edge and time constant
+FALL = (0.5e-9, 0.6e-9)
+
+
+def stepping(codes, rise=RISE, fall=FALL, points_per_ns=200):
+    """A clock that crosses half its swing at 5.05 ns plus 10k ns, each code's step from its crossing, and the driver's edges 10 ps late."""
+    time = np.linspace(0, (len(codes) + 1) * PERIOD, int((len(codes) + 1) * PERIOD * 1e9 * points_per_ns) + 1)
+    clock = np.clip(((time - 5e-9) % PERIOD) / 0.1e-9, 0, 1) * (((time - 5e-9) % PERIOD) < 5e-9) * 1.8
+    clock[time < 5e-9] = 0.0
+    output = np.full_like(time, codes[0] * LSB)
+    for index in range(1, len(codes)):
+        delay, tau = rise if codes[index] > codes[index - 1] else fall
+        start = 5.05e-9 + index * PERIOD + delay
+        after = time >= start
+        output[after] += (codes[index] - codes[index - 1]) * LSB * (1 - np.exp(-(time[after] - start) / tau))
+    edges = [(5.06e-9 + index * PERIOD, code, 0) for index, code in enumerate(codes)]
+    return time, output, clock, edges
+
+
+def test_step_areas_of_unequal_rise_and_fall_in_both_orders():
+    # a step delayed by d with time constant tau lies d + tau behind the ideal step
+    for codes in ([0, 0, 255, 0, 0], [255, 255, 0, 255, 255]):
+        time, output, clock, edges = stepping(codes)
+        rise, fall = step_areas(time, output, clock, 0.9, edges, [(0, 255), (255, 0)], PERIOD)
+        assert rise == pytest.approx(-0.7e-9, abs=2e-12)
+        assert fall == pytest.approx(-1.1e-9, abs=2e-12)
+
+
+def test_step_areas_of_a_mid_code_step_read_its_own_occurrence():
+    time, output, clock, edges = stepping([0, 128, 0, 128, 128], rise=RISE)
+    late = output.copy()
+    late[time > 35e-9] = np.interp(time[time > 35e-9] - 0.2e-9, time, output)  # the second rise 0.2 ns later
+    first, second = step_areas(time, late, clock, 0.9, edges, [(0, 128), (0, 128)], PERIOD)
+    assert first == pytest.approx(-0.7e-9, abs=2e-12)
+    assert second == pytest.approx(-0.9e-9, abs=2e-12)
+
+
+def test_step_areas_refuse_a_swapped_clock_edge():
+    time, output, clock, edges = stepping([0, 0, 255, 0, 0])
+    with pytest.raises(BenchDataError, match="clock crossings"):
+        step_areas(time, output, 1.8 - clock, 0.9, edges, [(0, 255)], PERIOD)
+
+
+def test_step_areas_refuse_a_step_before_its_clock_edge():
+    time, output, clock, edges = stepping([0, 0, 255, 0, 0])
+    early = [(moment - (PERIOD if code == 255 and index == 2 else 0), code, test) for index, (moment, code, test) in enumerate(edges)]
+    shifted = np.interp(time + 2e-9, time, output)  # the step 2 ns before the clock
+    with pytest.raises(BenchDataError, match="has moved"):
+        step_areas(time, shifted, clock, 0.9, edges, [(0, 255)], PERIOD)
+    with pytest.raises(BenchDataError):
+        step_areas(time, output, clock, 0.9, early, [(0, 255)], PERIOD)
+
+
+def test_step_areas_refuse_a_missing_step():
+    time, output, clock, edges = stepping([0, 0, 255, 255, 255])
+    with pytest.raises(BenchDataError, match="from code 255 to 0"):
+        step_areas(time, output, clock, 0.9, edges, [(0, 255), (255, 0)], PERIOD)
+    with pytest.raises(BenchDataError, match="need 2"):
+        step_areas(time, output, clock, 0.9, edges, [(0, 255), (0, 255)], PERIOD)
+
+
+def test_step_areas_refuse_a_wave_that_stops_short_or_is_garbled():
+    time, output, clock, edges = stepping([0, 0, 255, 0, 0])
+    cut = time < 42e-9
+    with pytest.raises(BenchDataError):
+        step_areas(time[cut], output[cut], clock[cut], 0.9, edges, [(255, 0)], PERIOD)
+    garbled = output.copy()
+    garbled[100] = np.nan
+    with pytest.raises(BenchDataError, match="not a finite number"):
+        step_areas(time, garbled, clock, 0.9, edges, [(0, 255)], PERIOD)
+
+
+def test_period_means_of_a_known_step():
+    # over its own period a step of 1 LSB delayed by 0.7 ns in all sits 0.07 LSB low
+    time, output, clock, edges = stepping([0, 1, 1, 1], fall=RISE)
+    means = period_means(time, output, clock, 0.9, edges[:3], PERIOD)
+    assert [code for code, _ in means] == [0, 1, 1]
+    assert means[0][1] == pytest.approx(0.0, abs=1e-9)
+    assert means[1][1] == pytest.approx(0.93 * LSB, rel=1e-3)
+    assert means[2][1] == pytest.approx(LSB, rel=1e-4)
+    cut = time < 44e-9
+    with pytest.raises(BenchDataError, match="clock crossings"):
+        period_means(time[cut], output[cut], clock[cut], 0.9, edges, PERIOD)

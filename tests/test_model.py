@@ -79,6 +79,41 @@ def test_cell_spread_falls_with_the_root_of_its_atoms_and_corner_member_follows_
     assert np.allclose(corner / NOMINAL - 1, 0.5 * relative)
 
 
+def test_one_half_unit_high_by_one_lsb_gives_a_known_worst_inl_on_the_corner_member():
+    # With the identity map, half-unit 0 turns on at code 16: INL there is 1 - 16/256 of the new
+    # step, 239/256 LSB, and the atoms' own errors are made negligible.
+    high = NOMINAL.copy()
+    high[0] += LSB
+    result, _, _ = model.mismatch_run(array(sigma_tt=1e-9, nominal_corner=high), OSCILLATOR, 3, seed=5)
+    assert result.worst_inl_unsorted == pytest.approx([239 / 256] * 3, rel=1e-6)
+    assert result.inl_p90_unsorted == pytest.approx(239 / 256, rel=1e-6)
+
+
+def test_inl_is_taken_on_the_corner_member_not_the_typical_one():
+    high = NOMINAL.copy()
+    high[0] += LSB
+    result, _, _ = model.mismatch_run(array(sigma_tt=1e-9, nominal_tt=high), OSCILLATOR, 3, seed=5)
+    assert np.all(result.worst_inl_unsorted < 1e-6) and np.all(result.worst_inl_sorted < 1e-6)
+
+
+def test_a_corner_slope_of_one_half_halves_the_inl():
+    full, _, _ = model.mismatch_run(array(slope=1.0), OSCILLATOR, 50, seed=5)
+    half, _, _ = model.mismatch_run(array(slope=0.5), OSCILLATOR, 50, seed=5)
+    assert half.worst_inl_unsorted == pytest.approx(0.5 * full.worst_inl_unsorted, rel=0.02)
+    assert half.inl_p90_sorted == pytest.approx(0.5 * full.inl_p90_sorted, rel=0.02)
+
+
+def test_nine_in_ten_is_the_90th_percentile_of_inl_and_the_10th_of_sfdr():
+    values = np.arange(1.0, 11.0)
+    assert model.nine_in_ten(values, higher_is_better=False) == pytest.approx(9.1)
+    assert model.nine_in_ten(values, higher_is_better=True) == pytest.approx(1.9)
+    result = model.Result(values / 10, values[::-1] / 10, [])
+    assert result.inl_p90_sorted == pytest.approx(0.91) and result.inl_p90_unsorted == pytest.approx(0.91)
+    for garbled in ([], [1.0, np.nan]):
+        with pytest.raises(model.ModelError):
+            model.nine_in_ten(garbled, higher_is_better=True)
+
+
 def test_array_with_a_cell_and_no_atom_is_refused():
     with pytest.raises(model.ModelError):
         array(cell_of_atom=ATOMS[8:])
@@ -107,12 +142,16 @@ def test_coherent_sine_needs_an_odd_number_of_cycles_below_nyquist():
             model.coherent_sine(1024, cycles)
 
 
+def dynamics(rise=-1e-9, fall=-1e-9, tail=0.0):
+    return model.Dynamics(rise, fall, np.full(34, tail))
+
+
 def test_equal_step_areas_only_filter_and_unequal_ones_distort():
     on = model.switching(identity_map())
     levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, on)[0]
     codes = model.coherent_sine(1024, 463)
-    equal = model.sample_values(codes, levels, on, NOMINAL, 250.0, -1e-9, -1e-9)
-    unequal = model.sample_values(codes, levels, on, NOMINAL, 250.0, -1e-9, -1.1e-9)
+    equal = model.sample_values(codes, on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1e-9))
+    unequal = model.sample_values(codes, on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1.1e-9))
     ideal = levels[codes]
     assert np.allclose(equal, ideal - 0.1 * (ideal - np.roll(ideal, 1)))
     assert spectrum.analyse(unequal, 100e6, 463).sfdr_dbc < spectrum.analyse(equal, 100e6, 463).sfdr_dbc - 10
@@ -121,9 +160,56 @@ def test_equal_step_areas_only_filter_and_unequal_ones_distort():
 def test_a_slower_rise_lowers_the_mean_of_a_rising_sample():
     on = model.switching(identity_map())
     levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, on)[0]
-    values = model.sample_values(np.array([0, 255]), levels, on, NOMINAL, 250.0, -1e-9, 0.0)
+    values = model.sample_values(np.array([0, 255]), on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, 0.0))
     # sample 1 rises by 0.5 V in a step that lags 1 ns of a 10 ns period, so its mean sits 50 mV low
     assert values[1] == pytest.approx(levels[255] - 0.05, rel=1e-6)
+    # and sample 0 falls from it on time
+    assert values[0] == pytest.approx(levels[0], rel=1e-9)
+
+
+def test_the_tails_take_a_known_charge_from_code_0_to_16():
+    # Half-units 0 and 1 cross to outp, and their tails fall with it by (0 + 16 - 255) I_LSB R. The
+    # 32 cells that stay on outn move their tails by (239 - 255) I_LSB R with it. Each tail's charge
+    # comes out of the output that its cell feeds.
+    on = model.switching(identity_map())
+    levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, on)[0]
+    values = model.sample_values(np.array([0, 16]), on, NOMINAL, np.zeros(34), 250.0, dynamics(0.0, 0.0, 10e-15))
+    volt = 250.0 * LSB
+    outp, outn = 2 * (-239 * volt) * 10e-15, 32 * (-16 * volt) * 10e-15
+    assert values[1] - levels[16] == pytest.approx(-250.0 * (outp - outn) / 10e-9, rel=1e-9)
+    assert values[1] - levels[16] < 0
+
+
+def test_full_scale_steps_move_no_tail():
+    on = model.switching(identity_map())
+    plain = model.sample_values(np.array([0, 255]), on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1.2e-9))
+    charged = model.sample_values(np.array([0, 255]), on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1.2e-9, 50e-15))
+    assert np.allclose(plain, charged, rtol=0, atol=1e-12)
+
+
+def test_tail_capacitance_fitted_from_pairs_of_the_same_half_units():
+    # measured areas from a model with 8 fF on each tail, plus a lag of each set of half-units that
+    # is the same at both ends of the range, which the fit must not take for the tails
+    identity, mirrored = model.switching(identity_map()), model.switching([14 - half // 2 for half in range(30)])
+    true = dynamics(-1.0e-9, -1.1e-9, 8e-15)
+    lag = {"low set": -30e-12, "high set": 25e-12}
+
+    def measured(on, first, second, which):
+        return (on, first, second, model.step_area(first, second, on, NOMINAL, np.zeros(34), 250.0, true) + lag[which])
+
+    pairs = [(measured(identity, 0, 128, "low set"), measured(mirrored, 127, 255, "low set")),
+             (measured(mirrored, 0, 128, "high set"), measured(identity, 127, 255, "high set")),
+             (measured(identity, 128, 0, "low set"), measured(mirrored, 255, 127, "low set"))]
+    fitted = model.fit_tail_capacitance(pairs, NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
+    assert fitted == pytest.approx(8e-15, rel=1e-6)
+    with pytest.raises(model.ModelError, match="other cells"):
+        model.fit_tail_capacitance([(pairs[0][0], pairs[1][1])], NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
+
+
+def test_ideal_cells_give_the_quantisation_sfdr_of_the_tone():
+    on = model.switching(identity_map())
+    result = model.tone_spectrum(463, on, NOMINAL, np.zeros(34), 250.0, dynamics(0.0, 0.0), 0.0, 1)
+    assert result.sfdr_dbc == pytest.approx(65.7, abs=0.1)
 
 
 # EXTRACTED ARRAY READER

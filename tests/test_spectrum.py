@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ronsel.spectrum import analyse, find_record, sine_codes
+from ronsel.spectrum import analyse, find_record, harmonics, sine_codes
 from ronsel.waves import BenchDataError
 
 RATE = 100e6
@@ -75,3 +75,22 @@ def test_record_is_found_by_its_codes():
     assert find_record(levels, codes) == pytest.approx(np.array(codes) * 0.01)
     with pytest.raises(BenchDataError, match="not found"):
         find_record(levels[:40], codes)
+
+
+def test_harmonics_are_read_in_amplitude_where_they_fold():
+    # in 64 samples the second and third harmonics of 29 periods fold to bins 6 and 23
+    samples = np.arange(64)
+    record = 0.3 + np.sin(2 * np.pi * 29 * samples / 64) + 0.02 * np.cos(2 * np.pi * 6 * samples / 64) + 0.005 * np.sin(2 * np.pi * 23 * samples / 64 + 0.4)
+    found = np.abs(harmonics(record, 29, (1, 2, 3)))
+    assert found == pytest.approx([1.0, 0.02, 0.005], rel=1e-9)
+
+
+def test_harmonics_refuse_a_record_that_is_not_coherent_or_garbled():
+    record = tone(64, 29)
+    with pytest.raises(BenchDataError, match="coherent"):
+        harmonics(record, 29.5, (2,))
+    record[3] = np.inf
+    with pytest.raises(BenchDataError, match="not a finite number"):
+        harmonics(record, 29, (2,))
+    with pytest.raises(BenchDataError, match="folds onto"):
+        harmonics(tone(64, 16), 16, (2,))

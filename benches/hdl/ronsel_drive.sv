@@ -85,6 +85,32 @@ module ronsel_drive (
         apply(255);
     endtask
 
+    // Full-scale steps both ways, then 16 half-units stepping each way at both ends of the
+    // range under the identity map and again under the mirrored map, so that each set of
+    // half-units is seen at both levels. The map changes only while every half-unit is off.
+    task automatic set_map(input logic mirrored);
+        for (int half = 0; half < 30; half++) map[4*half +: 4] = mirrored ? 4'(14 - half / 2) : 4'(half / 2);
+    endtask
+
+    task automatic steps();
+        set_map(1'b0);
+        apply(255);
+        apply(127);
+        apply(255);
+        apply(0);
+        apply(128);
+        apply(0);
+        @(negedge clk) begin
+            code <= 8'd128;
+            set_map(1'b1);
+        end
+        apply(0);
+        apply(127);
+        apply(255);
+        apply(127);
+        apply(0);
+    endtask
+
     task automatic park(input int selection, input int hold);
         @(negedge clk) begin
             test_sel   <= selection[4:0];
@@ -95,6 +121,7 @@ module ronsel_drive (
         cycles(hold);
     endtask
 
+    logic [119:0] given;
     string bench;
     int    first, second, table_sel, exponent, hold;
 
@@ -132,13 +159,8 @@ module ronsel_drive (
             apply(255);
             apply(255);
         end
-        else if (bench == "step") begin
-            apply(0);
-            apply(255);
-            apply(255);
-            apply(0);
-            apply(0);
-        end
+        else if (bench == "step")
+            steps();
         else if (bench == "settle")
             repeat (2) begin
                 apply(0);
@@ -146,9 +168,16 @@ module ronsel_drive (
                 apply(255);
                 apply(255);
             end
-        else if (bench == "power")
-            for (int sample = 0; sample < 64; sample++)
-                apply($rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 29.0 * sample / 64.0) + 0.5));
+        else if (bench == "power") begin
+            given = map;
+            steps();
+            // the sine's last sample comes first, so that sample 0 steps from it as in a repeated record
+            @(negedge clk) begin
+                code <= sine_code(-1);
+                map = given;
+            end
+            for (int sample = 0; sample < 64; sample++) apply(sine_code(sample));
+        end
         else if (bench == "testmode") begin
             apply(255);
             cycles(hold);
@@ -188,6 +217,11 @@ module ronsel_drive (
         $fdisplay(events, "end %0.4f", $realtime);
         $fflush(events);
     end
+
+    // full-scale sine of 29 periods in 64 samples
+    function automatic int sine_code(input int sample);
+        return $rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 29.0 * sample / 64.0) + 0.5);
+    endfunction
 
     // 32 codes: both ends, large steps both ways and the mid-scale transition
     function automatic int convert_code(input int index);

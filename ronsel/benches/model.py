@@ -5,11 +5,10 @@ import re
 
 import numpy as np
 
-from ronsel import model, spectrum
+from ronsel import model
 from ronsel.benches.common import Run, core_deck, oscillator_table, supply
-from ronsel.benches.settle import crossing
-from ronsel.measure import level_by_code, settled_levels
-from ronsel.sorting import identity_map
+from ronsel.measure import step_areas
+from ronsel.sorting import HALF_UNITS, POSITIONS, identity_map
 from ronsel.waves import BenchDataError, read_events, read_wave
 
 DRAWS = 2000
@@ -21,7 +20,22 @@ TAIL_STEP = 0.1
 IREF = 31.37e-6
 TABLE_RATIOS = (0.8, 0.9, 1.0, 1.1, 1.2)  # wide enough for a half-unit a whole atom short
 SINE_SAMPLES, SINE_CYCLES = 1024, 463  # 45.2 MHz
+BAND_CYCLES = (51, 101, 255, SINE_CYCLES)  # about 5, 10, 25 and 45 MHz
+
+# STEP PATTERN
+# Rising steps of half-units 0 to 15 and of 14 to 29 differ by tens of ps at any level, so each pair
+# steps the same half-units at both ends of the range, and the driver changes the map halfway to do so.
+MAPS = {"identity": identity_map(), "mirrored": [POSITIONS - 1 - half // 2 for half in range(HALF_UNITS)]}
+FULL_SCALE = (("identity", 0, 255), ("identity", 255, 0))
+# the same 16 half-units stepping one way at the low end and at the high end
+MID_PAIRS = ((("identity", 0, 128), ("mirrored", 127, 255)),
+             (("mirrored", 0, 128), ("identity", 127, 255)),
+             (("identity", 128, 0), ("mirrored", 255, 127)),
+             (("mirrored", 128, 0), ("identity", 255, 127)))
+# in the order of the run, every identity step before the mirrored ones
+STEPS = FULL_SCALE + tuple(sorted((step for pair in MID_PAIRS for step in pair), key=lambda step: step[0] != "identity"))
 PERIOD = 10e-9
+STEP_STOP = 205e-9  # the step pattern's end line is written at about 200 ns
 NOISE_BAND = (1e3, 50e6)
 
 
@@ -150,34 +164,32 @@ def relative_errors(currents):
     return currents / currents.mean(axis=1, keepdims=True) - 1
 
 
-def step_areas(run):
-    """Areas between the full-scale step's normalised shape and an ideal step at the clock edge, rising and falling."""
-    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn clk", "tran 100p 140n",
+def read_steps(time, output, clock, level, edges):
+    """Normalised area (s) of every step of the driver's step pattern, by (map, from, to)."""
+    areas = step_areas(time, output, clock, level, edges, [step[1:] for step in STEPS], PERIOD)
+    return dict(zip(STEPS, areas))
+
+
+def step_shape(run):
+    """The step pattern of the whole core at this corner."""
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn clk", f"tran 1n {STEP_STOP * 1e9:.0f}n",
                          "wrdata step.txt v(outp) v(outn) v(clk)"])
-    run.simulate("step", core_deck({"bench": "step"}, control))
+    # Keep trtol at 1, as for a running ring: xtrtol=7 leaves the settled levels alone but moves step areas by up to 70 ps.
+    run.simulate("step", core_deck({"bench": "step"}, control, oscillator=True))
     events = read_events(run.folder / "events.txt")
     wave = read_wave(run.folder / "step.txt")
-    levels = level_by_code(settled_levels(wave, events.edges), [0, 255])
-    span = levels[255] - levels[0]
-    if not span > 0:
-        raise BenchDataError("code 255 does not sit above code 0 in the step run")
-    differential = wave["v(outp)"] - wave["v(outn)"]
-    half = supply(run.header) / 2
-    areas = {}
-    for (time, code, _), (_, previous, _) in zip(events.edges[1:], events.edges):
-        if {code, previous} != {0, 255} or code in areas:
-            continue
-        start = crossing(wave.time, wave["v(clk)"], half, time - 2e-9, True)
-        stop = start + PERIOD
-        if stop > wave.time[-1]:
-            break
-        progress = (differential - levels[previous]) / (levels[code] - levels[previous])
-        inside = (wave.time > start) & (wave.time < stop)
-        times = np.concatenate(([start], wave.time[inside], [stop]))
-        areas[code] = float(np.trapezoid(np.interp(times, wave.time, progress) - 1, times))
-    if set(areas) != {0, 255}:
-        raise BenchDataError("the step run holds no full-scale step in each direction")
-    return areas[255], areas[0]
+    return read_steps(wave.time, wave["v(outp)"] - wave["v(outn)"], wave["v(clk)"], supply(run.header) / 2, events.edges)
+
+
+def dynamics_from_steps(areas, currents, conductance, load):
+    """Step areas and the tail capacitance that the mid-code pairs give, and each step as the model then gives it."""
+    on = {name: model.switching(positions) for name, positions in MAPS.items()}
+    rise, fall = (areas[step] for step in FULL_SCALE)
+    pairs = [tuple((on[name], first, second, areas[(name, first, second)]) for name, first, second in pair) for pair in MID_PAIRS]
+    capacitance = model.fit_tail_capacitance(pairs, currents, conductance, load, rise, fall)
+    dynamics = model.Dynamics(rise, fall, np.full(model.CELLS, capacitance))
+    modelled = {step: model.step_area(step[1], step[2], on[step[0]], currents, conductance, load, dynamics) for step in STEPS}
+    return dynamics, modelled
 
 
 def noise_rms(run, ports):
@@ -222,27 +234,35 @@ def main():
     residual = float((errors_corner - slope * errors_tt).std())
 
     oscillator = oscillator_table(run, typical, TABLE_RATIOS)
-    rise_area, fall_area = step_areas(run)
+    areas = step_shape(run)
+    dynamics, modelled = dynamics_from_steps(areas, nominal_corner, conductance, load)
     noise = noise_rms(run, ports)
 
     array = model.Array(cells, nominal_tt, nominal_corner, sigma_tt, slope, residual, conductance, load)
     result, _, corner = model.mismatch_run(array, oscillator, DRAWS, DRAW_SEED)
 
-    # SPECTRUM
-    codes = model.coherent_sine(SINE_SAMPLES, SINE_CYCLES)
+    # SPECTRA
     spectra = {}
-    sfdr = {"sorted": [], "unsorted": []}
+    sfdr = {"unsorted": [], **{cycles: [] for cycles in BAND_CYCLES}}
     identity = model.switching(identity_map())
     for draw in range(DRAWS):
-        for kind, on in (("sorted", model.switching(result.maps[draw])), ("unsorted", identity)):
-            levels = model.output_levels(corner[draw], conductance, load, on)[0]
-            values = model.sample_values(codes, levels, on, corner[draw], load, rise_area, fall_area)
-            values = values + model.noise_samples(len(values), noise, DRAW_SEED + draw)
-            analysed = spectrum.analyse(values, model.SAMPLE_RATE, SINE_CYCLES)
-            sfdr[kind].append(analysed.sfdr_dbc)
-            if draw == 0:
-                spectra[kind] = analysed
+        seed = DRAW_SEED + draw
+        sorted_on = model.switching(result.maps[draw])
+        for cycles in BAND_CYCLES:
+            analysed = model.tone_spectrum(cycles, sorted_on, corner[draw], conductance, load, dynamics, noise, seed, SINE_SAMPLES)
+            sfdr[cycles].append(analysed.sfdr_dbc)
+            if draw == 0 and cycles == SINE_CYCLES:
+                spectra["sorted"] = analysed
+        analysed = model.tone_spectrum(SINE_CYCLES, identity, corner[draw], conductance, load, dynamics, noise, seed, SINE_SAMPLES)
+        sfdr["unsorted"].append(analysed.sfdr_dbc)
+        if draw == 0:
+            spectra["unsorted"] = analysed
+    figures = {key: model.nine_in_ten(values, higher_is_better=True) for key, values in sfdr.items()}
+    band_cycles = min(BAND_CYCLES, key=lambda cycles: figures[cycles])
     lsb = 2 * load * nominal_corner.sum() / 255
+
+    def tone_mhz(cycles):
+        return cycles * model.SAMPLE_RATE / SINE_SAMPLES / 1e6
 
     print(f"atoms = {len(atoms)}")
     print(f"atom_sigma_pct = {100 * sigma_tt:.3f}")
@@ -250,30 +270,43 @@ def main():
     print(f"corner_residual_pct = {100 * residual:.4f}")
     print(f"half_unit_conductance_ns = {1e9 * np.mean(conductance[:model.HALF_UNITS]):.4f}")
     print(f"load_ohm = {load:.2f}")
-    print(f"step_area_rise_ps = {rise_area * 1e12:.2f}")
-    print(f"step_area_fall_ps = {fall_area * 1e12:.2f}")
+    for step in STEPS:
+        print(f"step from {step[1]} to {step[2]}, {step[0]} map: area {areas[step] * 1e12:.2f} ps in the run, "
+              f"{modelled[step] * 1e12:.2f} ps in the model")
+    print(f"step_area_rise_ps = {dynamics.rise_area * 1e12:.2f}")
+    print(f"step_area_fall_ps = {dynamics.fall_area * 1e12:.2f}")
+    # the one capacitance on every tail that the mid-code pairs give
+    print(f"tail_capacitance_ff = {dynamics.tail_capacitance[0] * 1e15:.2f}")
     print(f"osc_gain_tt = {oscillator.gain(IREF):.4f}")
     # estimate from .noise of the sources and loads, not a transient noise run
     print(f"noise_lsb = {noise / lsb:.5f}")
     print(f"inl_p90_sorted_lsb = {result.inl_p90_sorted:.4f}")
     print(f"inl_p90_unsorted_lsb = {result.inl_p90_unsorted:.4f}")
-    # the SFDR that nine draws in ten meet or beat
-    print(f"sfdr_sorted_dbc = {np.percentile(sfdr['sorted'], 10):.2f}")
-    print(f"sfdr_unsorted_dbc = {np.percentile(sfdr['unsorted'], 10):.2f}")
+    # the SFDR that nine draws in ten meet or beat, from sample means, so without the hold's sinc
+    for cycles in BAND_CYCLES[:-1]:
+        print(f"sfdr_sorted_{tone_mhz(cycles):.0f}mhz_dbc = {figures[cycles]:.2f}")
+    print(f"sfdr_sorted_dbc = {figures[SINE_CYCLES]:.2f}")
+    print(f"sfdr_unsorted_dbc = {figures['unsorted']:.2f}")
+    print(f"sfdr_band_sorted_dbc = {figures[band_cycles]:.2f}")
+    print(f"sfdr_band_tone_mhz = {tone_mhz(band_cycles):.2f}")
 
     (run.folder / "model.json").write_text(json.dumps({
         "corner": run.corner, "draws": DRAWS, "noise_lsb": noise / lsb, "atom_sigma_pct": 100 * sigma_tt,
-        "step_area_rise_ps": rise_area * 1e12, "step_area_fall_ps": fall_area * 1e12,
+        "step_area_rise_ps": dynamics.rise_area * 1e12, "step_area_fall_ps": dynamics.fall_area * 1e12,
+        "tail_capacitance_ff": dynamics.tail_capacitance[0] * 1e15,
+        "steps_ps": [{"map": name, "from": first, "to": second, "run": areas[(name, first, second)] * 1e12,
+                      "model": modelled[(name, first, second)] * 1e12} for name, first, second in STEPS],
         "inl_p90_sorted_lsb": result.inl_p90_sorted, "inl_p90_unsorted_lsb": result.inl_p90_unsorted,
-        "sfdr_sorted_dbc": float(np.percentile(sfdr["sorted"], 10)),
-        "sfdr_unsorted_dbc": float(np.percentile(sfdr["unsorted"], 10)),
+        "sfdr_sorted_dbc": figures[SINE_CYCLES], "sfdr_unsorted_dbc": figures["unsorted"],
+        "sfdr_band_sorted_dbc": figures[band_cycles], "sfdr_band_tone_hz": tone_mhz(band_cycles) * 1e6,
+        "sfdr_sorted_by_tone": [{"tone_hz": tone_mhz(cycles) * 1e6, "sfdr_dbc": figures[cycles]} for cycles in BAND_CYCLES],
         "worst_inl_sorted_lsb": result.worst_inl_sorted.round(5).tolist(),
         "worst_inl_unsorted_lsb": result.worst_inl_unsorted.round(5).tolist(),
         "spectrum": {"draw": 1, "sorted_sfdr_dbc": spectra["sorted"].sfdr_dbc, "unsorted_sfdr_dbc": spectra["unsorted"].sfdr_dbc,
                      "frequency_hz": spectra["sorted"].frequency.tolist(),
                      "sorted_dbc": spectra["sorted"].level_dbc.round(3).tolist(),
                      "unsorted_dbc": spectra["unsorted"].level_dbc.round(3).tolist()},
-        "tone_hz": SINE_CYCLES * model.SAMPLE_RATE / SINE_SAMPLES, "sample_rate_hz": model.SAMPLE_RATE}))
+        "tone_hz": tone_mhz(SINE_CYCLES) * 1e6, "sample_rate_hz": model.SAMPLE_RATE}))
 
 
 if __name__ == "__main__":
