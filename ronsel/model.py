@@ -157,18 +157,22 @@ class Dynamics:
 
     rise_area, fall_area: area between the full-scale step's normalised shape and an ideal step
       at the clock edge, into and out of outp (s)
-    tail_capacitance: each cell's effective capacitance on its tail (F)
+    crossing, staying: each cell's effective tail capacitance when it crosses to the other side
+      and when it stays (F)
     """
     rise_area: float
     fall_area: float
-    tail_capacitance: np.ndarray
+    crossing: np.ndarray
+    staying: np.ndarray
 
     def __post_init__(self):
-        self.tail_capacitance = np.broadcast_to(np.asarray(self.tail_capacitance, dtype=float), (CELLS,)).copy()
+        for name in ("crossing", "staying"):
+            values = np.broadcast_to(np.asarray(getattr(self, name), dtype=float), (CELLS,)).copy()
+            if not np.all(np.isfinite(values)):
+                raise ModelError(f"every {name} tail capacitance must be finite")
+            setattr(self, name, values)
         if not (np.isfinite(self.rise_area) and np.isfinite(self.fall_area)):
             raise ModelError("the step areas must be finite")
-        if not np.all(np.isfinite(self.tail_capacitance)) or np.any(self.tail_capacitance < 0):
-            raise ModelError("every tail capacitance must be finite and not negative")
 
 
 def sample_values(codes, on, currents, conductance, load, dynamics, period=1 / SAMPLE_RATE):
@@ -181,7 +185,7 @@ def sample_values(codes, on, currents, conductance, load, dynamics, period=1 / S
     Each tail follows the output that its cell feeds, and the charge that it takes is lost to
     that output. A cell that stays on one side moves its tail with that output, and a cell that
     crosses moves it by (a + b - 255) I_LSB R from code a to b. Only part of the output's move
-    reaches the tail through the on switch, so the tail capacitance is an effective one.
+    reaches the tail through the on switch, so the tail capacitances are effective ones.
     """
     codes = np.asarray(codes, dtype=int)
     positive, negative = (side[0] for side in side_levels(currents, conductance, load, on))
@@ -194,7 +198,7 @@ def sample_values(codes, on, currents, conductance, load, dynamics, period=1 / S
 
     tail_after = np.where(state > 0, positive[codes][:, None], negative[codes][:, None])
     tail_before = np.where(before > 0, positive[previous][:, None], negative[previous][:, None])
-    charge = (tail_after - tail_before) * dynamics.tail_capacitance[None, :]
+    charge = (tail_after - tail_before) * np.where(moved != 0, dynamics.crossing[None, :], dynamics.staying[None, :])
     charging = -load * (np.sum(charge * state, axis=1) - np.sum(charge * (1 - state), axis=1))
 
     return positive[codes] - negative[codes] + (switching + charging) / period
@@ -207,28 +211,31 @@ def step_area(previous, code, on, currents, conductance, load, dynamics, period=
     return float((values[0] - levels[code]) * period / (levels[code] - levels[previous]))
 
 
-def fit_tail_capacitance(pairs, currents, conductance, load, rise_area, fall_area):
-    """One capacitance on every tail, fitted to the difference between the two steps of each pair.
+def fit_tail_charge(pairs, currents, conductance, load, rise_area, fall_area):
+    """The crossing and the staying tail capacitance, one each for every cell, fitted to pairs of mid-code steps.
 
     A pair is two (on, from, to, measured area) steps that switch the same half-units the same
-    way at the two ends of the range, so that their own switching cancels and what is left is
-    the charge that the tails take.
+    way at the two ends of the range. Their difference sets the crossing capacitance, because
+    their own switching cancels in it, and their mean against the full-scale step of the same
+    direction sets the staying one, because no tail moves in a full-scale step.
     """
-    unit = Dynamics(rise_area, fall_area, np.ones(CELLS))
-    none = Dynamics(rise_area, fall_area, np.zeros(CELLS))
-    slopes, differences = [], []
+    rows, measured = [], []
     for pair in pairs:
-        (first_on, *first, first_area), (second_on, *second, second_area) = pair
+        (first_on, *first, _), (second_on, *second, _) = pair
         if not np.array_equal(np.diff(first_on[list(first)], axis=0), np.diff(second_on[list(second)], axis=0)):
             raise ModelError(f"the steps from {first[0]} to {first[1]} and from {second[0]} to {second[1]} switch other cells")
-        modelled = [step_area(*step, on, currents, conductance, load, unit) - step_area(*step, on, currents, conductance, load, none)
-                    for on, step in ((first_on, first), (second_on, second))]
-        slopes.append(modelled[0] - modelled[1])
-        differences.append(first_area - second_area)
-    slopes, differences = np.array(slopes), np.array(differences)
-    if not np.sum(slopes ** 2) > 0:
-        raise ModelError("no pair of steps moves the tails differently, so their capacitance cannot be fitted")
-    return float(np.sum(slopes * differences) / np.sum(slopes ** 2))
+        for on, previous, code, area in pair:
+            columns = []
+            for crossing, staying in ((1.0, 0.0), (0.0, 1.0)):
+                unit = Dynamics(rise_area, fall_area, crossing, staying)
+                columns.append(step_area(previous, code, on, currents, conductance, load, unit)
+                               - step_area(previous, code, on, currents, conductance, load, Dynamics(rise_area, fall_area, 0.0, 0.0)))
+            rows.append(columns)
+            measured.append(area - (rise_area if code > previous else fall_area))
+    rows, measured = np.array(rows), np.array(measured)
+    if len(rows) < 2 or np.linalg.matrix_rank(rows) < 2:
+        raise ModelError("the steps do not tell the crossing and the staying tail capacitance apart")
+    return tuple(float(value) for value in np.linalg.lstsq(rows, measured, rcond=None)[0])
 
 
 def tone_spectrum(cycles, on, currents, conductance, load, dynamics, noise_rms, seed, samples=1024):

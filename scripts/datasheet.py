@@ -34,7 +34,8 @@ PLOT_SIZE = (6, 4)  # inches at 100 dpi
 PLOT_BYTES = 100_000
 SAMPLE_RATE = 100e6
 
-MODEL_KEYS = ("corner", "draws", "noise_lsb", "atom_sigma_pct", "step_area_rise_ps", "step_area_fall_ps", "tail_capacitance_ff",
+MODEL_KEYS = ("corner", "draws", "noise_lsb", "atom_sigma_pct", "step_area_rise_ps", "step_area_fall_ps", "tail_crossing_ff",
+              "tail_staying_ff",
               "inl_p90_sorted_lsb", "inl_p90_unsorted_lsb", "sfdr_sorted_dbc", "sfdr_unsorted_dbc", "sfdr_band_sorted_dbc",
               "sfdr_band_tone_hz", "worst_inl_sorted_lsb", "worst_inl_unsorted_lsb", "spectrum", "tone_hz", "sample_rate_hz")
 AGREE_KEYS = ("seed", "codes", "model_sorted_lsb", "model_unsorted_lsb", "transistor_codes", "transistor_lsb",
@@ -655,9 +656,11 @@ def document(run, commit, date, output, leave_out):
             "Its dynamic error is the area between the full-scale step of the whole core and an ideal step, rising "
             "and falling (" + ", ".join(f"{models[name]['step_area_rise_ps']:.0f} and {models[name]['step_area_fall_ps']:.0f} ps "
                                           f"at {name}" for name in models) + "), and the charge that each tail takes as it "
-            "follows the output that its cell feeds. One capacitance on every tail stands for that charge, fitted to "
+            "follows the output that its cell feeds. Two effective capacitances on every tail, one for a cell that "
+            "crosses to the other output and one for a cell that stays, stand for that charge. They are fitted to "
             "pairs of mid-code steps of the same half-units at the two ends of the range in the same run (" +
-            ", ".join(f"{models[name]['tail_capacitance_ff']:.1f} fF at {name}" for name in models) + "). Its noise is an "
+            ", ".join(f"{models[name]['tail_crossing_ff']:.1f} and {models[name]['tail_staying_ff']:.1f} fF at {name}"
+                      for name in models) + "). Its noise is an "
             "estimate from `.noise` of the sources and loads over 1 kHz to 50 MHz at mid-scale (" +
             ", ".join(f"{models[name]['noise_lsb']:.4f} LSB rms at {name}" for name in models) + "), added as white "
             "noise to each sample, because ngspice has no periodic noise analysis.",

@@ -125,7 +125,7 @@ def test_sfdr_says_that_it_leaves_out_the_hold(run, tmp_path):
     text = (tmp_path / "doc/datasheet.md").read_text()
     assert "taken from the mean of each sample period, so they leave out the sinc of the zero-order hold" in text
     assert "The worst sorted SFDR over the four tones is 55.8 dBc at tt (24.9 MHz), 48.6 dBc at ss_cold (24.9 MHz)" in text
-    assert "8.1 fF at tt" in text
+    assert "8.1 and 5.3 fF at tt" in text
 
 
 def test_sine_of_the_codes_alone_is_read_back(run, tmp_path):

@@ -1,3 +1,6 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -142,8 +145,8 @@ def test_coherent_sine_needs_an_odd_number_of_cycles_below_nyquist():
             model.coherent_sine(1024, cycles)
 
 
-def dynamics(rise=-1e-9, fall=-1e-9, tail=0.0):
-    return model.Dynamics(rise, fall, np.full(34, tail))
+def dynamics(rise=-1e-9, fall=-1e-9, crossing=0.0, staying=0.0):
+    return model.Dynamics(rise, fall, crossing, staying)
 
 
 def test_equal_step_areas_only_filter_and_unequal_ones_distort():
@@ -173,37 +176,40 @@ def test_the_tails_take_a_known_charge_from_code_0_to_16():
     # comes out of the output that its cell feeds.
     on = model.switching(identity_map())
     levels = model.output_levels(NOMINAL, np.zeros(34), 250.0, on)[0]
-    values = model.sample_values(np.array([0, 16]), on, NOMINAL, np.zeros(34), 250.0, dynamics(0.0, 0.0, 10e-15))
+    values = model.sample_values(np.array([0, 16]), on, NOMINAL, np.zeros(34), 250.0, dynamics(0.0, 0.0, 10e-15, 3e-15))
     volt = 250.0 * LSB
-    outp, outn = 2 * (-239 * volt) * 10e-15, 32 * (-16 * volt) * 10e-15
+    outp, outn = 2 * (-239 * volt) * 10e-15, 32 * (-16 * volt) * 3e-15
     assert values[1] - levels[16] == pytest.approx(-250.0 * (outp - outn) / 10e-9, rel=1e-9)
-    assert values[1] - levels[16] < 0
+    assert values[1] - levels[16] > 0
 
 
 def test_full_scale_steps_move_no_tail():
     on = model.switching(identity_map())
     plain = model.sample_values(np.array([0, 255]), on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1.2e-9))
-    charged = model.sample_values(np.array([0, 255]), on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1.2e-9, 50e-15))
+    charged = model.sample_values(np.array([0, 255]), on, NOMINAL, np.zeros(34), 250.0, dynamics(-1e-9, -1.2e-9, 50e-15, 20e-15))
     assert np.allclose(plain, charged, rtol=0, atol=1e-12)
 
 
-def test_tail_capacitance_fitted_from_pairs_of_the_same_half_units():
-    # measured areas from a model with 8 fF on each tail, plus a lag of each set of half-units that
-    # is the same at both ends of the range, which the fit must not take for the tails
+def test_tail_charge_fitted_from_pairs_of_the_same_half_units():
+    # measured areas from a model with 8 and 5 fF on each tail, plus a lag of each set of half-units
+    # that is the same at both ends of the range and opposite between the sets, which the fit must not take for the tails
     identity, mirrored = model.switching(identity_map()), model.switching([14 - half // 2 for half in range(30)])
-    true = dynamics(-1.0e-9, -1.1e-9, 8e-15)
-    lag = {"low set": -30e-12, "high set": 25e-12}
+    true = dynamics(-1.0e-9, -1.1e-9, 8e-15, 5e-15)
+    lag = {"low set": -30e-12, "high set": 30e-12}
 
     def measured(on, first, second, which):
         return (on, first, second, model.step_area(first, second, on, NOMINAL, np.zeros(34), 250.0, true) + lag[which])
 
     pairs = [(measured(identity, 0, 128, "low set"), measured(mirrored, 127, 255, "low set")),
              (measured(mirrored, 0, 128, "high set"), measured(identity, 127, 255, "high set")),
-             (measured(identity, 128, 0, "low set"), measured(mirrored, 255, 127, "low set"))]
-    fitted = model.fit_tail_capacitance(pairs, NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
-    assert fitted == pytest.approx(8e-15, rel=1e-6)
+             (measured(identity, 128, 0, "low set"), measured(mirrored, 255, 127, "low set")),
+             (measured(mirrored, 128, 0, "high set"), measured(identity, 255, 127, "high set"))]
+    crossing, staying = model.fit_tail_charge(pairs, NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
+    assert crossing == pytest.approx(8e-15, rel=1e-6) and staying == pytest.approx(5e-15, rel=1e-6)
     with pytest.raises(model.ModelError, match="other cells"):
-        model.fit_tail_capacitance([(pairs[0][0], pairs[1][1])], NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
+        model.fit_tail_charge([(pairs[0][0], pairs[1][1])], NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
+    with pytest.raises(model.ModelError, match="apart"):
+        model.fit_tail_charge([], NOMINAL, np.zeros(34), 250.0, -1.0e-9, -1.1e-9)
 
 
 def test_ideal_cells_give_the_quantisation_sfdr_of_the_tone():
@@ -247,3 +253,47 @@ def test_atom_errors_are_taken_against_their_own_copy():
     from ronsel.benches.model import relative_errors
     currents = np.array([[1.0, 3.0], [2.0, 2.0]])
     assert np.allclose(relative_errors(currents), [[-0.5, 0.5], [0.0, 0.0]])
+
+
+# MODEL AGAINST THE TRANSISTORS' SINE
+SINE_RECORD = Path(__file__).parent / "cases/power_sine_tt.json"
+
+
+def recorded_sine():
+    from ronsel.benches.model import MAPS, dynamics_from_steps
+    record = json.loads(SINE_RECORD.read_text())
+    areas = {(step["map"], step["from"], step["to"]): step["run"] * 1e-12 for step in record["steps_ps"]}
+    currents = np.array(record["currents_a"])
+    found, _ = dynamics_from_steps(areas, currents, np.zeros(34), record["load_ohm"])
+    arguments = (np.array(record["codes"]), np.array(record["measured_v"]), np.array(record["static_v"]),
+                 model.switching(MAPS["identity"]), currents, np.zeros(34), record["load_ohm"])
+    return arguments, found
+
+
+def test_model_of_its_own_record_agrees_exactly():
+    arguments, found = recorded_sine()
+    codes, _, _, on, currents, conductance, load = arguments
+    static = model.output_levels(currents, conductance, load, on)[0][codes]
+    own = model.sample_values(codes, on, currents, conductance, load, found)
+    assert model.residual_harmonics(codes, own, static, *arguments[3:], found, 29).error_db == pytest.approx(0, abs=1e-9)
+
+
+def test_model_meets_the_recorded_sine_within_2_db():
+    arguments, found = recorded_sine()
+    assert model.residual_harmonics(*arguments, found, 29).error_db <= 2
+
+
+def test_model_with_no_step_area_difference_fails_the_recorded_sine():
+    arguments, found = recorded_sine()
+    mean = (found.rise_area + found.fall_area) / 2
+    equal = model.Dynamics(mean, mean, found.crossing, found.staying)
+    comparison = model.residual_harmonics(*arguments, equal, 29)
+    assert comparison.error_db > 2
+    assert comparison.model_dbc[0] < comparison.run_dbc[0] - 20
+
+
+def test_comparison_refuses_records_of_other_lengths():
+    arguments, found = recorded_sine()
+    codes, measured, static, *rest = arguments
+    with pytest.raises(model.ModelError, match="differ in number"):
+        model.residual_harmonics(codes, measured[:-1], static, *rest, found, 29)

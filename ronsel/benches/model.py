@@ -182,12 +182,12 @@ def step_shape(run):
 
 
 def dynamics_from_steps(areas, currents, conductance, load):
-    """Step areas and the tail capacitance that the mid-code pairs give, and each step as the model then gives it."""
+    """Step areas and the tail capacitances that the mid-code pairs give, and each step as the model then gives it."""
     on = {name: model.switching(positions) for name, positions in MAPS.items()}
     rise, fall = (areas[step] for step in FULL_SCALE)
     pairs = [tuple((on[name], first, second, areas[(name, first, second)]) for name, first, second in pair) for pair in MID_PAIRS]
-    capacitance = model.fit_tail_capacitance(pairs, currents, conductance, load, rise, fall)
-    dynamics = model.Dynamics(rise, fall, np.full(model.CELLS, capacitance))
+    crossing, staying = model.fit_tail_charge(pairs, currents, conductance, load, rise, fall)
+    dynamics = model.Dynamics(rise, fall, crossing, staying)
     modelled = {step: model.step_area(step[1], step[2], on[step[0]], currents, conductance, load, dynamics) for step in STEPS}
     return dynamics, modelled
 
@@ -275,8 +275,9 @@ def main():
               f"{modelled[step] * 1e12:.2f} ps in the model")
     print(f"step_area_rise_ps = {dynamics.rise_area * 1e12:.2f}")
     print(f"step_area_fall_ps = {dynamics.fall_area * 1e12:.2f}")
-    # the one capacitance on every tail that the mid-code pairs give
-    print(f"tail_capacitance_ff = {dynamics.tail_capacitance[0] * 1e15:.2f}")
+    # effective capacitance on every tail, from the mid-code pairs
+    print(f"tail_crossing_ff = {dynamics.crossing[0] * 1e15:.2f}")
+    print(f"tail_staying_ff = {dynamics.staying[0] * 1e15:.2f}")
     print(f"osc_gain_tt = {oscillator.gain(IREF):.4f}")
     # estimate from .noise of the sources and loads, not a transient noise run
     print(f"noise_lsb = {noise / lsb:.5f}")
@@ -293,7 +294,7 @@ def main():
     (run.folder / "model.json").write_text(json.dumps({
         "corner": run.corner, "draws": DRAWS, "noise_lsb": noise / lsb, "atom_sigma_pct": 100 * sigma_tt,
         "step_area_rise_ps": dynamics.rise_area * 1e12, "step_area_fall_ps": dynamics.fall_area * 1e12,
-        "tail_capacitance_ff": dynamics.tail_capacitance[0] * 1e15,
+        "tail_crossing_ff": dynamics.crossing[0] * 1e15, "tail_staying_ff": dynamics.staying[0] * 1e15,
         "steps_ps": [{"map": name, "from": first, "to": second, "run": areas[(name, first, second)] * 1e12,
                       "model": modelled[(name, first, second)] * 1e12} for name, first, second in STEPS],
         "inl_p90_sorted_lsb": result.inl_p90_sorted, "inl_p90_unsorted_lsb": result.inl_p90_unsorted,

@@ -103,7 +103,8 @@ def main():
               f"{modelled[step] * 1e12:.2f} ps in the model")
     print(f"step_area_rise_ps = {areas[FULL_SCALE[0]] * 1e12:.2f}")
     print(f"step_area_fall_ps = {areas[FULL_SCALE[1]] * 1e12:.2f}")
-    print(f"tail_capacitance_ff = {dynamics.tail_capacitance[0] * 1e15:.2f}")
+    print(f"tail_crossing_ff = {dynamics.crossing[0] * 1e15:.2f}")
+    print(f"tail_staying_ff = {dynamics.staying[0] * 1e15:.2f}")
     print(f"load_ohm = {load:.2f}")
     for order, run_dbc, model_dbc in zip(comparison.orders, comparison.run_dbc, comparison.model_dbc):
         print(f"residual_h{order}_run_dbc = {run_dbc:.2f}")
