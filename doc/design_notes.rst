@@ -448,3 +448,108 @@ Datasheet and spectrum
   is not coherent summed each spur over its main lobe and started two bins from DC, so
   a tone with a harmonic at -60 dBc read 51.3 dB. Spur centres now keep two lobes
   clear of DC as well as of the tone.
+
+Model dynamics
+--------------
+
+The model takes its dynamic terms from one whole-core deck at its own corner. The driver's
+step pattern gives full-scale steps both ways, then 16 half-units stepping each way at the
+low and at the high end of the range (0 to 128, 127 to 255 and back), first under the
+identity map and then under the mirrored map, so that each set of half-units steps at both
+ends. The map changes only while every half-unit is off. Each step's area is taken between
+its normalised shape and an ideal step at clk's crossing at the core, over one period.
+
+- The full-scale areas set the switching term, as before.
+- Every tail follows the output that its cell feeds, and the charge that it takes is lost to
+  that output. A cell that crosses moves its tail by (a + b - 255) I_LSB R from code a to b,
+  and a cell that stays moves it with its output. Two effective capacitances a tail stand
+  for this charge, one for crossing and one for staying cells.
+- The crossing capacitance is fitted to the difference between the two steps of a pair,
+  where the same half-units switch the same way, and the staying one to the pairs' mean
+  against the full-scale step, in which no tail moves.
+
+The model bench converts tones of 51, 101, 255 and 463 periods in 1024 samples (4.98, 9.86,
+24.90 and 45.21 MHz) and prints the worst sorted SFDR beside the stretch row's. Every SFDR is
+taken from sample means, so it leaves out the sinc of the hold.
+
+The power bench runs the step pattern and then the 64-sample sine (its last sample first,
+so that the record repeats) in one deck with nominal devices at tt. The model converts the
+same codes with that deck's cell currents (read at the transient's operating point), its
+load (from the settled full-scale step) and its step shapes. Each code's static level,
+from the same cell currents, is taken out of both records, and the residuals' second and
+third harmonics are compared in amplitude. The project's row dynamic_agreement holds the
+worse of the two within 2 dB.
+
+Figures from ``signoff sim signoff/ronsel.toml model --corner CORNER`` and
+``signoff sim signoff/ronsel.toml power --corner tt`` at commit 48d896a on 2026-12-21. The
+SFDR is the figure that nine draws in ten meet or beat, sorted map.
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+full-scale rise area (ps)      -964.4      -1446.8     -786.8
+full-scale fall area (ps)      -1097.8     -1625.5     -875.4
+crossing tail capacitance (fF) 7.05        0.11        21.10
+staying tail capacitance (fF)  5.33        7.06        20.62
+SFDR at 4.98 MHz (dBc)         57.43       55.21       59.91
+SFDR at 9.86 MHz (dBc)         53.17       50.75       56.32
+SFDR at 24.90 MHz (dBc)        47.08       44.14       50.75
+SFDR at 45.21 MHz (dBc)        43.32       39.63       47.28
+SFDR unsorted, 45.21 MHz       41.43       38.08       44.82
+=============================  ==========  ==========  ==========
+
+On the power bench's sine the residual's second harmonic is -44.09 dBc in the run and
+-43.44 dBc in the model, and the third -64.75 and -63.08 dBc, so dynamic_agreement reads
+1.67 dB. The second harmonics' phases agree within 1 degree and the third harmonics' within
+9 degrees. With the model's rise and fall areas set equal, its second harmonic falls to
+-94.8 dBc, and a unit test on the recorded sine
+(``tests/cases/power_sine_tt.json``, written by the power bench at 48d896a) holds that this
+fails the comparison.
+
+- **xtrtol=7 moves the step areas.** The model's step deck was run by hand at tt on
+  2026-12-21 from the model bench's folder, at print steps of 1, 0.5, 0.2, 0.1 and 0.05 ns.
+  With ``xtrtol=7`` the full-scale rise area read -1064.8, -1065.1, -1064.8, -1037.2 and
+  -990.5 ps and the fall area -1122.5, -1128.8, -1158.2, -1124.4 and -1105.2 ps, so their
+  difference moved from 58 to 115 ps (87 ps in the landed model). With trtol left at 1 the
+  rise read -964.4, -964.4, -966.5 and -962.6 ps at 1, 0.3, 0.1 and 0.05 ns and the fall
+  -1097.8, -1098.9, -1093.4 and -1088.9 ps, a difference of 126 to 134 ps. The settled
+  levels agree either way, which is what the earlier A/B run checked. The step decks of the
+  model and power benches now keep trtol at 1 with a 1 ns print step. The settle deck still
+  runs at ``xtrtol=7``, and its figures were not taken again.
+- **The sorted SFDR falls with it.** At trtol 1 the full-scale areas differ by 133 ps at tt,
+  179 ps at ss_cold and 89 ps at ff_hot, and the stretch row reads 43.3, 39.6 and 47.3 dBc
+  against 46.9, 39.8 and 45.8 dBc in the clean-clone run of ff1a295.
+- **A pair of different half-units.** The first pair, 0 to 128 against 127 to 255 under the
+  identity map, switches half-units 0 to 15 in one step and 14 to 29 in the other. At
+  ``xtrtol=7`` the rising pair read -1071.3 and -1034.7 ps and the fit gave a negative
+  capacitance. The same deck with the mirrored map read -1017.3 and -1098.0 ps, so rising
+  steps of half-units 0 to 15 were about 55 ps later than those of 14 to 29 at either level,
+  with falling steps within 4 ps. At trtol 1 the two sets differ by 5 to 23 ps at tt and by
+  43 to 57 ps in rising steps at ss_cold, half-units 14 to 29 being the later. These sets
+  differ both in clock tree (ck_a and ck_b) and in the extracted array's capacitance on their
+  tails (13.2 against 8.6 fF on average), and these runs do not tell which causes it. Pairs of the same
+  half-units under two maps keep it out of the fit.
+- **Crossing cells alone give the wrong third harmonic.** With the tail charge of crossing
+  cells only, as first planned, the fitted model put the third harmonic of the power bench's
+  tt sine at -74 dBc and about 100 degrees from the run's. The charge of the cells that stay on one side (a code-
+  dependent capacitance on each output) brings its phase within 5 degrees. Because that term
+  goes with the step's size, it peaks near Nyquist, not at a quarter of the sample rate.
+- **One capacitance for both missed by 4 dB.** With one capacitance for both kinds of cell,
+  fitted to the pair differences alone (7.05 fF at tt), the model's third harmonic was
+  -60.61 dBc against the run's -64.75 dBc, and dynamic_agreement read 4.14 dB at commit
+  8aad33d. The staying capacitance was then fitted on its own from the same steps (5.33 fF)
+  after that comparison had been seen. It comes from the steps alone, not from the sine.
+- **Scatter of the step areas.** At trtol 1 the mid-code areas move by up to 19 ps between
+  print steps, and the fitted crossing capacitance between 6.4 and 9.6 fF at tt. The run's
+  and the model's residuals still differ by 0.088 LSB rms over the 64 samples, about
+  -73 dBc in each bin, which could move the comparison of a harmonic near -65 dBc by up to
+  about 3 dB, so the row's 1.67 dB against 2 dB lies within that scatter.
+- **After equal step areas.** With the rise and fall areas set equal and these tail
+  capacitances, ideal cells give 60.9, 57.0 and 50.9 dBc at 45.21 MHz at tt, ss_cold and
+  ff_hot (a numpy run of the model, no mismatch and no noise), the worst tone at every
+  corner. At ff_hot the tails would then hold the stretch row.
+- **Cost.** The power deck runs 857 ns at trtol 1, and took 7.9 CPU minutes through
+  ``signoff sim`` at 48d896a on a machine at a load near 4, against 4.8 minutes for the same
+  deck at ``xtrtol=7`` before 8aad33d and 9.2 minutes for the 780 ns sine in the clean-clone run of ff1a295.
+  The model bench took 2.4, 3.2 and 2.9 CPU minutes at tt, ss_cold and ff_hot in the same
+  conditions.

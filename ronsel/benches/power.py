@@ -63,7 +63,7 @@ def sine_edges(edges):
 
 def main():
     run = Run()
-    # Keep trtol at 1, as for a running ring: xtrtol=7 leaves the settled levels alone but moves step areas by up to 70 ps.
+    # Keep trtol at 1, as for a running ring: xtrtol=7 leaves the settled levels alone but moves step areas by up to 100 ps.
     log = run.simulate("core", core_deck({"bench": "power"}, deck(), oscillator=True))
     events = read_events(run.folder / "events.txt")
     wave = read_wave(run.folder / "wave.txt")
@@ -78,8 +78,8 @@ def main():
     front_end, origin = read_record()
 
     # MODEL ON THE SAME DECK
-    # Each code's static level is the line through the settled ends of the full-scale step, weighted by the cells
-    # that the code turns on; the load is what makes that line's span from the same currents.
+    # Each code's static level lies on the line through the settled ends of the full-scale step, at the share of
+    # the cell currents that the code turns on. The load is the one that gives that span from those currents.
     currents = cell_currents(log)
     differential = wave["v(outp)"] - wave["v(outn)"]
     areas = read_steps(wave.time, differential, wave["v(clk)"], half, events.edges)
