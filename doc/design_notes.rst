@@ -502,9 +502,8 @@ On the power bench's sine the residual's second harmonic is -44.09 dBc in the ru
 -43.44 dBc in the model, and the third -64.75 and -63.08 dBc, so dynamic_agreement reads
 1.67 dB. The second harmonics' phases agree within 1 degree and the third harmonics' within
 9 degrees. With the model's rise and fall areas set equal, its second harmonic falls to
--94.8 dBc, and a unit test on the recorded sine
-(``tests/cases/power_sine_tt.json``, written by the power bench at 48d896a) holds that this
-fails the comparison.
+-94.8 dBc, and a unit test on the recorded sine (``tests/cases/power_sine_tt.json``,
+written by the power bench at 48d896a) holds that this fails the comparison.
 
 - **xtrtol=7 moves the step areas.** The model's step deck was run by hand at tt on
   2026-12-21 from the model bench's folder, at print steps of 1, 0.5, 0.2, 0.1 and 0.05 ns.
@@ -512,10 +511,10 @@ fails the comparison.
   -990.5 ps and the fall area -1122.5, -1128.8, -1158.2, -1124.4 and -1105.2 ps, so their
   difference moved from 58 to 115 ps (87 ps in the landed model). With trtol left at 1 the
   rise read -964.4, -964.4, -966.5 and -962.6 ps at 1, 0.3, 0.1 and 0.05 ns and the fall
-  -1097.8, -1098.9, -1093.4 and -1088.9 ps, a difference of 126 to 134 ps. The settled
-  levels agree either way, which is what the earlier A/B run checked. The step decks of the
-  model and power benches now keep trtol at 1 with a 1 ns print step. The settle deck still
-  runs at ``xtrtol=7``, and its figures were not taken again.
+  -1097.8, -1098.9, -1093.4 and -1088.9 ps, a difference of 126 to 134 ps. The earlier A/B
+  run that chose ``xtrtol=7`` compared settled levels only. The step decks of the model and
+  power benches now keep trtol at 1 with a 1 ns print step. The settle deck still runs at
+  ``xtrtol=7``, and its figures were not taken again.
 - **The sorted SFDR falls with it.** At trtol 1 the full-scale areas differ by 133 ps at tt,
   179 ps at ss_cold and 89 ps at ff_hot, and the stretch row reads 43.3, 39.6 and 47.3 dBc
   against 46.9, 39.8 and 45.8 dBc in the clean-clone run of ff1a295.
@@ -523,17 +522,19 @@ fails the comparison.
   identity map, switches half-units 0 to 15 in one step and 14 to 29 in the other. At
   ``xtrtol=7`` the rising pair read -1071.3 and -1034.7 ps and the fit gave a negative
   capacitance. The same deck with the mirrored map read -1017.3 and -1098.0 ps, so rising
-  steps of half-units 0 to 15 were about 55 ps later than those of 14 to 29 at either level,
-  with falling steps within 4 ps. At trtol 1 the two sets differ by 5 to 23 ps at tt and by
-  43 to 57 ps in rising steps at ss_cold, half-units 14 to 29 being the later. These sets
-  differ both in clock tree (ck_a and ck_b) and in the extracted array's capacitance on their
-  tails (13.2 against 8.6 fF on average), and these runs do not tell which causes it. Pairs of the same
-  half-units under two maps keep it out of the fit.
+  steps of half-units 0 to 15 were 54 to 63 ps later than those of 14 to 29 at either level,
+  with falling steps within 4 ps. At trtol 1 the two sets differ by 5 to 23 ps at tt, and
+  at ss_cold by 43 to 57 ps in rising steps and 4 to 41 ps in falling ones, half-units 14
+  to 29 being the later. These sets differ both in clock tree (ck_a and ck_b) and in the
+  extracted array's capacitance on their tails (13.2 against 8.6 fF on average), and these
+  runs do not tell which causes it. Pairs of the same half-units under two maps keep it out
+  of the crossing capacitance.
 - **Crossing cells alone give the wrong third harmonic.** With the tail charge of crossing
   cells only, as first planned, the fitted model put the third harmonic of the power bench's
-  tt sine at -74 dBc and about 100 degrees from the run's. The charge of the cells that stay on one side (a code-
-  dependent capacitance on each output) brings its phase within 5 degrees. Because that term
-  goes with the step's size, it peaks near Nyquist, not at a quarter of the sample rate.
+  tt sine at -74 dBc and about 100 degrees from the run's. Adding the charge of the cells
+  that stay on one side (a code-dependent capacitance on each output), with the same
+  capacitance, brings its phase within 5 degrees. Because that term goes with the step's
+  size, it peaks near Nyquist, not at a quarter of the sample rate.
 - **One capacitance for both missed by 4 dB.** With one capacitance for both kinds of cell,
   fitted to the pair differences alone (7.05 fF at tt), the model's third harmonic was
   -60.61 dBc against the run's -64.75 dBc, and dynamic_agreement read 4.14 dB at commit
@@ -550,6 +551,6 @@ fails the comparison.
   corner. At ff_hot the tails would then hold the stretch row.
 - **Cost.** The power deck runs 857 ns at trtol 1, and took 7.9 CPU minutes through
   ``signoff sim`` at 48d896a on a machine at a load near 4, against 4.8 minutes for the same
-  deck at ``xtrtol=7`` before 8aad33d and 9.2 minutes for the 780 ns sine in the clean-clone run of ff1a295.
-  The model bench took 2.4, 3.2 and 2.9 CPU minutes at tt, ss_cold and ff_hot in the same
-  conditions.
+  deck at ``xtrtol=7`` before 8aad33d and 9.2 minutes for the 780 ns sine in the clean-clone
+  run of ff1a295. The model bench took 2.4, 3.2 and 2.9 CPU minutes at tt, ss_cold and
+  ff_hot in the same conditions.
