@@ -122,3 +122,13 @@ datasheet:
 flow:
 	rm -rf build/flow
 	$(PYTHON) -m ronsel.benches.flow --folder build/flow --record doc/records/front_end_power.txt
+
+# DNL SPREAD RECORD
+# The dnl bench's unit DNL and the model bench's parameters, read from a whole run (RUN=build/signoff) or from
+# signoff sim folders, into tests/cases/dnl_record.json for the model's spread test. Reading takes a second. The
+# 18 dnl samples and 3 model runs that it reads took 58 CPU minutes as signoff sim runs (2026-12-21), and about
+# twice that inside a whole sign-off run.
+.PHONY: dnl-record
+dnl-record:
+	@test -n "$(RUN)" && test -n "$(COMMIT)" || { echo "make dnl-record needs RUN and COMMIT" >&2; exit 1; }
+	$(PYTHON) scripts/dnl_record.py $(RUN) --commit $(COMMIT)
