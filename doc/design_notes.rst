@@ -448,3 +448,63 @@ Datasheet and spectrum
   is not coherent summed each spur over its main lobe and started two bins from DC, so
   a tone with a harmonic at -60 dBc read 51.3 dB. Spur centres now keep two lobes
   clear of DC as well as of the tone.
+
+Model spread against the dnl bench
+----------------------------------
+
+The agreement row compares the model with one seed's own cell currents, so it never
+exercises the model's atom sigma or its corner member. We hold the spread instead.
+``make dnl-record`` reads the dnl bench's worst absolute DNL at the unit transitions of
+every seed and corner, sorted and unsorted, from a run's folder, together with what the
+model bench measured at each corner: the cell of every atom, the nominal cell currents,
+the atom sigma, the corner slope and residual, the output conductance, the load and the
+oscillator table. It writes ``tests/cases/dnl_record.json``. ``tests/test_dnl_spread.py`` then draws
+2,000 arrays at each corner with the model's own functions and seeds, sorts each on its
+typical member, and requires the median of the six seeds to lie within the model's 5
+to 95% band of the same figure.
+
+The first record was read from ``signoff sim`` runs of dnl and model at tt, ss_cold and
+ff_hot at commit 9782368 (2026-12-21, one core each). The bands below were computed
+with the test's own functions on that record.
+
+========  ========  ================  ==============  ==============  ==============
+Corner    Figure    Median, 6 seeds   Model 5 to 95%  Sigma doubled   Sigma halved
+========  ========  ================  ==============  ==============  ==============
+tt        sorted    0.153             0.051 to 0.360  0.103 to 0.720  0.026 to 0.180
+tt        unsorted  0.313             0.235 to 0.599  0.470 to 1.201  0.118 to 0.299
+ss_cold   sorted    0.167             0.056 to 0.390  0.111 to 0.778  0.028 to 0.195
+ss_cold   unsorted  0.338             0.254 to 0.647  0.508 to 1.298  0.127 to 0.324
+ff_hot    sorted    0.136             0.046 to 0.323  0.093 to 0.646  0.023 to 0.162
+ff_hot    unsorted  0.281             0.211 to 0.537  0.422 to 1.076  0.106 to 0.269
+========  ========  ================  ==============  ==============  ==============
+
+All figures are in LSB. The model's band holds every median, and the unsorted figure
+leaves the band at every corner with the atom sigma doubled or halved.
+
+- **The sorted figure cannot see a wrong sigma.** Its band spans a factor of about
+  seven, because after sorting the worst transition is set by a few residuals and the
+  binary cells. It holds the transistors' median with the sigma doubled or halved, so
+  the test catches a wrong sigma on the unsorted figure alone.
+- **The unsorted median sits low in the band.** At every corner it lies at the
+  model's 27th percentile, where the sorted median lies at the 49th to 50th. Resampling
+  sets of six from the model's draws gives a median that low in 8% of sets. The tt
+  half-unit currents of the same runs (``currents.log`` of each dnl sample, spread
+  about each seed's mean and pooled over six seeds) spread by 1.25%, against 1.36% from
+  the atom sigma of 3.834% over eight atoms. The unsorted bands scale with the sigma,
+  so the test passes for a model sigma from about 0.53 to 1.33 times the measured one,
+  and the halved model misses by only 4 to 5% of the figure (0.313 against 0.299 LSB at
+  tt).
+- **Cell currents only in the decks' logs.** The model bench prints its atom sigma,
+  slope, residual and load, but its cell currents, conductances and oscillator table
+  stay in ``array_tt.log``, ``array_corner.log`` and ``oscillator.log``. The record
+  reads them from there with the bench's own conductance rule and checks the load
+  against the printed one and the atom count against the netlist. A change to that
+  rule in the bench must be made in ``scripts/dnl_record.py`` as well.
+- **Two folder layouts.** ``signoff sim --out F`` writes ``F/spec/BENCH``, and a whole
+  run writes ``build/signoff/ronsel/spec/BENCH``. The record reads both, takes each
+  sample from exactly one of the folders it is given, and fails on a missing seed, a
+  header with another seed, a figure that is not a number or a sample given twice.
+- **Run cost.** With one core each on a machine shared with other jobs, the 6 dnl
+  samples took 17.4, 17.0 and 16.5 CPU minutes at tt, ss_cold and ff_hot, and the model
+  bench 2.0, 2.7 and 2.7. The tt dnl figure is its wall time, the others are user and
+  system time from ``/usr/bin/time``.
