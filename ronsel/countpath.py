@@ -2,12 +2,12 @@
 
 import dataclasses
 import math
+import numbers
 
 import numpy as np
 
 from ronsel.sorting import SATURATED
 
-CLOCK_PERIOD = 10e-9
 GATE_OFFSET = 6  # gate of 2^(6 + gate_log2) clock cycles
 
 
@@ -38,29 +38,38 @@ class Oscillator:
             raise PathError(f"current {current:.4g} A lies outside the oscillator table ({self.currents[0]:.4g} to {self.currents[-1]:.4g} A)")
         return float(np.interp(current, self.currents, self.frequencies))
 
+    def segment_gains(self):
+        """(df/f)/(dI/I) between each pair of neighbouring table points, taken at their midpoint."""
+        currents, frequencies = self.currents, self.frequencies
+        return ((np.diff(frequencies) / ((frequencies[1:] + frequencies[:-1]) / 2))
+                / (np.diff(currents) / ((currents[1:] + currents[:-1]) / 2))).tolist()
+
     def gain(self, current, step=0.01):
         """(df/f)/(dI/I) around one current, from the table."""
         low, high = self.frequency(current * (1 - step)), self.frequency(current * (1 + step))
         return (high - low) / self.frequency(current) / (2 * step)
 
 
-def gate_time(gate_log2):
+def gate_time(gate_log2, clock):
+    """Length of a gate of 2^(6 + gate_log2) cycles of the count clock (Hz)."""
     if not 0 <= gate_log2 <= 15:
         raise PathError(f"gate_log2 {gate_log2} is outside 0 to 15")
-    return (1 << (GATE_OFFSET + gate_log2)) * CLOCK_PERIOD
+    if isinstance(clock, bool) or not isinstance(clock, numbers.Real) or not (math.isfinite(clock) and clock > 0):
+        raise PathError(f"count clock {clock!r} is not a positive frequency")
+    return (1 << (GATE_OFFSET + gate_log2)) / clock
 
 
-def count(frequency, gate_log2, phase):
+def count(frequency, gate_log2, phase, clock):
     """Rising oscillator edges in a gate that opens at the given phase (0 to 1) of the oscillator cycle."""
     if not 0 <= phase < 1:
         raise PathError(f"phase {phase} is outside [0, 1)")
-    return min(math.floor(frequency * gate_time(gate_log2) + phase), SATURATED)
+    return min(math.floor(frequency * gate_time(gate_log2, clock) + phase), SATURATED)
 
 
-def counts(currents, oscillator, gate_log2, seed):
-    """Counts of every half-unit, each with a phase drawn from a fixed seed."""
+def counts(currents, oscillator, gate_log2, seed, clock):
+    """Counts of every half-unit at the given count clock, each with a phase drawn from a fixed seed."""
     phases = np.random.default_rng(seed).uniform(0, 1, len(currents))
-    return [count(oscillator.frequency(current), gate_log2, float(phase)) for current, phase in zip(currents, phases)]
+    return [count(oscillator.frequency(current), gate_log2, float(phase), clock) for current, phase in zip(currents, phases)]
 
 
 def phase_at(gate_open, edges, frequency):

@@ -2,7 +2,7 @@
 
 
 from ronsel.benches.common import ROOT, core_deck, half_unit_currents, oscillator_table, outside_run
-from ronsel.countpath import counts
+from ronsel.countclock import production_counts
 from ronsel.measure import settled_levels
 from ronsel.sorting import map_hex, sort_half_units
 from ronsel.spectrum import SINE_CYCLES, analyse, find_record, plot, sine_codes
@@ -20,7 +20,8 @@ def main():
     print("measuring the 30 half-units at the operating point")
     currents = half_unit_currents(run)
     oscillator = oscillator_table(run)
-    measured = counts(currents, oscillator, GATE_LOG2, SEED)
+    choice, measured = production_counts(currents, oscillator, GATE_LOG2, SEED)
+    print(f"count clock {choice.clock / 1e6:g} MHz, coarse ring {choice.ring / 1e6:.2f} MHz, {choice.clearance:.1%} from {choice.ratio} of the clock")
     position = sort_half_units(measured)
     print(f"{'half-unit':>9} {'current/uA':>10} {'count':>6} {'position':>8}")
     for half in range(30):

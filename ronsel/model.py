@@ -10,7 +10,7 @@ import dataclasses
 
 import numpy as np
 
-from ronsel.countpath import counts
+from ronsel.countclock import production_counts
 from ronsel.sorting import HALF_UNITS, POSITIONS, identity_map, sort_half_units
 
 CELLS = HALF_UNITS + 4  # 30 half-units, then binary cells of 1, 2, 4 and 8 LSB
@@ -130,8 +130,9 @@ def linearity(levels):
 # COUNT PATH AND MAP
 
 def production_map(half_currents, oscillator, seed, gate_log2=PRODUCTION_GATE_LOG2):
-    """The map that production writes: counts at tt through the oscillator and counter, then sorting."""
-    return sort_half_units(counts(list(half_currents), oscillator, gate_log2, seed))
+    """The map that production writes: a coarse count picks the count clock, then counts at tt through the oscillator and counter, then sorting."""
+    _, measured = production_counts(list(half_currents), oscillator, gate_log2, seed)
+    return sort_half_units(measured)
 
 
 # DYNAMIC ERROR AND SPECTRUM

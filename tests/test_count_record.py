@@ -7,6 +7,7 @@ import pytest
 from ronsel.countpath import Oscillator, count
 
 RECORD = json.load(open("tests/cases/count_record.json"))
+CLOCK = 100e6  # the harness's clk, at which the record was taken
 SAMPLES = range(len(RECORD["samples"]))
 
 
@@ -17,7 +18,7 @@ def predicted(sample, gain_scale=1.0):
     for run in sample["runs"]:
         frequency = centre + (oscillator.frequency(run["current"]) - centre) * gain_scale
         phase = ((run["gate_open"] - run["edge_before"]) * frequency) % 1.0
-        counts.append(count(frequency, sample["gate_log2"], phase))
+        counts.append(count(frequency, sample["gate_log2"], phase, CLOCK))
     return counts
 
 

@@ -9,7 +9,7 @@ from ronsel import model
 from ronsel.benches.common import Run, core_deck, half_unit_currents, oscillator_table
 from ronsel.benches.dnl import GATE_LOG2, cell_probes
 from ronsel.benches.model import array_ports, nominal_cells
-from ronsel.countpath import counts
+from ronsel.countclock import production_counts
 from ronsel.measure import level_by_code, settled_levels
 from ronsel.sorting import identity_map, map_hex, sort_half_units
 from ronsel.waves import BenchDataError, read_events, read_wave
@@ -49,7 +49,8 @@ def compare(run, bench, codes, transitions):
     """Sort on this seed's counts, run the whole circuit on the codes with the map, and hold the model against it."""
     currents = half_unit_currents(run)
     oscillator = oscillator_table(run)
-    positions = sort_half_units(counts(currents, oscillator, GATE_LOG2, run.seed))
+    _, measured = production_counts(currents, oscillator, GATE_LOG2, run.seed)
+    positions = sort_half_units(measured)
     word = map_hex(positions)
 
     # The transient's operating point gives this deck's own cell currents, because a deck of

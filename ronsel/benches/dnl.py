@@ -1,7 +1,7 @@
 """Command bench dnl: sort on the tt counts of this sample, then DNL at the unit transitions at this corner."""
 
 from ronsel.benches.common import Run, core_deck, half_unit_currents, oscillator_table
-from ronsel.countpath import counts
+from ronsel.countclock import production_counts
 from ronsel.measure import settled_levels, unit_dnl, unit_dnl_from_currents
 from ronsel.sorting import identity_map, map_hex, sort_half_units
 from ronsel.waves import BenchDataError, read_events, read_wave
@@ -23,7 +23,8 @@ def main():
     typical = run.typical_header()
     currents = half_unit_currents(run, typical)
     oscillator = oscillator_table(run, typical)
-    word = map_hex(sort_half_units(counts(currents, oscillator, GATE_LOG2, run.seed)))
+    _, measured = production_counts(currents, oscillator, GATE_LOG2, run.seed)
+    word = map_hex(sort_half_units(measured))
 
     # The operating point of the transient gives this corner's cell currents, from which
     # the figure before sorting is taken without a second run of the codes.
