@@ -122,3 +122,10 @@ datasheet:
 flow:
 	rm -rf build/flow
 	$(PYTHON) -m ronsel.benches.flow --folder build/flow --record doc/records/front_end_power.txt
+
+# COUNT CLOCK
+# The oscillator's block deck at the count condition, with the count clock that each crossing's ring gets
+COUNT_CONDITION := tt ss_count_rc_low ss_count_rc_high ff_count_rc_low ff_count_rc_high
+.PHONY: count-clock-record
+count-clock-record: netlists $(COUNT_CONDITION:%=build/models/%.spice)
+	$(PYTHON) scripts/count_clock_record.py

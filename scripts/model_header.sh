@@ -1,7 +1,8 @@
 #!/bin/sh
 # Writes the kit's model cards for one corner, for block decks run outside signoff.
 # usage: model_header.sh CORNER [mm]
-# The last three corners are the crossings of the specification's ranges, for the crossed-corner runs.
+# ff_hot_low, ss_cold_rc_low and ff_hot_rc_high are the crossings of the specification's ranges, for the crossed-corner runs.
+# The four *_count_* corners are the count condition (27 C, 1.8 V) on the other processes and passives.
 set -eu
 corner=$1
 mismatch=0
@@ -14,7 +15,11 @@ case $corner in
   ff_hot_low) process=ff rescap=low vdd=1.62 temp=125 parfile=low ;;
   ss_cold_rc_low) process=ss rescap=low vdd=1.62 temp=-40 parfile=low ;;
   ff_hot_rc_high) process=ff rescap=high vdd=1.98 temp=125 parfile=high ;;
-  *) echo "model_header.sh: unknown corner '$corner' (tt, ss_cold, ff_hot, ff_hot_low, ss_cold_rc_low or ff_hot_rc_high)" >&2; exit 2 ;;
+  ss_count_rc_low) process=ss rescap=low vdd=1.8 temp=27 parfile=low ;;
+  ss_count_rc_high) process=ss rescap=high vdd=1.8 temp=27 parfile=high ;;
+  ff_count_rc_low) process=ff rescap=low vdd=1.8 temp=27 parfile=low ;;
+  ff_count_rc_high) process=ff rescap=high vdd=1.8 temp=27 parfile=high ;;
+  *) echo "model_header.sh: unknown corner '$corner' (tt, ss_cold, ff_hot, ff_hot_low, ss_cold_rc_low, ff_hot_rc_high, ss_count_rc_low, ss_count_rc_high, ff_count_rc_low or ff_count_rc_high)" >&2; exit 2 ;;
 esac
 echo "* kit models at $corner, mismatch $mismatch"
 echo ".param MC_MM_SWITCH=$mismatch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
