@@ -579,20 +579,29 @@ def document(run, commit, date, output, leave_out):
         "",
         "## Production test",
         "",
-        "Each half-unit is counted once at 27 C on the typical corner:",
+        "Each half-unit is counted once at 27 C and 1.8 V, on a die of any process. The ring's frequency follows "
+        "the die's process and MIM capacitors, so the tester first picks a count clock from 100, 90 and 80 MHz that "
+        "leaves the ring at least 4% from every ratio p/q of it with q up to 4:",
         "",
-        "1. Release rst_n with clk running, and assert test_en. osc_en follows one cycle later, starting the "
+        "1. Release rst_n with clk at 100 MHz, and assert test_en. osc_en follows one cycle later, starting the "
         "oscillator and stopping the latch clock.",
-        "2. For each half-unit from 0 to 29, set test_sel to it and gate_log2 to 8 (a gate of 2^14 cycles), "
-        "and raise test_start for one cycle. count_valid falls, the gate opens 16 cycles later, and count_valid "
-        "rises with count a few cycles after the gate closes. A count of zero means that the watchdog ended it.",
-        "3. Write the 30 counts to a file, half-unit 0 first, one a line, and run "
+        "2. Set test_sel to 0 and gate_log2 to 0 (a gate of 2^6 cycles), and raise test_start for one cycle. "
+        "count_valid falls, the gate opens 16 cycles later, and count_valid rises with count a few cycles after "
+        "the gate closes.",
+        "3. Run `python3 -m ronsel.countclock COUNT` on that coarse count. It prints the count clock in MHz. A count "
+        "under 9 or over 62 (a ring outside 15 to 96 MHz) is refused with exit status 2, and the die fails.",
+        "4. Between counts (count_valid high), change clk to the count clock.",
+        "5. For each half-unit from 0 to 29, set test_sel to it and gate_log2 to 8 (a gate of 2^14 cycles of the "
+        "count clock), and raise test_start for one cycle. count_valid rises with count as in step 2. A count of "
+        "zero means that the watchdog ended it.",
+        "6. Write the 30 counts to a file, half-unit 0 first, one a line, and run "
         "`python3 -m ronsel.sorting COUNTS`, which prints the 120-bit map word in hex.",
-        "4. Drive the map pins with that word (half-unit h in bits 4h+3 to 4h) and check that map_error is low.",
-        "5. Release test_en. The first sample after that is not valid.",
+        "7. Return clk to 100 MHz, drive the map pins with that word (half-unit h in bits 4h+3 to 4h) and check "
+        "that map_error is low.",
+        "8. Release test_en. The first sample after that is not valid.",
         "",
-        "A count at a gate of 2^14 takes 2^14 + 16 cycles and a few more for the synchronisers, about 164 us, "
-        "so the 30 counts take about 5 ms.",
+        "A count at a gate of 2^14 takes 2^14 + 16 cycles and a few more for the synchronisers, 164 us at 100 MHz "
+        "and 205 us at 80 MHz, so the 30 counts take 5 to 6 ms.",
         "",
         "## Plots",
         "",
