@@ -12,6 +12,7 @@ from ronsel.countclock import (CLEARANCE, COARSE_CLOCK, COARSE_GATE_LOG2, COUNT_
 from ronsel.countpath import Oscillator, PathError, count, counts, gate_time, phase_at
 from ronsel.sorting import SATURATED
 from ronsel.waves import BenchDataError
+from scripts import count_clock_record
 
 OSCILLATOR = Oscillator([28e-6, 31.37e-6, 35e-6], [36.0e6, 40.3e6, 44.9e6])
 
@@ -233,3 +234,38 @@ def test_the_count_bench_refuses_a_table_under_half_gain():
 def spice_number(text):
     scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+# COUNT CLOCK RECORD
+
+def sweep(nominal_ring, gain=1.0):
+    currents = [31.37 * float(scale) for scale in count_clock_record.SCALES]
+    rings = [nominal_ring / 1e6 * (float(scale) ** gain) for scale in count_clock_record.SCALES]
+    figures = [(f"current_ua_scale_{scale}", f"{current}") for scale, current in zip(count_clock_record.SCALES, currents)]
+    figures += [(f"frequency_mhz_scale_{scale}", f"{ring}") for scale, ring in zip(count_clock_record.SCALES, rings)]
+    return figures + [("frequency_nominal_mhz", f"{nominal_ring / 1e6}")]
+
+
+def test_record_reads_the_deck_sweep():
+    currents, frequencies, ring = count_clock_record.ring_table(sweep(75e6))
+    assert ring == pytest.approx(75e6)
+    assert frequencies[3] == pytest.approx(75.0)
+
+
+def test_record_refuses_a_missing_or_falling_sweep():
+    with pytest.raises(ValueError, match="frequency_mhz_scale_1.1"):
+        count_clock_record.ring_table([pair for pair in sweep(75e6) if pair[0] != "frequency_mhz_scale_1.1"])
+    with pytest.raises(ValueError, match="does not rise"):
+        count_clock_record.ring_table(sweep(75e6, gain=-1.0))
+
+
+def test_record_spread_clearance_of_a_known_ring():
+    # a ring 3 x 1.4% below 75 MHz sits 6.44% above 3/4 of 90 MHz, the nearest of the band
+    currents, frequencies, _ = count_clock_record.ring_table(sweep(75e6))
+    assert count_clock_record.spread_clearance(currents, frequencies, 90e6) == pytest.approx(75 * 0.958 / 67.5 - 1)
+
+
+def test_record_lists_both_coarse_counts_and_their_clocks():
+    currents, frequencies, ring = count_clock_record.ring_table(sweep(63.68e6))
+    lines = count_clock_record.crossing_lines("ss_count_rc_high", ring, currents, frequencies)
+    assert [line.split()[4:6] for line in lines] == [["40", "100"], ["41", "80"]]
