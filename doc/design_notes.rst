@@ -448,3 +448,87 @@ Datasheet and spectrum
   is not coherent summed each spur over its main lobe and started two bins from DC, so
   a tone with a harmonic at -60 dBc read 51.3 dB. Spur centres now keep two lobes
   clear of DC as well as of the tone.
+
+Count clock
+-----------
+
+Counts are taken only at 27 C and 1.8 V, on a die of any process and passives. The
+ring's MIM timing capacitors move it by about 1.46 times across those dies, so no
+nominal stays clear of every simple ratio of a fixed clock. The tester takes a coarse
+count of half-unit 0 at gate_log2 = 0 with clk at 100 MHz, and ``ronsel.countclock``
+picks the count clock from 100, 90 and 80 MHz that leaves the coarse ring furthest from
+every ratio p/q of it with q up to 4, and at least 4% from it. The gate stays 2^G cycles
+of the chosen clock, and the count path takes the clock as a parameter. Over 15 to
+96 MHz the best of the three clocks leaves every ring at least 1/19 (5.26%) clear. The
+least clearance falls near 63.2 MHz, between 2/3 of 100 and of 90 MHz, and near
+94.7 MHz, between 100 and 90 MHz (unit test on a 5 kHz grid and at every window edge).
+
+The ring at the count condition, from the oscillator's block deck with no mismatch
+(``make count-clock-record`` at commit 382e9a9, 2026-12-21, recorded in
+``doc/records/count_clock.txt``, 3.5 CPU minutes):
+
+================  =========  ========  ==============  ============  =========  ===========
+Process           Passives   Ring MHz  Coarse counts   Clock MHz     Clearance  3 sigma
+================  =========  ========  ==============  ============  =========  ===========
+tt                typical    75.36     48, 49          90, 90        11.65%     6.71%
+ss                low        92.92     59, 60          100, 100      7.08%      3.22%
+ss                high       63.68     40, 41          100, 80       4.48%,     0.58%,
+                                                                     6.13%      1.75%
+ff                low        85.69     54, 55          100, 100      14.25%     8.96%
+ff                high       60.53     38, 39          100, 100      9.20%      5.11%
+================  =========  ========  ==============  ============  =========  ===========
+
+The clearance is that of the nominal half-unit's ring at the clock chosen from each
+coarse count. The last column is the least clearance of the rings of half-units within
+three sigma (4.2% of current) at that clock.
+
+- **Half-units at ss with passives high.** At 63.7 MHz the ring sits near the one place
+  where the three clocks leave little room. The nominal ring is 4.48% from 2/3 of
+  100 MHz, but a half-unit three sigma high comes within 0.58% of it, and no clock of
+  the set clears that whole band by more than 1.8%. The 4% margin holds for the
+  counted ring only, and the half-units' own spread and the coarse count's step of
+  1.56 MHz (2.5% there) are not covered by it. Whether the coupling in silicon is strong
+  enough to pull a ring 0.6% away is not known here. At ss with passives low a half-unit
+  three sigma high sits 3.22% from the 100 MHz clock itself.
+- **The coarse count's step.** A count n over the 640 ns gate means a ring between
+  (n - 1) / T and (n + 1) / T, and n / T is its unbiased estimate. A check of n / T
+  against 15 to 96 MHz would refuse some rings just inside the range, so the procedure
+  refuses a count only when its whole span lies outside (counts under 9 or over 62).
+  Every ring from 15 to 96 MHz then passes, and the set clears every estimate that such
+  counts give (14.06 to 96.88 MHz). Rings under 12.5 MHz or over 98.4 MHz are always
+  refused.
+- **osc_band_crossed.** The crossed-corner note above named the ring at ff, 1.98 V and
+  125 C with passives high, 9.5% from clk/2. No count is taken there, so the row has
+  left ``signoff/pending`` and the record above stands in its place.
+- **The count bench's own clock.** The deck's table comes too late to set the deck's
+  clock, and a coarse count of the whole core would add about 1 us of the whole core
+  to the bench. The bench takes its coarse count through the count path from the
+  oscillator's block deck with the sample's mismatch (10 s of CPU a run), sets the
+  harness's clock source to the chosen clock with ``alter`` in its own control section,
+  and then prints the deck's own ring and its clearance. Every other deck keeps the
+  harness's 100 MHz. At 100 MHz the altered pulse equals the harness's (unit test).
+- **A longer gate at a slower clock.** With the old allowance of 35 cycles beyond each
+  gate, enough for a 20 MHz ring, the deck would run 2.87 us at 90 MHz against 2.64 us at
+  100 MHz. The stop now allows 22 cycles and three periods of 0.8 times the coarse
+  ring, so the deck runs 2.69 us at 90 MHz and 2.96 us at 80 MHz. The driver's log ended
+  115 ns and 135 ns before the stop in the run below.
+- **The bench checks its table's gain.** A ring locked to the clock would count alike
+  over the table and still read no count error. The bench now fails when any segment of
+  its own table gives a gain under 0.5.
+
+The count bench at the chosen clock (``signoff sim signoff/ronsel.toml count --corner tt
+--samples 2`` at commit c0a7cf7, 2026-12-21, while other work kept about six more ngspice
+runs on the 8 cores):
+
+=======  ============  =========  ========  =========  =====  =================  ============
+Seed     Coarse count  Clock MHz  Ring MHz  Clearance  Gain   Counts (measured,  Run minutes
+                                                              predicted)
+=======  ============  =========  ========  =========  =====  =================  ============
+1        47            90         74.39     10.20%     1.035  54, 54 and 52, 52  21.8
+2        46            80         71.83     10.21%     1.061  59, 59 and 56, 56  22.6
+=======  ============  =========  ========  =========  =====  =================  ============
+
+count_check reads 0 counts on both seeds. The run took 44.4 CPU minutes in all
+(``/usr/bin/time``, user and system), and the run minutes come from its run folders
+(``scripts/bench_minutes.py``). The README's 46.1 minutes a run were taken in a whole
+sign-off run, where the runs slow each other down, so the two are not compared here.

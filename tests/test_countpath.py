@@ -133,6 +133,8 @@ def test_the_clocks_clear_every_ring_from_15_to_96_mhz():
     rings = np.concatenate([rings, [edge for edge in edges if 15e6 <= edge <= 96e6]])
     worst = min(max(clearance(float(ring), clock) for clock in COUNT_CLOCKS) for ring in rings)
     assert worst >= CLEARANCE
+    # least where 2/3 of 100 and 90 MHz, or 100 and 90 MHz themselves, close in from both sides
+    assert worst == pytest.approx(1 / 19, abs=1e-4)
 
 
 def test_one_clock_alone_does_not_clear_the_range():
