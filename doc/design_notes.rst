@@ -532,3 +532,9 @@ count_check reads 0 counts on both seeds. The run took 44.4 CPU minutes in all
 (``/usr/bin/time``, user and system), and the run minutes come from its run folders
 (``scripts/bench_minutes.py``). The README's 46.1 minutes a run were taken in a whole
 sign-off run, where the runs slow each other down, so the two are not compared here.
+
+The dnl bench now sorts on counts at the procedure's clock. At tt on seeds 1 and 2 it
+read 0.232 to 0.325 LSB sorted and 0.495 to 0.503 LSB unsorted (``signoff sim
+signoff/ronsel.toml dnl --corner tt --samples 2`` at commit a545dbf, 5.3 CPU minutes for
+both runs). The agree and model benches and ``make demo`` call the same procedure and
+were not run.

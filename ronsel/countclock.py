@@ -39,7 +39,7 @@ def nearest_ratio(ring, clock):
     best = None
     for denominator in range(1, LARGEST_DENOMINATOR + 1):
         below = math.floor(ring / clock * denominator)
-        for numerator in {max(below, 1), below + 1}:
+        for numerator in sorted({max(below, 1), below + 1}):
             ratio = Fraction(numerator, denominator)
             distance = abs(ring / (clock * float(ratio)) - 1)
             if best is None or distance < best[1]:
