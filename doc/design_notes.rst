@@ -536,5 +536,7 @@ sign-off run, where the runs slow each other down, so the two are not compared h
 The dnl bench now sorts on counts at the procedure's clock. At tt on seeds 1 and 2 it
 read 0.232 to 0.325 LSB sorted and 0.495 to 0.503 LSB unsorted (``signoff sim
 signoff/ronsel.toml dnl --corner tt --samples 2`` at commit a545dbf, 5.3 CPU minutes for
-both runs). The agree and model benches and ``make demo`` call the same procedure and
-were not run.
+both runs). The model bench, whose 2,000 draws now each pick their clock, read 0.3024 LSB
+for inl_p90_sorted and 0.7617 LSB unsorted at tt (``signoff sim signoff/ronsel.toml model
+--corner tt`` at commit e730efb, 2.0 CPU minutes), as in the clean-clone run of ff1a295.
+The agree bench and ``make demo`` call the same procedure and were not run.
