@@ -139,3 +139,10 @@ flow:
 dnl-record:
 	@test -n "$(RUN)" && test -n "$(COMMIT)" || { echo "make dnl-record needs RUN and COMMIT" >&2; exit 1; }
 	$(PYTHON) scripts/dnl_record.py $(RUN) --commit $(COMMIT)
+
+# COUNT CLOCK
+# The oscillator's block deck at the count condition, with the count clock that each crossing's ring gets
+COUNT_CONDITION := tt ss_count_rc_low ss_count_rc_high ff_count_rc_low ff_count_rc_high
+.PHONY: count-clock-record
+count-clock-record: netlists $(COUNT_CONDITION:%=build/models/%.spice)
+	$(PYTHON) scripts/count_clock_record.py
