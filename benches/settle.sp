@@ -3,9 +3,7 @@
 .include ../spice/ronsel_core.spice
 .include include/harness.spice
 .options klu
-* XSPICE devices would cut trtol to 1 and triple the time points, for the same settled levels.
-* Decks with the oscillator running keep trtol at 1, because a looser step locks the ring to clk.
-.options xtrtol=7
+* trtol stays at 1 in spite of the XSPICE devices, because xtrtol=7 moves the step areas by 10 to 100 ps.
 .control
 set num_threads=1
 set wr_singlescale

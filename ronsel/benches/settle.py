@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ronsel.measure import largest_excursion, level_by_code, settled_levels, settling_time
+from ronsel.measure import largest_excursion, level_by_code, settled_levels, settling_time, step_areas
 from ronsel.waves import BenchDataError, read_events, read_wave
+
+PERIOD = 10e-9
 
 
 def crossing(time, values, level, after, rising):
@@ -44,6 +46,14 @@ def main():
     if len({direction for *_, direction in steps}) != 2:
         raise BenchDataError("the run did not hold a full-scale step in each direction")
 
+    # STEP AREAS
+    # two steps each way, so the difference is taken between every rise and every fall
+    pattern = [(previous_code, code) for (_, previous_code, _), (_, code, _) in zip(events.edges, events.edges[1:-1])
+               if {previous_code, code} == {0, 255}]
+    areas = step_areas(wave.time, differential, wave["v(clk)"], supply / 2, events.edges, pattern, PERIOD)
+    rises = [area for area, step in zip(areas, pattern) if step == (0, 255)]
+    falls = [area for area, step in zip(areas, pattern) if step == (255, 0)]
+
     worst = max(steps)
     for settle, *_, direction in steps:
         print(f"settle_{direction}_ns = {settle * 1e9:.4f}")
@@ -55,6 +65,9 @@ def main():
     print(f"latch_ns = {worst[2] * 1e9:.4f}")
     print(f"output_ns = {(worst[0] - worst[1] - worst[2]) * 1e9:.4f}")
     print(f"settle_ns = {worst[0] * 1e9:.4f}")
+    print(f"step_area_rise_ps = {np.mean(rises) * 1e12:.2f}")
+    print(f"step_area_fall_ps = {np.mean(falls) * 1e12:.2f}")
+    print(f"step_area_difference_ps = {max(abs(rise - fall) for rise in rises for fall in falls) * 1e12:.2f}")
 
 
 if __name__ == "__main__":
