@@ -2,8 +2,9 @@
 .model frontend d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ronsel_drive.vvp" "+bench:settle"] delay=300p
 .include ../spice/ronsel_core.spice
 .include include/harness.spice
-.options klu
-* trtol stays at 1 in spite of the XSPICE devices, because xtrtol=7 moves the step areas by 10 to 100 ps.
+* trtol stays at 1 in spite of the XSPICE devices, and reltol is 1e-4, because xtrtol=7 moves the step areas
+* by 10 to 100 ps and the default reltol by up to 20 ps at ss_cold.
+.options klu reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -142,10 +142,12 @@ def test_missing_values_fail(run, tmp_path, capsys):
 
 
 def test_garbled_line_fails(run, tmp_path, capsys):
-    with open(run / "ronsel/spec/values.csv", "a") as stream:
+    values = run / "ronsel/spec/values.csv"
+    line = len(values.read_text().splitlines()) + 1
+    with open(values, "a") as stream:
         stream.write("settle,tt,fast,ns,schematic\n")
     assert generate(run, tmp_path) == 1
-    assert "values.csv:34: cannot read" in capsys.readouterr().err
+    assert f"values.csv:{line}: cannot read" in capsys.readouterr().err
 
 
 def test_row_that_no_limit_names_fails(run, tmp_path, capsys):

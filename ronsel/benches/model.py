@@ -174,8 +174,7 @@ def step_shape(run):
     """The step pattern of the whole core at this corner."""
     control = "\n".join(["set wr_singlescale", "set wr_vecnames", "save outp outn clk", f"tran 1n {STEP_STOP * 1e9:.0f}n",
                          "wrdata step.txt v(outp) v(outn) v(clk)"])
-    # Keep trtol at 1, as for a running ring: xtrtol=7 leaves the settled levels alone but moves step areas by up to 100 ps.
-    run.simulate("step", core_deck({"bench": "step"}, control, oscillator=True))
+    run.simulate("step", core_deck({"bench": "step"}, control, dynamics=True))
     events = read_events(run.folder / "events.txt")
     wave = read_wave(run.folder / "step.txt")
     return read_steps(wave.time, wave["v(outp)"] - wave["v(outn)"], wave["v(clk)"], supply(run.header) / 2, events.edges)

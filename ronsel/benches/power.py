@@ -63,8 +63,7 @@ def sine_edges(edges):
 
 def main():
     run = Run()
-    # Keep trtol at 1, as for a running ring: xtrtol=7 leaves the settled levels alone but moves step areas by up to 100 ps.
-    log = run.simulate("core", core_deck({"bench": "power"}, deck(), oscillator=True))
+    log = run.simulate("core", core_deck({"bench": "power"}, deck(), dynamics=True))
     events = read_events(run.folder / "events.txt")
     wave = read_wave(run.folder / "wave.txt")
     half = supply(run.header) / 2
