@@ -117,6 +117,52 @@ Latch and switch cell
   rail is copied to a plain vector first. Bracketed core nets such as ``t[29]``
   cannot be saved, so switch currents are probed with ``@m...[id]``.
 
+- **One direction crossed later (L15).** The slave made q from sb and qb from q through
+  one more inverter, and sb rose only through the pMOS stack clocked by ckb, so a cell
+  switching towards outp crossed 101 ps (tt) to 157 ps (ss_cold) later than one switching
+  towards outn. The slave is now two equal slaves, one fed from m and one from mb. At every
+  rising edge of ck the gate that falls is pulled down through the same clocked nMOS stack,
+  inverter and driver, whichever way the cell switches, and the gate that rises still
+  follows it through the cross pMOS. ``make latch-record`` at commit 127012a
+  (``doc/records/latch_crossing.txt``) gives crossings 256 and 254 ps after ck at tt, 444
+  and 441 ps at ss_cold and 196 and 193 ps at ff_hot, with a worst difference over every
+  pair of edges of 2.6, 2.8 and 5.8 ps. The off level stays 0.54 V above the tail at
+  ff_hot, the cross-point is 0.05 to 0.14 V, and the rails sit within 5 mV of static at
+  every edge in all four cell sizes.
+- **The block deck counted a crossing at time zero.** The two slaves are separate latches,
+  and at ss_cold the deck's operating point left both gates at 0.03 V, so the first
+  "crossing" was read before any edge. The deck now sets the state that d = 0 leaves with
+  a nodeset (Newton converges on this small deck, so the nodeset holds), and counts every
+  sign change of gp - gn to catch one that no edge made.
+- **Both slaves settle alike under gmin stepping.** The testmode deck's operating points go
+  straight to gmin stepping, which drops nodesets. Each slave then settles with its stored
+  node low (sb and s), so q and qb were both high and both gates of every cell were pulled
+  down ("xcell0 does not steer into outp"). The old cell only had one slave, whose natural
+  state happened to match code 255. A cross-coupled pair of clocked inverters between sb
+  and s, tried in place of the two keepers, settled at its metastable point (both at
+  0.83 V) on a one-cell deck, so it was dropped. An ``.ic`` holds its node through every
+  step of a transient's operating point, so testmode now holds s high and takes each point
+  as the first row of a 1 ps transient. A one-cell check with every latch node held cost
+  46 s a point against 12 s for an op, and with s alone 29 s. testmode took 7.2 minutes a
+  run through ``signoff sim`` at tt (5.3 in the clean-clone run of ff1a295), and
+  test_saturation read 0.0116 to 0.0119%.
+- **A one-femtosecond transient aborts.** ``tran 1f 1f`` wrote the operating point and
+  then stopped with "Timestep too small", which voids a sign-off run. The transient is 1 ps.
+- **Binary cells as copies (L16).** The 2 and 4 LSB cells were two and four whole 1 LSB
+  cells, so ck_b carried 21 flip-flops against 17 on ck_a. ronsel_latch_lsb1, lsb2 and lsb4
+  are now one flip-flop and one driver each, with switch, driver and cross pair scaled to
+  the current (the 8 LSB cell is the half-unit's), so each tree carries 17 flip-flops.
+  The binary tails' route estimates are scaled with their current (1/8, 1/4 and 1/2 of a
+  half-unit's 22 fF). settle reads a skew of 0 ps between the trees, because each tree is
+  one net with its wire load lumped in the schematic.
+- **The default reltol scatters step areas.** With trtol at 1 and the default reltol, the
+  settle deck at ss_cold read its two full-scale rises as -1367.4 and -1390.2 ps, so the
+  worst rise-to-fall difference was 23.3 ps. The gate of cell 29 fell about 20 ps earlier
+  in the first. The same deck at reltol 1e-4 read -1367.0 and -1367.2 ps and a fall of
+  -1378.5 ps, a difference of 11.4 ps (run by hand on 2026-12-21 from the ``signoff sim``
+  folder of commit 83b469a). The settle deck and the step decks of the model and power
+  benches now run at reltol 1e-4.
+
 Oscillator and load
 -------------------
 

@@ -29,7 +29,7 @@ xcloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 xcloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 
 * INPUTS
-* The op analysis takes the dc values: half-unit 0 parked. The transient starts in normal mode,
+* The operating point takes the dc values: half-unit 0 parked. The transient starts in normal mode,
 * parks half-unit 29 from 20 ns as a dummy, then half-unit 0 from 220 ns. clk stays low.
 vclock clock_source 0 0
 vcode code 0 {dvdd}
@@ -217,9 +217,16 @@ save osc_clk xcore.osc xcore.t[0] xcore.vbp xcore.vbc xcore.xcell0.gp xcore.xcel
 save @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell0.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * OPERATING POINT OF THE PARK
-op
-echo "plot $curplot" > build/records/park_op.txt
-print all >> build/records/park_op.txt
+* The first row of a 1 ps transient with the park's sources held at their dc values, because
+* only an .ic holds the cells' second slaves through gmin stepping.
+let supply = @vdvdd[dc]
+alter @vtest[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vtsel0[pwl] = [ 0 $&supply 1 $&supply ]
+tran 1p 1p
+echo "plot $curplot" > build/records/park_op.plot
+wrdata build/records/park_op.txt all
+alter @vtest[pwl] = [ 0 0 20n 0 20.1n $&supply ]
+alter @vtsel0[pwl] = [ 0 0 220n 0 220.1n $&supply ]
 
 * TRANSIENT
 tran 0.1n 520n 0 0.1n

@@ -25,17 +25,17 @@ OUTP = "@m.xcore.xcell0.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]"
 OUTN = "@m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
-def read_op(path):
-    """Values printed after the op analysis; the plot must be an op plot."""
-    plot, values = read_point(path)
-    if not plot.startswith("op"):
-        raise BenchDataError(f"{path}: the operating point did not converge")
+def read_op(stem):
+    """The park's operating point, the first row of its own short transient, which must be the first plot."""
+    plot, values = read_point(stem)
+    if plot != "tran1":
+        raise BenchDataError(f"{stem}: the operating point did not converge (plot {plot})")
     return values
 
 
 def simulate():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    for name in ("park_op.txt", "park_wave.txt"):
+    for name in ("park_op.plot", "park_op.txt", "park_wave.txt"):
         (FOLDER / name).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", DECK], cwd=ROOT, capture_output=True, text=True)
@@ -49,7 +49,7 @@ def simulate():
 
 def main():
     seconds = simulate()
-    op = read_op(FOLDER / "park_op.txt")
+    op = read_op(FOLDER / "park_op")
     wave = read_wave(FOLDER / "park_wave.txt")
 
     normal = wave.mean(OUTP, *NORMAL) + wave.mean(OUTN, *NORMAL)
