@@ -41,18 +41,24 @@ def find_record(levels, codes):
     raise BenchDataError(f"the {len(codes)} codes of the sine are not found in order among the {len(levels)} settled samples")
 
 
+def checked_record(record):
+    """A one-dimensional record of finite samples, long enough for a spectrum."""
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or len(record) < MINIMUM_SAMPLES:
+        raise BenchDataError(f"a record of {len(record)} samples is too short for a spectrum, need {MINIMUM_SAMPLES}")
+    if not np.all(np.isfinite(record)):
+        raise BenchDataError("the record holds a value that is not a finite number")
+    return record
+
+
 def analyse(record, sample_rate, cycles):
     """Spectrum and SFDR of a record that holds the given number of tone periods.
 
     A whole number of periods is taken without a window. Otherwise the record is
     windowed, and the tone and each spur are summed over their main lobe.
     """
-    record = np.asarray(record, dtype=float)
+    record = checked_record(record)
     size = len(record)
-    if record.ndim != 1 or size < MINIMUM_SAMPLES:
-        raise BenchDataError(f"a record of {size} samples is too short for a spectrum, need {MINIMUM_SAMPLES}")
-    if not np.all(np.isfinite(record)):
-        raise BenchDataError("the record holds a value that is not a finite number")
     if not sample_rate > 0:
         raise BenchDataError(f"sample rate {sample_rate} is not positive")
     coherent = abs(cycles - round(cycles)) < 1e-6
@@ -94,12 +100,8 @@ def analyse(record, sample_rate, cycles):
 
 def harmonics(record, cycles, orders):
     """Complex amplitude of each harmonic of a coherent tone, in the record's units, each folded into the first Nyquist zone."""
-    record = np.asarray(record, dtype=float)
+    record = checked_record(record)
     size = len(record)
-    if record.ndim != 1 or size < MINIMUM_SAMPLES:
-        raise BenchDataError(f"a record of {size} samples is too short for a spectrum, need {MINIMUM_SAMPLES}")
-    if not np.all(np.isfinite(record)):
-        raise BenchDataError("the record holds a value that is not a finite number")
     if cycles != int(cycles) or not 0 < cycles < size / 2:
         raise BenchDataError(f"{cycles} periods in {size} samples is not a coherent tone below half the sample rate")
     line = np.fft.rfft(record) * 2 / size
