@@ -104,3 +104,18 @@ xbtsel29 atsel29 0 0 dvdd dvdd tsel[29] sky130_fd_sc_hd__buf_2
 xbosc_en aosc_en 0 0 dvdd dvdd osc_en sky130_fd_sc_hd__buf_2
 * the front end's input pin on the oscillator output
 xosc_load osc_clk 0 0 dvdd dvdd osc_sensed sky130_fd_sc_hd__buf_2
+
+* LATCH START
+* The two slaves of a cell are separate latches, and the operating point settles both alike (both
+* switches on at tt and ss_cold, both off at ff_hot), which leaves the bias recovering for about
+* 100 ns. Holding sb high and s low through the transient's operating point starts every cell
+* steering into outn, the state that the reset code 0 gives.
+.ic v(xcore.xcell0.sb)={vdd} v(xcore.xcell0.s)=0 v(xcore.xcell1.sb)={vdd} v(xcore.xcell1.s)=0 v(xcore.xcell2.sb)={vdd} v(xcore.xcell2.s)=0 v(xcore.xcell3.sb)={vdd} v(xcore.xcell3.s)=0
+.ic v(xcore.xcell4.sb)={vdd} v(xcore.xcell4.s)=0 v(xcore.xcell5.sb)={vdd} v(xcore.xcell5.s)=0 v(xcore.xcell6.sb)={vdd} v(xcore.xcell6.s)=0 v(xcore.xcell7.sb)={vdd} v(xcore.xcell7.s)=0
+.ic v(xcore.xcell8.sb)={vdd} v(xcore.xcell8.s)=0 v(xcore.xcell9.sb)={vdd} v(xcore.xcell9.s)=0 v(xcore.xcell10.sb)={vdd} v(xcore.xcell10.s)=0 v(xcore.xcell11.sb)={vdd} v(xcore.xcell11.s)=0
+.ic v(xcore.xcell12.sb)={vdd} v(xcore.xcell12.s)=0 v(xcore.xcell13.sb)={vdd} v(xcore.xcell13.s)=0 v(xcore.xcell14.sb)={vdd} v(xcore.xcell14.s)=0 v(xcore.xcell15.sb)={vdd} v(xcore.xcell15.s)=0
+.ic v(xcore.xcell16.sb)={vdd} v(xcore.xcell16.s)=0 v(xcore.xcell17.sb)={vdd} v(xcore.xcell17.s)=0 v(xcore.xcell18.sb)={vdd} v(xcore.xcell18.s)=0 v(xcore.xcell19.sb)={vdd} v(xcore.xcell19.s)=0
+.ic v(xcore.xcell20.sb)={vdd} v(xcore.xcell20.s)=0 v(xcore.xcell21.sb)={vdd} v(xcore.xcell21.s)=0 v(xcore.xcell22.sb)={vdd} v(xcore.xcell22.s)=0 v(xcore.xcell23.sb)={vdd} v(xcore.xcell23.s)=0
+.ic v(xcore.xcell24.sb)={vdd} v(xcore.xcell24.s)=0 v(xcore.xcell25.sb)={vdd} v(xcore.xcell25.s)=0 v(xcore.xcell26.sb)={vdd} v(xcore.xcell26.s)=0 v(xcore.xcell27.sb)={vdd} v(xcore.xcell27.s)=0
+.ic v(xcore.xcell28.sb)={vdd} v(xcore.xcell28.s)=0 v(xcore.xcell29.sb)={vdd} v(xcore.xcell29.s)=0 v(xcore.xlsb0.sb)={vdd} v(xcore.xlsb0.s)=0 v(xcore.xlsb1.sb)={vdd} v(xcore.xlsb1.s)=0
+.ic v(xcore.xlsb2.sb)={vdd} v(xcore.xlsb2.s)=0 v(xcore.xlsb3.sb)={vdd} v(xcore.xlsb3.s)=0
