@@ -146,6 +146,17 @@ Latch and switch cell
   46 s a point against 12 s for an op, and with s alone 29 s. testmode took 7.2 minutes a
   run through ``signoff sim`` at tt (5.3 in the clean-clone run of ff1a295), and
   test_saturation read 0.0116 to 0.0119%.
+- **Both slaves start alike in every whole-circuit deck.** The first clean-clone run with
+  the two-slave cell (commit 99e6ffe) read convert at ff_hot as 0.2362 LSB against
+  0.0111 before. Its operating point had sb and s both high in every cell at ff_hot (both
+  low at tt and ss_cold), so both switches of every cell were off and each tail sat
+  at 1.25 V with its cascode crushed. When the first edges resolved the cells, the bias
+  took about 100 ns to recover, and the first code-0 samples moved by 0.6 mV. An ``.ic``
+  on s alone, with s high, made it no better, because sb then settled high and both
+  gates still sat at the rail. The harness now holds sb high and s low in every cell
+  through the transient's operating point, the state that the reset code gives, and
+  convert at ff_hot reads 0.0115 LSB (``signoff sim`` at 81086ab). Holding both slaves
+  also converges faster: a testmode point took 22.6 s against 29 s with s alone.
 - **A one-femtosecond transient aborts.** ``tran 1f 1f`` wrote the operating point and
   then stopped with "Timestep too small", which voids a sign-off run. The transient is 1 ps.
 - **Binary cells as copies (L16).** The 2 and 4 LSB cells were two and four whole 1 LSB
