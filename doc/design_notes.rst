@@ -141,11 +141,12 @@ Latch and switch cell
   state happened to match code 255. A cross-coupled pair of clocked inverters between sb
   and s, tried in place of the two keepers, settled at its metastable point (both at
   0.83 V) on a one-cell deck, so it was dropped. An ``.ic`` holds its node through every
-  step of a transient's operating point, so testmode now holds s high and takes each point
-  as the first row of a 1 ps transient. A one-cell check with every latch node held cost
-  46 s a point against 12 s for an op, and with s alone 29 s. testmode took 7.2 minutes a
-  run through ``signoff sim`` at tt (5.3 in the clean-clone run of ff1a295), and
-  test_saturation read 0.0116 to 0.0119%.
+  step of a transient's operating point, so testmode now holds sb low and s high and takes
+  each point as the first row of a 1 ps transient. On the whole core at tt one point cost
+  46 s with all six latch nodes of every cell held, 29 s with s alone and 22.6 s with sb
+  and s, against 12 s for an op. With s alone testmode took 7.2 minutes a run through
+  ``signoff sim`` at tt (5.3 in the clean-clone run of ff1a295), and test_saturation read
+  0.0116 to 0.0119%.
 - **Both slaves start alike in every whole-circuit deck.** The first clean-clone run with
   the two-slave cell (commit 99e6ffe) read convert at ff_hot as 0.2362 LSB against
   0.0111 before. Its operating point had sb and s both high in every cell at ff_hot (both

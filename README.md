@@ -124,6 +124,9 @@ From the project's root:
 | `make layout` | Draws the source array in Magic (`build/layout/ronsel_array.gds`); `make layout-plot` renews `doc/ronsel_array_layout.png`. |
 | `make count-record` | Transistor counts at a gate of 2^9 on two seeds, written to `tests/cases/count_record.json` for the count path's unit test (about 75 minutes on six cores). |
 | `make park-record` | One settled transient park at ss_cold beside its operating point, written to `doc/records/testmode_park_ss_cold.txt`. |
+| `make latch-record` | The switch cell's crossing time in each direction and the driver rails of every cell size at the three corners, written to `doc/records/latch_crossing.txt`. |
+| `make count-clock-record` | The ring at the count condition (27 C, 1.8 V) on tt and on ss and ff with passives low and high, with the count clock that the procedure picks and its clearance, written to `doc/records/count_clock.txt`. |
+| `make dnl-record RUN=... COMMIT=...` | The dnl bench's unit DNL for every seed and corner and the model bench's parameters, read from a sign-off run's folder into `tests/cases/dnl_record.json` for the model's spread test. |
 | `make flow` | The front end through the kit's stock OpenROAD flow in `build/flow`, with its violations, slack and power at tt; renews `doc/records/front_end_power.txt`. |
 | `make crossed-corners` | Every block deck at the crossings of the specification's ranges, written to `doc/records/crossed_corners.txt`. |
 | `make agree-record` | Model DNL against transistor DNL at all 255 transitions of one seed, whole circuit at tt, written to `doc/records/agree_all_codes.txt` with every transition over 0.15 LSB listed (about 22 CPU minutes). CI's agree bench compares only the 15 unit transitions and the 15 binary transitions of the first segment. |
@@ -142,7 +145,7 @@ every failing item stands in `signoff/pending` with its reason.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells: ronsel_array (with ronsel_atom), ronsel_bias, ronsel_latch, ronsel_latch_lsb, ronsel_osc, ronsel_load |
+| `xschem/` | Leaf cells: ronsel_array (with ronsel_atom), ronsel_bias, ronsel_latch (the half-unit's switch cell) and its binary variants ronsel_latch_lsb1, lsb2 and lsb4, ronsel_osc, ronsel_load |
 | `layout/` | The Magic Tcl script that draws ronsel_array, and the plot script |
 | `spice/ronsel_core.spice` | The level above: the cells, the osc bus, tail wiring and the latch clock path |
 | `spice/startup/.spiceinit` | ngspice start-up for the decks that the project runs outside signoff (records), with the settings that signoff gives its own runs |
