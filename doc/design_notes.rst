@@ -158,6 +158,17 @@ Latch and switch cell
   through the transient's operating point, the state that the reset code gives, and
   convert at ff_hot reads 0.0115 LSB (``signoff sim`` at 81086ab). Holding both slaves
   also converges faster: a testmode point took 22.6 s against 29 s with s alone.
+- **The stretch SFDR still misses at ff_hot.** With equal step areas the level-dependent
+  charge sets the figure at ff_hot, where the model's step pairs fit 19.5 fF of crossing
+  tail capacitance against 7.1 fF at tt and 5.4 fF at ss_cold, and sfdr_sorted reads
+  52.46 dBc (``signoff sim`` model at 4a568fc). Two cuts of the estimated tail wiring were
+  run on uncommitted copies: the route estimate from 22 to 5.5 fF gave 54.47 dBc with
+  14.9 fF fitted, and that with the cell's own tail wire load from 6 to 2.4 fF gave
+  54.87 dBc with 14.1 fF fitted. The wiring alone cannot close the row, and neither
+  estimate is kept, because the route comes from the drawn cell row. Most of the charge is
+  inside the array and the switch pair. A suspected cause, not tested, is the charge that
+  each half-unit's mid node (eight atoms' drains and the 48/1.5 cascode's source and gate
+  overlap) takes as the tail moves, divided by the cascode's gain, which falls at 125 C.
 - **A one-femtosecond transient aborts.** ``tran 1f 1f`` wrote the operating point and
   then stopped with "Timestep too small", which voids a sign-off run. The transient is 1 ps.
 - **Binary cells as copies (L16).** The 2 and 4 LSB cells were two and four whole 1 LSB
