@@ -298,3 +298,158 @@ Review of the revised plan
        rule reads 0.35 V at ff_hot.
      - ``model_agreement``; ``make agree-record`` (``doc/records/agree_all_codes.txt``);
        the latch's off level in the latch rail decks.
+
+Review of the specification as built
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L15
+     - The slave made q from sb and qb from q through one more inverter, and sb rose
+       only through a ckb-clocked pMOS stack, so a cell switching towards outp crossed
+       101 to 157 ps later than one switching towards outn, and the full-scale step's
+       rising and falling areas differed by 87 to 175 ps.
+     - holds the stretch SFDR row
+     - Two equal slaves, one from m and one from mb, so the gate that falls is pulled
+       down through the same stages from the rising edge of ck in both directions.
+     - ``make latch-record`` (``doc/records/latch_crossing.txt``: worst crossing
+       difference 2.6, 2.8 and 5.8 ps at tt, ss_cold and ff_hot); the project's row
+       step_area_difference on the settle bench (7.8, 11.4 and 7.0 ps in the clean-clone run
+       of 81086ab); sfdr_sorted on the model (59.56, 60.97 and 52.48 dBc, ff_hot in
+       ``signoff/pending``).
+   * - L16
+     - The 2 and 4 LSB cells were copies of whole 1 LSB cells, so ck_b carried 21
+       latches against 17, and the 1 LSB cell's route was a half-unit's.
+     - eats dynamic linearity
+     - One flip-flop and one driver a binary cell with its switch scaled to its current
+       (ronsel_latch_lsb1, lsb2, lsb4), 17 latches on each tree, binary tail routes
+       scaled with current.
+     - The project's row tree_skew on the settle bench (0 ps; each tree is one net in
+       the schematic, so the figure counts only the loads).
+   * - L17
+     - A cell moving between codes a and b moves its tail by about (a + b - 255) I_LSB
+       R, and the model had no such term.
+     - eats SFDR, unseen by the model
+     - The model fits a crossing and a staying tail capacitance to pairs of mid-code
+       steps taken in the same deck as the full-scale steps, and applies them per
+       switching cell.
+     - The model bench's step deck at every corner (fitted capacitances in the design
+       notes, "Model dynamics"); dynamic_agreement.
+   * - L18
+     - The agreement row exercised none of the model's own parameters, so a doubled
+       atom sigma or a wrong step shape passed it.
+     - the model's dynamic part is never checked
+     - The power bench converts its sine after the step pairs in one deck, and the
+       model's residual second and third harmonics are held within 2 dB of the
+       transistors' (each code's static level taken out first). The model's spread of
+       unit DNL is held against the dnl bench's seeds.
+     - The project's row dynamic_agreement (0.97 dB in the
+       clean-clone run of 81086ab); ``tests/test_model.py`` (equal
+       step areas fail it); ``tests/test_dnl_spread.py`` against ``make dnl-record``
+       (a doubled or halved atom sigma fails it).
+   * - L19
+     - No known-answer test held the model's percentile, INL scale, corner member or
+       step-area reader, so p10 for p90, a halved INL or a swapped clock edge passed.
+     - a wrong model figure passes
+     - Known-answer tests of each, in both orders where a worst is picked.
+     - ``tests/test_model.py`` and ``tests/test_measure.py``.
+   * - L20
+     - The datasheet called every stretch row "printed", so sfdr_sorted read as met.
+     - a missed figure reads as met
+     - A stretch row with a limit is compared with it and stated as not met where it
+       misses, and the SFDR is stated as taken from sample means, without the hold's
+       sinc.
+     - ``tests/test_datasheet.py`` with a failing stretch row in its fixture.
+   * - L21
+     - The ring sat 0.015% from 3/4 of clk at tt, the count bench never checked its
+       table's gain, and osc_band_crossed named a condition at which no count is taken.
+     - eats the sorting in silicon
+     - Counts are taken at 27 C and 1.8 V; the count clock is picked by the procedure
+       (L28); the count bench fails on a table gain under 0.5 and runs at the picked
+       clock.
+     - count_check (0 counts on both seeds, counted at 90 and 80 MHz); ``tests/test_countpath.py``; ``make count-clock-record``
+       (``doc/records/count_clock.txt``).
+   * - L22
+     - test_en, test_start, test_sel and gate_log2 are sampled straight into clk-domain
+       flops.
+     - breaks the production test
+     - Two-flop synchronisers and capture on the synchronised edge.
+     - Later work: not built yet.
+   * - L23
+     - The run costs about 413 CPU minutes and 68 minutes on 8 cores, with the flow and
+       the faults starting last.
+     - eats CI time
+     - The lock lists the front end's rows after count_check, so the flow starts early.
+       Decks stopped at their last needed edge and a shorter fault run are later work.
+     - The whole run timed, each bench's CPU minutes in the README; ``ci_time`` in
+       ``signoff/pending``.
+   * - L24
+     - Two design notes no longer matched the code.
+     - minor
+     - Notes corrected.
+     - None needed.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L25
+     - The plan added four terms at -61 dBc in power, though they fall on separate
+       bins.
+     - minor
+     - The rule is stated as the largest term.
+     - sfdr_sorted on the model.
+   * - L26
+     - The level-dependent charge goes as A^2 sin(wT) and peaks near fs/4, where no row
+       looked.
+     - eats SFDR away from Nyquist
+     - The model prints the worst sorted SFDR over tones of 4.98, 9.86, 24.90 and
+       45.21 MHz beside the stretch row's.
+     - The model bench's sfdr_band_sorted_dbc at every corner (58.90, 59.84 and 52.40
+       dBc, all at 24.90 MHz).
+   * - L27
+     - A DEM that rotates every sample toggles about 63 LSB of cells a sample.
+     - makes the mode worse than no mode
+     - Only the units that the step needs switch.
+     - Later work: the dem_en mode is not built yet.
+   * - L28
+     - The ring's MIM capacitors move it by 1.44 times at the count condition, so no
+       fixed clock keeps it clear of simple ratios.
+     - a planned row that cannot be met
+     - A coarse count at 100 MHz picks the count clock from 100, 90 and 80 MHz, at
+       least 4% from every ratio p/q with q up to 4.
+     - ``tests/test_countpath.py`` (rings from 15 to 96 MHz, and out of range);
+       count_check; ``make count-clock-record``.
+   * - L29
+     - The 64-sample sine's worst spur is a quantisation bin at -55 dBc, so a 3 dB
+       agreement of spectra could not fail.
+     - the planned check cannot fail
+     - Each code's static level is taken out of both records and the residuals' second
+       and third harmonics are compared within 2 dB.
+     - dynamic_agreement; ``tests/test_model.py``.
+   * - L30
+     - The planned rows bring the run to about 460 CPU minutes, about 76 minutes on 8
+       cores.
+     - eats CI time
+     - The aim is 75 minutes on 8 cores, new rows aimed at short runs.
+     - The whole run timed in the README; ``ci_time`` in ``signoff/pending``.
+   * - L31
+     - Sleep as first planned left the front end's clock tree running.
+     - minor
+     - Sleep stops the front end's clock tree.
+     - Later work: the sleep mode is not built yet.
