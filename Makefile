@@ -103,6 +103,18 @@ build/layout/ronsel_array.gds: layout/ronsel_array.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_array.log 2>&1 || { tail -20 ronsel_array.log; exit 1; }
 	@test -s $@
 
+build/layout/ronsel_bias.gds: layout/ronsel_bias.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_bias.log 2>&1 || { tail -20 ronsel_bias.log; exit 1; }
+	@test -s $@
+
+# one script draws the half-unit cell and its three binary variants
+LATCH_LAYOUTS := ronsel_latch ronsel_latch_lsb1 ronsel_latch_lsb2 ronsel_latch_lsb4
+$(LATCH_LAYOUTS:%=build/layout/%.gds) &: layout/ronsel_latch.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_latch.log 2>&1 || { tail -20 ronsel_latch.log; exit 1; }
+	@for cell in $(LATCH_LAYOUTS); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; exit 1; }; done
+
 # Plot for the documents, committed
 PYTHON_EXE ?= python3
 layout-plot: build/layout/ronsel_array.gds layout/ronsel_array_png.py
