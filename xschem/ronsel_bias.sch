@@ -43,6 +43,13 @@ C {lab_pin.sym} 300 -200 3 0 {name=l5 sig_type=std_logic lab=iref}
 N 300 -120 300 -100 {lab=vbp}
 C {lab_pin.sym} 300 -100 1 0 {name=l6 sig_type=std_logic lab=vbp}
 T {Metal link between the iref and vbp pins, so that both keep their names} 340 -170 0 0 0.2 0.2 {}
+T {DUMMIES} -400 -40 0 0 0.4 0.4 {}
+T {The ring of 16 around the reference and the two ends of the copy row.
+Gates on vbp like every atom, drains on vdd} -400 -10 0 0 0.2 0.2 {}
+C {ronsel_atom.sym} -300 100 0 0 {name=XDUM[17:0]}
+C {lab_pin.sym} -300 30 3 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 100 0 0 {name=l35 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -300 170 1 0 {name=l36 sig_type=std_logic lab=vdd}
 T {CASCODE GATE} -100 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MCOPY[3:0]
 W=0.84
