@@ -96,7 +96,7 @@ clean:
 # SOURCE ARRAY LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-plot
-layout: build/layout/ronsel_array.gds
+layout: build/layout/ronsel_array.gds build/layout/ronsel_bias.gds
 
 build/layout/ronsel_array.gds: layout/ronsel_array.tcl
 	@mkdir -p $(@D)
