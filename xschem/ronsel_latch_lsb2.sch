@@ -283,13 +283,4 @@ C {lab_pin.sym} 620 970 0 1 {name=l_MT_t lab=osc}
 C {lab_pin.sym} 620 1030 0 1 {name=l_MT_b lab=tail}
 C {lab_pin.sym} 620 1000 0 1 {name=l_MT_w lab=vss}
 T {shorted tail to tail in the core, so its size only sets the load on the tail} 600 1100 0 0 0.18 0.18 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=Cgp model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 1 {name=l_Cgp_t lab=gp}
-C {lab_pin.sym} 1000 1030 0 1 {name=l_Cgp_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 1000 0 0 {name=Cgn model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1150 970 0 1 {name=l_Cgn_t lab=gn}
-C {lab_pin.sym} 1150 1030 0 1 {name=l_Cgn_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1000 0 0 {name=Ctail model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 1 {name=l_Ctail_t lab=tail}
-C {lab_pin.sym} 1300 1030 0 1 {name=l_Ctail_b lab=vss}
 T {3 fF on each gate, and a tail load scaled down with the current} 1000 1100 0 0 0.18 0.18 {layer=8}
