@@ -5,7 +5,11 @@ drc off
 # Coordinates are in um; Magic's internal grid is 5 nm.
 proc at {x} { return [expr {round($x * 200)}] }
 
+# In a dry pass the rows only register their terminals, to size the channels.
+set dry 0
 proc rect {type x1 y1 x2 y2} {
+    global dry
+    if {$dry} { return }
     box values [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
     paint $type
 }
@@ -20,7 +24,7 @@ proc label_at {name layer x1 y1 x2 y2} {
 # stubs side by side keep 0.145 um apart.
 set sd_width 0.66
 set stub 0.13
-set track_pitch 0.44
+set track_pitch 0.48
 set rail_height 0.48
 set tap_gap 0.30
 set internal {p1 n1 p3 n3 pp5 np5 pp6 np6 pn5 nn5 pn6 nn6}
@@ -32,6 +36,8 @@ array set gate_of {n "" p "" plvt pfetlvt nnvt nnfet}
 
 # VIAS
 proc via1_at {x y} {
+    global dry
+    if {$dry} { return }
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 proc via2_at {x y} {
@@ -191,113 +197,167 @@ proc draw_rail {tap y1 x1 x2} {
 }
 
 # CHANNELS
-# Nets reached from the row below get tracks in the lower half, nets reached from the row above
-# in the upper half, so that no two stubs ever meet. A net with both gets one track in each half
-# and a link at a column where neither row has a stub. exports are {net x} points where a
-# metal3 wire leaves the channel.
-proc channel_tracks {channel} {
+# Each net takes one track. Where a stub from the row above meets a stub from the row below in
+# one column, the upper net's track must lie higher; a column where both rows reach the same
+# net is one straight stub. A net in splits gets a track for each row and a link, which breaks
+# the cycle that crossed clock gates make. Two nets of a pair share one track, left and right.
+proc channel_key {net dir splits} {
+    if {$net in $splits} { return [expr {$dir > 0 ? "$net@lower" : "$net@upper"}] }
+    return $net
+}
+
+proc plan_channel {channel splits pairs bottom top} {
     global terminals exports
-    set lower {}
-    set upper {}
+    array set group {}
+    foreach pair $pairs {
+        foreach net $pair { set group($net) [join $pair +] }
+    }
+    set keys {}
     foreach t $terminals($channel) {
-        lassign $t dir net
-        if {$dir > 0} {
-            if {$net ni $lower} { lappend lower $net }
-        } else {
-            if {$net ni $upper} { lappend upper $net }
-        }
+        lassign $t dir net x
+        set key [channel_key $net $dir $splits]
+        if {$key ni $keys} { lappend keys $key }
     }
     if {[info exists exports($channel)]} {
         foreach e $exports($channel) {
-            set net [lindex $e 0]
-            if {$net ni $lower && $net ni $upper} { lappend lower $net }
+            set key [channel_key [lindex $e 0] 1 $splits]
+            if {$key ni $keys} { lappend keys $key }
         }
     }
-    return [list $lower $upper]
+    set nodes {}
+    foreach key $keys {
+        if {![info exists group($key)]} { set group($key) $key }
+        if {$group($key) ni $nodes} { lappend nodes $group($key) }
+    }
+    array set below {}
+    foreach node $nodes { set below($node) {} }
+    foreach lower $terminals($channel) {
+        lassign $lower dl nl xl
+        if {$dl < 0} { continue }
+        foreach upper $terminals($channel) {
+            lassign $upper du nu xu
+            if {$du > 0 || abs($xu - $xl) >= 0.40} { continue }
+            if {$nu eq $nl && $nu ni $splits} { continue }
+            set a $group([channel_key $nu -1 $splits])
+            set b $group([channel_key $nl 1 $splits])
+            if {$a eq $b} { error "$channel: $nu over $nl at $xl shares a track" }
+            if {$b ni $below($a)} { lappend below($a) $b }
+        }
+    }
+    # bottom-up, preferring the caller's bottom nets first and its top nets last
+    set order {}
+    set left $nodes
+    while {[llength $left]} {
+        set ready {}
+        foreach node $left {
+            set ok 1
+            foreach b $below($node) { if {$b ni $order} { set ok 0 } }
+            if {$ok} { lappend ready $node }
+        }
+        if {![llength $ready]} { error "$channel: cyclic tracks among $left" }
+        set pick ""
+        foreach node $bottom { if {$node in $ready} { set pick $node; break } }
+        if {$pick eq ""} {
+            foreach node $ready { if {$node ni $top} { set pick $node; break } }
+        }
+        if {$pick eq ""} {
+            foreach node $top { if {$node in $ready} { set pick $node; break } }
+        }
+        lappend order $pick
+        set left [lsearch -all -inline -not -exact $left $pick]
+    }
+    return [list $order [array get group]]
 }
 
-proc channel_height {channel} {
+proc channel_height {channel splits pairs bottom top} {
     global track_pitch
-    lassign [channel_tracks $channel] lower upper
-    return [expr {([llength $lower] + [llength $upper]) * $track_pitch + 0.6}]
+    lassign [plan_channel $channel $splits $pairs $bottom $top] order
+    return [expr {[llength $order] * $track_pitch + 0.6}]
 }
 
-proc route_channel {channel y0 order_lower order_upper} {
-    global terminals exports track_pitch track_y track_x1 stub
-    lassign [channel_tracks $channel] lower upper
-    # caller's order first, then the rest
-    set lower_sorted {}
-    foreach net $order_lower { if {$net in $lower} { lappend lower_sorted $net } }
-    foreach net $lower { if {$net ni $lower_sorted} { lappend lower_sorted $net } }
-    set upper_sorted {}
-    foreach net $order_upper { if {$net in $upper} { lappend upper_sorted $net } }
-    foreach net $upper { if {$net ni $upper_sorted} { lappend upper_sorted $net } }
-    set y [expr {$y0 + 0.25 + $track_pitch / 2}]
-    array set lower_y {}
-    array set upper_y {}
-    foreach net $lower_sorted {
-        set lower_y($net) $y
+proc route_channel {channel y0 splits pairs bottom top} {
+    global terminals exports track_pitch track_y track_x1 track_span stub
+    lassign [plan_channel $channel $splits $pairs $bottom $top] order group_list
+    array set group $group_list
+    array set y_of {}
+    set y [expr {$y0 + 0.3 + $track_pitch / 2}]
+    foreach node $order {
+        set y_of($node) $y
         set y [expr {$y + $track_pitch}]
     }
-    # the two halves sit a little further apart, where stubs from both rows end face to face
-    set y [expr {$y + 0.1}]
-    foreach net [lreverse $upper_sorted] {
-        set upper_y($net) $y
-        set y [expr {$y + $track_pitch}]
-    }
+    array set span {}
     set xs {}
     foreach t $terminals($channel) { lappend xs [lindex $t 2] }
-    array set span {}
+    set done {}
     foreach t $terminals($channel) {
         lassign $t dir net x ys
-        if {$dir > 0} { set yt $lower_y($net); set half lower } else { set yt $upper_y($net); set half upper }
-        rect m1 [expr {$x - $stub}] [expr {$ys - $dir * 0.145}] [expr {$x + $stub}] [expr {$yt + $dir * 0.16}]
+        set key [channel_key $net $dir $splits]
+        set yt $y_of($group($key))
+        lappend span($key) $x
+        # a column that both rows reach on one net is drawn once, from row to row
+        set through ""
+        if {$net ni $splits} {
+            foreach u $terminals($channel) {
+                lassign $u du nu xu yu
+                if {$du != $dir && $nu eq $net && abs($xu - $x) < 0.01} { set through $yu }
+            }
+        }
+        if {$through ne ""} {
+            if {"$net,$x" in $done} { continue }
+            lappend done "$net,$x"
+            rect m1 [expr {$x - $stub}] [expr {$ys - $dir * 0.145}] [expr {$x + $stub}] [expr {$through + $dir * 0.145}]
+        } else {
+            rect m1 [expr {$x - $stub}] [expr {$ys - $dir * 0.145}] [expr {$x + $stub}] [expr {$yt + $dir * 0.16}]
+        }
         via1_at $x $yt
-        lappend span($half,$net) $x
     }
-    # links
+    # links of split nets, in a column that no stub uses
     set links {}
-    foreach net $lower_sorted {
-        if {![info exists upper_y($net)]} { continue }
-        set all [concat $span(lower,$net) $span(upper,$net)]
+    foreach net $splits {
+        if {![info exists span($net@lower)] || ![info exists span($net@upper)]} { continue }
+        set all [concat $span($net@lower) $span($net@upper)]
         set centre [expr {([tcl::mathfunc::min {*}$all] + [tcl::mathfunc::max {*}$all]) / 2}]
         set best ""
-        for {set k 0} {$k < 4000} {incr k} {
+        for {set k 0} {$k < 4000 && $best eq ""} {incr k} {
             foreach sign {1 -1} {
                 set x [expr {$centre + $sign * $k * 0.005}]
                 set free 1
                 foreach other [concat $xs $links] {
-                    if {abs($other - $x) < 0.405} { set free 0; break }
+                    if {abs($other - $x) < 0.40} { set free 0; break }
                 }
                 if {$free} { set best $x; break }
             }
-            if {$best ne ""} { break }
         }
         lappend links $best
-        rect m1 [expr {$best - $stub}] [expr {$lower_y($net) - 0.16}] [expr {$best + $stub}] [expr {$upper_y($net) + 0.16}]
-        via1_at $best $lower_y($net)
-        via1_at $best $upper_y($net)
-        lappend span(lower,$net) $best
-        lappend span(upper,$net) $best
+        set y1 $y_of($group($net@lower))
+        set y2 $y_of($group($net@upper))
+        rect m1 [expr {$best - $stub}] [expr {min($y1, $y2) - 0.16}] [expr {$best + $stub}] [expr {max($y1, $y2) + 0.16}]
+        via1_at $best $y1
+        via1_at $best $y2
+        lappend span($net@lower) $best
+        lappend span($net@upper) $best
     }
     if {[info exists exports($channel)]} {
         foreach e $exports($channel) {
             lassign $e net x
-            if {[info exists lower_y($net)]} { set half lower; set yt $lower_y($net) } else { set half upper; set yt $upper_y($net) }
-            lappend span($half,$net) $x
-            via2_at $x $yt
-            set track_y($channel,$net) $yt
+            set key [channel_key $net 1 $splits]
+            lappend span($key) $x
+            if {[llength $e] < 3} { via2_at $x $y_of($group($key)) }
         }
     }
     foreach key [array names span] {
-        lassign [split $key ,] half net
-        if {$half eq "lower"} { set yt $lower_y($net) } else { set yt $upper_y($net) }
+        set yt $y_of($group($key))
         set x1 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$span($key)] + 0.2}]
         rect m2 $x1 [expr {$yt - 0.14}] $x2 [expr {$yt + 0.14}]
-        if {![info exists track_y($channel,$net)]} { set track_y($channel,$net) $yt }
-        if {$yt == $track_y($channel,$net)} { set track_x1($channel,$net) $x1 }
+        set net [lindex [split $key @] 0]
+        if {![info exists track_y($channel,$net)]} {
+            set track_y($channel,$net) $yt
+            set track_x1($channel,$net) $x1
+            set track_span($channel,$net) [list $x1 $x2]
+        }
     }
+    puts "$channel: [llength $order] tracks, bottom to top: $order"
     return $y
 }
 
@@ -305,8 +365,9 @@ proc route_channel {channel y0 order_lower order_upper} {
 # One procedure draws every variant. The cell is symmetric about x = 0: the two slaves, the
 # drivers, the gate wires, the switches and the output wires mirror each other.
 proc latch_cell {name switch_width test_width test_fingers driver_width enable_width cross_width followers rail_cap} {
-    global terminals exports track_y track_x1 rail_height sd_width
+    global terminals exports track_y track_x1 track_span rail_height sd_width
     array unset track_x1
+    array unset track_span
     array unset terminals
     array unset exports
     array unset track_y
@@ -319,13 +380,11 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
 
     # metal3 columns beside the capacitors, 1.34 um clear of the widest one (capm.11)
     set x_tsel -8.6
-    set x_rbias -9.3
-    set x_q -10.0
-    set x_rref -10.7
+    set x_rref -9.3
     set x_vss -11.4
     set x_rail 8.6
     set x_tselb 9.3
-    set x_qb 10.0
+    set x_rbias 10.0
     set x_vdd 11.4
     set x_gp -1.2
     set x_gn 1.2
@@ -378,11 +437,12 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     }
     set reference_nets {rref rbias}
     set reference_gates {"rbias 0.5 1 nnvt"}
+    # Both sit outside the pull-up strip, so that no column of the channel is shared between rows.
     set pulldown_strips [list \
-        [list [expr {-0.5 - $driver_strip_width}] $left_nets $left_gates] \
-        [list 0.5 $right_nets $right_gates] \
-        [list 3.8 $follower_nets $follower_gates] \
-        [list [expr {-3.8 - [strip_width $reference_nets $reference_gates]}] $reference_nets $reference_gates]]
+        [list [expr {-1.57 - $driver_strip_width}] $left_nets $left_gates] \
+        [list 1.57 $right_nets $right_gates] \
+        [list 4.85 $follower_nets $follower_gates] \
+        [list [expr {-4.85 - [strip_width $reference_nets $reference_gates]}] $reference_nets $reference_gates]]
 
     # REPLICA ROWS
     set bias_strips [list [list [expr {-[strip_width {vdd rbias} {{vss 12}}] / 2}] {vdd rbias} {"vss 12 0.42 p"}]]
@@ -400,35 +460,33 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
         [list $x_reference_load {vss rref} {"vss 2 0.42 plvt"}]]
 
     # EXPORTS
+    # q and qb leave the digital channel upwards on metal2, from its top track to the bottom
+    # track of the driver channel; the others leave on metal3 columns beside the capacitors.
+    set x_escape 3.2
     set exports(c3) [list [list vss $x_vss] [list rbias $x_rbias] [list rail $x_rail] [list rref $x_rref]]
-    set exports(c1) [list [list q $x_q] [list qb $x_qb] [list tselb $x_tselb] [list tsel $x_tsel]]
-    set exports(c2) [list [list q $x_q] [list qb $x_qb] [list tselb $x_tselb] [list rail $x_rail] \
+    # The inputs reach the left edge, and ck both edges, on their own tracks.
+    set exports(c1) [list [list q -$x_escape m2] [list qb $x_escape m2] [list tselb $x_tselb] [list tsel $x_tsel] \
+        [list d -11.8 m2] [list tsel -11.8 m2] [list ck -11.8 m2] [list ck 11.8 m2]]
+    set exports(c2) [list [list q -$x_escape m2] [list qb $x_escape m2] [list tselb $x_tselb] [list rail $x_rail] \
         [list rbias $x_rbias] [list rref $x_rref] [list vdd $x_vdd] [list gp $x_gp] [list gn $x_gn]]
+    set plan(c3) [list {} {} {} {}]
+    set plan(c1) [list {ck} {{q qb} {sb s}} {} {q+qb}]
+    set plan(c2) [list {} {{q qb}} {q+qb x gp gn tselb} {}]
 
-    # Terminals are gathered in a dry pass to size the channels.
-    foreach {channel rows} [list c3 [list $bias_strips $load_strips] c1 [list $n_strips $p_strips] c2 [list $pull_strips $pulldown_strips]] {
-        set terminals($channel) {}
-        lassign $rows lower upper
-        foreach s $lower {
-            foreach c [strip_columns [lindex $s 0] [lindex $s 1] [lindex $s 2]] {
-                lassign $c kind x net
-                if {$net ni {vdd vss}} { lappend terminals($channel) [list 1 $net $x 0] }
-            }
-        }
-        foreach s $upper {
-            foreach c [strip_columns [lindex $s 0] [lindex $s 1] [lindex $s 2]] {
-                lassign $c kind x net
-                if {$net ni {vdd vss}} { lappend terminals($channel) [list -1 $net $x 0] }
-            }
-        }
-    }
-    # vdd and vss reach C3 and C2 away from their rails
-    lappend terminals(c3) {1 vss 0 0}
-    lappend terminals(c2) {-1 vdd 0 0}
-    set height_c3 [channel_height c3]
-    set height_c1 [channel_height c1]
-    set height_c2 [channel_height c2]
-    array unset terminals
+    # dry pass
+    global dry
+    set dry 1
+    foreach channel {c1 c2 c3} { set terminals($channel) {} }
+    draw_row [list c3 1 0 vdd $bias_strips]
+    draw_row [list c3 -1 0 vss $load_strips 0.8 {rail rref}]
+    draw_row [list c1 1 0 vss $n_strips]
+    draw_row [list c1 -1 0 vdd $p_strips]
+    draw_row [list c2 1 0 vdd $pull_strips]
+    draw_row [list c2 -1 0 vss $pulldown_strips]
+    set dry 0
+    set height_c3 [channel_height c3 {*}$plan(c3)]
+    set height_c1 [channel_height c1 {*}$plan(c1)]
+    set height_c2 [channel_height c2 {*}$plan(c2)]
     foreach channel {c1 c2 c3} { set terminals($channel) {} }
 
     # VERTICAL PLAN
@@ -474,9 +532,12 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     # gates of the replica loads reach the vss rail above them
 
     # CHANNELS
-    route_channel c3 $c3_bottom {vss rbias} {rail rref}
-    route_channel c1 $c1_bottom {} {}
-    route_channel c2 $c2_bottom {gp gn} {gp gn}
+    foreach channel {c3 c1 c2} bottom [list $c3_bottom $c1_bottom $c2_bottom] {
+        route_channel $channel $bottom {*}$plan($channel)
+    }
+    foreach x [list -$x_escape $x_escape] net {q qb} {
+        rect m2 [expr {$x - 0.14}] $track_y(c1,$net) [expr {$x + 0.14}] $track_y(c2,$net)
+    }
 
     # WELLS
     set well_edge [expr {$half - 0.12}]
@@ -588,11 +649,11 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
 
     # METAL3 COLUMNS
     rect m3 [expr {$x_tsel - 0.2}] [expr {$track_y(c1,tsel) - 0.2}] [expr {$x_tsel + 0.2}] [expr {$y_bar + 0.2}]
-    foreach {net x} [list q $x_q qb $x_qb tselb $x_tselb] {
+    foreach {net x} [list tselb $x_tselb] {
         rect m3 [expr {$x - 0.2}] [expr {$track_y(c1,$net) - 0.2}] [expr {$x + 0.2}] [expr {$track_y(c2,$net) + 0.2}]
     }
-    set y_cbias 5.1
-    rect m3 [expr {$x_rbias - 0.2}] [expr {min($track_y(c3,rbias), $y_cbias) - 0.2}] [expr {$x_rbias + 0.2}] [expr {$track_y(c2,rbias) + 0.2}]
+    set y_cbias [expr {$y_rd + $rail_height + 4.0}]
+    rect m3 [expr {$x_rbias - 0.2}] [expr {$track_y(c3,rbias) - 0.2}] [expr {$x_rbias + 0.2}] [expr {$y_cbias + 0.3}]
     foreach {net x} [list rail $x_rail rref $x_rref] {
         rect m3 [expr {$x - 0.2}] [expr {$track_y(c3,$net) - 0.2}] [expr {$x + 0.2}] [expr {$track_y(c2,$net) + 0.2}]
     }
@@ -604,14 +665,17 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     foreach y [list $y_ra $y_rc] { stack13 $x_vdd [expr {$y + 0.24}] }
 
     # CAPACITORS
-    # Both sit on one vss plate of metal3 over the replica and the digital rows, where no
-    # metal3 crosses, and the plate reaches the vss strap along the bottom.
+    # Crail sits on a vss plate of metal3 over the replica and digital rows, where no metal3
+    # crosses; the plate reaches the vss strap along the bottom. Cbias sits beside the switch
+    # tier on a plate of its own, tied down to the top vss rail.
     set plate_top [expr {$c2_bottom - 0.4}]
     rect m3 -7.2 2.4 7.2 $plate_top
     rect m3 $x_vss [expr {$y_bridge - 0.2}] -7.2 [expr {$y_bridge + 0.2}]
-    set cbias_box [list -2.5 2.6 2.5 7.6]
-    set rail_bottom 8.44
+    set rail_bottom 2.6
     set rail_box [list [expr {-$rail_cap / 2.0}] $rail_bottom [expr {$rail_cap / 2.0}] [expr {$rail_bottom + $rail_cap}]]
+    set cbias_box [list 3.0 [expr {$y_cbias - 2.5}] 8.0 [expr {$y_cbias + 2.5}]]
+    rect m3 2.8 [expr {$y_rd + 0.04}] 8.2 [expr {$y_cbias + 2.7}]
+    stack13 5.5 [expr {$y_rd + 0.24}]
     foreach capbox [list $cbias_box $rail_box] {
         lassign $capbox x1 y1 x2 y2
         rect mimcap $x1 $y1 $x2 $y2
@@ -621,15 +685,15 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     set y_crail [expr {$rail_bottom + $rail_cap / 2.0}]
     rect m4 [expr {$rail_cap / 2.0 - 0.5}] [expr {$y_crail - 0.3}] [expr {$x_rail + 0.2}] [expr {$y_crail + 0.3}]
     via3_at $x_rail $y_crail
-    rect m4 [expr {$x_rbias - 0.2}] [expr {$y_cbias - 0.3}] -2.0 [expr {$y_cbias + 0.3}]
+    rect m4 7.5 [expr {$y_cbias - 0.3}] [expr {$x_rbias + 0.2}] [expr {$y_cbias + 0.3}]
     via3_at $x_rbias $y_cbias
 
     # PORTS
     label_at vdd metal1 -8.0 $y_rc -7.0 [expr {$y_rc + $rail_height}]
     label_at vss metal1 -8.0 $y_rb -7.0 [expr {$y_rb + $rail_height}]
     foreach net {ck d tsel} {
-        set x [expr {$track_x1(c1,$net) + 0.5}]
-        label_at $net metal2 $x [expr {$track_y(c1,$net) - 0.14}] [expr {$x + 0.2}] [expr {$track_y(c1,$net) + 0.14}]
+        set x [expr {$track_x1(c1,$net) + 0.05}]
+        label_at $net metal2 $x [expr {$track_y(c1,$net) - 0.14}] [expr {$x + 0.3}] [expr {$track_y(c1,$net) + 0.14}]
     }
     label_at tail metal3 -0.2 [expr {$y_top - 0.4}] 0.2 $y_top
     label_at outp metal3 -10.0 [expr {$y_outp - 0.2}] -9.0 [expr {$y_outp + 0.2}]
