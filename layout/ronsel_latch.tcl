@@ -20,13 +20,11 @@ proc label_at {name layer x1 y1 x2 y2} {
 }
 
 # GRID
-# A source or drain column sits 0.405 um from its gate columns, so that two 0.26 um metal1
-# stubs side by side keep 0.145 um apart.
+# A source or drain column sits 0.405 um from its gate columns, so that the 0.26 um metal1
+# pads of two stubs side by side keep 0.145 um apart.
 set sd_width 0.66
-set stub 0.13
 set track_pitch 0.48
 set rail_height 0.48
-set tap_gap 0.30
 set internal {p1 n1 p3 n3 pp5 np5 pp6 np6 pn5 nn5 pn6 nn6}
 
 # Device kinds: diffusion, contact, gate type painted over the channel
@@ -59,13 +57,12 @@ proc stack13 {x y} {
 # STRIPS
 # A strip is one diffusion with its gates: nets holds the source and drain nets from left to right,
 # gates holds {net L W kind} for each gate. Returns its columns as {kind x net width}.
-proc strip_columns {x0 nets gates {sd_widths {}}} {
+proc strip_columns {x0 nets gates} {
     global sd_width
     set columns {}
     set x $x0
     for {set i 0} {$i < [llength $nets]} {incr i} {
         set w $sd_width
-        if {[llength $sd_widths] > $i && [lindex $sd_widths $i] ne ""} { set w [lindex $sd_widths $i] }
         lappend columns [list sd [expr {$x + $w / 2}] [lindex $nets $i] $w]
         set x [expr {$x + $w}]
         if {$i < [llength $gates]} {
@@ -77,8 +74,8 @@ proc strip_columns {x0 nets gates {sd_widths {}}} {
     return $columns
 }
 
-proc strip_width {nets gates {sd_widths {}}} {
-    set columns [strip_columns 0 $nets $gates $sd_widths]
+proc strip_width {nets gates} {
+    set columns [strip_columns 0 $nets $gates]
     set last [lindex $columns end]
     return [expr {[lindex $last 1] + [lindex $last 3] / 2}]
 }
@@ -87,8 +84,8 @@ proc strip_width {nets gates {sd_widths {}}} {
 # Terminals on the row's rail net run to the rail on local interconnect; the others
 # register a metal1 stub into the channel.
 proc draw_row {row} {
-    global diff_of contact_of gate_of internal terminals stub
-    lassign $row channel dir base rail strips railgap butted
+    global diff_of contact_of gate_of internal terminals
+    lassign $row channel dir base rail strips railgap ties
     if {$railgap eq ""} { set railgap 0.23 }
     set wmax 0
     foreach s $strips {
@@ -98,11 +95,11 @@ proc draw_row {row} {
     set rail_gate_y [expr {$base - $dir * 0.40}]
     set rail_y [expr {$base - $dir * ($railgap + 0.2)}]
     foreach s $strips {
-        lassign $s x0 nets gates sd_widths
-        set columns [strip_columns $x0 $nets $gates $sd_widths]
+        lassign $s x0 nets gates
+        set columns [strip_columns $x0 $nets $gates]
         set n [llength $gates]
         set tied 0
-        foreach net $nets { if {$net in $butted} { set tied 1 } }
+        foreach net $nets { if {$net in $ties} { set tied 1 } }
         if {$tied} {
             set w0 [lindex [lindex $gates 0] 2]
             set x1 [expr {[lindex [lindex $columns 0] 1] - [lindex [lindex $columns 0] 3] / 2}]
@@ -158,7 +155,7 @@ proc draw_row {row} {
             set y2 [expr {$base + $dir * ($w - 0.06)}]
             rect $contact_of($dkind) [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
             rect li [expr {$x - 0.085}] [expr {$y1 - $dir * 0.08}] [expr {$x + 0.085}] [expr {$y2 + $dir * 0.08}]
-            if {$net in $butted} {
+            if {$net in $ties} {
                 # well tie on the channel side, under the source that shares its net
                 set yt [expr {$base + $dir * ($w + 0.475)}]
                 rect nsubdiffcont [expr {$x - 0.085}] [expr {$yt - 0.085}] [expr {$x + 0.085}] [expr {$yt + 0.085}]
@@ -175,14 +172,6 @@ proc draw_row {row} {
     }
 }
 
-proc row_height {strips} {
-    set wmax 0
-    foreach s $strips {
-        foreach g [lindex $s 2] { set wmax [expr {max($wmax, [lindex $g 2])}] }
-    }
-    return $wmax
-}
-
 # Rail along the whole cell at y1..y1+rail_height: tap, local interconnect and metal1
 proc draw_rail {tap y1 x1 x2} {
     global rail_height
@@ -194,6 +183,15 @@ proc draw_rail {tap y1 x1 x2} {
     rect li $t1 [expr {$y1 + 0.07}] $t2 [expr {$y2 - 0.07}]
     rect mcon [expr {$t1 + 0.2}] [expr {$y1 + 0.155}] [expr {$t2 - 0.2}] [expr {$y2 - 0.155}]
     rect m1 $x1 $y1 $x2 $y2
+}
+
+# Stubs are drawn at minimum width, with pads only at contacts and vias, to keep the
+# coupling between neighbouring stubs low.
+proc wire1 {x y1 y2} {
+    rect m1 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
+}
+proc pad1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
 # CHANNELS
@@ -276,7 +274,7 @@ proc channel_height {channel splits pairs bottom top} {
 }
 
 proc route_channel {channel y0 splits pairs bottom top} {
-    global terminals exports track_pitch track_y track_x1 track_span stub
+    global terminals exports track_pitch track_y track_x1
     lassign [plan_channel $channel $splits $pairs $bottom $top] order group_list
     array set group $group_list
     array set y_of {}
@@ -305,10 +303,13 @@ proc route_channel {channel y0 splits pairs bottom top} {
         if {$through ne ""} {
             if {"$net,$x" in $done} { continue }
             lappend done "$net,$x"
-            rect m1 [expr {$x - $stub}] [expr {$ys - $dir * 0.145}] [expr {$x + $stub}] [expr {$through + $dir * 0.145}]
+            wire1 $x $ys $through
+            pad1 $x $through
         } else {
-            rect m1 [expr {$x - $stub}] [expr {$ys - $dir * 0.145}] [expr {$x + $stub}] [expr {$yt + $dir * 0.16}]
+            wire1 $x $ys $yt
         }
+        pad1 $x $ys
+        pad1 $x $yt
         via1_at $x $yt
     }
     # links of split nets, in a column that no stub uses
@@ -331,9 +332,11 @@ proc route_channel {channel y0 splits pairs bottom top} {
         lappend links $best
         set y1 $y_of($group($net@lower))
         set y2 $y_of($group($net@upper))
-        rect m1 [expr {$best - $stub}] [expr {min($y1, $y2) - 0.16}] [expr {$best + $stub}] [expr {max($y1, $y2) + 0.16}]
-        via1_at $best $y1
-        via1_at $best $y2
+        wire1 $best $y1 $y2
+        foreach y [list $y1 $y2] key [list $net@lower $net@upper] {
+            pad1 $best $y
+            via1_at $best $y
+        }
         lappend span($net@lower) $best
         lappend span($net@upper) $best
     }
@@ -354,7 +357,6 @@ proc route_channel {channel y0 splits pairs bottom top} {
         if {![info exists track_y($channel,$net)]} {
             set track_y($channel,$net) $yt
             set track_x1($channel,$net) $x1
-            set track_span($channel,$net) [list $x1 $x2]
         }
     }
     puts "$channel: [llength $order] tracks, bottom to top: $order"
@@ -365,9 +367,8 @@ proc route_channel {channel y0 splits pairs bottom top} {
 # One procedure draws every variant. The cell is symmetric about x = 0: the two slaves, the
 # drivers, the gate wires, the switches and the output wires mirror each other.
 proc latch_cell {name switch_width test_width test_fingers driver_width enable_width cross_width followers rail_cap} {
-    global terminals exports track_y track_x1 track_span rail_height sd_width
+    global terminals exports track_y track_x1 rail_height
     array unset track_x1
-    array unset track_span
     array unset terminals
     array unset exports
     array unset track_y
@@ -471,6 +472,7 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
         [list rbias $x_rbias] [list rref $x_rref] [list vdd $x_vdd] [list gp $x_gp] [list gn $x_gn]]
     set plan(c3) [list {} {} {} {}]
     set plan(c1) [list {ck} {{q qb} {sb s}} {} {q+qb}]
+    # gp and gn lie between x and tselb, two quiet nets, so that both gates see alike neighbours.
     set plan(c2) [list {} {{q qb}} {q+qb x gp gn tselb} {}]
 
     # dry pass
@@ -536,7 +538,7 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
         route_channel $channel $bottom {*}$plan($channel)
     }
     foreach x [list -$x_escape $x_escape] net {q qb} {
-        rect m2 [expr {$x - 0.14}] $track_y(c1,$net) [expr {$x + 0.14}] $track_y(c2,$net)
+        rect m2 [expr {$x - 0.07}] $track_y(c1,$net) [expr {$x + 0.07}] $track_y(c2,$net)
     }
 
     # WELLS
