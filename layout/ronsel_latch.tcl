@@ -389,7 +389,8 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     set x_vdd 11.4
     set x_gp -1.2
     set x_gn 1.2
-    set x_out 11.7
+    # output columns 0.4 um in from the edge, so that neighbours in a row keep metal4 apart
+    set x_out 11.6
 
     # DIGITAL ROWS
     # the master and the two inverters in the middle, the slaves mirrored on either side
@@ -542,9 +543,9 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     }
 
     # WELLS
-    set well_edge [expr {$half - 0.12}]
-    rect nwell -$well_edge [expr {$y_ra - 0.11}] $well_edge [expr {$base_a + 0.42 + 0.18}]
-    rect nwell -$well_edge [expr {$base_p - 0.84 - 0.18}] $well_edge [expr {$base_pull + $pull_max + 0.18}]
+    # The supply wells run to the cell edges, where the neighbours' wells merge with them in a row.
+    rect nwell -$half [expr {$y_ra - 0.11}] $half [expr {$base_a + 0.42 + 0.18}]
+    rect nwell -$half [expr {$base_p - 0.84 - 0.18}] $half [expr {$base_pull + $pull_max + 0.18}]
     foreach s $load_strips {
         set x0 [lindex $s 0]
         set x1 [expr {$x0 + [strip_width [lindex $s 1] [lindex $s 2]]}]
