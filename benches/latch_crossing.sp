@@ -1,0 +1,155 @@
+* latch_crossing: the half-unit switch cell switching both ways on one clock tree, fed by the array
+.param vtail=0.79
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+iiref iref 0 31.37u
+xbias vdd 0 iref vbp vbc ronsel_bias
+
+* ARRAY
+* Half-unit 0 feeds the cell. The other 33 tails are held at the normal-mode tail of ss_cold, the
+* highest of the three corners, as in the fullscale bench.
+xarray vdd vbp vbc rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
++ rest rest rest rest rest rest rest rest rest tail rest rest rest rest ronsel_array
+vrest rest 0 {vtail}
+* tail route from the array to the cell row, as in ronsel_core
+xtail_wire tail 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+
+* CLOCK
+* one clkbuf_8 with 17 latches, as each tree of ronsel_core, and the core's clock wiring
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+xtree clk 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_8
+xclock_wire ck 0 sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1
+
+* DATA
+* Six changes, each 0.2 to 4 ns after clk falls, give rises after holds of 1 and 2 cycles and falls
+* after 1 and 2 cycles.
+vdata din 0 pwl(0 0 10.2n 0 10.25n {vdd} 20.5n {vdd} 20.55n 0 31n 0 31.05n {vdd} 53n {vdd} 53.05n 0
++ 74n 0 74.05n {vdd} 80.5n {vdd} 80.55n 0)
+xdata_buffer din 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
+xtsel_buffer 0 0 0 vdd vdd tsel sky130_fd_sc_hd__buf_2
+
+* CELL UNDER TEST
+xdut vdd 0 ck d tsel tail outp outn osc ronsel_latch
+
+* REST OF THE TREE
+* 16 more cells on the same clock with d held low, steering into outn. Their tails sit on the held
+* node, so that their switches are biased as in normal mode.
+xother1 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother2 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother3 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother4 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother5 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother6 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother7 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother8 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother9 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother10 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother11 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother12 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother13 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother14 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother15 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+xother16 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
+
+* OUTPUTS
+* The rest of the array's current reaches outn through a copy of the hold source's current. The
+* other cells' switches draw from the held node too, so the copy keeps the sum into outn exact.
+frest 0 outn vrest 1
+xload outp outn 0 ronsel_load
+xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
+xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
+xout_wire_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1
+xout_wire_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1
+
+* TEST PATH
+* oscillator stopped, as in normal mode
+xosc vdd 0 osc 0 osc_clk ronsel_osc
+
+* LATCH START
+* The two slaves would settle alike in the operating point, so every cell starts with sb high and s low.
+.ic v(xdut.sb)={vdd} v(xdut.s)=0 v(xother1.sb)={vdd} v(xother1.s)=0 v(xother2.sb)={vdd} v(xother2.s)=0 v(xother3.sb)={vdd} v(xother3.s)=0
+.ic v(xother4.sb)={vdd} v(xother4.s)=0 v(xother5.sb)={vdd} v(xother5.s)=0 v(xother6.sb)={vdd} v(xother6.s)=0 v(xother7.sb)={vdd} v(xother7.s)=0
+.ic v(xother8.sb)={vdd} v(xother8.s)=0 v(xother9.sb)={vdd} v(xother9.s)=0 v(xother10.sb)={vdd} v(xother10.s)=0 v(xother11.sb)={vdd} v(xother11.s)=0
+.ic v(xother12.sb)={vdd} v(xother12.s)=0 v(xother13.sb)={vdd} v(xother13.s)=0 v(xother14.sb)={vdd} v(xother14.s)=0 v(xother15.sb)={vdd} v(xother15.s)=0
+.ic v(xother16.sb)={vdd} v(xother16.s)=0
+
+.control
+set num_threads=1
+save vdd ck tail xdut.gp xdut.gn
+* With a 20 ps step limit ngspice stopped at the final point with 'Timestep too small', so the limit is 10 ps.
+tran 10p 88n
+
+* CLOCK EDGES
+let half = v(vdd)[0] / 2
+let ck_rise_first = -1
+meas tran ck_rise_first when v(ck)=$&half rise=1
+
+* CROSSING TIMES
+* gp falling through gn turns the outp switch on, gp rising through gn turns the outn switch on.
+* Each crossing is timed from the nearest rising edge of ck.
+let expected = 6
+let count = 0
+let misplaced = 0
+let lag_min_p = 1
+let lag_max_p = -1
+let lag_sum_p = 0
+let count_p = 0
+let lag_min_n = 1
+let lag_max_n = -1
+let lag_sum_n = 0
+let count_n = 0
+let k = 1
+while k le expected / 2
+  let time_p = -1
+  let time_n = -1
+  meas tran time_p when v(xdut.gp)=v(xdut.gn) fall=$&k
+  meas tran time_n when v(xdut.gp)=v(xdut.gn) rise=$&k
+  if time_p > 0
+    let count_p = count_p + 1
+    let lag = time_p - (ck_rise_first + floor((time_p - ck_rise_first) / 10e-9 + 0.5) * 10e-9)
+    if lag < 0 | lag > 1e-9
+      let misplaced = misplaced + 1
+    end
+    let lag_min_p = min(lag_min_p, lag)
+    let lag_max_p = max(lag_max_p, lag)
+    let lag_sum_p = lag_sum_p + lag
+  end
+  if time_n > 0
+    let count_n = count_n + 1
+    let lag = time_n - (ck_rise_first + floor((time_n - ck_rise_first) / 10e-9 + 0.5) * 10e-9)
+    if lag < 0 | lag > 1e-9
+      let misplaced = misplaced + 1
+    end
+    let lag_min_n = min(lag_min_n, lag)
+    let lag_max_n = max(lag_max_n, lag)
+    let lag_sum_n = lag_sum_n + lag
+  end
+  let k = k + 1
+end
+
+* EVERY CROSSING OF THE GATES
+* catches a crossing that no data edge should have made
+let above = v(xdut.gp) gt v(xdut.gn)
+let points = length(above)
+let later = above[1,points-1]
+let earlier = above[0,points-2]
+let transitions = floor(mean(abs(later - earlier)) * (points - 1) + 0.5)
+let transitions_expected = expected
+let transitions_misplaced = misplaced
+print transitions transitions_expected transitions_misplaced
+
+* REPORT
+* The figure is printed only when every measure ran and every crossing lies within 1 ns after its edge.
+let tail_normal = v(tail)[0]
+print tail_normal
+if ck_rise_first > 0 & count_p = expected / 2 & count_n = expected / 2 & misplaced = 0 & transitions = expected
+  let cross_outp_ns = lag_sum_p / count_p * 1e9
+  let cross_outn_ns = lag_sum_n / count_n * 1e9
+  let crossing_difference_ps = max(lag_max_p - lag_min_n, lag_max_n - lag_min_p) * 1e12
+  print cross_outp_ns cross_outn_ns crossing_difference_ps
+else
+  echo "crossing measures incomplete: $&count_p to outp, $&count_n to outn, $&misplaced misplaced"
+end
+.endc
+.end
