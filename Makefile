@@ -42,7 +42,7 @@ build/models/%.spice: scripts/model_header.sh
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := signoff/ronsel_array.toml signoff/ronsel.toml
+CONFIGS := signoff/ronsel_array.toml signoff/ronsel_bias.toml signoff/ronsel_latch.toml signoff/ronsel.toml
 
 signoff: netlists cosim
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; exit $$status
@@ -95,8 +95,9 @@ clean:
 
 # SOURCE ARRAY LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LATCH_LAYOUTS := ronsel_latch ronsel_latch_lsb1 ronsel_latch_lsb2 ronsel_latch_lsb4
 .PHONY: layout layout-plot
-layout: build/layout/ronsel_array.gds build/layout/ronsel_bias.gds
+layout: build/layout/ronsel_array.gds build/layout/ronsel_bias.gds $(LATCH_LAYOUTS:%=build/layout/%.gds)
 
 build/layout/ronsel_array.gds: layout/ronsel_array.tcl
 	@mkdir -p $(@D)
@@ -109,16 +110,17 @@ build/layout/ronsel_bias.gds: layout/ronsel_bias.tcl
 	@test -s $@
 
 # one script draws the half-unit cell and its three binary variants
-LATCH_LAYOUTS := ronsel_latch ronsel_latch_lsb1 ronsel_latch_lsb2 ronsel_latch_lsb4
 $(LATCH_LAYOUTS:%=build/layout/%.gds) &: layout/ronsel_latch.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_latch.log 2>&1 || { tail -20 ronsel_latch.log; exit 1; }
 	@for cell in $(LATCH_LAYOUTS); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; exit 1; }; done
 
-# Plot for the documents, committed
+# Plots for the documents, committed
 PYTHON_EXE ?= python3
-layout-plot: build/layout/ronsel_array.gds layout/ronsel_array_png.py
-	$(PYTHON_EXE) layout/ronsel_array_png.py $< doc/ronsel_array_layout.png
+layout-plot: layout layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py build/layout/ronsel_array.gds doc/ronsel_array_layout.png --size 360x900
+	$(PYTHON_EXE) layout/layout_png.py build/layout/ronsel_bias.gds doc/ronsel_bias_layout.png --size 640x348
+	$(PYTHON_EXE) layout/layout_png.py build/layout/ronsel_latch.gds doc/ronsel_latch_layout.png --size 300x464
 
 test signoff: layout
 

@@ -12,7 +12,9 @@ xbias vdd 0 iref vbp vbc ronsel_bias
 xarray vdd vbp vbc tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail tail
 + tail tail tail tail tail tail tail tail tail tail tail tail tail tail ronsel_array
 vsense tail outp 0
-xload outp outn 0 ronsel_load
+* ronsel_load's own resistors, because the load is not drawn yet
+xload_rp 0 outp 0 sky130_fd_pr__res_high_po W=5.73 L=3.13
+xload_rn 0 outn 0 sky130_fd_pr__res_high_po W=5.73 L=3.13
 
 .control
 set num_threads=1

@@ -12,14 +12,14 @@ xbias vdd 0 iref vbp vbc ronsel_bias
 xarray vdd vbp vbc rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest tail rest rest rest rest ronsel_array
 vrest rest 0 {vtail}
-* tail route from the array to the cell row, as in ronsel_core
-xtail_wire tail 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+* the longest tail route of the floorplan in ronsel_core, 210 um
+xtail_wire tail 0 sky130_fd_pr__cap_mim_m3_1 W=2.91 L=2.91 MF=1
 
 * CLOCK
-* one clkbuf_8 with 17 latches, as each tree of ronsel_core, and the core's clock wiring
+* one clkbuf_8 with a row of 17 latches, as each tree of ronsel_core, and its link to the row
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 xtree clk 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_8
-xclock_wire ck 0 sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1
+xclock_wire ck 0 sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1
 
 * DATA
 * Six changes, each 0.2 to 4 ns after clk falls, give rises after holds of 1 and 2 cycles and falls
@@ -56,15 +56,20 @@ xother16 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
 * The rest of the array's current reaches outn through a copy of the hold source's current. The
 * other cells' switches draw from the held node too, so the copy keeps the sum into outn exact.
 frest 0 outn vrest 1
-xload outp outn 0 ronsel_load
+* The load resistors are ronsel_load's own devices, because the load is not drawn yet. The other
+* row's 17 cells carry about 165 fF of output bus a side, and the link to the loads 9 fF.
+xload_rp 0 outp 0 sky130_fd_pr__res_high_po W=5.73 L=3.13
+xload_rn 0 outn 0 sky130_fd_pr__res_high_po W=5.73 L=3.13
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
-xout_wire_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1
-xout_wire_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 MF=1
+xrow_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=8.9 L=8.9 MF=1
+xrow_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=8.9 L=8.9 MF=1
+xout_wire_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=1.95 L=1.95 MF=1
+xout_wire_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.95 L=1.95 MF=1
 
 * TEST PATH
-* oscillator stopped, as in normal mode
-xosc vdd 0 osc 0 osc_clk ronsel_osc
+* The stopped oscillator shows the bus its input diode alone, ronsel_osc's own device.
+xosc_diode osc osc 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * LATCH START
 * The two slaves would settle alike in the operating point, so every cell starts with sb high and s low.

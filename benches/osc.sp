@@ -9,8 +9,8 @@ istep iref 0 pwl(0 0 400n 0 401n 0.3137u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save osc_clk @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id]
+save osc_clk i(v.xcore.vbus)
 tran 1n 720n
-wrdata wave.txt v(osc_clk) @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id]
+wrdata wave.txt v(osc_clk) i(v.xcore.vbus)
 .endc
 .end

@@ -218,36 +218,10 @@ save xcore.xcell18.gn xcore.xcell19.gp xcore.xcell19.gn xcore.xcell20.gp xcore.x
 save xcore.xcell23.gn xcore.xcell24.gp xcore.xcell24.gn xcore.xcell25.gp xcore.xcell25.gn xcore.xcell26.gp xcore.xcell26.gn xcore.xcell27.gp xcore.xcell27.gn xcore.xcell28.gp
 save xcore.xcell28.gn xcore.xcell29.gp xcore.xcell29.gn xcore.xlsb0.gp xcore.xlsb0.gn xcore.xlsb1.gp xcore.xlsb1.gn xcore.xlsb2.gp xcore.xlsb2.gn xcore.xlsb3.gp
 save xcore.xlsb3.gn
-save @m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell0.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell0.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell1.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell1.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell2.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell2.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell2.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell3.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell3.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell3.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell4.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell4.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell4.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell5.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell5.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell5.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell6.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell6.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell6.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell7.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell7.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell7.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell8.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell8.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell8.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell9.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell9.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell9.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell10.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell10.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell10.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell11.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell11.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell11.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell12.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell12.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell12.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell13.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell13.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell13.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell14.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell14.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell14.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell15.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell15.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell15.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell16.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell16.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell16.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell17.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell17.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell17.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell18.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell18.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell18.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell19.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell19.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell19.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell20.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell20.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell20.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell21.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell21.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell21.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell22.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell22.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell22.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell23.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell23.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell23.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell24.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell24.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell24.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell25.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell25.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell25.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell26.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell26.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell26.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell27.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell27.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell27.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell28.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell28.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell28.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xcore.xcell29.xmt.msky130_fd_pr__nfet_01v8[id] @m.xcore.xcell29.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xcell29.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(v.xcore.vt0) i(v.xcore.vt1) i(v.xcore.vt2) i(v.xcore.vt3) i(v.xcore.vt4) i(v.xcore.vt5) i(v.xcore.vt6) i(v.xcore.vt7) i(v.xcore.vt8) i(v.xcore.vt9)
+save i(v.xcore.vt10) i(v.xcore.vt11) i(v.xcore.vt12) i(v.xcore.vt13) i(v.xcore.vt14) i(v.xcore.vt15) i(v.xcore.vt16) i(v.xcore.vt17) i(v.xcore.vt18) i(v.xcore.vt19)
+save i(v.xcore.vt20) i(v.xcore.vt21) i(v.xcore.vt22) i(v.xcore.vt23) i(v.xcore.vt24) i(v.xcore.vt25) i(v.xcore.vt26) i(v.xcore.vt27) i(v.xcore.vt28) i(v.xcore.vt29)
+save i(v.xcore.vbus)
 
 * NORMAL MODE
 * Each point is the operating point of a 1 ps transient, the first row that wrdata writes.

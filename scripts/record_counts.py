@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ronsel.benches.common import core_deck, half_unit_currents, outside_run  # noqa: E402
+from ronsel.benches.common import BUS_CURRENT, core_deck, half_unit_currents, outside_run  # noqa: E402
 from ronsel.benches.count import (HARNESS_CLOCK, TABLE_RATIOS, count_cycles, count_entry, lowest_median_highest,  # noqa: E402
                                   measured_counts, parked_time, read_table, reference_step, table_start)
 from ronsel.waves import read_events  # noqa: E402
@@ -36,7 +36,7 @@ NO_STEP = "istep iref 0 pwl(0 0 1n 0)"
 def table(run, median):
     """The oscillator's table under the parked median; the front end then counts the median once at 2^6, so that its log ends."""
     folder = run.subfolder("table")
-    probe = f"@m.xcore.xcell{median}.xmt.msky130_fd_pr__nfet_01v8[id]"
+    probe = BUS_CURRENT
     start = table_start()
     table_end = start + len(TABLE_RATIOS) * TABLE_STEP
     hold = round((table_end - parked_time()) * HARNESS_CLOCK)

@@ -57,7 +57,7 @@ def test_period_mean_refuses_bad_input():
 
 
 # OPERATING POINT FILES
-CURRENT = "@m.xcore.xcell3.xmt.msky130_fd_pr__nfet_01v8[id]"
+CURRENT = "v.xcore.vbus#branch"
 
 
 def write_point(stem, plot, values):

@@ -15,6 +15,18 @@ ROOT = Path(__file__).resolve().parents[2]
 NOMINAL_CURRENT = 31.37e-6
 TABLE_RATIOS = (0.9, 1.0, 1.1)
 # leaf cells as make netlists them, for decks run outside signoff
+# The core's 0 V senses: a cell's current from its tail, the counted current from the oscillator bus
+BUS_CURRENT = "i(v.xcore.vbus)"
+
+
+def tail_current(half):
+    return f"i(v.xcore.vt{half})"
+
+
+def binary_current(bit):
+    return f"i(v.xcore.vb{bit})"
+
+
 CELLS = ("ronsel_array", "ronsel_bias", "ronsel_latch", "ronsel_latch_lsb1", "ronsel_latch_lsb2", "ronsel_latch_lsb4", "ronsel_osc", "ronsel_load")
 
 
@@ -128,13 +140,11 @@ def printed(log, name):
 
 
 def half_unit_currents(run, header=None):
-    """Each half-unit's current at the operating point of the whole circuit, through its three switches."""
-    probes = [f"@m.xcore.xcell{half}.{device}[id]" for half in range(30)
-              for device in ("xmsp.msky130_fd_pr__pfet_01v8_lvt", "xmsn.msky130_fd_pr__pfet_01v8_lvt", "xmt.msky130_fd_pr__nfet_01v8")]
+    """Each half-unit's current at the operating point of the whole circuit, from its tail."""
+    probes = [tail_current(half) for half in range(30)]
     control = "op\n" + "\n".join(f"print {probe}" for probe in probes)
     log = run.simulate("currents", core_deck({"bench": "none"}, control), header)
-    values = [abs(printed(log, probe)) for probe in probes]
-    return [sum(values[3 * half:3 * half + 3]) for half in range(30)]
+    return [abs(printed(log, probe)) for probe in probes]
 
 
 def supply(header):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from ronsel.benches.common import NOMINAL_CURRENT, Run, core_deck, half_unit_currents, oscillator_table, supply
+from ronsel.benches.common import BUS_CURRENT, NOMINAL_CURRENT, Run, core_deck, half_unit_currents, oscillator_table, supply
 from ronsel.benches.osc import frequency
 from ronsel.countclock import choose_clock, coarse_count, nearest_ratio
 from ronsel.countpath import Oscillator, count, phase_at
@@ -87,7 +87,7 @@ def read_table(events, wave_path, header, median, table_step, clock=HARNESS_CLOC
     parked = [time for time, selection in events.parks if selection == median]
     if len(parked) != 1 or abs(parked[0] - parked_time(clock)) > 5e-9:
         raise BenchDataError(f"the median half-unit {median} was not parked once well before the table ({parked})")
-    probe = f"@m.xcore.xcell{median}.xmt.msky130_fd_pr__nfet_01v8[id]"
+    probe = BUS_CURRENT
     wave = read_wave(wave_path)
     half = supply(header) / 2
     table = sorted((abs(wave.mean(probe.lower(), *window)), frequency(wave.time, wave["v(osc_clk)"], half, window))
@@ -125,7 +125,7 @@ def measure(run, gate_log2=GATE_LOG2, table_step=TABLE_STEP):
     clock = choice.clock
 
     # TABLE, THEN BOTH COUNTS
-    probe = f"@m.xcore.xcell{median}.xmt.msky130_fd_pr__nfet_01v8[id]"
+    probe = BUS_CURRENT
     start = table_start(clock)
     table_end = start + len(TABLE_RATIOS) * table_step
     hold = round((table_end - parked_time(clock)) * clock)

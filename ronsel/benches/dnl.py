@@ -1,6 +1,6 @@
 """Command bench dnl: sort on the tt counts of this sample, then DNL at the unit transitions at this corner."""
 
-from ronsel.benches.common import Run, core_deck, half_unit_currents, oscillator_table
+from ronsel.benches.common import Run, binary_current, core_deck, half_unit_currents, oscillator_table, tail_current
 from ronsel.countclock import production_counts
 from ronsel.measure import settled_levels, unit_dnl, unit_dnl_from_currents
 from ronsel.sorting import identity_map, map_hex, sort_half_units
@@ -8,13 +8,9 @@ from ronsel.waves import BenchDataError, read_events, read_wave
 
 GATE_LOG2 = 8  # the production gate of 2^14 cycles
 
-SWITCHES = ("xmsp.msky130_fd_pr__pfet_01v8_lvt", "xmsn.msky130_fd_pr__pfet_01v8_lvt")
-TEST_SWITCH = "xmt.msky130_fd_pr__nfet_01v8"
-
-
 def cell_probes():
-    halves = [[f"@m.xcore.xcell{half}.{device}[id]" for device in SWITCHES + (TEST_SWITCH,)] for half in range(30)]
-    binary = [[f"@m.xcore.xlsb{bit}.{device}[id]" for device in SWITCHES] for bit in range(4)]
+    halves = [[tail_current(half)] for half in range(30)]
+    binary = [[binary_current(bit)] for bit in range(4)]
     return halves, binary
 
 

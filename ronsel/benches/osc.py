@@ -32,7 +32,7 @@ def main():
     if not events.parks or events.parks[0][0] > BEFORE[0] - 50e-9:
         raise BenchDataError("the half-unit was not parked well before the first window")
     wave = read_wave(folder / "wave.txt")
-    current = "@m.xcore.xcell0.xmt.msky130_fd_pr__nfet_01v8[id]"
+    current = "i(v.xcore.vbus)"
     first, second = (frequency(wave.time, wave["v(osc_clk)"], supply / 2, window) for window in (BEFORE, AFTER))
     current_before, current_after = (abs(wave.mean(current, *window)) for window in (BEFORE, AFTER))
     current_change = current_after / current_before - 1

@@ -48,9 +48,12 @@ def value(point, name, where):
         raise BenchDataError(f"{where} has no value for {name}") from None
 
 
-def current(point, half, device, where):
-    model = "nfet_01v8" if device == "xmt" else "pfet_01v8_lvt"
-    return abs(value(point, f"@m.xcore.xcell{half}.{device}.msky130_fd_pr__{model}[id]", where))
+def tail_current(point, half, where):
+    return abs(value(point, f"v.xcore.vt{half}#branch", where))
+
+
+def bus_current(point, where):
+    return abs(value(point, "v.xcore.vbus#branch", where))
 
 
 def check_states(point, parked, supply, where):
@@ -76,11 +79,10 @@ def main():
         check_states(point, f"xcell{half}", supply, f"park {half}")
 
     # currents
-    normal = [current(normal_point, half, "xmsp", "normal mode") + current(normal_point, half, "xmsn", "normal mode")
-              for half in range(HALF_UNITS)]
-    test = [current(point, half, "xmt", f"park {half}") for half, point in enumerate(parks)]
-    leak = [(current(point, half, "xmsp", f"park {half}") + current(point, half, "xmsn", f"park {half}")) / normal[half] * 100
-            for half, point in enumerate(parks)]
+    # A parked cell's tail current that does not reach the bus leaks through its switches.
+    normal = [tail_current(normal_point, half, "normal mode") for half in range(HALF_UNITS)]
+    test = [bus_current(point, f"park {half}") for half, point in enumerate(parks)]
+    leak = [(tail_current(point, half, f"park {half}") - test[half]) / normal[half] * 100 for half, point in enumerate(parks)]
     shift, worst = current_shift(normal, test)
 
     # headroom
