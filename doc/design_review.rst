@@ -234,15 +234,17 @@ that run, and the plan was fixed before the work that answers it.
      - breaks the product unseen
      - A row of the array's own configuration holds the full scale to 1 mA +/- 5% at
        every corner. convert and ramp refuse a falling output.
-     - ``fullscale`` in ``signoff/ronsel_array.toml``.
+     - ``fullscale`` in ``signoff/ronsel_array.toml``, on the drawn array and the drawn
+       bias.
    * - L9
      - The bias takes about 160 ns to settle at power-up at ss_cold, and a cell
        released from test mode holds no defined state until the next edge of ck.
      - minor
      - The datasheet states the power-up time and that the first sample after test
        mode is not valid.
-     - The datasheet (``make datasheet``), section "Power-up and test mode", from
-       ``make power-up-record`` (347, 373 and 331 ns to 0.5 LSB at tt, ss_cold and
+     - The row ``powerup`` of ``signoff/ronsel_bias.toml``, on the drawn bias with the
+       drawn array's gates, and the datasheet (``make datasheet``), section "Power-up and
+       test mode", from ``make power-up-record`` (347, 373 and 331 ns to 0.5 LSB at tt, ss_cold and
        ff_hot) and ``make test-exit-record`` (whole circuit at ss_cold: no sample after
        the fall of test_en off by more than 0.03 LSB; the rule stands because one corner
        and one parked half-unit were run).
