@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -26,13 +25,14 @@ from ronsel.measure import level_by_code, settled_levels  # noqa: E402
 from ronsel.spectrum import SINE_CYCLES, analyse, find_record, plot, sine_codes  # noqa: E402
 from ronsel.waves import BenchDataError, read_events, read_wave  # noqa: E402
 
-CONFIGURATIONS = ("ronsel", "ronsel_array")
+CONFIGURATIONS = ("ronsel", "ronsel_array", "ronsel_bias", "ronsel_latch")
 OPTIONAL = {"model": "the model bench's records (spec/model/CORNER/model.json)",
             "agree": "the agreement bench's records (spec/agree/tt_sample_N/agree.json)"}
 BENCH_VIEWS = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "front end's own layout"}
 PLOT_SIZE = (6, 4)  # inches at 100 dpi
 PLOT_BYTES = 100_000
 SAMPLE_RATE = 100e6
+LAYOUT_PLOTS = ("ronsel_array_layout.png", "ronsel_bias_layout.png", "ronsel_latch_layout.png")
 
 MODEL_KEYS = ("corner", "draws", "noise_lsb", "atom_sigma_pct", "step_area_rise_ps", "step_area_fall_ps", "tail_crossing_ff",
               "tail_staying_ff",
@@ -148,21 +148,22 @@ def read_record(name, patterns):
     return text, found
 
 
-def record_commit(name):
-    """The commit and date that last wrote a record of doc/records, which names its run."""
-    done = subprocess.run(["git", "log", "-1", "--format=%h on %cs", "--", f"doc/records/{name}"], cwd=ROOT,
-                          capture_output=True, text=True)
-    if done.returncode or not done.stdout.strip():
-        raise DatasheetError(f"git names no commit that wrote doc/records/{name}")
-    return done.stdout.strip()
-
-
-def power_up_section():
-    """The bias's power-up time and the samples after test mode, from the project's recorded runs."""
-    powerup = need(ROOT / "doc/records/bias_powerup.txt").read_text()
-    times = dict(re.findall(r"(?m)^  (\w+)\n(?:    \w+ = \S+\n)*?    powerup_ns = (\S+)$", powerup))
-    if set(times) != {"tt", "ss_cold", "ff_hot"}:
-        raise DatasheetError(f"doc/records/bias_powerup.txt gives power-up times for {sorted(times)}, not the three corners")
+def power_up_section(run, source):
+    """The bias's power-up time from the run's powerup row, and the samples after test mode from a recorded run."""
+    corners, _ = read_configuration("ronsel_bias")
+    folder = run / "ronsel_bias"
+    values = [(corner, value) for row, corner, _, value, _ in read_values(folder / "spec/values.csv") if row == "powerup"]
+    times = dict(values)
+    missing = [corner["name"] for corner in corners if corner["name"] not in times]
+    if missing:
+        raise DatasheetError(f"{folder}/spec/values.csv has no powerup figure at {', '.join(missing)}")
+    if len(values) != len(times):
+        raise DatasheetError(f"{folder}/spec/values.csv gives more than one powerup figure at a corner")
+    extracted, _ = views(folder)
+    bias = "drawn bias" if "ronsel_bias" in extracted else "bias schematic"
+    array = "drawn array's gates" if "ronsel_array" in extracted else "gates of the array schematic"
+    settled = ", ".join(f"{float(times[corner['name']]):.0f} ns at {corner['name']}" for corner in corners[:-1])
+    settled += f" and {float(times[corners[-1]['name']]):.0f} ns at {corners[-1]['name']}"
     exit_record, (lost, header) = read_record("test_mode_exit.txt", (r"samples_lost = (\d+)", r"# Written by .* at commit (\S+)\."))
     samples = re.findall(r"(?m)^sample \d+: code +(\d+) +error +(\S+) LSB", exit_record)
     if not samples:
@@ -171,10 +172,9 @@ def power_up_section():
     first = f"the first {int(lost[1])} samples"
     return [
         "- After the supply reaches its final value, the output current settles to 0.5 LSB of its final value "
-        f"in {float(times['tt']):.0f} ns at tt, {float(times['ss_cold']):.0f} ns at ss_cold and {float(times['ff_hot']):.0f} ns "
-        "at ff_hot (bias and array schematics powering up into one load with a 10 ns supply ramp, "
-        f"`make power-up-record`, committed in {record_commit('bias_powerup.txt')}, doc/records/bias_powerup.txt). "
-        "Codes applied before then are not valid.",
+        f"in {settled}. These are the figures of row powerup in configuration ronsel_bias of {source}, where the "
+        f"{bias} powers up the {array} after a 10 ns supply ramp, and the full scale flows into one of the load's "
+        "resistors (bias_powerup bench). Codes applied before then are not valid.",
         "- The first sample after test mode is not valid, and the system must discard it. The latch clock is "
         "gated off in test mode and each cell keeps its state. osc_en falls on the first rising edge of clk after "
         "test_en falls, and the clock gate passes the edge after that, so a code registered while test_en is still "
@@ -267,13 +267,20 @@ def corner_text(values):
     return f"{numbers[0]:g} to {numbers[-1]:g} ({len(values)} seeds)"
 
 
-def view_text(spec, extracted):
+def cells_text(extracted, schematic):
+    if not extracted:
+        return "schematic " + ", ".join(schematic)
+    text = "extracted " + ", ".join(extracted)
+    return text + " with schematic " + ", ".join(schematic) if schematic else text
+
+
+def view_text(spec, extracted, schematic):
     bench = spec["figure"].split(".")[0]
     if bench in BENCH_VIEWS:
         return BENCH_VIEWS[bench]
     if bench == "agree" or spec["figure"] == "power.harmonic_error_db":
-        return "model against " + ("extracted " + ", ".join(extracted) if extracted else "schematic")
-    return "extracted " + ", ".join(extracted) if extracted else "schematic"
+        return "model against " + cells_text(extracted, schematic)
+    return cells_text(extracted, schematic)
 
 
 def misses(spec, values):
@@ -321,7 +328,9 @@ def figures_section(run):
             found = [(corner, sample, value) for row, corner, sample, value, _ in values if row == spec["name"]]
             cells = [corner_text([(sample, value) for corner, sample, value in found if corner == corner_name]) for corner_name in names]
             status = status_text(spec, items, found)
-            rows.append([spec["name"], limit_text(spec), *cells, spec.get("unit", ""), view_text(spec, extracted), status])
+            if status.startswith("met") and not found:
+                raise DatasheetError(f"{folder}/report.json passes the row {spec['name']}, but spec/values.csv has no figure for it")
+            rows.append([spec["name"], limit_text(spec), *cells, spec.get("unit", ""), view_text(spec, extracted, schematic), status])
             if status == "not met":
                 missed = ", ".join(f"{value} at {corner}" for corner, value in misses(spec, found))
                 open_rows.append(f"- {spec['name']}: a stretch row, which gates nothing, is not met: {missed} against "
@@ -330,13 +339,20 @@ def figures_section(run):
                 reason = items.get(spec["name"], {}).get("pending", "a stretch row that no bench printed in this run" if not found else "missed")
                 open_rows.append(f"- {spec['name']}: {reason}")
         lines += [f"### Configuration {name}", ""]
-        if extracted:
+        marked = need(folder / "spec/table.md").read_text().count("on the schematic")
+        if not schematic:
+            if marked:
+                raise DatasheetError(f"{folder}/spec/table.md marks {marked} {'row' if marked == 1 else 'rows'} \"on the schematic\", "
+                                     "but every cell of the run has an extracted netlist")
+            lines.append(f"Every cell is simulated from its extracted layout (capacitance only): {', '.join(extracted)}.")
+        elif extracted:
             lines.append(f"Simulated from the extracted layout (capacitance only): {', '.join(extracted)}. "
                          f"Simulated from the schematic with estimated wire loads: {', '.join(schematic)}.")
-            marked = need(folder / "spec/table.md").read_text().count("on the schematic")
             if marked:
-                lines[-1] += (f" signoff's own table (spec/table.md) marks {marked} rows \"on the schematic\" "
-                              "although they ran on the extracted layout above, so the view column is the one to read.")
+                blocks = schematic[0] + " is" if len(schematic) == 1 else f"{', '.join(schematic[:-1])} and {schematic[-1]} are"
+                lines[-1] += (f" signoff's own table (spec/table.md) marks {marked} {'row' if marked == 1 else 'rows'} "
+                              f"\"on the schematic\" because {blocks} still simulated from the schematic. The other "
+                              "cells in those rows ran from their extracted layouts.")
         else:
             lines.append(f"Every cell is simulated from its schematic: {', '.join(schematic)}.")
         lines += ["", table(["Row", "Limit", *names, "Unit", "View", "Status"], rows), ""]
@@ -360,6 +376,12 @@ def characterisation_section(run):
         ["largest excursion after ck falls", "LSB", "settle", *[f"{settle[corner]['ck_fall_excursion_lsb']:g}" for corner in names]],
         ["oscillator, nominal half-unit", "MHz", "osc", *[f"{osc[corner]['frequency_nominal_mhz']:g}" for corner in names]],
         ["oscillator, distance from clk/2 and clk/3", "%", "osc", *[f"{osc[corner]['clock_harmonic_clearance_pct']:g}" for corner in names]],
+    ]
+    latch = {corner: read_printed(run / f"ronsel_latch/spec/latch_crossing/{corner}/run.log", ("cross_outp_ns", "cross_outn_ns"))
+               for corner in names}
+    rows += [
+        ["half-unit cell, mean ck to gate crossing, switching to outp", "ns", "latch_crossing", *[f"{latch[corner]['cross_outp_ns']:g}" for corner in names]],
+        ["half-unit cell, mean ck to gate crossing, switching to outn", "ns", "latch_crossing", *[f"{latch[corner]['cross_outn_ns']:g}" for corner in names]],
     ]
     return [table(["Figure", "Unit", "Bench", *names], rows)]
 
@@ -513,6 +535,8 @@ def plot_linearity(record, path):
 def document(run, commit, date, output, leave_out):
     plots = output / "plots"
     plots.mkdir(parents=True, exist_ok=True)
+    for name in LAYOUT_PLOTS:
+        need(ROOT / "doc" / name)
     source = f"the sign-off run of commit {commit} on {date}"
     figures = figures_section(run)
     characterisation = characterisation_section(run)
@@ -592,7 +616,7 @@ def document(run, commit, date, output, leave_out):
         "",
         "## Power-up and test mode",
         "",
-        *power_up_section(),
+        *power_up_section(run, source),
         "",
         "## Production test",
         "",
@@ -638,6 +662,15 @@ def document(run, commit, date, output, leave_out):
         "The source array as drawn, from `make layout-plot`:",
         "",
         "![Source array layout](ronsel_array_layout.png)",
+        "",
+        "The bias as drawn, with its reference half-unit in the array's atom pitch and its two decoupling capacitors "
+        "over the devices:",
+        "",
+        "![Bias layout](ronsel_bias_layout.png)",
+        "",
+        "The half-unit switch cell as drawn, 24 by 37 um, with the switch pair at the top by the tail pin:",
+        "",
+        "![Half-unit switch cell layout](ronsel_latch_layout.png)",
         "",
     ]
 
@@ -707,7 +740,7 @@ def document(run, commit, date, output, leave_out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a sign-off run.")
-    parser.add_argument("run", type=Path, help="folder that holds the run's ronsel/ and ronsel_array/")
+    parser.add_argument("run", type=Path, help="folder that holds the run's " + ", ".join(f"{name}/" for name in CONFIGURATIONS))
     parser.add_argument("--commit", required=True, help="commit of the run")
     parser.add_argument("--date", required=True, help="date of the run, YYYY-MM-DD")
     parser.add_argument("--output", type=Path, default=ROOT / "doc", help="folder for datasheet.md and plots/")

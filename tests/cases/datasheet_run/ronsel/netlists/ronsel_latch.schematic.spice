@@ -1,1 +1,0 @@
-* made-up schematic netlist

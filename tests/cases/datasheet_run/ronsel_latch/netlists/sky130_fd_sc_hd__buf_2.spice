@@ -1,0 +1,1 @@
+* made-up standard cell
