@@ -72,12 +72,6 @@ CROSSED_DECKS := benches/blocks/ronsel_array_dc.sp benches/blocks/ronsel_latch_s
 crossed-corners: netlists $(CROSSED:%=build/models/%.spice)
 	$(PYTHON) scripts/crossed_corners.py $(CROSSED_DECKS)
 
-# The bias and array powering up into one load at the three corners, recorded in doc/records
-.PHONY: power-up-record
-power-up-record: netlists $(CORNERS:%=build/models/%.spice)
-	$(PYTHON) scripts/crossed_corners.py --corners tt,ss_cold,ff_hot --output doc/records/bias_powerup.txt \
-	  --title "Bias and array power-up at the three corners" --target power-up-record benches/blocks/ronsel_bias_powerup.sp
-
 # The switch cell's crossing time in each direction and the driver rails at the three corners, recorded in doc/records
 .PHONY: latch-record
 latch-record: netlists $(CORNERS:%=build/models/%.spice)

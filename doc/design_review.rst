@@ -244,8 +244,8 @@ that run, and the plan was fixed before the work that answers it.
        mode is not valid.
      - The row ``powerup`` of ``signoff/ronsel_bias.toml``, on the drawn bias with the
        drawn array's gates, and the datasheet (``make datasheet``), section "Power-up and
-       test mode", from ``make power-up-record`` (347, 373 and 331 ns to 0.5 LSB at tt, ss_cold and
-       ff_hot) and ``make test-exit-record`` (whole circuit at ss_cold: no sample after
+       test mode", which takes its power-up times from that row and its rule for leaving
+       test mode from ``make test-exit-record`` (whole circuit at ss_cold: no sample after
        the fall of test_en off by more than 0.03 LSB; the rule stands because one corner
        and one parked half-unit were run).
 
