@@ -775,3 +775,119 @@ both runs). The model bench, whose 2,000 draws now each pick their clock, read 0
 for inl_p90_sorted and 0.7617 LSB unsorted at tt (``signoff sim signoff/ronsel.toml model
 --corner tt`` at commit e730efb, 2.0 CPU minutes), as in the clean-clone run of ff1a295.
 The agree bench and ``make demo`` call the same procedure and were not run.
+
+Drawn bias and switch cells
+---------------------------
+
+The bias and the four switch cells are drawn by ``layout/ronsel_bias.tcl`` and
+``layout/ronsel_latch.tcl`` and simulated from their extracted netlists in every
+whole-circuit row. The oscillator and the loads are still schematics.
+
+- **Bias dummies failed LVS.** The ring of dummy atoms around the reference half-unit
+  has its drains and sources on vdd but its gates on vbp, a signal net, so signoff does
+  not drop them as shorted dummies ("pfet_01v8: 3 in the layout, 2 in the schematic").
+  The schematic now lists the 18 dummies as ``ronsel_atom`` instances, as the array's
+  schematic does. They carry no current and add about 0.1 pF to vbp beside the 2 pF of
+  CBP.
+- **Bias capacitors larger than the kit's generator.** Magic's MIM generator stops at
+  30 um, and CBP and CBC are 31 by 31 um. They are painted directly, and both DRC decks
+  pass.
+- **A cell drawn over its last run.** Magic loaded the previous run's cell from disk
+  and painted over it, which gave DRC errors that were not in the script. The script
+  deletes the file before it loads the cell.
+- **Port labels off their nets.** The ck and d labels landed beside their own tracks,
+  so LVS left a gate net unmatched. Labels now sit at the left end of each net's own
+  track.
+- **First routing too heavy and unequal.** Two tracks a net, and q and qb taken out to
+  metal3 columns at the margins, put the crossing 0.70 ns after ck and the two
+  directions 19.3 ps apart at tt. Each net now has one track, the mirrored pairs (q and
+  qb, s and sb, gp and gn) sit at mirrored places, and the stubs are minimum width.
+- **Metal3 too close to the MIMs.** capm.11 keeps unrelated metal3 1.34 um from a MIM,
+  so the metal3 columns moved out and the cell grew to 24 um.
+- **Well ties and abutment.** Ties butted against the rail replica's pFETs broke
+  nsd.5b and diff/tap.3, so they are a separate strip. The n-wells run to the cell edges
+  and the output columns sit 0.4 um in, so that a row of cells is clean in Magic's DRC
+  (the KLayout deck was not run on a row).
+- **The drawn flip-flop is slower.** The minimum-size flip-flop drives 4 to 13 fF of
+  wire on each node (ckb 10.1 fF, q and qb 6.5 fF, s and sb 3.7 fF), so the gates cross
+  0.53 ns after ck at tt, 0.96 ns at ss_cold and 0.38 ns at ff_hot, against 0.24, 0.43
+  and 0.18 ns on the schematic (``signoff run signoff/ronsel_latch.toml``). Stripping the
+  wire capacitors from the extracted netlist gave the schematic's timing back. The cell
+  was kept, because settle still holds with 0.6 ns to spare at ss_cold. Wider ckb and
+  slave inverters would recover the delay, at the price of a new schematic.
+- **Output wiring.** Each cell carries about 9.6 fF on each output, mostly the metal4
+  column from the switches down to the output buses at its bottom edge, so 34 cells put
+  about 0.33 pF on each output. The estimated output and clock wiring of ronsel_core
+  now counts only the links between the rows, because the rows' buses are inside the
+  cells.
+- **Device probes.** The extracted cells number their devices afresh, so the benches'
+  probes of the switch and test-switch currents found nothing. ronsel_core now has a
+  0 V source between each tail and its cell and one between the cells and the
+  oscillator, and the benches read the cell currents and the counted bus current by
+  name. The park record (``make park-record``) still runs on schematic cells and keeps
+  its device probes.
+- **Rows held on schematics.** The first bias and switch-cell configurations listed
+  ronsel_load and ronsel_osc, which are not drawn, so signoff held their rows on the
+  schematics. Their decks now take the load's resistors and the oscillator's bus diode
+  as kit devices, and list drawn cells only.
+- **Start state with the extracted cell.** The latch block deck's ``.nodeset`` is lost
+  when the operating point falls back to gmin stepping, which it does with the extracted
+  cell at ss_cold, and both slaves then started alike. The switch-cell configuration's
+  deck sets the start with ``.ic``.
+- **Time step in the crossing deck.** With a 20 ps step limit ngspice stopped at the
+  last time point with "Timestep too small" at two stop times, so the deck uses 10 ps.
+
+Floorplan of the tails
+~~~~~~~~~~~~~~~~~~~~~~
+
+A cell is 24 by 37 um, so 34 cells in one row would be 816 um long under an array 60 um
+wide. The cells stand in two rows of 17 at a 24 um pitch, centred under the array, one
+row for each clock tree. The near row holds cells 17 to 29 with the four binary cells at
+its middle columns, the far row cells 0 to 16. Each tail runs on 0.4 um metal3 at a 2.4 um
+pitch (0.091 fF/um, extracted by Magic from a 100 um test wire with neighbours on both
+sides) from its cascode lane to its column, and a far-row tail drops a further 37 um. The
+half-unit routes are 42 to 210 um (mean 121 um, 0.4 to 19 fF), and the binary routes 6,
+9, 25 and 41 um, close to their currents' ratios. ronsel_core gives each tail its own
+estimate with its length.
+
+Before and after at tt
+~~~~~~~~~~~~~~~~~~~~~~
+
+Before: the clean-clone run of 81086ab (2026-12-21), with the bias and the switch cells
+as schematics with estimated wire loads and every tail route estimated at 22 fF. After:
+``signoff sim signoff/ronsel.toml BENCH --corner tt`` at commit 6576779 (2026-12-21), on
+the drawn array, bias and switch cells with the floorplan's routes.
+
+==============================  =================  =================
+Figure at tt                    Before             After
+==============================  =================  =================
+count_check (counts)            0                  0
+ramp (LSB)                      0.0003             0.0019
+dnl_sorted (LSB, 6 seeds)       0.085 to 0.326     0.087 to 0.323
+inl_p90_sorted (LSB)            0.302              0.297
+sfdr_sorted (dBc)               59.56              61.86
+model_agreement (LSB)           0.0007 to 0.0011   0.0022 to 0.0025
+convert (LSB)                   0.0162             0.026
+settle (ns)                     2.28               3.28
+power (mW)                      4.36               4.78
+osc_gain                        1.068              1.162
+test_saturation (%)             0.0116 to 0.0119   0.0107 to 0.0111
+dynamic_agreement (dB)          0.97               3.44
+step_area_difference (ps)       7.81               7.8
+tree_skew (ps)                  0                  0.04
+==============================  =================  =================
+
+At the other corners settle reads 4.38 ns at ss_cold, and the model gives sfdr_sorted
+60.42 dBc at ss_cold and 53.83 dBc at ff_hot (52.48 before), with 16.5 fF of effective
+crossing tail capacitance at ff_hot against 21.1 fF before. settle and power grew with
+the slower flip-flop and the output wiring above. The core's power rose from 2.66 to
+3.08 mW, most of it the cells' own wiring charged at each clock.
+
+- **The residual comparison no longer holds.** With the cells drawn, the transistors'
+  residual third harmonic fell from -62.83 to -69.40 dBc and the model's only to
+  -65.96 dBc, so dynamic_agreement reads 3.44 dB. The spread of the tail routes was
+  suspected and ruled out three ways (``signoff/pending`` has the figures): cell by cell
+  weights in the model's fit, every route padded to the longest, and every route at the
+  mean. Output conductance in the static levels changed nothing. After the linear part
+  of each step is taken out, model and run still differ by 0.03 LSB rms a sample. The
+  row stays pending.
