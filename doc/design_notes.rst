@@ -834,6 +834,11 @@ whole-circuit row. The oscillator and the loads are still schematics.
   when the operating point falls back to gmin stepping, which it does with the extracted
   cell at ss_cold, and both slaves then started alike. The switch-cell configuration's
   deck sets the start with ``.ic``.
+- **testmode outlasted its time-out.** The first clean-clone run on the drawn cells
+  stopped both ss_cold runs of testmode at 20 minutes, after 24 and 25 of their 30 parks,
+  because each operating point of the whole core now goes through gmin stepping with the
+  extracted cells' capacitors and nodes. The bench's time-out is now an hour; the parks
+  are not fewer, because test_saturation is judged on every half-unit.
 - **Time step in the crossing deck.** With a 20 ps step limit ngspice stopped at the
   last time point with "Timestep too small" at two stop times, so the deck uses 10 ps.
 

@@ -20,59 +20,65 @@ written once to static pins, at 27 C on the typical corner, and holds at every c
 
 ## Results
 
-The source array is drawn (Magic Tcl) and every whole-circuit row below runs on its
-extracted netlist (capacitance only). The bias, the switch cells, the oscillator and the
-load are schematics with estimated wire loads, which is why signoff's own table calls
-every transistor row "met on the schematic". The model rows come from the model bench,
-which takes its parameters from runs of the extracted array, the oscillator, the load and
-the whole core at the same corner. The figures come from one run of `.ci/run`
-(`make test`) in a clean clone of commit 81086ab on 2026-12-21, on a machine with
-8 cores. That run ended SIGNOFF PASS for `signoff/ronsel.toml` and SIGNOFF OPEN for the
-array's configuration, whose fullscale row waits for the bias to be drawn, and exited 0.
+The source array, the bias and the four switch cells are drawn (Magic Tcl), and every
+whole-circuit row below runs on their extracted netlists (capacitance only). The
+oscillator and the load are still schematics, which is why signoff's own table calls every
+transistor row "met on the schematic". The tails' routes between the array and the two
+rows of cells, and the links of the clock trees and the outputs between the rows, are
+estimated from the floorplan in `spice/ronsel_core.spice`. The model rows come from the
+model bench, which takes its parameters from runs of the extracted array, the oscillator,
+the load and the whole core at the same corner. The figures come from one run of
+`.ci/run` (`make test`) in a clean clone of commit 243191d on 2026-12-21, on a machine
+with 8 cores. That run ended SIGNOFF PASS for the array's, the bias's and the switch
+cell's configurations and SIGNOFF OPEN for `signoff/ronsel.toml`, whose only open item is
+the project's row dynamic_agreement (listed in `signoff/pending` with three attempts),
+and exited 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| count_check | <= 2 counts | 0 (2 seeds) | | | extracted array | met |
-| ramp | <= 0.5 LSB | 0.0003 | | | extracted array | met |
-| dnl_sorted | <= 0.5 LSB | 0.085 to 0.326 (6 seeds) | 0.093 to 0.350 | 0.075 to 0.295 | extracted array | met |
-| dnl_unsorted | printed | 0.210 to 0.503 | 0.226 to 0.543 | 0.189 to 0.451 | extracted array | |
-| inl_p90_sorted | <= 0.5 LSB | 0.302 | 0.327 | 0.272 | model (2,000 draws) | met |
-| inl_p90_unsorted | printed | 0.762 | 0.824 | 0.684 | model | |
-| sfdr_sorted (stretch) | >= 55 dBc | 59.56 | 60.97 | 52.48 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
-| sfdr_unsorted | printed | 52.74 | 51.14 | 50.47 | model | |
-| model_agreement | <= 0.15 LSB | 0.0007 to 0.0011 (3 seeds) | | | model against the whole circuit | met |
-| convert | <= 0.5 LSB | 0.0162 | 0.0251 | 0.0115 | extracted array | met |
-| settle | <= 5 ns | 2.28 | 2.96 | 2.32 | extracted array | met |
-| power | <= 6 mW | 4.36 (core 2.66, front end 1.70) | | | extracted array; front end from the flow | met |
-| osc_gain | >= 0.5 | 1.068 | 0.900 | 1.157 | extracted array | met |
-| test_saturation | <= 0.1 % | 0.0116 to 0.0119 (2 seeds) | 0.0314 to 0.0318 | 0.0036 to 0.0037 | extracted array | met |
+| count_check | <= 2 counts | 0 (2 seeds) | | | drawn array, bias and cells | met |
+| ramp | <= 0.5 LSB | 0.0019 | | | drawn array, bias and cells | met |
+| dnl_sorted | <= 0.5 LSB | 0.087 to 0.323 (6 seeds) | 0.098 to 0.344 | 0.077 to 0.292 | drawn array, bias and cells | met |
+| dnl_unsorted | printed | 0.324 to 0.463 | 0.350 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
+| inl_p90_sorted | <= 0.5 LSB | 0.297 | 0.321 | 0.267 | model (2,000 draws) | met |
+| inl_p90_unsorted | printed | 0.748 | 0.808 | 0.671 | model | |
+| sfdr_sorted (stretch) | >= 55 dBc | 61.86 | 60.42 | 53.83 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
+| sfdr_unsorted | printed | 52.20 | 49.21 | 51.25 | model | |
+| model_agreement | <= 0.15 LSB | 0.0022 to 0.0025 (3 seeds) | | | model against the whole circuit | met |
+| convert | <= 0.5 LSB | 0.0260 | 0.0469 | 0.0181 | drawn array, bias and cells | met |
+| settle | <= 5 ns | 3.28 | 4.38 | 3.05 | drawn array, bias and cells | met |
+| power | <= 6 mW | 4.78 (core 3.08, front end 1.70) | | | drawn array, bias and cells; front end from the flow | met |
+| osc_gain | >= 0.5 | 1.162 | 0.852 | 1.128 | drawn array, bias and cells | met |
+| test_saturation | <= 0.1 % | 0.0107 to 0.0111 (2 seeds) | 0.0285 to 0.0299 | 0.0064 to 0.0069 | drawn array, bias and cells | met |
 | logic_failures | <= 0 | 0 | | | RTL in Icarus | met |
 | logic_checks | >= 1000 | 15,827 | | | RTL in Icarus | met |
 | reset_unknowns | <= 0 | 0 | | | RTL in Icarus | met |
 | flow_violations | <= 0 | 0 | | | routed front end | met |
 | setup_slack | >= 0 ns | +0.219 (slow and fast, 5% derate) | | | routed front end | met |
 | hold_slack | >= 0 ns | +0.159 (slow and fast, 5% derate) | | | routed front end | met |
-| dynamic_agreement (project) | <= 2 dB | 0.97 | | | model against the whole circuit's sine | met |
-| step_area_difference (project) | <= 20 ps | 7.81 | 11.43 | 6.97 | extracted array | met |
-| tree_skew (project) | <= 5 ps | 0 | 0 | 0 | extracted array, each tree one net | met |
-| fullscale (array's own row) | 0.95 to 1.05 mA | 0.99968 | 0.99921 | 1.00000 | extracted array, bias schematic | met, pending until the bias is drawn |
+| dynamic_agreement (project) | <= 2 dB | 3.44 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
+| step_area_difference (project) | <= 20 ps | 7.23 | 12.60 | 6.67 | drawn array, bias and cells | met |
+| tree_skew (project) | <= 5 ps | 0.04 | 0.08 | 0.04 | drawn array, bias and cells | met |
+| fullscale (array's own row) | 0.95 to 1.05 mA | 0.99968 | 0.99925 | 0.99998 | drawn array and bias | met |
+| powerup (bias's own row) | <= 1000 ns | 386 | 410 | 373 | drawn bias and array | met |
+| crossing_difference (switch cell's own row) | <= 10 ps | 1.97 | 3.16 | 2.05 | drawn cell, array and bias | met |
 
-The switch cell has two equal slaves, so a cell crosses as fast in either direction: the
-latch block deck (`make latch-record`) puts the crossings 256 and 254 ps after ck at tt,
-444 and 441 ps at ss_cold and 196 and 193 ps at ff_hot, with a worst difference over all
-edges of 2.6, 2.8 and 5.8 ps. The full-scale step's rising and falling areas now differ by
-7.8, 11.4 and 7.0 ps (87 to 175 ps before).
+The switch cell has two equal slaves, so a cell crosses as fast in either direction. As
+drawn, with its real clock tree, tail and loads, its gates cross 0.53 ns after ck at tt,
+0.96 ns at ss_cold and 0.38 ns at ff_hot (the switch cell's configuration), twice the
+schematic's time, because the minimum-size flip-flop drives its own wiring. The
+full-scale step's rising and falling areas differ by 7.2, 12.6 and 6.7 ps.
 
 The SFDR figures are the value that nine draws in ten meet or beat, for a 45.2 MHz
 full-scale tone, and come from sample means, so they leave out the sinc of the hold. The
 model also converts tones of 4.98, 9.86 and 24.90 MHz, and the worst of the four is
-58.90, 59.84 and 52.40 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
-level-dependent charge sets the figure: the model's step pairs fit 19.5 fF of effective
-tail capacitance there against 7.1 fF at tt, and cutting the estimated tail wiring to a
-fifth raised the figure only to 54.9 dBc (design notes, "Latch and switch cell", and
-`signoff/pending`). On the power bench's own sine, with each code's static level taken
-out, the transistors' residual second and third harmonics are -67.55 and -62.83 dBc and
-the model's -68.52 and -62.50 dBc. The model's noise is an estimate from `.noise` of the
+60.13, 59.64 and 53.63 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
+level-dependent charge sets the figure: the model's step pairs fit 16.5 fF of effective
+crossing tail capacitance there against 6.1 fF at tt (design notes, "Drawn bias and
+switch cells", and `signoff/pending`). On the power bench's own sine, with each code's
+static level taken out, the transistors' residual second and third harmonics are -66.30
+and -69.40 dBc and the model's -67.27 and -65.96 dBc, so the model overstates the third
+by 3.4 dB, past the project's 2 dB. The model's noise is an estimate from `.noise` of the
 sources and loads (0.011 to 0.015 LSB rms over the Nyquist band), because ngspice has no
 periodic noise analysis.
 
@@ -82,56 +88,56 @@ transitions of one seed (`doc/records/agree_all_codes.txt`). The model's spread 
 DNL holds the dnl bench's seeds at every corner (`tests/test_dnl_spread.py`, from
 `make dnl-record`).
 
-At ss_cold settle splits into 0.62 ns of clock tree, 0.42 ns of latch and 1.93 ns of
-output, and the largest output excursion after the fall of ck is 0.054 LSB. The
+At ss_cold settle splits into 0.83 ns of clock tree, 0.99 ns of latch and 2.57 ns of
+output, and the largest output excursion after the fall of ck is 0.082 LSB. The
 oscillator runs at 75.0, 57.4 and 64.1 MHz at tt, ss_cold and ff_hot in the whole core
 with clk running at 100 MHz. Counts are taken at 27 C and 1.8 V with a count clock of
-100, 90 or 80 MHz that a coarse count picks; the count bench's two seeds counted at 90 and
-80 MHz, 6.5 and 5.9% from the nearest simple ratio (`doc/records/count_clock.txt` gives
+100, 90 or 80 MHz that a coarse count picks; the count bench's two seeds counted at 90 MHz,
+with the ring 11.0 and 10.3% from the nearest simple ratio (`doc/records/count_clock.txt` gives
 the ring at the count condition on every process and passive corner). The drawn array
-measures 60.4 by 156.5 um (9,450 um2), with zero errors in both of the kit's DRC decks
+measures 60.4 by 156.5 um (9,450 um2), the bias 64.4 by 35.0 um (2,251 um2) and each
+switch cell 24.0 by 37.1 um (890 um2); each has zero errors in both of the kit's DRC decks
 and an LVS match. The front end routes in the kit's stock flow at 2,246 cells. All four
 planted faults were caught in the same run: a load resistor drawn twice as long fails
-settle (5.09 ns at ss_cold), a half-unit drawn with seven atoms fails inl_p90_sorted
-(0.956 to 0.965 LSB), the map read in reversed nibble order fails logic_failures (1,342
+settle (5.60 to 6.87 ns), a half-unit drawn with seven atoms fails inl_p90_sorted
+(0.955 to 0.963 LSB), the map read in reversed nibble order fails logic_failures (1,342
 failures), and an atom's drain on the neighbouring tail track fails LVS.
 
 The datasheet, `doc/datasheet.md`, is generated from this run by `make datasheet`.
 
 ## Sign-off time
 
-The clean-clone run of 81086ab took 53 minutes of wall time (3,204 s for the whole
-`.ci/run`, 321 CPU minutes of user and system time). Each bench's CPU minutes, from the run folders of that run
-(`scripts/bench_minutes.py`, which takes a run's wall time as its CPU time because
-signoff gives each run a core; the flow runs on 2 threads and prints its own CPU
-minutes), against its budget:
+The clean-clone run of 243191d took 78 minutes of wall time (4,692 s for the whole
+`.ci/run`, 441 CPU minutes of user and system time), past the 75 minutes on 8 cores that
+the project allows, so `ci_time` stands in `signoff/pending`. Each bench's CPU minutes,
+from the run folders of that run (`scripts/bench_minutes.py`, which takes a run's wall
+time as its CPU time because signoff gives each run a core; the flow runs on 2 threads and
+prints its own CPU minutes), against its budget:
 
 | Bench | Runs | CPU minutes a run | Budget a run | Total |
 |---|---|---|---|---|
-| count | 2 | 23.2 | 25 | 46.3 |
-| ramp | 1 | 14.8 | 30 | 14.8 |
-| dnl | 18 | 3.2 | 6 | 58.0 |
-| model | 3 | 5.1 | 5 | 15.2 |
-| agree | 3 | 3.8 | 8 | 11.5 |
-| convert | 3 | 2.7 | 5 | 8.1 |
-| settle | 3 | 4.2 | 4 | 12.6 |
-| power (with the step pairs) | 1 | 18.7 | 10 | 18.7 |
-| osc | 3 | 6.3 | 5 | 18.8 |
-| testmode | 6 | 14.1 | 4 | 84.3 |
-| logic, reset, flow | 3 | 0.0, 0.0 and 10.4 | 15 together | 10.4 |
-| planted faults (settle, model, logic) | 3, 3 and 1 | 3.7, 4.8 and 0.0 | 35 in all, with the array's configuration | 25.5 |
-| array configuration (DRC, LVS, extraction, fullscale, layout fault) | | | (in the 35 above) | under 1 |
+| count | 2 | 31.7 | 25 | 63.5 |
+| ramp | 1 | 19.6 | 30 | 19.6 |
+| dnl | 18 | 4.0 | 6 | 71.5 |
+| model | 3 | 6.6 | 5 | 19.9 |
+| agree | 3 | 4.7 | 8 | 14.1 |
+| convert | 3 | 3.6 | 5 | 10.8 |
+| settle | 3 | 6.0 | 4 | 18.1 |
+| power (with the step pairs) | 1 | 24.9 | 10 | 24.9 |
+| osc | 3 | 9.2 | 5 | 27.5 |
+| testmode | 6 | 17.7 | 4 | 106.3 |
+| logic, reset, flow | 3 | 0.1, 0.0 and 11.1 | 15 together | 11.2 |
+| bias_powerup (the bias's configuration) | 3 | 1.1 | 3 | 3.3 |
+| latch_crossing (the switch cell's configuration) | 3 | 6.2 | 3 | 18.6 |
+| planted faults (settle, model, logic) and the array's configuration | | | 35 in all | about 30 (the faults took 736 s of wall time) |
 
-The benches add up to about 320 CPU minutes against the budget's 350, and the run is
-within the 75 minutes on 8 cores that the project allows. The flow now starts right after
-count, so it no longer adds to the end of the run. testmode, power, osc, settle and model
-are over their own budgets. testmode takes each point as the operating point of a 1 ps
-transient, because only an `.ic` holds the switch cell's two slaves through gmin stepping,
-and costs two to three times the ops that it replaced. The power bench and the step decks
-of settle and the model keep trtol at 1 and reltol at 1e-4, because looser settings move a
-step's area by 10 ps or more (design notes, "Latch and switch cell" and "Model dynamics").
-On 2 cores the CPU minutes alone would take about 160 minutes, past CI's 120, so the
-project needs a machine of at least 5 cores.
+The drawn cells add about 10,000 capacitors and their nodes to every whole-circuit deck,
+and every bench on the whole core costs 20 to 40% more than on the schematic cells (the
+run of 81086ab took 53 minutes and 321 CPU minutes). testmode at ss_cold is the longest
+run, 25 minutes for its 31 operating points, and ends the run. No deck has been made
+cheaper since the cells were drawn. On 2 cores the CPU minutes alone
+would take about 220 minutes, past CI's 120, so the project needs a machine of at least
+6 cores.
 
 ## Use
 
