@@ -93,14 +93,9 @@ LATCH_LAYOUTS := ronsel_latch ronsel_latch_lsb1 ronsel_latch_lsb2 ronsel_latch_l
 .PHONY: layout layout-plot
 layout: build/layout/ronsel_array.gds build/layout/ronsel_bias.gds $(LATCH_LAYOUTS:%=build/layout/%.gds)
 
-build/layout/ronsel_array.gds: layout/ronsel_array.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_array.log 2>&1 || { tail -20 ronsel_array.log; exit 1; }
-	@test -s $@
-
-build/layout/ronsel_bias.gds: layout/ronsel_bias.tcl
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > ronsel_bias.log 2>&1 || { tail -20 ronsel_bias.log; exit 1; }
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@
 
 # one script draws the half-unit cell and its three binary variants

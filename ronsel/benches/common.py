@@ -14,19 +14,9 @@ from ronsel.waves import BenchDataError, read_wave
 ROOT = Path(__file__).resolve().parents[2]
 NOMINAL_CURRENT = 31.37e-6
 TABLE_RATIOS = (0.9, 1.0, 1.1)
-# leaf cells as make netlists them, for decks run outside signoff
 # The core's 0 V senses: a cell's current from its tail, the counted current from the oscillator bus
 BUS_CURRENT = "i(v.xcore.vbus)"
-
-
-def tail_current(half):
-    return f"i(v.xcore.vt{half})"
-
-
-def binary_current(bit):
-    return f"i(v.xcore.vb{bit})"
-
-
+# leaf cells as make netlists them, for decks run outside signoff
 CELLS = ("ronsel_array", "ronsel_bias", "ronsel_latch", "ronsel_latch_lsb1", "ronsel_latch_lsb2", "ronsel_latch_lsb4", "ronsel_osc", "ronsel_load")
 
 
@@ -137,6 +127,14 @@ def printed(log, name):
     if not match:
         raise BenchDataError(f"the log holds no value of {name}")
     return float(match[1])
+
+
+def tail_current(half):
+    return f"i(v.xcore.vt{half})"
+
+
+def binary_current(bit):
+    return f"i(v.xcore.vb{bit})"
 
 
 def half_unit_currents(run, header=None):
