@@ -811,7 +811,8 @@ whole-circuit row. The oscillator and the loads are still schematics.
 - **The drawn flip-flop is slower.** The minimum-size flip-flop drives 4 to 13 fF of
   wire on each node (ckb 10.1 fF, q and qb 6.5 fF, s and sb 3.7 fF), so the gates cross
   0.53 ns after ck at tt, 0.96 ns at ss_cold and 0.38 ns at ff_hot, against 0.24, 0.43
-  and 0.18 ns on the schematic (``signoff run signoff/ronsel_latch.toml``). Stripping the
+  and 0.18 ns on the schematic (the switch cell's configuration in the clean-clone run of
+  243191d, and ``make latch-record`` on the schematic, 2026-12-21). Stripping the
   wire capacitors from the extracted netlist gave the schematic's timing back. The cell
   was kept, because settle still holds with 0.6 ns to spare at ss_cold. Wider ckb and
   slave inverters would recover the delay, at the price of a new schematic.
@@ -849,8 +850,8 @@ A cell is 24 by 37 um, so 34 cells in one row would be 816 um long under an arra
 wide. The cells stand in two rows of 17 at a 24 um pitch, centred under the array, one
 row for each clock tree. The near row holds cells 17 to 29 with the four binary cells at
 its middle columns, the far row cells 0 to 16. Each tail runs on 0.4 um metal3 at a 2.4 um
-pitch (0.091 fF/um, extracted by Magic from a 100 um test wire with neighbours on both
-sides) from its cascode lane to its column, and a far-row tail drops a further 37 um. The
+pitch (0.091 fF/um, which Magic extracted on 2026-12-21 from a 100 um test wire with
+neighbours on both sides, drawn for the purpose and not kept) from its cascode lane to its column, and a far-row tail drops a further 37 um. The
 half-unit routes are 42 to 210 um (mean 121 um, 0.4 to 19 fF), and the binary routes 6,
 9, 25 and 41 um, close to their currents' ratios. ronsel_core gives each tail its own
 estimate with its length.

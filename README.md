@@ -65,7 +65,7 @@ and exited 0.
 
 The switch cell has two equal slaves, so a cell crosses as fast in either direction. As
 drawn, with its real clock tree, tail and loads, its gates cross 0.53 ns after ck at tt,
-0.96 ns at ss_cold and 0.38 ns at ff_hot (the switch cell's configuration), twice the
+0.96 ns at ss_cold and 0.38 ns at ff_hot (the switch cell's configuration in the same run), twice the
 schematic's time, because the minimum-size flip-flop drives its own wiring. The
 full-scale step's rising and falling areas differ by 7.2, 12.6 and 6.7 ps.
 
