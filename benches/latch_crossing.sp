@@ -1,17 +1,14 @@
 * latch_crossing: the half-unit switch cell switching both ways on one clock tree, fed by the array
-.param vtail=0.79
-
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
 iiref iref 0 31.37u
 xbias vdd 0 iref vbp vbc ronsel_bias
 
 * ARRAY
-* Half-unit 0 feeds the cell. The other 33 tails are held at the normal-mode tail of ss_cold, the
-* highest of the three corners, as in the fullscale bench.
+* Half-unit 0 feeds the cell. The other 33 tails join on one node, which the rest of the tree
+* steers into outn.
 xarray vdd vbp vbc rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 + rest rest rest rest rest rest rest rest rest tail rest rest rest rest ronsel_array
-vrest rest 0 {vtail}
 * the longest tail route of the floorplan in ronsel_core, 210 um
 xtail_wire tail 0 sky130_fd_pr__cap_mim_m3_1 W=2.91 L=2.91 MF=1
 
@@ -33,8 +30,8 @@ xtsel_buffer 0 0 0 vdd vdd tsel sky130_fd_sc_hd__buf_2
 xdut vdd 0 ck d tsel tail outp outn osc ronsel_latch
 
 * REST OF THE TREE
-* 16 more cells on the same clock with d held low, steering into outn. Their tails sit on the held
-* node, so that their switches are biased as in normal mode.
+* 16 more cells on the same clock with d held low. Together they steer the other 33 tails into
+* outn, so each switch carries about twice a half-unit, a little more Vsg than in the core.
 xother1 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
 xother2 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
 xother3 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
@@ -53,9 +50,6 @@ xother15 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
 xother16 vdd 0 ck 0 0 rest outp outn osc ronsel_latch
 
 * OUTPUTS
-* The rest of the array's current reaches outn through a copy of the hold source's current. The
-* other cells' switches draw from the held node too, so the copy keeps the sum into outn exact.
-frest 0 outn vrest 1
 * The load resistors are ronsel_load's own devices, because the load is not drawn yet. The other
 * row's 17 cells carry about 165 fF of output bus a side, and the link to the loads 9 fF.
 xload_rp 0 outp 0 sky130_fd_pr__res_high_po W=5.73 L=3.13

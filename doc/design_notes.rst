@@ -840,6 +840,12 @@ whole-circuit row. The oscillator and the loads are still schematics.
   because each operating point of the whole core now goes through gmin stepping with the
   extracted cells' capacitors and nodes. The bench's time-out is now an hour; the parks
   are not fewer, because test_saturation is judged on every half-unit.
+- **An ideal copy in the crossing deck.** The first crossing deck held the other 33
+  tails at 0.79 V and sent their current into outn through a current-controlled copy of
+  the hold source, an ideal element between the array and the load. The other tails now
+  join on one node that the 16 other cells of the tree steer into outn. The crossing
+  difference stayed at 1.97, 3.16 and 2.05 ps (``signoff run signoff/ronsel_latch.toml``,
+  2026-12-21, after commit cd293a9).
 - **Time step in the crossing deck.** With a 20 ps step limit ngspice stopped at the
   last time point with "Timestep too small" at two stop times, so the deck uses 10 ps.
 
