@@ -162,12 +162,17 @@ def oscillator_table(run, header=None, ratios=TABLE_RATIOS):
              "ibus vdd feed 31.37u",
              "xload out 0 0 vdd vdd sensed sky130_fd_sc_hd__buf_2",
              ".control", "set num_threads=1"]
+    # A run at no less current than the first rings faster, so it stops 10 ns past the first run's
+    # last measured edge. The stop goes through a shell variable, because each tran starts a new plot.
     for index, ratio in enumerate(ratios):
+        stop = "$stop" if index and ratio >= ratios[0] else "1.2u"
         lines += [f"alter ibus dc={NOMINAL_CURRENT * ratio:.6e}",
-                  "tran 0.1n 1.2u",
+                  f"tran 0.1n {stop}",
                   f"meas tran first_{index} when v(out)={half} rise=6",
                   f"meas tran last_{index} when v(out)={half} rise=36",
                   f"echo frequency_{index} = $&last_{index} $&first_{index}"]
+        if not index:
+            lines += ["let stop = last_0 + 10e-9", 'set stop = "$&stop"']
     lines.append(".endc")
     log = run.simulate("oscillator", "\n".join(lines), header)
     frequencies = []
