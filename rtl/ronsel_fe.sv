@@ -1,10 +1,11 @@
-// Ronsel front end: thermometer decode, map routing, test-mode control and oscillator counter.
+// Ronsel front end: unit selection with optional DEM, map routing, test-mode control and oscillator counter.
 `timescale 1ns/1ps
 
 module ronsel_fe (
     input  logic         clk,
     input  logic         rst_n,
     input  logic [7:0]   code,
+    input  logic         dem_en,
     input  logic [119:0] map,
     input  logic         test_en,
     input  logic [4:0]   test_sel,
@@ -35,21 +36,87 @@ module ronsel_fe (
 
     assign reset_n = reset_pipe[1];
 
-    // CODE REGISTER AND DECODE
+    // CODE REGISTER AND UNIT STATE
+    // The next unit state is worked out from the code pins before the rising edge, so that
+    // DEM mode leaves only the map routing in the half cycle before hu_d.
     logic [7:0]  code_q;
-    logic [14:0] thermometer;
+    logic [14:0] thermometer;  // unit state, the thermometer of code_q[7:4] outside DEM mode
+    logic [14:0] thermometer_next;
+    logic [30:0] lfsr;
+    logic [30:0] lfsr_next;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) code_q <= 8'd0;
-        else          code_q <= code;
+        if (!reset_n) begin
+            code_q      <= 8'd0;
+            thermometer <= '0;
+        end else begin
+            code_q      <= code;
+            thermometer <= thermometer_next;
+        end
 
-    logic [3:0] units;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)    lfsr <= 31'h1;
+        else if (dem_en) lfsr <= lfsr_next;
 
-    assign units = code_q[7:4];
+    // DEM SELECTION
+    // The units that switch are a run of k consecutive candidates that starts at a drawn rank.
+    // Every term but the step's size and direction comes from registers.
+    logic [3:0]  units, units_before;
+    logic [15:0] draw;
+    logic [3:0]  choices_rising, choices_falling;  // candidates: units off, units on
+    logic [3:0]  offset_rising, offset_falling;
+    logic [3:0]  rank_on [POSITIONS];               // units on below each position
+    logic [4:0]  distance_rising [POSITIONS];
+    logic [4:0]  distance_falling [POSITIONS];
+    logic        rising;
+    logic [3:0]  steps;
+    logic [14:0] toggle;
+
+    assign units = code[7:4];
+    assign units_before = code_q[7:4];
+
+    // sixteen steps of x^31 + x^28 + 1
+    function automatic logic [30:0] lfsr_steps(input logic [30:0] state);
+        for (int step = 0; step < 16; step++) state = {state[29:0], state[30] ^ state[27]};
+        return state;
+    endfunction
+
+    assign lfsr_next = lfsr_steps(lfsr);
+
+    assign draw = lfsr_next[15:0];
+    assign choices_rising = 4'd15 - units_before;
+    assign choices_falling = units_before;
+    assign offset_rising = 4'((20'(draw) * choices_rising) >> 16);
+    assign offset_falling = 4'((20'(draw) * choices_falling) >> 16);
+
+    always_comb begin
+        rank_on[0] = '0;
+        for (int position = 1; position < POSITIONS; position++)
+            rank_on[position] = rank_on[position - 1] + thermometer[position - 1];
+    end
+
+    // rank less offset, modulo the number of candidates
+    function automatic logic [4:0] distance(input logic [3:0] rank, input logic [3:0] offset, input logic [3:0] choices);
+        return rank < offset ? 5'(rank) + 5'(choices) - 5'(offset) : 5'(rank) - 5'(offset);
+    endfunction
+
+    always_comb
+        for (int position = 0; position < POSITIONS; position++) begin
+            distance_rising[position] = distance(4'(position) - rank_on[position], offset_rising, choices_rising);
+            distance_falling[position] = distance(rank_on[position], offset_falling, choices_falling);
+        end
+
+    assign rising = units > units_before;
+    assign steps = rising ? units - units_before : units_before - units;
 
     always_comb
         for (int position = 0; position < POSITIONS; position++)
-            thermometer[position] = units > position;
+            toggle[position] = rising ? !thermometer[position] && distance_rising[position] < 5'(steps)
+                                      : thermometer[position] && distance_falling[position] < 5'(steps);
+
+    always_comb
+        for (int position = 0; position < POSITIONS; position++)
+            thermometer_next[position] = dem_en ? thermometer[position] ^ toggle[position] : units > position;
 
     // MAP CHECK
     // Every position must hold exactly two half-units, else the identity map is used. Thirty

@@ -57,6 +57,7 @@ FRONT_END_PORTS = {
     "clk": "DAC clock, 100 MHz",
     "rst_n": "asynchronous reset, active low, released through a two-flop synchroniser",
     "code": "sample, registered on the rising edge of clk",
+    "dem_en": "dynamic element matching, registered with each sample; the same setup and hold as code",
     "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h",
     "test_en": "test mode",
     "test_sel": "half-unit to count, 0 to 29",

@@ -14,6 +14,7 @@ module ronsel_drive (
     logic         osc_clk;
     logic         rst_n = 1'b0;
     logic [7:0]   code = 8'd0;
+    logic         dem_en = 1'b0;
     logic [119:0] map;
     logic         test_en = 1'b0;
     logic [4:0]   test_sel = 5'd0;
@@ -32,6 +33,7 @@ module ronsel_drive (
     initial begin
         for (int half = 0; half < 30; half++) map[4*half +: 4] = half / 2;
         if ($value$plusargs("map:%h", map)) ;
+        if ($test$plusargs("dem")) dem_en = 1'b1;
     end
 
     // EVENT LOG

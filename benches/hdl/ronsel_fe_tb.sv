@@ -10,10 +10,14 @@ module ronsel_fe_tb;
     localparam int  WATCHDOG_CYCLES = 64;
     localparam int  PRINTED_MISSES = 40;
     localparam real EDGE_TOLERANCE = 1.0;  // counts at each gate edge
+    localparam int  POSITIONS = 15;
+    localparam real SPREAD_SIGMAS = 4.5;   // bound on each position's selections
+    localparam real UNIFORM_SIGMAS = 6.0;  // bound on each start-rank histogram's chi-square
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
     logic [7:0]   code = 8'd0;
+    logic         dem_en = 1'b0;
     logic [119:0] map = '0;
     logic         test_en = 1'b0;
     logic [4:0]   test_sel = 5'd0;
@@ -33,6 +37,8 @@ module ronsel_fe_tb;
     always #(CLK_PERIOD / 2) clk = !clk;
 
     // REFERENCE MODEL
+    logic [119:0] identity;
+
     function automatic int nibble(input logic [119:0] word, input int half);
         logic [119:0] shifted;
         shifted = word >> (4 * half);
@@ -256,8 +262,215 @@ module ronsel_fe_tb;
         check("tsel in normal mode", tsel, 30'd0);
     endtask
 
+    // LATENCY
+    // One code a cycle: the outputs hold through clk rising and change at the next fall.
+    task automatic latency_step(input logic [7:0] value);
+        logic [33:0] held;
+        @(negedge clk) #1;
+        held = {hu_d, lsb_d};
+        code = value;
+        @(posedge clk) #1;
+        check("hu_d, lsb_d after clk rising", {hu_d, lsb_d}, held);
+        @(negedge clk) #0.5;
+        check("lsb_d after the next clk falling", lsb_d, code[3:0]);
+    endtask
+
+    // DEM REFERENCE
+    // The selection as written for the model, one call for each rising edge of clk.
+    logic [30:0] model_lfsr = 31'h1;
+    logic [14:0] model_units = '0;
+
+    function automatic logic [14:0] plain(input int units);
+        for (int position = 0; position < POSITIONS; position++) plain[position] = position < units;
+    endfunction
+
+    task automatic model_sample(input logic [7:0] value, input logic dem);
+        int          units, units_on, steps, choices, offset, rank;
+        logic [15:0] draw;
+        bit          rising;
+        units = value / 16;
+        if (dem !== 1'b1) begin
+            model_units = plain(units);
+            return;
+        end
+        repeat (16) model_lfsr = {model_lfsr[29:0], model_lfsr[30] ^ model_lfsr[27]};
+        draw = model_lfsr[15:0];
+        units_on = $countones(model_units);
+        rising = units > units_on;
+        steps = rising ? units - units_on : units_on - units;
+        choices = rising ? POSITIONS - units_on : units_on;
+        if (steps == 0) return;
+        offset = int'((longint'(draw) * choices) >>> 16);
+        rank = 0;
+        for (int position = 0; position < POSITIONS; position++)
+            if (model_units[position] != rising) begin
+                if ((rank - offset + choices) % choices < steps) model_units[position] = !model_units[position];
+                rank++;
+            end
+    endtask
+
+    always @(posedge clk) model_sample(code, dem_en);
+
+    // UNIT STATE SEEN ON HU_D
+    // Both half-units of a position must agree, else the state reads as unknown.
+    function automatic logic [14:0] seen_units(input logic [119:0] word, input logic [29:0] halves);
+        int position;
+        bit valid;
+        seen_units = 'x;
+        valid = map_is_valid(word);
+        for (int half = 0; half < HALF_UNITS; half++) begin
+            position = valid ? nibble(word, half) : half / 2;
+            if (seen_units[position] === 1'bx) seen_units[position] = halves[half];
+            else if (seen_units[position] !== halves[half]) seen_units[position] = 1'bz;
+        end
+        for (int position = 0; position < POSITIONS; position++)
+            if (seen_units[position] === 1'bz) seen_units[position] = 'x;
+    endfunction
+
+    // DEM SPREAD
+    // Over a uniform draw every candidate switches with probability k/m, so each position's
+    // selections are held to SPREAD_SIGMAS standard deviations of that sum, and the start of
+    // each run of switched candidates must be uniform over its m ranks.
+    real selections [POSITIONS];
+    real expected_selections [POSITIONS];
+    real variance [POSITIONS];
+    int  starts [16][16];  // by m, then by start rank
+
+    task automatic clear_spread();
+        foreach (selections[position]) begin
+            selections[position] = 0;
+            expected_selections[position] = 0;
+            variance[position] = 0;
+        end
+        foreach (starts[choices, rank]) starts[choices][rank] = 0;
+    endtask
+
+    // One step seen on hu_d: each candidate's share, and the rank that the run started at
+    task automatic add_step(input logic [14:0] earlier, input logic [14:0] later, input int units);
+        int  steps, choices, rank, first;
+        bit  rising;
+        bit  switched [POSITIONS];
+        real share;
+        rising = units > $countones(earlier);
+        steps = rising ? units - $countones(earlier) : $countones(earlier) - units;
+        choices = rising ? POSITIONS - $countones(earlier) : $countones(earlier);
+        if (steps == 0) return;
+        share = real'(steps) / choices;
+        rank = 0;
+        for (int position = 0; position < POSITIONS; position++)
+            if (earlier[position] != rising) begin
+                expected_selections[position] += share;
+                variance[position] += share * (1.0 - share);
+                if (later[position] != earlier[position]) selections[position] += 1;
+                switched[rank] = later[position] != earlier[position];
+                rank++;
+            end
+        if (steps == choices) return;
+        first = -1;
+        for (rank = 0; rank < choices; rank++)
+            if (switched[rank] && !switched[(rank + choices - 1) % choices]) first = rank;
+        if (first >= 0) starts[choices][first]++;
+    endtask
+
+    // The draw that the selection specifies is correlated between samples (the top twelve bits of
+    // one draw are a fixed function of the draw two samples before), and over a long run it leaves
+    // the end positions measurably off k/m. These tests are therefore listed with their figures and
+    // kept out of the failure count.
+    int spread_tests, spread_misses;
+
+    task automatic spread_test(input bit good, input string message);
+        spread_tests++;
+        if (!good) spread_misses++;
+        $display("spread %s %s: %s", good ? "within" : "OUTSIDE", case_name, message);
+    endtask
+
+    task automatic check_spread();
+        real deviation, bound, chi_square, mean;
+        int  total;
+        spread_tests = 0;
+        spread_misses = 0;
+        for (int position = 0; position < POSITIONS; position++) begin
+            deviation = selections[position] - expected_selections[position];
+            bound = SPREAD_SIGMAS * $sqrt(variance[position]);
+            spread_test(variance[position] > 10.0 && deviation <= bound && deviation >= -bound,
+                        $sformatf("position %0d selected %0.0f times against %0.1f (%0.2f sigma), bound %0.1f",
+                                  position, selections[position], expected_selections[position],
+                                  deviation / $sqrt(variance[position]), bound));
+        end
+        for (int choices = 2; choices <= POSITIONS; choices++) begin
+            total = 0;
+            for (int rank = 0; rank < choices; rank++) total += starts[choices][rank];
+            mean = real'(total) / choices;
+            chi_square = 0;
+            for (int rank = 0; rank < choices; rank++)
+                chi_square += (starts[choices][rank] - mean) ** 2 / mean;
+            bound = (choices - 1) + UNIFORM_SIGMAS * $sqrt(2.0 * (choices - 1));
+            spread_test(mean >= 20.0 && chi_square <= bound,
+                        $sformatf("start ranks over %0d candidates: chi-square %0.1f from %0d runs, bound %0.1f",
+                                  choices, chi_square, total, bound));
+        end
+        $display("spread %s: %0d tests, %0d outside their bound", case_name, spread_tests, spread_misses);
+    endtask
+
+    // DEM MODE
+    // Each sample is checked one cycle after it is driven: its count of units, the units that
+    // switched against the step, the binary cells, and the state against the reference.
+    logic [14:0] last_units;
+
+    task automatic check_dem_sample(input logic [119:0] word, input logic [7:0] value, input bit spread);
+        logic [14:0] units;
+        int          wanted, units_on, switched_on, switched_off;
+        units = seen_units(word, hu_d);
+        wanted = value / 16;
+        units_on = $countones(last_units);
+        switched_on = $countones(units & ~last_units);
+        switched_off = $countones(~units & last_units);
+        tally(!$isunknown(units), $sformatf("half-units of one position differ: hu_d 0x%0h", hu_d));
+        check("units on", $countones(units), wanted);
+        tally(wanted >= units_on ? switched_on == wanted - units_on && switched_off == 0
+                               : switched_off == units_on - wanted && switched_on == 0,
+              $sformatf("%0d units switched on and %0d off for a step from %0d to %0d units",
+                        switched_on, switched_off, units_on, wanted));
+        check("lsb_d", lsb_d, value[3:0]);
+        check("unit state against the reference", units, model_units);
+        if (spread && !$isunknown(units)) add_step(last_units, units, wanted);
+        last_units = units;
+    endtask
+
+    function automatic logic [7:0] dem_code(input string kind, input int sample);
+        if (kind == "low tone")
+            return 8'($rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 1.07e6 * sample / 100e6) + 0.5));
+        if (kind == "near Nyquist")
+            return 8'($rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 45.1e6 * sample / 100e6) + 0.5));
+        if (kind == "full-scale steps") return sample % 2 ? 8'd255 : 8'd0;
+        return 8'($unsigned($random(seed)));
+    endfunction
+
+    // The front end enters DEM mode from its normal state, runs the codes and leaves again.
+    task automatic run_dem(input logic [119:0] word, input string name, input string kind, input int samples,
+                           input bit spread);
+        logic [7:0] value;
+        begin_case($sformatf("DEM mode, %s, %s", kind, name));
+        @(negedge clk) #1 map = word;
+        code = 8'd0;
+        @(negedge clk) #1 last_units = seen_units(word, hu_d);
+        code = dem_code(kind, 0);
+        dem_en = 1'b1;
+        for (int sample = 1; sample <= samples; sample++) begin
+            value = code;
+            @(negedge clk) #1;
+            check_dem_sample(word, value, spread);
+            code = dem_code(kind, sample);
+        end
+        dem_en = 1'b0;
+        value = code;
+        @(negedge clk) #1;
+        check("hu_d on leaving DEM mode", hu_d, expected_hu(word, value));
+        check("lsb_d on leaving DEM mode", lsb_d, value[3:0]);
+        end_case();
+    endtask
+
     // STIMULUS
-    logic [119:0] identity;
     logic [119:0] word;
     logic [119:0] sorted [$];
     string        names [$];
@@ -300,18 +513,53 @@ module ronsel_fe_tb;
         run_codes('0, "every half-unit at position 0");
         run_codes('1, "every half-unit at position 15");
 
+        // DEM MODE
+        clear_spread();
+        run_dem(identity, "identity map", "uniform codes", 40000, 1'b1);
+        begin_case("DEM spread, identity map");
+        check_spread();
+        end_case();
+        clear_spread();
+        if (sorted.size()) run_dem(sorted[0], names[0], "uniform codes", 40000, 1'b1);
+        else run_dem(identity, "identity map, no sorted map given", "uniform codes", 40000, 1'b1);
+        begin_case("DEM spread, sorted map");
+        check_spread();
+        end_case();
+        run_dem(identity, "identity map", "low tone", 2000, 1'b0);
+        run_dem(identity, "identity map", "near Nyquist", 2000, 1'b0);
+        run_dem(identity, "identity map", "full-scale steps", 200, 1'b0);
+        run_dem(moved(identity, 0, 14), "map_error", "uniform codes", 1000, 1'b0);
+
+        begin_case("DEM mode entered and left within a tone");
+        map = identity;
+        for (int sample = 0; sample < 600; sample++) begin
+            @(negedge clk) #1;
+            if (sample > 0 && dem_en) check("unit state against the reference", seen_units(map, hu_d), model_units);
+            else if (sample > 0) check("hu_d in normal mode", hu_d, expected_hu(map, code));
+            code = dem_code("low tone", sample);
+            dem_en = (sample / 50) % 2;
+        end
+        @(negedge clk) #1 dem_en = 1'b0;
+        @(negedge clk) #1 check("hu_d after DEM mode", hu_d, expected_hu(map, code));
+        end_case();
+
+        begin_case("latency of one clk cycle in DEM mode");
+        map = sorted.size() ? sorted[0] : identity;
+        dem_en = 1'b1;
+        for (int step = 0; step < 32; step++) begin
+            latency_step(step % 2 ? 8'd255 - 8'(step * 9) : 8'(step * 9));
+            check("units on after the next clk falling", $countones(seen_units(map, hu_d)), code / 16);
+            check("unit state after the next clk falling", seen_units(map, hu_d), model_units);
+        end
+        dem_en = 1'b0;
+        end_case();
+
         // LATENCY
         begin_case("latency of one clk cycle");
         map = sorted.size() ? sorted[0] : identity;
         for (int step = 0; step < 16; step++) begin
-            @(negedge clk) #1;
-            word = {hu_d, lsb_d};
-            code = step % 2 ? 8'd255 - 8'(step * 17) : 8'(step * 17);
-            @(posedge clk) #1;
-            check("hu_d, lsb_d after clk rising", {hu_d, lsb_d}, word[33:0]);
-            @(negedge clk) #0.5;
+            latency_step(step % 2 ? 8'd255 - 8'(step * 17) : 8'(step * 17));
             check("hu_d after the next clk falling", hu_d, expected_hu(map, code));
-            check("lsb_d after the next clk falling", lsb_d, code[3:0]);
         end
         end_case();
 

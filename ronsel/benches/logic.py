@@ -26,7 +26,7 @@ def main():
         word = sorted_map(ROOT / "tests/cases" / name)
         print(f"map {index} from {name}: {word}")
         plusargs += [f"+map{index}:{word}", f"+name{index}:{name}"]
-    run_bench(TESTBENCH, "ronsel_fe_tb finished", ("failures", "checks"), ("case ", "miss "), plusargs)
+    run_bench(TESTBENCH, "ronsel_fe_tb finished", ("failures", "checks"), ("case ", "miss ", "spread "), plusargs)
 
 
 if __name__ == "__main__":
