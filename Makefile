@@ -21,9 +21,12 @@ build/netlist/ronsel_array.spice build/netlist/ronsel_bias.spice: xschem/ronsel_
 # Front end as the decks run it, inside ngspice through d_cosim
 cosim: build/cosim/ronsel_drive.vvp
 
+# The front end's clock gates are kit cells, simulated from the kit's own functional models.
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/cosim/ronsel_drive.vvp: rtl/ronsel_fe.sv benches/hdl/ronsel_drive.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	@test -n "$(PDK_ROOT)" && test -f $(KIT_VERILOG)/sky130_fd_sc_hd.v || { echo "no kit cell models under PDK_ROOT" >&2; exit 1; }
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -o $@ $^ -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # Model cards for block decks run outside signoff
 CORNERS := tt ss_cold ff_hot

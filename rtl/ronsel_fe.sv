@@ -4,6 +4,7 @@
 module ronsel_fe (
     input  logic         clk,
     input  logic         rst_n,
+    input  logic         sleep,
     input  logic [7:0]   code,
     input  logic         dem_en,
     input  logic [119:0] map,
@@ -18,7 +19,8 @@ module ronsel_fe (
     output logic         osc_en,
     output logic [17:0]  count,
     output logic         count_valid,
-    output logic         map_error
+    output logic         map_error,
+    output logic         core_sleep
 );
 
     localparam int HALF_UNITS = 30;
@@ -36,6 +38,25 @@ module ronsel_fe (
 
     assign reset_n = reset_pipe[1];
 
+    // SLEEP SYNCHRONISER AND CLOCK GATE
+    // The gated clock gives one more edge after core_sleep rises, so that the registers behind it
+    // see the sleep and end a count, and stops from the next edge. It restarts on the edge after
+    // core_sleep falls.
+    logic [2:0] sleep_pipe;
+    logic       asleep;
+    logic       clock_enable;
+    logic       clock;  // every register below runs on it
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) sleep_pipe <= 3'b000;
+        else          sleep_pipe <= {sleep_pipe[1:0], sleep};
+
+    assign asleep = sleep_pipe[1];
+    assign core_sleep = asleep;
+    assign clock_enable = !(sleep_pipe[1] && sleep_pipe[2]);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(clock));
+
     // CODE REGISTER AND UNIT STATE
     // The next unit state is worked out from the code pins before the rising edge, so that
     // DEM mode leaves only the map routing in the half cycle before hu_d.
@@ -45,7 +66,7 @@ module ronsel_fe (
     logic [30:0] lfsr;
     logic [30:0] lfsr_next;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             code_q      <= 8'd0;
             thermometer <= '0;
@@ -54,7 +75,7 @@ module ronsel_fe (
             thermometer <= thermometer_next;
         end
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)    lfsr <= 31'h1;
         else if (dem_en) lfsr <= lfsr_next;
 
@@ -150,7 +171,7 @@ module ronsel_fe (
             hu_next[half] = map_valid ? thermometer[map[4*half +: 4]] : thermometer[half / 2];
 
     // Latch data changes on the falling edge, half a period from the latches' rising edge.
-    always_ff @(negedge clk or negedge reset_n)
+    always_ff @(negedge clock or negedge reset_n)
         if (!reset_n) begin
             hu_d  <= '0;
             lsb_d <= '0;
@@ -172,11 +193,11 @@ module ronsel_fe (
     logic [1:0]  done_sync;
     logic [17:0] counter;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) start_q <= 1'b0;
         else          start_q <= test_start;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state         <= IDLE;
             selection     <= 5'd31;
@@ -186,7 +207,7 @@ module ronsel_fe (
             clear_counter <= 1'b1;
             count         <= '0;
             count_valid   <= 1'b0;
-        end else if (!test_en) begin
+        end else if (!test_en || asleep) begin
             if (state != IDLE) begin
                 count       <= '0;
                 count_valid <= 1'b1;
@@ -234,13 +255,18 @@ module ronsel_fe (
             endcase
         end
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) osc_en <= 1'b0;
-        else          osc_en <= test_en;
+    logic oscillator_on;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) oscillator_on <= 1'b0;
+        else          oscillator_on <= test_en && !asleep;
+
+    // Sleep parks every cell at once: a high tsel turns off both switches of a half-unit.
+    assign osc_en = oscillator_on && !asleep;
 
     always_comb
         for (int half = 0; half < HALF_UNITS; half++)
-            tsel[half] = test_en && osc_en && selection == half;
+            tsel[half] = asleep || test_en && oscillator_on && selection == half;
 
     // OSCILLATOR DOMAIN
     // The clear is asserted from the clk domain at every start, so that a stopped
@@ -264,7 +290,7 @@ module ronsel_fe (
             if (gate_seen && !gate_sync[1]) done <= 1'b1;
         end
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)           done_sync <= 2'b00;
         else if (clear_counter) done_sync <= 2'b00;
         else                    done_sync <= {done_sync[0], done};

@@ -56,6 +56,8 @@ CORE_PORTS = [
 FRONT_END_PORTS = {
     "clk": "DAC clock, 100 MHz",
     "rst_n": "asynchronous reset, active low, released through a two-flop synchroniser",
+    "sleep": "asynchronous, through a two-flop synchroniser: parks every cell and stops the front end's clock; "
+             "the first sample converted after sleep falls is the one at the third rising edge of clk",
     "code": "sample, registered on the rising edge of clk",
     "dem_en": "dynamic element matching, registered with each sample; the same setup and hold as code",
     "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h",
@@ -66,11 +68,12 @@ FRONT_END_PORTS = {
     "osc_clk": "oscillator output, asynchronous to clk",
     "hu_d": "half-unit data, changes on the falling edge of clk",
     "lsb_d": "binary cell data, changes on the falling edge of clk",
-    "tsel": "one-hot selection in test mode, else zero",
-    "osc_en": "test_en registered on clk, enables the oscillator and gates the latch clock off",
+    "tsel": "one-hot selection in test mode, all ones in sleep, else zero",
+    "osc_en": "test_en registered on clk, enables the oscillator and gates the latch clock off; low in sleep",
     "count": "oscillator cycles in the gate, saturating at all ones",
     "count_valid": "count is stable and belongs to the last start",
     "map_error": "a position is not held by exactly two half-units, so the identity map is used",
+    "core_sleep": "sleep after its synchroniser, to the core, which stops the latch clock and turns the bias off",
 }
 
 REGISTERS = [

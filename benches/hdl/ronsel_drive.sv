@@ -15,6 +15,8 @@ module ronsel_drive (
     logic         rst_n = 1'b0;
     logic [7:0]   code = 8'd0;
     logic         dem_en = 1'b0;
+    logic         sleep = 1'b0;
+    logic         core_sleep;
     logic [119:0] map;
     logic         test_en = 1'b0;
     logic [4:0]   test_sel = 5'd0;

@@ -31,6 +31,8 @@ module ronsel_fe_tb;
     logic [17:0]  count;
     logic         count_valid;
     logic         map_error;
+    logic         sleep = 1'b0;
+    logic         core_sleep;
 
     ronsel_fe dut (.*);
 
@@ -309,7 +311,14 @@ module ronsel_fe_tb;
             end
     endtask
 
-    always @(posedge clk) model_sample(code, dem_en);
+    // The model follows every rising edge that the front end registers a sample on: all but those
+    // that come after the first edge with core_sleep high.
+    logic slept_at_last_edge = 1'b0;
+
+    always @(posedge clk) begin
+        if (!(core_sleep === 1'b1 && slept_at_last_edge)) model_sample(code, dem_en);
+        slept_at_last_edge = core_sleep === 1'b1;
+    end
 
     // UNIT STATE SEEN ON HU_D
     // Both half-units of a position must agree, else the state reads as unknown.
@@ -326,6 +335,74 @@ module ronsel_fe_tb;
         for (int position = 0; position < POSITIONS; position++)
             if (seen_units[position] === 1'bz) seen_units[position] = 'x;
     endfunction
+
+    // SLEEP
+    // Every register behind the clock gate, which must hold while the front end sleeps
+    wire [146:0] gated_registers = {dut.code_q, dut.thermometer, dut.lfsr, dut.hu_d, dut.lsb_d, dut.state,
+                                    dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
+                                    dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on, dut.start_q};
+    int clock_edges = 0;
+    int edges = 0;
+    logic [7:0] code_at_edge [$];
+
+    always @(posedge dut.clock) clock_edges++;
+
+    always @(posedge clk) begin
+        code_at_edge.push_back(code);
+        edges++;
+    end
+
+    // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
+    task automatic fall_asleep(input real offset, input int cycles_asleep);
+        int          raised, gated_edges;
+        logic [146:0] held;
+        @(negedge clk) #(offset) sleep = 1'b1;
+        raised = edges;
+        while (core_sleep !== 1'b1) begin
+            @(negedge clk) #1 code = 8'($unsigned($random(seed)));
+            if (edges - raised > 4) break;
+        end
+        check("rising edges from sleep to core_sleep", edges - raised, 2);
+        check("tsel in sleep", tsel, {HALF_UNITS{1'b1}});
+        check("osc_en in sleep", osc_en, 1'b0);
+        @(negedge clk) #1;
+        held = gated_registers;
+        gated_edges = clock_edges;
+        repeat (cycles_asleep) begin
+            code = 8'($unsigned($random(seed)));
+            test_sel = 5'($unsigned($random(seed)));
+            @(negedge clk) #1;
+            check("gated registers in sleep", gated_registers, held);
+            check("tsel in sleep", tsel, {HALF_UNITS{1'b1}});
+            check("osc_en in sleep", osc_en, 1'b0);
+            check("core_sleep in sleep", core_sleep, 1'b1);
+        end
+        check("gated clock edges in sleep", clock_edges - gated_edges, 0);
+    endtask
+
+    // The first sample converted is the one at the third rising edge after sleep falls; the
+    // outputs hold until then. sleep falls offset ns after a falling edge.
+    task automatic wake(input real offset, input logic [119:0] word);
+        int          fallen;
+        logic [33:0] held;
+        logic [7:0]  first;
+        held = {hu_d, lsb_d};
+        @(negedge clk) #(offset) sleep = 1'b0;
+        fallen = edges;
+        while (edges < fallen + 2) begin
+            @(negedge clk) #1;
+            check("hu_d, lsb_d before the wake edge", {hu_d, lsb_d}, held);
+            code = 8'($unsigned($random(seed)));
+        end
+        check("core_sleep after two edges", core_sleep, 1'b0);
+        check("tsel after wake", tsel, 30'd0);
+        @(negedge clk) #1;
+        tally(edges == fallen + 3, $sformatf("%0d edges from the fall of sleep to the wake edge", edges - fallen));
+        first = code_at_edge[fallen + 2];
+        check("lsb_d of the first sample", lsb_d, first[3:0]);
+        if (dem_en) check("unit state of the first sample", seen_units(word, hu_d), model_units);
+        else check("hu_d of the first sample", hu_d, expected_hu(word, first));
+    endtask
 
     // DEM SPREAD
     // Over a uniform draw every candidate switches with probability k/m, so each position's
@@ -477,6 +554,7 @@ module ronsel_fe_tb;
     string        name;
     logic [17:0]  value;
     real          periods [8] = '{43.117, 21.236, 13.286, 17.917, 7.483, 3.217, 2.713, 12.5};  // ns
+    real          sleep_offsets [3] = '{1.0, 4.0, 9.0};  // ns after clk falling
 
     initial begin
         for (int half = 0; half < HALF_UNITS; half++) identity[4*half +: 4] = half / 2;
@@ -550,6 +628,32 @@ module ronsel_fe_tb;
             latency_step(step % 2 ? 8'd255 - 8'(step * 9) : 8'(step * 9));
             check("units on after the next clk falling", $countones(seen_units(map, hu_d)), code / 16);
             check("unit state after the next clk falling", seen_units(map, hu_d), model_units);
+        end
+        dem_en = 1'b0;
+        end_case();
+
+        // SLEEP
+        foreach (sleep_offsets[index]) begin
+            begin_case($sformatf("sleep and wake %0.1f ns after clk falling, normal mode", sleep_offsets[index]));
+            map = identity;
+            fall_asleep(sleep_offsets[index], 40);
+            wake(sleep_offsets[index], identity);
+            for (int sample = 0; sample < 20; sample++) begin
+                @(negedge clk) #1 check_normal(identity);
+                code = 8'($unsigned($random(seed)));
+            end
+            end_case();
+        end
+
+        begin_case("sleep and wake in DEM mode");
+        map = sorted.size() ? sorted[0] : identity;
+        dem_en = 1'b1;
+        repeat (50) @(negedge clk) #1 code = 8'($unsigned($random(seed)));
+        fall_asleep(2.0, 30);
+        wake(7.0, map);
+        for (int sample = 0; sample < 50; sample++) begin
+            @(negedge clk) #1 check("unit state against the reference", seen_units(map, hu_d), model_units);
+            code = 8'($unsigned($random(seed)));
         end
         dem_en = 1'b0;
         end_case();
@@ -689,6 +793,19 @@ module ronsel_fe_tb;
         start_count(26, 10);
         wait_count(10, value);
         check("saturated count", value, 18'h3ffff);
+        end_case();
+
+        begin_case("sleep during the gate ends the count");
+        enter_test_mode();
+        oscillate(11.3);
+        start_count(9, 2);
+        repeat (SETTLE_CYCLES + 50) @(negedge clk);
+        fall_asleep(3.0, 20);
+        check("count_valid after sleep in the gate", count_valid, 1'b1);
+        check("count after sleep in the gate", count, 18'd0);
+        wake(3.0, map);
+        check("tsel after waking in test mode", tsel, 30'd0);
+        good_count(9, 0);
         end_case();
 
         leave_test_mode();

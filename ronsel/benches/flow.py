@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ronsel.benches.icarus import kit_models
 from ronsel.waves import BenchDataError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -110,7 +111,7 @@ def flow_figures(logs):
 def simulate_activity(folder):
     """Icarus run of the front end on the power deck's sine; returns the VCD."""
     vvp = folder / "ronsel_fe_power.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + [str(ROOT / source) for source in POWER_SOURCES],
+    run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), *kit_models()] + [str(ROOT / source) for source in POWER_SOURCES],
         folder, "iverilog.log")
     dump = folder / "ronsel_fe_power.vcd"
     dump.unlink(missing_ok=True)

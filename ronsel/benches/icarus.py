@@ -11,6 +11,18 @@ from ronsel.waves import BenchDataError
 ROOT = Path(__file__).resolve().parents[2]
 FRONT_END = ROOT / "rtl/ronsel_fe.sv"
 FIGURE = re.compile(r"(\w+) = (\d+)")
+KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+
+
+def kit_models():
+    """iverilog arguments that take the kit's functional cell models (the front end's clock gates) as libraries."""
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    if not os.environ.get("PDK_ROOT") or not all((folder / name).is_file() for name in KIT_MODELS):
+        raise BenchDataError(f"the kit's Verilog cell models are not in {folder}: set PDK_ROOT")
+    arguments = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+    for name in KIT_MODELS:
+        arguments += ["-l", str(folder / name)]
+    return arguments
 
 
 def run_folder():
@@ -27,7 +39,8 @@ def simulate(testbench, folder, plusargs=()):
     name = Path(testbench).stem
     executable = folder / f"{name}.vvp"
     try:
-        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(executable), str(FRONT_END), str(testbench)],
+        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(executable), *kit_models(), str(FRONT_END),
+                                str(testbench)],
                                capture_output=True, text=True)
         if built.returncode:
             raise BenchDataError(f"iverilog failed on {Path(testbench).name}: {(built.stderr or built.stdout).strip()}")
