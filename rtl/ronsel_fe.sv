@@ -184,7 +184,6 @@ module ronsel_fe (
     typedef enum logic [1:0] {IDLE, SETTLE, GATE, WAIT} state_t;
 
     state_t      state;
-    logic        start_q;
     logic [4:0]  selection;
     logic [4:0]  gate_exponent;
     logic [21:0] timer;
@@ -193,9 +192,24 @@ module ronsel_fe (
     logic [1:0]  done_sync;
     logic [17:0] counter;
 
+    // The tester drives test_en and test_start with no timing of its own. test_sel and gate_log2
+    // are captured only on the synchronised rise of test_start, by which time they have settled.
+    logic [1:0] test_en_pipe;
+    logic [2:0] start_pipe;  // two synchroniser flops, then the edge detector's
+    logic       test_mode;
+    logic       start_edge;
+
     always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) start_q <= 1'b0;
-        else          start_q <= test_start;
+        if (!reset_n) begin
+            test_en_pipe <= 2'b00;
+            start_pipe   <= 3'b000;
+        end else begin
+            test_en_pipe <= {test_en_pipe[0], test_en};
+            start_pipe   <= {start_pipe[1:0], test_start};
+        end
+
+    assign test_mode = test_en_pipe[1];
+    assign start_edge = start_pipe[1] && !start_pipe[2];
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -207,7 +221,7 @@ module ronsel_fe (
             clear_counter <= 1'b1;
             count         <= '0;
             count_valid   <= 1'b0;
-        end else if (!test_en || asleep) begin
+        end else if (!test_mode || asleep) begin
             if (state != IDLE) begin
                 count       <= '0;
                 count_valid <= 1'b1;
@@ -216,7 +230,7 @@ module ronsel_fe (
             selection     <= 5'd31;
             gate          <= 1'b0;
             clear_counter <= 1'b1;
-        end else if (test_start && !start_q) begin
+        end else if (start_edge) begin
             state         <= SETTLE;
             selection     <= test_sel;
             gate_exponent <= 5'd6 + gate_log2;
@@ -259,9 +273,11 @@ module ronsel_fe (
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) oscillator_on <= 1'b0;
-        else          oscillator_on <= test_en && !asleep;
+        else          oscillator_on <= test_mode && !asleep;
 
-    // Sleep parks every cell at once: a high tsel turns off both switches of a half-unit.
+    // Sleep parks every cell at once: a high tsel turns off both switches of a half-unit. tsel
+    // falls with the test_en pin itself, so that the cells are released without waiting for the
+    // synchroniser.
     assign osc_en = oscillator_on && !asleep;
 
     always_comb

@@ -61,10 +61,14 @@ FRONT_END_PORTS = {
     "code": "sample, registered on the rising edge of clk",
     "dem_en": "dynamic element matching, registered with each sample; the same setup and hold as code",
     "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h",
-    "test_en": "test mode",
-    "test_sel": "half-unit to count, 0 to 29",
-    "test_start": "a rising edge starts one count and captures test_sel and gate_log2",
-    "gate_log2": "gate of 2^G clk cycles, G = 6 + gate_log2",
+    "test_en": "test mode, asynchronous: osc_en follows it two to three clk cycles later through a two-flop "
+               "synchroniser, and tsel falls with it at once",
+    "test_sel": "half-unit to count, 0 to 29; settled no later than the rise of test_start, so at least two clk "
+                "cycles before the synchronised edge that captures it, and held until count_valid falls",
+    "test_start": "asynchronous, at least two clk cycles high and two low: a rise starts one count and captures "
+                  "test_sel and gate_log2 two to three clk cycles later, after a two-flop synchroniser; count_valid "
+                  "falls then",
+    "gate_log2": "gate of 2^G clk cycles, G = 6 + gate_log2; settled and held as test_sel",
     "osc_clk": "oscillator output, asynchronous to clk",
     "hu_d": "half-unit data, changes on the falling edge of clk",
     "lsb_d": "binary cell data, changes on the falling edge of clk",

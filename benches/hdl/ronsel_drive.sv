@@ -29,13 +29,43 @@ module ronsel_drive (
     assign clk = from_analog[0];
     assign osc_clk = from_analog[1];
 
-    ronsel_fe fe (.*);
+    // TESTER PINS AHEAD
+    // test_en and test_start reach the front end through two-flop synchronisers. The stimulus
+    // therefore runs two cycles ahead, and code and map reach their pins two cycles after it sets
+    // them, so that every deck sees the front end act on the same edges as without the
+    // synchronisers. Only a start that waits for count_valid comes two cycles later.
+    localparam int LEAD_CYCLES = 2;
+
+    logic [7:0]   code_pin, code_ahead [LEAD_CYCLES];
+    logic [119:0] map_pin, map_ahead [LEAD_CYCLES];
+
+    always @(posedge clk) begin
+        code_ahead[0] <= code;
+        map_ahead[0]  <= map;
+        for (int stage = 1; stage < LEAD_CYCLES; stage++) begin
+            code_ahead[stage] <= code_ahead[stage - 1];
+            map_ahead[stage]  <= map_ahead[stage - 1];
+        end
+    end
+
+    always @(negedge clk) begin
+        code_pin <= code_ahead[LEAD_CYCLES - 1];
+        map_pin  <= map_ahead[LEAD_CYCLES - 1];
+    end
+
+    ronsel_fe fe (.*, .code(code_pin), .map(map_pin));
 
     // IDENTITY MAP AND OVERRIDE
     initial begin
         for (int half = 0; half < 30; half++) map[4*half +: 4] = half / 2;
         if ($value$plusargs("map:%h", map)) ;
         if ($test$plusargs("dem")) dem_en = 1'b1;
+        code_pin = code;
+        map_pin = map;
+        foreach (code_ahead[stage]) begin
+            code_ahead[stage] = code;
+            map_ahead[stage] = map;
+        end
     end
 
     // EVENT LOG
@@ -48,13 +78,13 @@ module ronsel_drive (
 
     always @(posedge clk)
         if (rst_n && !$isunknown(latched_code))
-            $fdisplay(events, "edge %0.4f %0d %0d", $realtime, latched_code, test_en);
+            $fdisplay(events, "edge %0.4f %0d %0d", $realtime, latched_code, fe.test_mode);
 
     always @(fe.gate)
         if (rst_n) $fdisplay(events, "gate %0.4f %0d", $realtime, fe.gate);
 
     always @(posedge osc_clk)
-        if (test_en) $fdisplay(events, "osc %0.4f", $realtime);
+        if (fe.test_mode) $fdisplay(events, "osc %0.4f", $realtime);
 
     always @(posedge count_valid)
         $fdisplay(events, "count %0.4f %0d %0d", $realtime, fe.selection, count);
@@ -121,7 +151,12 @@ module ronsel_drive (
             test_start <= 1'b1;
         end
         @(negedge clk) test_start <= 1'b0;
-        $fdisplay(events, "park %0.4f %0d", $realtime, selection);
+        fork
+            begin
+                cycles(LEAD_CYCLES);
+                $fdisplay(events, "park %0.4f %0d", $realtime, selection);
+            end
+        join_none
         cycles(hold);
     endtask
 
@@ -143,7 +178,7 @@ module ronsel_drive (
 
         repeat (3) @(negedge clk);
         rst_n <= 1'b1;
-        cycles(4);
+        cycles(4 - LEAD_CYCLES);
         $fdisplay(events, "map_error %0d", map_error);
 
         if (bench == "ramp") begin
@@ -217,7 +252,7 @@ module ronsel_drive (
         end
         else if (bench != "none") $display("ronsel_drive: unknown bench %s", bench);
 
-        cycles(2);
+        cycles(2 + LEAD_CYCLES);
         $fdisplay(events, "end %0.4f", $realtime);
         $fflush(events);
     end

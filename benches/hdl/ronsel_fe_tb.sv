@@ -11,6 +11,7 @@ module ronsel_fe_tb;
     localparam int  PRINTED_MISSES = 40;
     localparam real EDGE_TOLERANCE = 1.0;  // counts at each gate edge
     localparam int  POSITIONS = 15;
+    localparam int  SYNC_CYCLES = 3;       // from a tester pin through its synchroniser, rounded up
     localparam real SPREAD_SIGMAS = 4.5;   // bound on each position's selections
     localparam real UNIFORM_SIGMAS = 6.0;  // bound on each start-rank histogram's chi-square
 
@@ -198,6 +199,7 @@ module ronsel_fe_tb;
             test_start = 1'b1;
         end
         @(negedge clk) test_start = 1'b0;
+        repeat (SYNC_CYCLES - 1) @(negedge clk);
         check("count_valid after start", count_valid, 1'b0);
         check("tsel after start", tsel, expected_tsel(selection));
     endtask
@@ -253,15 +255,77 @@ module ronsel_fe_tb;
 
     task automatic enter_test_mode();
         @(negedge clk) test_en = 1'b1;
-        repeat (2) @(negedge clk);
+        repeat (SYNC_CYCLES) @(negedge clk);
         check("osc_en in test mode", osc_en, 1'b1);
     endtask
 
     task automatic leave_test_mode();
         @(negedge clk) test_en = 1'b0;
-        repeat (2) @(negedge clk);
+        repeat (SYNC_CYCLES) @(negedge clk);
         check("osc_en in normal mode", osc_en, 1'b0);
         check("tsel in normal mode", tsel, 30'd0);
+    endtask
+
+    // TESTER PINS AT THE CLOCK EDGE
+    // A pin moves offset ns from a rising edge of clk (before it when negative). The front end
+    // must act on it two to three clk periods later, whichever edge first samples it.
+    task automatic at_edge(input real offset);
+        if (offset < 0) @(negedge clk) #(CLK_PERIOD / 2 + offset);
+        else if (offset > 0) @(posedge clk) #(offset);
+        else @(posedge clk);
+    endtask
+
+    task automatic check_latency(input string what, input realtime moved);
+        tally($realtime - moved >= 2 * CLK_PERIOD && $realtime - moved <= 3 * CLK_PERIOD + 0.001,
+              $sformatf("%s %0.3f ns after the pin, not two to three clk periods", what, $realtime - moved));
+    endtask
+
+    // A count of a new selection, test_sel settled either two cycles ahead or with test_start itself
+    task automatic start_at_edge(input int selection, input int exponent, input real offset, input bit together);
+        realtime     moved;
+        logic [17:0] value;
+        if (!together) begin
+            @(negedge clk) begin
+                test_sel = selection;
+                gate_log2 = exponent;
+            end
+            repeat (2) @(negedge clk);
+        end
+        at_edge(offset);
+        test_sel = selection;
+        gate_log2 = exponent;
+        test_start = 1'b1;
+        moved = $realtime;
+        wait (count_valid === 1'b0);
+        check_latency("count_valid fell", moved);
+        #0.001 check("tsel at the start", tsel, expected_tsel(selection));
+        repeat (SYNC_CYCLES) @(negedge clk);
+        test_start = 1'b0;
+        wait_count(exponent, value);
+        check_count(value, gate_ns(exponent) / osc_period());
+        check("tsel after the count", tsel, expected_tsel(selection));
+    endtask
+
+    task automatic test_en_falls_at_edge(input int selection, input real offset);
+        realtime moved;
+        start_count(selection, 1);
+        repeat (SETTLE_CYCLES + 30) @(negedge clk);
+        at_edge(offset);
+        test_en = 1'b0;
+        moved = $realtime;
+        #0.001 check("tsel as test_en falls", tsel, 30'd0);
+        wait (count_valid === 1'b1 || $realtime - moved > 5 * CLK_PERIOD);
+        check_latency("count_valid rose", moved);
+        check("count after test_en fell", count, 18'd0);
+        repeat (SYNC_CYCLES) @(negedge clk);
+        check("osc_en after test_en fell", osc_en, 1'b0);
+        check("count_valid held", count_valid, 1'b1);
+        at_edge(offset);
+        test_en = 1'b1;
+        moved = $realtime;
+        wait (osc_en === 1'b1 || $realtime - moved > 5 * CLK_PERIOD);
+        check_latency("osc_en rose", moved);
+        check("tsel after test_en rose, before a start", tsel, 30'd0);
     endtask
 
     // LATENCY
@@ -338,9 +402,10 @@ module ronsel_fe_tb;
 
     // SLEEP
     // Every register behind the clock gate, which must hold while the front end sleeps
-    wire [146:0] gated_registers = {dut.code_q, dut.thermometer, dut.lfsr, dut.hu_d, dut.lsb_d, dut.state,
+    wire [150:0] gated_registers = {dut.code_q, dut.thermometer, dut.lfsr, dut.hu_d, dut.lsb_d, dut.state,
                                     dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
-                                    dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on, dut.start_q};
+                                    dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
+                                    dut.test_en_pipe, dut.start_pipe};
     int clock_edges = 0;
     int edges = 0;
     logic [7:0] code_at_edge [$];
@@ -355,7 +420,7 @@ module ronsel_fe_tb;
     // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
     task automatic fall_asleep(input real offset, input int cycles_asleep);
         int          raised, gated_edges;
-        logic [146:0] held;
+        logic [150:0] held;
         @(negedge clk) #(offset) sleep = 1'b1;
         raised = edges;
         while (core_sleep !== 1'b1) begin
@@ -555,6 +620,7 @@ module ronsel_fe_tb;
     logic [17:0]  value;
     real          periods [8] = '{43.117, 21.236, 13.286, 17.917, 7.483, 3.217, 2.713, 12.5};  // ns
     real          sleep_offsets [3] = '{1.0, 4.0, 9.0};  // ns after clk falling
+    real          edge_offsets [9] = '{-1.0, -0.3, -0.1, -0.02, 0.0, 0.02, 0.1, 0.3, 1.0};  // ns from clk rising
 
     initial begin
         for (int half = 0; half < HALF_UNITS; half++) identity[4*half +: 4] = half / 2;
@@ -745,7 +811,7 @@ module ronsel_fe_tb;
         repeat (SETTLE_CYCLES + 100) @(negedge clk);
         test_en = 1'b0;
         #1 check("tsel as test_en falls", tsel, 30'd0);
-        @(negedge clk);
+        repeat (SYNC_CYCLES) @(negedge clk);
         check("count_valid after test_en fell", count_valid, 1'b1);
         check("count after test_en fell", count, 18'd0);
         check("osc_en after test_en fell", osc_en, 1'b0);
@@ -774,12 +840,26 @@ module ronsel_fe_tb;
             gate_log2 = 4'd0;
             test_start = 1'b1;
         end
+        repeat (SYNC_CYCLES) @(negedge clk);
         wait_count(0, value);
         check_count(value, gate_ns(0) / osc_period());
         repeat (SETTLE_CYCLES + 64 + WATCHDOG_CYCLES + 8) @(negedge clk);
         check("count_valid while test_start stays high", count_valid, 1'b1);
         check("count while test_start stays high", count, value);
         test_start = 1'b0;
+        end_case();
+
+        begin_case("test_start at and around the clock edge");
+        enter_test_mode();
+        oscillate(14.7);
+        foreach (edge_offsets[index]) begin
+            start_at_edge(10 + index, index % 2, edge_offsets[index], 1'b0);
+            start_at_edge(20 + index, 0, edge_offsets[index], 1'b1);
+        end
+        end_case();
+
+        begin_case("fall of test_en in the gate, at and around the clock edge");
+        foreach (edge_offsets[index]) test_en_falls_at_edge(index, edge_offsets[index]);
         end_case();
 
         // LONG GATE AND SATURATION
