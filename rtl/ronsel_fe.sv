@@ -58,43 +58,56 @@ module ronsel_fe (
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(clock));
 
     // CODE REGISTER AND UNIT STATE
-    // The next unit state is worked out from the code pins before the rising edge, so that
-    // DEM mode leaves only the map routing in the half cycle before hu_d.
+    // The next DEM state is worked out from the code pins before the rising edge, so that DEM
+    // mode leaves only the map routing in the half cycle before hu_d. The DEM state and the LFSR
+    // are clocked only in samples taken in DEM mode.
     logic [7:0]  code_q;
-    logic [14:0] thermometer;  // unit state, the thermometer of code_q[7:4] outside DEM mode
-    logic [14:0] thermometer_next;
+    logic        dem_q;        // the registered sample was taken in DEM mode
+    logic [14:0] thermometer;  // units on in DEM mode, routed by the map
+    logic [14:0] dem_next;
     logic [30:0] lfsr;
     logic [30:0] lfsr_next;
+    logic        dem_clock;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
-            code_q      <= 8'd0;
-            thermometer <= '0;
+            code_q <= 8'd0;
+            dem_q  <= 1'b0;
         end else begin
-            code_q      <= code;
-            thermometer <= thermometer_next;
+            code_q <= code;
+            dem_q  <= dem_en;
         end
 
-    always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n)    lfsr <= 31'h1;
-        else if (dem_en) lfsr <= lfsr_next;
+    sky130_fd_sc_hd__dlclkp_1 dem_clock_gate (.CLK(clock), .GATE(dem_en), .GCLK(dem_clock));
 
-    // DEM SELECTION
-    // The units that switch are a run of k consecutive candidates that starts at a drawn rank.
-    // Every term but the step's size and direction comes from registers.
-    logic [3:0]  units, units_before;
-    logic [15:0] draw;
-    logic [3:0]  choices_rising, choices_falling;  // candidates: units off, units on
-    logic [3:0]  offset_rising, offset_falling;
-    logic [3:0]  rank_on [POSITIONS];               // units on below each position
-    logic [4:0]  distance_rising [POSITIONS];
-    logic [4:0]  distance_falling [POSITIONS];
-    logic        rising;
-    logic [3:0]  steps;
-    logic [14:0] toggle;
+    always_ff @(posedge dem_clock or negedge reset_n)
+        if (!reset_n) begin
+            thermometer <= '0;
+            lfsr        <= 31'h1;
+        end else begin
+            thermometer <= dem_next;
+            lfsr        <= lfsr_next;
+        end
 
-    assign units = code[7:4];
-    assign units_before = code_q[7:4];
+    // value > position, bit by bit from the top, so that a constant position folds into a few gates
+    function automatic logic above(input logic [3:0] value, input logic [3:0] position);
+        logic greater, equal;
+        greater = 1'b0;
+        equal = 1'b1;
+        for (int index = 3; index >= 0; index--) begin
+            greater = greater | equal & value[index] & !position[index];
+            equal = equal & value[index] == position[index];
+        end
+        return greater;
+    endfunction
+
+    // DEM DRAWS
+    // The draws for the next sample are registered with each sample, from the code pins and the
+    // LFSR, so that the multiply stays out of the cycle that selects the units. The next sample
+    // has the units of this one on, so its candidates number 15 - n on a rise and n on a fall.
+    logic [3:0]  offset_rising, offset_falling;  // drawn ranks r of the registered sample
+    logic [15:0] next_draw;
+    logic [3:0]  units_off;
 
     // sixteen steps of x^31 + x^28 + 1
     function automatic logic [30:0] lfsr_steps(input logic [30:0] state);
@@ -103,41 +116,92 @@ module ronsel_fe (
     endfunction
 
     assign lfsr_next = lfsr_steps(lfsr);
+    assign next_draw = dem_en ? lfsr_steps(lfsr_next) : lfsr_next;
+    assign units_off = 4'd15 - code[7:4];
 
-    assign draw = lfsr_next[15:0];
-    assign choices_rising = 4'd15 - units_before;
-    assign choices_falling = units_before;
-    assign offset_rising = 4'((20'(draw) * choices_rising) >> 16);
-    assign offset_falling = 4'((20'(draw) * choices_falling) >> 16);
-
-    always_comb begin
-        rank_on[0] = '0;
-        for (int position = 1; position < POSITIONS; position++)
-            rank_on[position] = rank_on[position - 1] + thermometer[position - 1];
-    end
-
-    // rank less offset, modulo the number of candidates
-    function automatic logic [4:0] distance(input logic [3:0] rank, input logic [3:0] offset, input logic [3:0] choices);
-        return rank < offset ? 5'(rank) + 5'(choices) - 5'(offset) : 5'(rank) - 5'(offset);
-    endfunction
-
-    always_comb
-        for (int position = 0; position < POSITIONS; position++) begin
-            distance_rising[position] = distance(4'(position) - rank_on[position], offset_rising, choices_rising);
-            distance_falling[position] = distance(rank_on[position], offset_falling, choices_falling);
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            offset_rising  <= 4'd0;
+            offset_falling <= 4'd0;
+        end else begin
+            offset_rising  <= 4'((20'(next_draw) * units_off) >> 16);
+            offset_falling <= 4'((20'(next_draw) * code[7:4]) >> 16);
         end
 
+    // DEM SELECTION
+    // The units that switch are a run of k consecutive candidates from the drawn rank r: the ranks
+    // q with r <= q < r + k, and those below r + k - m where the run wraps. Both directions are
+    // worked out at once and the step's direction picks one. The ranks come from the DEM state
+    // register alone, so that the code pins enter late. Outside DEM mode the logic sees constants,
+    // so that it does not toggle with the code.
+    logic [3:0]  units, units_before;
+    logic [14:0] units_on;
+    logic [3:0]  ranks_on [POSITIONS];   // units on below each position, the ranks on a fall
+    logic [3:0]  ranks_off [POSITIONS];  // units off below each position, the ranks on a rise
+    logic [3:0]  draw_rising, draw_falling;
+    logic [4:0]  end_rising, end_falling;
+    logic [5:0]  wrap_rising, wrap_falling;
+    logic [14:0] toggle_rising, toggle_falling;
+    logic        rising;
+
+    assign units = code[7:4] & {4{dem_en}};
+    assign units_before = code_q[7:4] & {4{dem_en}};
+    assign draw_rising = offset_rising & {4{dem_en}};
+    assign draw_falling = offset_falling & {4{dem_en}};
+
+    // units on below a position: three-input counters in a tree, written as gates, because the
+    // kit's full adder cells in a chain are too slow for the DEM state's loop
+    function automatic logic [1:0] count3(input logic a, input logic b, input logic c);
+        return {a & b | c & (a ^ b), a ^ b ^ c};
+    endfunction
+
+    function automatic logic [3:0] ones_below(input logic [14:0] bits, input int position);
+        logic [14:0] below;
+        logic [1:0]  first [5];
+        logic [1:0]  ones, twos;
+        logic [1:0]  twos_low, twos_high;
+        logic [1:0]  fours;
+        below = bits & ((15'd1 << position) - 15'd1);
+        for (int index = 0; index < 5; index++)
+            first[index] = count3(below[3 * index], below[3 * index + 1], below[3 * index + 2]);
+        // weight one: five bits; weight two: five carries
+        ones = count3(first[0][0], first[1][0], first[2][0]);
+        twos = count3(first[3][0], first[4][0], ones[0]);
+        twos_low = count3(first[0][1], first[1][1], first[2][1]);
+        twos_high = count3(first[3][1], first[4][1], ones[1]);
+        // bit 0 is twos[0]; weight two: twos[1], twos_low[0], twos_high[0]; weight four: twos_low[1], twos_high[1]
+        fours = count3(twos[1], twos_low[0], twos_high[0]);
+        return {twos_low[1] & twos_high[1] | (twos_low[1] ^ twos_high[1]) & fours[1],
+                twos_low[1] ^ twos_high[1] ^ fours[1], fours[0], twos[0]};
+    endfunction
+
+    // The first DEM sample starts from the thermometer that normal mode left, whose ranks are plain.
+    for (genvar position = 0; position < POSITIONS; position++) begin : ranks
+        assign units_on[position] = dem_q ? thermometer[position] : above(units_before, 4'(position));
+        assign ranks_on[position] = dem_q ? ones_below(thermometer, position)
+                                          : above(units_before, 4'(position)) ? 4'(position) : units_before;
+        assign ranks_off[position] = dem_q ? ones_below(~thermometer, position) : 4'(position) - ranks_on[position];
+    end
+
+    // r + k ends the run, and r + k - m, where positive, ends its wrapped part
+    assign end_rising = 5'(draw_rising) + 5'(units - units_before);
+    assign end_falling = 5'(draw_falling) + 5'(units_before - units);
+    assign wrap_rising = 6'(draw_rising) + 6'(units) - 6'd15;
+    assign wrap_falling = 6'(draw_falling) - 6'(units);
     assign rising = units > units_before;
-    assign steps = rising ? units - units_before : units_before - units;
 
-    always_comb
-        for (int position = 0; position < POSITIONS; position++)
-            toggle[position] = rising ? !thermometer[position] && distance_rising[position] < 5'(steps)
-                                      : thermometer[position] && distance_falling[position] < 5'(steps);
+    function automatic logic in_run(input logic [3:0] rank, offset, input logic [4:0] finish, input logic [5:0] wrapped);
+        return rank >= offset && 5'(rank) < finish || !wrapped[5] && 6'(rank) < wrapped;
+    endfunction
 
-    always_comb
-        for (int position = 0; position < POSITIONS; position++)
-            thermometer_next[position] = dem_en ? thermometer[position] ^ toggle[position] : units > position;
+    for (genvar position = 0; position < POSITIONS; position++) begin : toggles
+        assign toggle_rising[position] = !units_on[position]
+                                         && in_run(ranks_off[position], draw_rising, end_rising, wrap_rising);
+        assign toggle_falling[position] = units_on[position]
+                                          && in_run(ranks_on[position], draw_falling, end_falling, wrap_falling);
+    end
+
+    assign dem_next = units_on ^ (rising ? toggle_rising : toggle_falling);
 
     // MAP CHECK
     // Every position must hold exactly two half-units, else the identity map is used. Thirty
@@ -164,11 +228,18 @@ module ronsel_fe (
     assign map_error = !map_valid;
 
     // ROUTING
+    // Outside DEM mode a half-unit is on when the code's unit count passes its position, a compare
+    // against the static map pins. The DEM state's routing muxes then hold still.
     logic [29:0] hu_next;
+    logic [29:0] hu_plain;
 
     always_comb
         for (int half = 0; half < HALF_UNITS; half++)
             hu_next[half] = map_valid ? thermometer[map[4*half +: 4]] : thermometer[half / 2];
+
+    for (genvar half = 0; half < HALF_UNITS; half++) begin : plain
+        assign hu_plain[half] = above(code_q[7:4], map_valid ? map[4*half +: 4] : 4'(half / 2));
+    end
 
     // Latch data changes on the falling edge, half a period from the latches' rising edge.
     always_ff @(negedge clock or negedge reset_n)
@@ -176,7 +247,7 @@ module ronsel_fe (
             hu_d  <= '0;
             lsb_d <= '0;
         end else begin
-            hu_d  <= hu_next;
+            hu_d  <= dem_q ? hu_next : hu_plain;
             lsb_d <= code_q[3:0];
         end
 
@@ -211,7 +282,17 @@ module ronsel_fe (
     assign test_mode = test_en_pipe[1];
     assign start_edge = start_pipe[1] && !start_pipe[2];
 
-    always_ff @(posedge clock or negedge reset_n)
+    // The test logic is clocked in test mode, and after it until every register has come to rest.
+    logic oscillator_on;
+    logic test_resting;
+    logic test_clock;
+
+    assign test_resting = state == IDLE && selection == 5'd31 && !gate && clear_counter && done_sync == 2'b00
+                          && !oscillator_on;
+
+    sky130_fd_sc_hd__dlclkp_1 test_clock_gate (.CLK(clock), .GATE(test_mode || !test_resting), .GCLK(test_clock));
+
+    always_ff @(posedge test_clock or negedge reset_n)
         if (!reset_n) begin
             state         <= IDLE;
             selection     <= 5'd31;
@@ -269,9 +350,7 @@ module ronsel_fe (
             endcase
         end
 
-    logic oscillator_on;
-
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge test_clock or negedge reset_n)
         if (!reset_n) oscillator_on <= 1'b0;
         else          oscillator_on <= test_mode && !asleep;
 
@@ -306,7 +385,7 @@ module ronsel_fe (
             if (gate_seen && !gate_sync[1]) done <= 1'b1;
         end
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge test_clock or negedge reset_n)
         if (!reset_n)           done_sync <= 2'b00;
         else if (clear_counter) done_sync <= 2'b00;
         else                    done_sync <= {done_sync[0], done};

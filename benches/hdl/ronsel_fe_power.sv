@@ -5,7 +5,7 @@ module ronsel_fe_power;
 
     localparam real PERIOD = 10.0;
     localparam int SAMPLES = 64;
-    localparam int LEAD_CYCLES = 5;  // ronsel_drive's reset release to its first sample
+    localparam int LEAD_CYCLES = 18;  // ronsel_drive's reset release to the sine's first sample at the code pins
 
     logic [1:0]  from_analog = 2'b00;  // osc_clk held low, clk
     logic [29:0] hu_d;
@@ -19,8 +19,9 @@ module ronsel_fe_power;
     always #(PERIOD / 2) from_analog[0] = ~from_analog[0];
 
     // SINE WINDOW
-    // The dump opens at the first sample and closes exactly SAMPLES periods later, because the
-    // power report divides each toggle count by the span of the dump.
+    // The dump opens at the sine's first sample, after the deck's step pairs and its map changes,
+    // and closes exactly SAMPLES periods later, because the power report divides each toggle count
+    // by the span of the dump.
     initial begin
         if (!$value$plusargs("dump:%s", dump)) begin
             $display("ronsel_fe_power: no +dump: given");

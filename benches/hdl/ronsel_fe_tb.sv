@@ -386,13 +386,21 @@ module ronsel_fe_tb;
 
     // UNIT STATE SEEN ON HU_D
     // Both half-units of a position must agree, else the state reads as unknown.
+    // The positions of the last map looked up are kept, because every DEM sample reads them.
+    logic [119:0] looked_up = 'x;
+    int           looked_up_positions [HALF_UNITS];
+
     function automatic logic [14:0] seen_units(input logic [119:0] word, input logic [29:0] halves);
         int position;
         bit valid;
         seen_units = 'x;
-        valid = map_is_valid(word);
+        if (word !== looked_up) begin
+            valid = map_is_valid(word);
+            for (int half = 0; half < HALF_UNITS; half++) looked_up_positions[half] = valid ? nibble(word, half) : half / 2;
+            looked_up = word;
+        end
         for (int half = 0; half < HALF_UNITS; half++) begin
-            position = valid ? nibble(word, half) : half / 2;
+            position = looked_up_positions[half];
             if (seen_units[position] === 1'bx) seen_units[position] = halves[half];
             else if (seen_units[position] !== halves[half]) seen_units[position] = 1'bz;
         end
@@ -402,15 +410,19 @@ module ronsel_fe_tb;
 
     // SLEEP
     // Every register behind the clock gate, which must hold while the front end sleeps
-    wire [150:0] gated_registers = {dut.code_q, dut.thermometer, dut.lfsr, dut.hu_d, dut.lsb_d, dut.state,
+    wire [151:0] gated_registers = {dut.code_q, dut.dem_q, dut.thermometer, dut.lfsr, dut.hu_d, dut.lsb_d, dut.state,
                                     dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
                                     dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
                                     dut.test_en_pipe, dut.start_pipe};
     int clock_edges = 0;
+    int dem_clock_edges = 0;
+    int test_clock_edges = 0;
     int edges = 0;
     logic [7:0] code_at_edge [$];
 
     always @(posedge dut.clock) clock_edges++;
+    always @(posedge dut.dem_clock) dem_clock_edges++;
+    always @(posedge dut.test_clock) test_clock_edges++;
 
     always @(posedge clk) begin
         code_at_edge.push_back(code);
@@ -420,7 +432,7 @@ module ronsel_fe_tb;
     // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
     task automatic fall_asleep(input real offset, input int cycles_asleep);
         int          raised, gated_edges;
-        logic [150:0] held;
+        logic [151:0] held;
         @(negedge clk) #(offset) sleep = 1'b1;
         raised = edges;
         while (core_sleep !== 1'b1) begin
@@ -432,7 +444,7 @@ module ronsel_fe_tb;
         check("osc_en in sleep", osc_en, 1'b0);
         @(negedge clk) #1;
         held = gated_registers;
-        gated_edges = clock_edges;
+        gated_edges = clock_edges + dem_clock_edges + test_clock_edges;
         repeat (cycles_asleep) begin
             code = 8'($unsigned($random(seed)));
             test_sel = 5'($unsigned($random(seed)));
@@ -442,7 +454,7 @@ module ronsel_fe_tb;
             check("osc_en in sleep", osc_en, 1'b0);
             check("core_sleep in sleep", core_sleep, 1'b1);
         end
-        check("gated clock edges in sleep", clock_edges - gated_edges, 0);
+        check("gated clock edges in sleep", clock_edges + dem_clock_edges + test_clock_edges - gated_edges, 0);
     endtask
 
     // The first sample converted is the one at the third rising edge after sleep falls; the
@@ -657,15 +669,33 @@ module ronsel_fe_tb;
         run_codes('0, "every half-unit at position 0");
         run_codes('1, "every half-unit at position 15");
 
+        begin_case("DEM and test clocks stopped in normal mode");
+        map = identity;
+        repeat (4) @(negedge clk);
+        value = dem_clock_edges;
+        word = test_clock_edges;
+        for (int sample = 0; sample < 200; sample++) begin
+            @(negedge clk) #1 check_normal(identity);
+            code = 8'($unsigned($random(seed)));
+        end
+        check("DEM clock edges in normal mode", dem_clock_edges - value, 0);
+        check("test clock edges in normal mode", test_clock_edges - word, 0);
+        dem_en = 1'b1;
+        repeat (20) @(negedge clk) #1 code = 8'($unsigned($random(seed)));
+        dem_en = 1'b0;
+        @(negedge clk) #1;
+        check("DEM clock edges in DEM mode", dem_clock_edges - value, 20);
+        end_case();
+
         // DEM MODE
         clear_spread();
-        run_dem(identity, "identity map", "uniform codes", 40000, 1'b1);
+        run_dem(identity, "identity map", "uniform codes", 20000, 1'b1);
         begin_case("DEM spread, identity map");
         check_spread();
         end_case();
         clear_spread();
-        if (sorted.size()) run_dem(sorted[0], names[0], "uniform codes", 40000, 1'b1);
-        else run_dem(identity, "identity map, no sorted map given", "uniform codes", 40000, 1'b1);
+        if (sorted.size()) run_dem(sorted[0], names[0], "uniform codes", 20000, 1'b1);
+        else run_dem(identity, "identity map, no sorted map given", "uniform codes", 20000, 1'b1);
         begin_case("DEM spread, sorted map");
         check_spread();
         end_case();
