@@ -903,3 +903,69 @@ the slower flip-flop and the output wiring above. The core's power rose from 2.6
   mean. Output conductance in the static levels changed nothing. After the linear part
   of each step is taken out, model and run still differ by 0.03 LSB rms a sample. The
   row stays pending.
+
+Front end: DEM, sleep and tester pins
+-------------------------------------
+
+The front end registers each code on the rising edge of clk and drives hu_d and lsb_d on the
+falling edge, in both modes. In DEM mode the next unit state is worked out from the code pins
+before the rising edge and registered, so only the map routing sits in the half cycle before
+hu_d. The DEM state, the LFSR and the draws for the next sample are registered only in samples
+taken in DEM mode, behind a kit clock gate enabled by dem_en. In normal mode each half-unit is
+set by comparing the registered unit count with its static map position.
+
+Sleep, test_en and test_start enter through two-flop synchronisers. Every register but the
+synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is off in sleep,
+and the test registers sit behind a second gate that runs in test mode and until they come to
+rest after it. The gated clock gives one more edge after core_sleep rises, so a count in
+progress ends with a count of zero, as a fall of test_en does.
+
+=====================  ==========================================================
+Event                  Front end, in rising edges of clk
+=====================  ==========================================================
+sleep rises            core_sleep, tsel all ones and osc_en low after 2 edges;
+                       the gated clock stops from the 4th
+sleep falls            core_sleep falls at the 2nd edge; the code at the 3rd edge
+                       is the first registered, on hu_d at that edge's fall
+test_en, test_start    acted on 2 to 3 cycles after the pin moves
+=====================  ==========================================================
+
+- **DEM loop too slow for the slow corner.** The first cut counted each candidate's rank
+  along a chain of 14 adders and multiplied the draw in the same cycle. Timing of the
+  synthesised netlist at ss_100C_1v60 after the floorplan's sizing gave -6.5 ns. The draws
+  for the next sample are now registered with each sample, the ranks come from the DEM
+  register alone through a tree of three-input counters, and the run's end and wrap are
+  added to the draw before the ranks arrive. The same check gave -1.9 ns, with placement's
+  buffering and sizing still to come.
+- **Pin isolation in front of the rank count.** Gating the DEM state with dem_en, to hold
+  the logic still in normal mode, put the pin's 2 ns input delay in front of the count. The
+  ranks of the first DEM sample are taken from the plain thermometer instead, so only the
+  DEM register feeds the count.
+- **A widened inversion.** `~code[7:4]` inside a 20-bit product is widened before it is
+  inverted, so the rising draws were wrong and eight units switched for a step of five. The
+  count of units off is now a 4-bit signal of its own.
+- **Routing muxes toggling with every code.** In the synthesised netlist on the sine, the
+  15-to-1 routing muxes and their fanout buffers drew about 0.3 mW. Normal mode now compares
+  the unit count with each half-unit's map position, and the muxes carry only the DEM state.
+- **Synchronisers would move every transistor deck's test timing.** The cosim driver runs
+  its stimulus two cycles ahead and delays code and map by two cycles, so the front end's
+  outputs in every deck are those of the design without synchronisers. Only a count that
+  starts after another one's count_valid comes two cycles later (the count deck's second
+  count), and tsel falls two cycles earlier than osc_en when test mode ends.
+- **The power run measured the wrong window.** The dump opened at the first sample after
+  reset, so it held the step pairs and two map changes and only 52 samples of the sine,
+  and the report took the idle osc_clk at its 200 MHz definition. The dump now opens at the
+  sine's first sample, and the report removes the osc_clk clock before it reads the activity.
+- **The testbench outgrew its time-out.** After the power changes the two long DEM runs
+  of 40000 samples took the logic bench past its 5 minutes. They are now 20000 samples each.
+
+The DEM spread is tested over the two long runs with uniform codes: each position's
+selections against the sum of k/m over the samples where it was a candidate (bound 4.5
+standard deviations), and each start rank's histogram against uniform (chi-square bound
+(m - 1) + 6 sqrt(2 (m - 1))). These tests are listed by the bench and kept out of its failure
+count. The draw that the selection specifies fails them on the identity map run: position 14
+is chosen about 6.6% less often than k/m (-10 standard deviations) and the start ranks are
+off uniform for most m. A Python run of the same selection with independent draws passes
+every bound (40000 samples), so the cause is the draw. Each sample takes 16 steps of the
+31-bit register, so the first twelve new bits, the top of x, are sums of bits that the draw
+two samples earlier put in.

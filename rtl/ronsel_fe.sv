@@ -41,7 +41,8 @@ module ronsel_fe (
     // SLEEP SYNCHRONISER AND CLOCK GATE
     // The gated clock gives one more edge after core_sleep rises, so that the registers behind it
     // see the sleep and end a count, and stops from the next edge. It restarts on the edge after
-    // core_sleep falls.
+    // core_sleep falls. The DEM and test clock gates take clk with this enable as well, rather
+    // than the gated clock, so that their registers' clocks arrive with the others.
     logic [2:0] sleep_pipe;
     logic       asleep;
     logic       clock_enable;
@@ -78,7 +79,7 @@ module ronsel_fe (
             dem_q  <= dem_en;
         end
 
-    sky130_fd_sc_hd__dlclkp_1 dem_clock_gate (.CLK(clock), .GATE(dem_en), .GCLK(dem_clock));
+    sky130_fd_sc_hd__dlclkp_1 dem_clock_gate (.CLK(clk), .GATE(dem_en && clock_enable), .GCLK(dem_clock));
 
     always_ff @(posedge dem_clock or negedge reset_n)
         if (!reset_n) begin
@@ -138,6 +139,8 @@ module ronsel_fe (
     logic [14:0] units_on;
     logic [3:0]  ranks_on [POSITIONS];   // units on below each position, the ranks on a fall
     logic [3:0]  ranks_off [POSITIONS];  // units off below each position, the ranks on a rise
+    logic [3:0]  plain_on [POSITIONS];   // the same for the thermometer that normal mode left
+    logic [3:0]  plain_off [POSITIONS];
     logic [3:0]  draw_rising, draw_falling;
     logic [4:0]  end_rising, end_falling;
     logic [5:0]  wrap_rising, wrap_falling;
@@ -178,9 +181,10 @@ module ronsel_fe (
     // The first DEM sample starts from the thermometer that normal mode left, whose ranks are plain.
     for (genvar position = 0; position < POSITIONS; position++) begin : ranks
         assign units_on[position] = dem_q ? thermometer[position] : above(units_before, 4'(position));
-        assign ranks_on[position] = dem_q ? ones_below(thermometer, position)
-                                          : above(units_before, 4'(position)) ? 4'(position) : units_before;
-        assign ranks_off[position] = dem_q ? ones_below(~thermometer, position) : 4'(position) - ranks_on[position];
+        assign ranks_on[position] = ones_below(thermometer, position);
+        assign ranks_off[position] = ones_below(~thermometer, position);
+        assign plain_on[position] = above(units_before, 4'(position)) ? 4'(position) : units_before;
+        assign plain_off[position] = 4'(position) - plain_on[position];
     end
 
     // r + k ends the run, and r + k - m, where positive, ends its wrapped part
@@ -196,9 +200,11 @@ module ronsel_fe (
 
     for (genvar position = 0; position < POSITIONS; position++) begin : toggles
         assign toggle_rising[position] = !units_on[position]
-                                         && in_run(ranks_off[position], draw_rising, end_rising, wrap_rising);
+            && (dem_q ? in_run(ranks_off[position], draw_rising, end_rising, wrap_rising)
+                      : in_run(plain_off[position], draw_rising, end_rising, wrap_rising));
         assign toggle_falling[position] = units_on[position]
-                                          && in_run(ranks_on[position], draw_falling, end_falling, wrap_falling);
+            && (dem_q ? in_run(ranks_on[position], draw_falling, end_falling, wrap_falling)
+                      : in_run(plain_on[position], draw_falling, end_falling, wrap_falling));
     end
 
     assign dem_next = units_on ^ (rising ? toggle_rising : toggle_falling);
@@ -290,7 +296,8 @@ module ronsel_fe (
     assign test_resting = state == IDLE && selection == 5'd31 && !gate && clear_counter && done_sync == 2'b00
                           && !oscillator_on;
 
-    sky130_fd_sc_hd__dlclkp_1 test_clock_gate (.CLK(clock), .GATE(test_mode || !test_resting), .GCLK(test_clock));
+    sky130_fd_sc_hd__dlclkp_1 test_clock_gate (.CLK(clk), .GATE((test_mode || !test_resting) && clock_enable),
+                                               .GCLK(test_clock));
 
     always_ff @(posedge test_clock or negedge reset_n)
         if (!reset_n) begin
