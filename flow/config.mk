@@ -26,3 +26,14 @@ export TNS_END_PERCENT = 100
 # Spare sites beside each cell for the router's pin access, because abutted cells left thousands of met1 shorts
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# CLOCK TREE AND PORTS
+# Each gated clock has under 60 sinks in a block about 150 um across, so the tree is built from
+# clkbuf_4 and clkbuf_8 without dummy loads, and the free-running synchronisers are not delayed to
+# match the gated trees: the default tree of clkbuf_16 drew over a third of the block's power.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -sink_clustering_size 60 -sink_clustering_max_diameter 300 \
+  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+
+# The core buffers every input that the front end drives, so the ports get no buffers of their own.
+export DONT_BUFFER_PORTS = 1

@@ -64,7 +64,8 @@ module ronsel_fe (
     // are clocked only in samples taken in DEM mode.
     logic [7:0]  code_q;
     logic        dem_q;        // the registered sample was taken in DEM mode
-    logic [14:0] thermometer;  // units on in DEM mode, routed by the map
+    logic [14:0] dem_state;    // units on in DEM mode
+    logic [14:0] thermometer;  // the same, a second copy for the map routing
     logic [14:0] dem_next;
     logic [30:0] lfsr;
     logic [30:0] lfsr_next;
@@ -83,12 +84,18 @@ module ronsel_fe (
 
     always_ff @(posedge dem_clock or negedge reset_n)
         if (!reset_n) begin
-            thermometer <= '0;
-            lfsr        <= 31'h1;
+            dem_state <= '0;
+            lfsr      <= 31'h1;
         end else begin
-            thermometer <= dem_next;
-            lfsr        <= lfsr_next;
+            dem_state <= dem_next;
+            lfsr      <= lfsr_next;
         end
+
+    // The routing's load is kept off the DEM loop's own register by a copy. It needs no reset,
+    // because hu_d takes it only after a DEM sample has written it, and without one synthesis keeps
+    // the two apart.
+    always_ff @(posedge dem_clock)
+        thermometer <= dem_next;
 
     // value > position, bit by bit from the top, so that a constant position folds into a few gates
     function automatic logic above(input logic [3:0] value, input logic [3:0] position);
@@ -180,9 +187,9 @@ module ronsel_fe (
 
     // The first DEM sample starts from the thermometer that normal mode left, whose ranks are plain.
     for (genvar position = 0; position < POSITIONS; position++) begin : ranks
-        assign units_on[position] = dem_q ? thermometer[position] : above(units_before, 4'(position));
-        assign ranks_on[position] = ones_below(thermometer, position);
-        assign ranks_off[position] = ones_below(~thermometer, position);
+        assign units_on[position] = dem_q ? dem_state[position] : above(units_before, 4'(position));
+        assign ranks_on[position] = ones_below(dem_state, position);
+        assign ranks_off[position] = ones_below(~dem_state, position);
         assign plain_on[position] = above(units_before, 4'(position)) ? 4'(position) : units_before;
         assign plain_off[position] = 4'(position) - plain_on[position];
     end

@@ -410,8 +410,8 @@ module ronsel_fe_tb;
 
     // SLEEP
     // Every register behind the clock gate, which must hold while the front end sleeps
-    wire [151:0] gated_registers = {dut.code_q, dut.dem_q, dut.thermometer, dut.lfsr, dut.hu_d, dut.lsb_d, dut.state,
-                                    dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
+    wire [166:0] gated_registers = {dut.code_q, dut.dem_q, dut.dem_state, dut.thermometer, dut.lfsr, dut.hu_d,
+                                    dut.lsb_d, dut.state, dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
                                     dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
                                     dut.test_en_pipe, dut.start_pipe};
     int clock_edges = 0;
@@ -432,7 +432,7 @@ module ronsel_fe_tb;
     // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
     task automatic fall_asleep(input real offset, input int cycles_asleep);
         int          raised, gated_edges;
-        logic [151:0] held;
+        logic [166:0] held;
         @(negedge clk) #(offset) sleep = 1'b1;
         raised = edges;
         while (core_sleep !== 1'b1) begin
