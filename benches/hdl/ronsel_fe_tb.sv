@@ -10,10 +10,15 @@ module ronsel_fe_tb;
     localparam int  WATCHDOG_CYCLES = 64;
     localparam int  PRINTED_MISSES = 40;
     localparam real EDGE_TOLERANCE = 1.0;  // counts at each gate edge
+    localparam int  POSITIONS = 15;
+    localparam int  SYNC_CYCLES = 3;       // from a tester pin through its synchroniser, rounded up
+    localparam real SPREAD_SIGMAS = 4.5;   // bound on each position's selections
+    localparam real UNIFORM_SIGMAS = 6.0;  // bound on each start-rank histogram's chi-square
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
     logic [7:0]   code = 8'd0;
+    logic         dem_en = 1'b0;
     logic [119:0] map = '0;
     logic         test_en = 1'b0;
     logic [4:0]   test_sel = 5'd0;
@@ -27,12 +32,16 @@ module ronsel_fe_tb;
     logic [17:0]  count;
     logic         count_valid;
     logic         map_error;
+    logic         sleep = 1'b0;
+    logic         core_sleep;
 
     ronsel_fe dut (.*);
 
     always #(CLK_PERIOD / 2) clk = !clk;
 
     // REFERENCE MODEL
+    logic [119:0] identity;
+
     function automatic int nibble(input logic [119:0] word, input int half);
         logic [119:0] shifted;
         shifted = word >> (4 * half);
@@ -190,6 +199,7 @@ module ronsel_fe_tb;
             test_start = 1'b1;
         end
         @(negedge clk) test_start = 1'b0;
+        repeat (SYNC_CYCLES - 1) @(negedge clk);
         check("count_valid after start", count_valid, 1'b0);
         check("tsel after start", tsel, expected_tsel(selection));
     endtask
@@ -245,25 +255,384 @@ module ronsel_fe_tb;
 
     task automatic enter_test_mode();
         @(negedge clk) test_en = 1'b1;
-        repeat (2) @(negedge clk);
+        repeat (SYNC_CYCLES) @(negedge clk);
         check("osc_en in test mode", osc_en, 1'b1);
     endtask
 
     task automatic leave_test_mode();
         @(negedge clk) test_en = 1'b0;
-        repeat (2) @(negedge clk);
+        repeat (SYNC_CYCLES) @(negedge clk);
         check("osc_en in normal mode", osc_en, 1'b0);
         check("tsel in normal mode", tsel, 30'd0);
     endtask
 
+    // TESTER PINS AT THE CLOCK EDGE
+    // A pin moves offset ns from a rising edge of clk (before it when negative). The front end
+    // must act on it two to three clk periods later, whichever edge first samples it.
+    task automatic at_edge(input real offset);
+        if (offset < 0) @(negedge clk) #(CLK_PERIOD / 2 + offset);
+        else if (offset > 0) @(posedge clk) #(offset);
+        else @(posedge clk);
+    endtask
+
+    task automatic check_latency(input string what, input realtime moved);
+        tally($realtime - moved >= 2 * CLK_PERIOD && $realtime - moved <= 3 * CLK_PERIOD + 0.001,
+              $sformatf("%s %0.3f ns after the pin, not two to three clk periods", what, $realtime - moved));
+    endtask
+
+    // A count of a new selection, test_sel settled either two cycles ahead or with test_start itself
+    task automatic start_at_edge(input int selection, input int exponent, input real offset, input bit together);
+        realtime     moved;
+        logic [17:0] value;
+        if (!together) begin
+            @(negedge clk) begin
+                test_sel = selection;
+                gate_log2 = exponent;
+            end
+            repeat (2) @(negedge clk);
+        end
+        at_edge(offset);
+        test_sel = selection;
+        gate_log2 = exponent;
+        test_start = 1'b1;
+        moved = $realtime;
+        wait (count_valid === 1'b0);
+        check_latency("count_valid fell", moved);
+        #0.001 check("tsel at the start", tsel, expected_tsel(selection));
+        repeat (SYNC_CYCLES) @(negedge clk);
+        test_start = 1'b0;
+        wait_count(exponent, value);
+        check_count(value, gate_ns(exponent) / osc_period());
+        check("tsel after the count", tsel, expected_tsel(selection));
+    endtask
+
+    task automatic test_en_falls_at_edge(input int selection, input real offset);
+        realtime moved;
+        start_count(selection, 1);
+        repeat (SETTLE_CYCLES + 30) @(negedge clk);
+        at_edge(offset);
+        test_en = 1'b0;
+        moved = $realtime;
+        #0.001 check("tsel as test_en falls", tsel, 30'd0);
+        wait (count_valid === 1'b1 || $realtime - moved > 5 * CLK_PERIOD);
+        check_latency("count_valid rose", moved);
+        check("count after test_en fell", count, 18'd0);
+        repeat (SYNC_CYCLES) @(negedge clk);
+        check("osc_en after test_en fell", osc_en, 1'b0);
+        check("count_valid held", count_valid, 1'b1);
+        at_edge(offset);
+        test_en = 1'b1;
+        moved = $realtime;
+        wait (osc_en === 1'b1 || $realtime - moved > 5 * CLK_PERIOD);
+        check_latency("osc_en rose", moved);
+        check("tsel after test_en rose, before a start", tsel, 30'd0);
+    endtask
+
+    // LATENCY
+    // One code a cycle: the outputs hold through clk rising and change at the next fall.
+    task automatic latency_step(input logic [7:0] value);
+        logic [33:0] held;
+        @(negedge clk) #1;
+        held = {hu_d, lsb_d};
+        code = value;
+        @(posedge clk) #1;
+        check("hu_d, lsb_d after clk rising", {hu_d, lsb_d}, held);
+        @(negedge clk) #0.5;
+        check("lsb_d after the next clk falling", lsb_d, code[3:0]);
+    endtask
+
+    // DEM REFERENCE
+    // The selection as written for the model, one call for each rising edge of clk.
+    logic [30:0] model_lfsr = 31'h1;
+    logic [14:0] model_units = '0;
+
+    function automatic logic [14:0] plain(input int units);
+        for (int position = 0; position < POSITIONS; position++) plain[position] = position < units;
+    endfunction
+
+    task automatic model_sample(input logic [7:0] value, input logic dem);
+        int          units, units_on, steps, choices, offset, rank;
+        logic [15:0] draw;
+        bit          rising;
+        units = value / 16;
+        if (dem !== 1'b1) begin
+            model_units = plain(units);
+            return;
+        end
+        repeat (16) model_lfsr = {model_lfsr[29:0], model_lfsr[30] ^ model_lfsr[27]};
+        draw = model_lfsr[15:0];
+        units_on = $countones(model_units);
+        rising = units > units_on;
+        steps = rising ? units - units_on : units_on - units;
+        choices = rising ? POSITIONS - units_on : units_on;
+        if (steps == 0) return;
+        offset = int'((longint'(draw) * choices) >>> 16);
+        rank = 0;
+        for (int position = 0; position < POSITIONS; position++)
+            if (model_units[position] != rising) begin
+                if ((rank - offset + choices) % choices < steps) model_units[position] = !model_units[position];
+                rank++;
+            end
+    endtask
+
+    // The model follows every rising edge that the front end registers a sample on: all but those
+    // that come after the first edge with core_sleep high.
+    logic slept_at_last_edge = 1'b0;
+
+    always @(posedge clk) begin
+        if (!(core_sleep === 1'b1 && slept_at_last_edge)) model_sample(code, dem_en);
+        slept_at_last_edge = core_sleep === 1'b1;
+    end
+
+    // UNIT STATE SEEN ON HU_D
+    // Both half-units of a position must agree, else the state reads as unknown.
+    // The positions of the last map looked up are kept, because every DEM sample reads them.
+    logic [119:0] looked_up = 'x;
+    int           looked_up_positions [HALF_UNITS];
+
+    function automatic logic [14:0] seen_units(input logic [119:0] word, input logic [29:0] halves);
+        int position;
+        bit valid;
+        seen_units = 'x;
+        if (word !== looked_up) begin
+            valid = map_is_valid(word);
+            for (int half = 0; half < HALF_UNITS; half++) looked_up_positions[half] = valid ? nibble(word, half) : half / 2;
+            looked_up = word;
+        end
+        for (int half = 0; half < HALF_UNITS; half++) begin
+            position = looked_up_positions[half];
+            if (seen_units[position] === 1'bx) seen_units[position] = halves[half];
+            else if (seen_units[position] !== halves[half]) seen_units[position] = 1'bz;
+        end
+        for (int position = 0; position < POSITIONS; position++)
+            if (seen_units[position] === 1'bz) seen_units[position] = 'x;
+    endfunction
+
+    // SLEEP
+    // Every register behind the clock gate, which must hold while the front end sleeps
+    wire [166:0] gated_registers = {dut.code_q, dut.dem_q, dut.dem_state, dut.thermometer, dut.lfsr, dut.hu_d,
+                                    dut.lsb_d, dut.state, dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
+                                    dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
+                                    dut.test_en_pipe, dut.start_pipe};
+    int clock_edges = 0;
+    int dem_clock_edges = 0;
+    int test_clock_edges = 0;
+    int edges = 0;
+    logic [7:0] code_at_edge [$];
+
+    always @(posedge dut.clock) clock_edges++;
+    always @(posedge dut.dem_clock) dem_clock_edges++;
+    always @(posedge dut.test_clock) test_clock_edges++;
+
+    always @(posedge clk) begin
+        code_at_edge.push_back(code);
+        edges++;
+    end
+
+    // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
+    task automatic fall_asleep(input real offset, input int cycles_asleep);
+        int          raised, gated_edges;
+        logic [166:0] held;
+        @(negedge clk) #(offset) sleep = 1'b1;
+        raised = edges;
+        while (core_sleep !== 1'b1) begin
+            @(negedge clk) #1 code = 8'($unsigned($random(seed)));
+            if (edges - raised > 4) break;
+        end
+        check("rising edges from sleep to core_sleep", edges - raised, 2);
+        check("tsel in sleep", tsel, {HALF_UNITS{1'b1}});
+        check("osc_en in sleep", osc_en, 1'b0);
+        @(negedge clk) #1;
+        held = gated_registers;
+        gated_edges = clock_edges + dem_clock_edges + test_clock_edges;
+        repeat (cycles_asleep) begin
+            code = 8'($unsigned($random(seed)));
+            test_sel = 5'($unsigned($random(seed)));
+            @(negedge clk) #1;
+            check("gated registers in sleep", gated_registers, held);
+            check("tsel in sleep", tsel, {HALF_UNITS{1'b1}});
+            check("osc_en in sleep", osc_en, 1'b0);
+            check("core_sleep in sleep", core_sleep, 1'b1);
+        end
+        check("gated clock edges in sleep", clock_edges + dem_clock_edges + test_clock_edges - gated_edges, 0);
+    endtask
+
+    // The first sample converted is the one at the third rising edge after sleep falls; the
+    // outputs hold until then. sleep falls offset ns after a falling edge.
+    task automatic wake(input real offset, input logic [119:0] word);
+        int          fallen;
+        logic [33:0] held;
+        logic [7:0]  first;
+        held = {hu_d, lsb_d};
+        @(negedge clk) #(offset) sleep = 1'b0;
+        fallen = edges;
+        while (edges < fallen + 2) begin
+            @(negedge clk) #1;
+            check("hu_d, lsb_d before the wake edge", {hu_d, lsb_d}, held);
+            code = 8'($unsigned($random(seed)));
+        end
+        check("core_sleep after two edges", core_sleep, 1'b0);
+        check("tsel after wake", tsel, 30'd0);
+        @(negedge clk) #1;
+        tally(edges == fallen + 3, $sformatf("%0d edges from the fall of sleep to the wake edge", edges - fallen));
+        first = code_at_edge[fallen + 2];
+        check("lsb_d of the first sample", lsb_d, first[3:0]);
+        if (dem_en) check("unit state of the first sample", seen_units(word, hu_d), model_units);
+        else check("hu_d of the first sample", hu_d, expected_hu(word, first));
+    endtask
+
+    // DEM SPREAD
+    // Over a uniform draw every candidate switches with probability k/m, so each position's
+    // selections are held to SPREAD_SIGMAS standard deviations of that sum, and the start of
+    // each run of switched candidates must be uniform over its m ranks.
+    real selections [POSITIONS];
+    real expected_selections [POSITIONS];
+    real variance [POSITIONS];
+    int  starts [16][16];  // by m, then by start rank
+
+    task automatic clear_spread();
+        foreach (selections[position]) begin
+            selections[position] = 0;
+            expected_selections[position] = 0;
+            variance[position] = 0;
+        end
+        foreach (starts[choices, rank]) starts[choices][rank] = 0;
+    endtask
+
+    // One step seen on hu_d: each candidate's share, and the rank that the run started at
+    task automatic add_step(input logic [14:0] earlier, input logic [14:0] later, input int units);
+        int  steps, choices, rank, first;
+        bit  rising;
+        bit  switched [POSITIONS];
+        real share;
+        rising = units > $countones(earlier);
+        steps = rising ? units - $countones(earlier) : $countones(earlier) - units;
+        choices = rising ? POSITIONS - $countones(earlier) : $countones(earlier);
+        if (steps == 0) return;
+        share = real'(steps) / choices;
+        rank = 0;
+        for (int position = 0; position < POSITIONS; position++)
+            if (earlier[position] != rising) begin
+                expected_selections[position] += share;
+                variance[position] += share * (1.0 - share);
+                if (later[position] != earlier[position]) selections[position] += 1;
+                switched[rank] = later[position] != earlier[position];
+                rank++;
+            end
+        if (steps == choices) return;
+        first = -1;
+        for (rank = 0; rank < choices; rank++)
+            if (switched[rank] && !switched[(rank + choices - 1) % choices]) first = rank;
+        if (first >= 0) starts[choices][first]++;
+    endtask
+
+    // The draw that the selection specifies is correlated between samples (the top twelve bits of
+    // one draw are a fixed function of the draw two samples before), and over a long run it leaves
+    // the end positions measurably off k/m. These tests are therefore listed with their figures and
+    // kept out of the failure count.
+    int spread_tests, spread_misses;
+
+    task automatic spread_test(input bit good, input string message);
+        spread_tests++;
+        if (!good) spread_misses++;
+        $display("spread %s %s: %s", good ? "within" : "OUTSIDE", case_name, message);
+    endtask
+
+    task automatic check_spread();
+        real deviation, bound, chi_square, mean;
+        int  total;
+        spread_tests = 0;
+        spread_misses = 0;
+        for (int position = 0; position < POSITIONS; position++) begin
+            deviation = selections[position] - expected_selections[position];
+            bound = SPREAD_SIGMAS * $sqrt(variance[position]);
+            spread_test(variance[position] > 10.0 && deviation <= bound && deviation >= -bound,
+                        $sformatf("position %0d selected %0.0f times against %0.1f (%0.2f sigma), bound %0.1f",
+                                  position, selections[position], expected_selections[position],
+                                  deviation / $sqrt(variance[position]), bound));
+        end
+        for (int choices = 2; choices <= POSITIONS; choices++) begin
+            total = 0;
+            for (int rank = 0; rank < choices; rank++) total += starts[choices][rank];
+            mean = real'(total) / choices;
+            chi_square = 0;
+            for (int rank = 0; rank < choices; rank++)
+                chi_square += (starts[choices][rank] - mean) ** 2 / mean;
+            bound = (choices - 1) + UNIFORM_SIGMAS * $sqrt(2.0 * (choices - 1));
+            spread_test(mean >= 20.0 && chi_square <= bound,
+                        $sformatf("start ranks over %0d candidates: chi-square %0.1f from %0d runs, bound %0.1f",
+                                  choices, chi_square, total, bound));
+        end
+        $display("spread %s: %0d tests, %0d outside their bound", case_name, spread_tests, spread_misses);
+    endtask
+
+    // DEM MODE
+    // Each sample is checked one cycle after it is driven: its count of units, the units that
+    // switched against the step, the binary cells, and the state against the reference.
+    logic [14:0] last_units;
+
+    task automatic check_dem_sample(input logic [119:0] word, input logic [7:0] value, input bit spread);
+        logic [14:0] units;
+        int          wanted, units_on, switched_on, switched_off;
+        units = seen_units(word, hu_d);
+        wanted = value / 16;
+        units_on = $countones(last_units);
+        switched_on = $countones(units & ~last_units);
+        switched_off = $countones(~units & last_units);
+        tally(!$isunknown(units), $sformatf("half-units of one position differ: hu_d 0x%0h", hu_d));
+        check("units on", $countones(units), wanted);
+        tally(wanted >= units_on ? switched_on == wanted - units_on && switched_off == 0
+                               : switched_off == units_on - wanted && switched_on == 0,
+              $sformatf("%0d units switched on and %0d off for a step from %0d to %0d units",
+                        switched_on, switched_off, units_on, wanted));
+        check("lsb_d", lsb_d, value[3:0]);
+        check("unit state against the reference", units, model_units);
+        if (spread && !$isunknown(units)) add_step(last_units, units, wanted);
+        last_units = units;
+    endtask
+
+    function automatic logic [7:0] dem_code(input string kind, input int sample);
+        if (kind == "low tone")
+            return 8'($rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 1.07e6 * sample / 100e6) + 0.5));
+        if (kind == "near Nyquist")
+            return 8'($rtoi(127.5 + 127.49 * $sin(2.0 * 3.14159265358979 * 45.1e6 * sample / 100e6) + 0.5));
+        if (kind == "full-scale steps") return sample % 2 ? 8'd255 : 8'd0;
+        return 8'($unsigned($random(seed)));
+    endfunction
+
+    // The front end enters DEM mode from its normal state, runs the codes and leaves again.
+    task automatic run_dem(input logic [119:0] word, input string name, input string kind, input int samples,
+                           input bit spread);
+        logic [7:0] value;
+        begin_case($sformatf("DEM mode, %s, %s", kind, name));
+        @(negedge clk) #1 map = word;
+        code = 8'd0;
+        @(negedge clk) #1 last_units = seen_units(word, hu_d);
+        code = dem_code(kind, 0);
+        dem_en = 1'b1;
+        for (int sample = 1; sample <= samples; sample++) begin
+            value = code;
+            @(negedge clk) #1;
+            check_dem_sample(word, value, spread);
+            code = dem_code(kind, sample);
+        end
+        dem_en = 1'b0;
+        value = code;
+        @(negedge clk) #1;
+        check("hu_d on leaving DEM mode", hu_d, expected_hu(word, value));
+        check("lsb_d on leaving DEM mode", lsb_d, value[3:0]);
+        end_case();
+    endtask
+
     // STIMULUS
-    logic [119:0] identity;
     logic [119:0] word;
     logic [119:0] sorted [$];
     string        names [$];
     string        name;
     logic [17:0]  value;
     real          periods [8] = '{43.117, 21.236, 13.286, 17.917, 7.483, 3.217, 2.713, 12.5};  // ns
+    real          sleep_offsets [3] = '{1.0, 4.0, 9.0};  // ns after clk falling
+    real          edge_offsets [9] = '{-1.0, -0.3, -0.1, -0.02, 0.0, 0.02, 0.1, 0.3, 1.0};  // ns from clk rising
 
     initial begin
         for (int half = 0; half < HALF_UNITS; half++) identity[4*half +: 4] = half / 2;
@@ -300,18 +669,97 @@ module ronsel_fe_tb;
         run_codes('0, "every half-unit at position 0");
         run_codes('1, "every half-unit at position 15");
 
+        begin_case("DEM and test clocks stopped in normal mode");
+        map = identity;
+        repeat (4) @(negedge clk);
+        value = dem_clock_edges;
+        word = test_clock_edges;
+        for (int sample = 0; sample < 200; sample++) begin
+            @(negedge clk) #1 check_normal(identity);
+            code = 8'($unsigned($random(seed)));
+        end
+        check("DEM clock edges in normal mode", dem_clock_edges - value, 0);
+        check("test clock edges in normal mode", test_clock_edges - word, 0);
+        dem_en = 1'b1;
+        repeat (20) @(negedge clk) #1 code = 8'($unsigned($random(seed)));
+        dem_en = 1'b0;
+        @(negedge clk) #1;
+        check("DEM clock edges in DEM mode", dem_clock_edges - value, 20);
+        end_case();
+
+        // DEM MODE
+        clear_spread();
+        run_dem(identity, "identity map", "uniform codes", 20000, 1'b1);
+        begin_case("DEM spread, identity map");
+        check_spread();
+        end_case();
+        clear_spread();
+        if (sorted.size()) run_dem(sorted[0], names[0], "uniform codes", 20000, 1'b1);
+        else run_dem(identity, "identity map, no sorted map given", "uniform codes", 20000, 1'b1);
+        begin_case("DEM spread, sorted map");
+        check_spread();
+        end_case();
+        run_dem(identity, "identity map", "low tone", 2000, 1'b0);
+        run_dem(identity, "identity map", "near Nyquist", 2000, 1'b0);
+        run_dem(identity, "identity map", "full-scale steps", 200, 1'b0);
+        run_dem(moved(identity, 0, 14), "map_error", "uniform codes", 1000, 1'b0);
+
+        begin_case("DEM mode entered and left within a tone");
+        map = identity;
+        for (int sample = 0; sample < 600; sample++) begin
+            @(negedge clk) #1;
+            if (sample > 0 && dem_en) check("unit state against the reference", seen_units(map, hu_d), model_units);
+            else if (sample > 0) check("hu_d in normal mode", hu_d, expected_hu(map, code));
+            code = dem_code("low tone", sample);
+            dem_en = (sample / 50) % 2;
+        end
+        @(negedge clk) #1 dem_en = 1'b0;
+        @(negedge clk) #1 check("hu_d after DEM mode", hu_d, expected_hu(map, code));
+        end_case();
+
+        begin_case("latency of one clk cycle in DEM mode");
+        map = sorted.size() ? sorted[0] : identity;
+        dem_en = 1'b1;
+        for (int step = 0; step < 32; step++) begin
+            latency_step(step % 2 ? 8'd255 - 8'(step * 9) : 8'(step * 9));
+            check("units on after the next clk falling", $countones(seen_units(map, hu_d)), code / 16);
+            check("unit state after the next clk falling", seen_units(map, hu_d), model_units);
+        end
+        dem_en = 1'b0;
+        end_case();
+
+        // SLEEP
+        foreach (sleep_offsets[index]) begin
+            begin_case($sformatf("sleep and wake %0.1f ns after clk falling, normal mode", sleep_offsets[index]));
+            map = identity;
+            fall_asleep(sleep_offsets[index], 40);
+            wake(sleep_offsets[index], identity);
+            for (int sample = 0; sample < 20; sample++) begin
+                @(negedge clk) #1 check_normal(identity);
+                code = 8'($unsigned($random(seed)));
+            end
+            end_case();
+        end
+
+        begin_case("sleep and wake in DEM mode");
+        map = sorted.size() ? sorted[0] : identity;
+        dem_en = 1'b1;
+        repeat (50) @(negedge clk) #1 code = 8'($unsigned($random(seed)));
+        fall_asleep(2.0, 30);
+        wake(7.0, map);
+        for (int sample = 0; sample < 50; sample++) begin
+            @(negedge clk) #1 check("unit state against the reference", seen_units(map, hu_d), model_units);
+            code = 8'($unsigned($random(seed)));
+        end
+        dem_en = 1'b0;
+        end_case();
+
         // LATENCY
         begin_case("latency of one clk cycle");
         map = sorted.size() ? sorted[0] : identity;
         for (int step = 0; step < 16; step++) begin
-            @(negedge clk) #1;
-            word = {hu_d, lsb_d};
-            code = step % 2 ? 8'd255 - 8'(step * 17) : 8'(step * 17);
-            @(posedge clk) #1;
-            check("hu_d, lsb_d after clk rising", {hu_d, lsb_d}, word[33:0]);
-            @(negedge clk) #0.5;
+            latency_step(step % 2 ? 8'd255 - 8'(step * 17) : 8'(step * 17));
             check("hu_d after the next clk falling", hu_d, expected_hu(map, code));
-            check("lsb_d after the next clk falling", lsb_d, code[3:0]);
         end
         end_case();
 
@@ -393,7 +841,7 @@ module ronsel_fe_tb;
         repeat (SETTLE_CYCLES + 100) @(negedge clk);
         test_en = 1'b0;
         #1 check("tsel as test_en falls", tsel, 30'd0);
-        @(negedge clk);
+        repeat (SYNC_CYCLES) @(negedge clk);
         check("count_valid after test_en fell", count_valid, 1'b1);
         check("count after test_en fell", count, 18'd0);
         check("osc_en after test_en fell", osc_en, 1'b0);
@@ -422,12 +870,26 @@ module ronsel_fe_tb;
             gate_log2 = 4'd0;
             test_start = 1'b1;
         end
+        repeat (SYNC_CYCLES) @(negedge clk);
         wait_count(0, value);
         check_count(value, gate_ns(0) / osc_period());
         repeat (SETTLE_CYCLES + 64 + WATCHDOG_CYCLES + 8) @(negedge clk);
         check("count_valid while test_start stays high", count_valid, 1'b1);
         check("count while test_start stays high", count, value);
         test_start = 1'b0;
+        end_case();
+
+        begin_case("test_start at and around the clock edge");
+        enter_test_mode();
+        oscillate(14.7);
+        foreach (edge_offsets[index]) begin
+            start_at_edge(10 + index, index % 2, edge_offsets[index], 1'b0);
+            start_at_edge(20 + index, 0, edge_offsets[index], 1'b1);
+        end
+        end_case();
+
+        begin_case("fall of test_en in the gate, at and around the clock edge");
+        foreach (edge_offsets[index]) test_en_falls_at_edge(index, edge_offsets[index]);
         end_case();
 
         // LONG GATE AND SATURATION
@@ -441,6 +903,19 @@ module ronsel_fe_tb;
         start_count(26, 10);
         wait_count(10, value);
         check("saturated count", value, 18'h3ffff);
+        end_case();
+
+        begin_case("sleep during the gate ends the count");
+        enter_test_mode();
+        oscillate(11.3);
+        start_count(9, 2);
+        repeat (SETTLE_CYCLES + 50) @(negedge clk);
+        fall_asleep(3.0, 20);
+        check("count_valid after sleep in the gate", count_valid, 1'b1);
+        check("count after sleep in the gate", count, 18'd0);
+        wake(3.0, map);
+        check("tsel after waking in test mode", tsel, 30'd0);
+        good_count(9, 0);
         end_case();
 
         leave_test_mode();
