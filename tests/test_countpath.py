@@ -211,8 +211,8 @@ def test_coarse_count_of_half_unit_zero():
 def test_the_count_deck_at_100_mhz_keeps_the_harness_timing():
     assert count_bench.parked_time(100e6) == pytest.approx(100e-9)
     assert count_bench.table_start(100e6) == pytest.approx(160e-9)
-    assert count_bench.count_cycles(0, 100e6, 20e6) == 64 + 22 + 15
-    assert count_bench.count_cycles(3, 90e6, 60e6) == 512 + 22 + 5
+    assert count_bench.count_cycles(0, 100e6, 20e6) == 64 + 24 + 15
+    assert count_bench.count_cycles(3, 90e6, 60e6) == 512 + 24 + 5
 
 
 def test_the_count_deck_clock_matches_the_harness_pulse_at_100_mhz():

@@ -151,13 +151,12 @@ module ronsel_drive (
             test_start <= 1'b1;
         end
         @(negedge clk) test_start <= 1'b0;
-        fork
-            begin
-                cycles(LEAD_CYCLES);
-                $fdisplay(events, "park %0.4f %0d", $realtime, selection);
-            end
-        join_none
-        cycles(hold);
+
+        // Icarus inside d_cosim aborts on a fork in this task, so the hold is split around the log
+        // line. Every bench parks with a hold of more than LEAD_CYCLES.
+        cycles(LEAD_CYCLES);
+        $fdisplay(events, "park %0.4f %0d", $realtime, selection);
+        if (hold > LEAD_CYCLES) cycles(hold - LEAD_CYCLES);
     endtask
 
     logic [119:0] given;

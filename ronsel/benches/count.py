@@ -23,7 +23,7 @@ MINIMUM_GAIN = 0.5
 TABLE_RATIOS = (0.94, 1.06, 1.0)
 TABLE_DELAY = 60e-9  # from the median's park to the first step
 TABLE_STEP = 150e-9
-COUNT_LATENCY = 22  # clock cycles of a count beyond its gate and three ring periods: start, settle, the done flag's return and the next start
+COUNT_LATENCY = 24  # clock cycles of a count beyond its gate and three ring periods: the start's synchroniser, settle, the done flag's return and the next start
 SLOWEST_RING = 0.8  # of the coarse ring, for the deck's stop time
 
 
