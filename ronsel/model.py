@@ -1,4 +1,4 @@
-"""Behavioural model of the converter: atom errors, cell currents, output impedance, count path, map, dynamic error and noise.
+"""Behavioural model of the converter: atom errors, cell currents, output impedance, count path, map, DEM selection, dynamic error and noise.
 
 The static part follows Wikner and Tan, "Modeling of CMOS digital-to-analog converters
 for telecommunication", section III: every cell is a current source with a finite output
@@ -102,6 +102,151 @@ def switching(positions):
     return np.concatenate([halves, binary.astype(bool)], axis=1).astype(float)
 
 
+# UNIT SELECTION
+
+LFSR_RESET = 1
+LFSR_MASK = (1 << 31) - 1
+DRAW_BITS = 16
+BURN_IN_RECORDS = 2  # the words just after reset are near zero (0, 18, 0, 260), so the first draws take rank 0
+
+
+def lfsr_step(state):
+    """One step of the 31-bit Fibonacci LFSR x^31 + x^28 + 1: s[30] ^ s[27] is shifted in at bit 0."""
+    return (state << 1 | (state >> 30 ^ state >> 27) & 1) & LFSR_MASK
+
+
+def lfsr_word(state):
+    """The LFSR after the 16 steps of one DEM sample, and its 16 new bits.
+
+    The register holds only 31 bits, so each word is a fixed function of the two before it, and
+    the draws are uniform one by one but not independent from sample to sample.
+    """
+    for _ in range(DRAW_BITS):
+        state = lfsr_step(state)
+    return state, state & (1 << DRAW_BITS) - 1
+
+
+def thermometer(codes):
+    """Unit states (samples x 15) of normal mode: positions 0 to n - 1 on, n the code's four MSBs."""
+    codes = checked_codes(codes)
+    return (codes[:, None] >> 4) > np.arange(POSITIONS)[None, :]
+
+
+def checked_codes(codes):
+    codes = np.atleast_1d(np.asarray(codes))
+    if codes.ndim != 1 or not np.issubdtype(codes.dtype, np.integer) or np.any(codes < 0) or np.any(codes >= CODES):
+        raise ModelError("codes must be a sequence of integers from 0 to 255")
+    return codes.astype(int)
+
+
+def select_units(codes, dem, start=None, lfsr=LFSR_RESET):
+    """Unit states (samples x 15) that the front end drives, and the LFSR after the last sample.
+
+    dem is dem_en, a single value or one a sample, and start is the unit state before the
+    first sample (every unit off, as after reset, when it is not given). In DEM mode
+    a step of k units switches a run of k consecutive candidates, the units off on a rise or
+    the units on on a fall, from the candidate of rank r = (x m) >> 16 on, wrapping round.
+    """
+    codes = checked_codes(codes)
+    dem = np.broadcast_to(np.asarray(dem, dtype=bool), codes.shape)
+    state = np.zeros(POSITIONS, dtype=bool) if start is None else np.array(start, dtype=bool)
+    if state.shape != (POSITIONS,):
+        raise ModelError(f"a unit state holds {POSITIONS} values, one a position")
+    plain = thermometer(codes)
+    states = np.empty(plain.shape, dtype=bool)
+    for sample, code in enumerate(codes):
+        if dem[sample]:
+            lfsr, word = lfsr_word(lfsr)
+            state = dem_step(state, code >> 4, word)
+        else:
+            state = plain[sample]
+        states[sample] = state
+    return states, lfsr
+
+
+def dem_step(state, target, word):
+    """The unit state after one DEM sample that needs target units on, with the 16-bit word x of its draw."""
+    count = int(np.sum(state))
+    if target == count:
+        return state
+    candidates = np.flatnonzero(state != (target > count))
+    rank = np.arange(len(candidates))
+    first = word * len(candidates) >> DRAW_BITS
+    chosen = candidates[(rank - first) % len(candidates) < abs(target - count)]
+    state = np.array(state, dtype=bool)
+    state[chosen] = ~state[chosen]
+    return state
+
+
+def dem_record(codes, burn_in=BURN_IN_RECORDS):
+    """Unit states of a repeated record in DEM mode after burn_in whole records, and the (code, unit state) before its first sample.
+
+    dem_en rises at the first record's start, with the LFSR just out of reset and the units in the
+    thermometer state of the record's last code, as normal mode leaves them. The states do not
+    repeat from one record to the next, so the kept record's first sample follows the last one of
+    the record before it, not its own last sample.
+    """
+    codes = checked_codes(codes)
+    state, lfsr = thermometer(codes[-1:])[0], LFSR_RESET
+    for _ in range(burn_in + 1):
+        before = state
+        states, lfsr = select_units(codes, True, before, lfsr)
+        state = states[-1]
+    return states, (int(codes[-1]), before)
+
+
+def checked_maps(positions):
+    positions = np.asarray(positions, dtype=int)
+    pairs = np.repeat(np.arange(POSITIONS), 2)
+    if positions.ndim not in (1, 2) or positions.shape[-1] != HALF_UNITS or np.any(np.sort(positions, axis=-1) != pairs):
+        raise ModelError("a map gives each of the 15 positions to exactly two half-units")
+    return positions
+
+
+def grouped(values, positions):
+    """Cell values (... x 34) summed into the 15 units that the map forms, then the binary cells (... x 19).
+
+    positions is one map, or one map a draw (draws x 30).
+    """
+    values = np.asarray(values, dtype=float)
+    member = checked_maps(positions)[..., None] == np.arange(POSITIONS)
+    units = np.einsum("...h,...hp->...p", values[..., :HALF_UNITS], member.astype(float))
+    binary = np.broadcast_to(values[..., HALF_UNITS:], units.shape[:-1] + (CELLS - HALF_UNITS,))
+    return np.concatenate([units, binary], axis=-1)
+
+
+def unit_cells(units, codes):
+    """States (samples x 19) of the 15 units, then the binary cells of 1, 2, 4 and 8 LSB, which follow code[3:0]."""
+    binary = (checked_codes(codes)[:, None] & 15) >> np.arange(4)[None, :] & 1
+    return np.concatenate([np.asarray(units, dtype=bool), binary.astype(bool)], axis=1)
+
+
+def cell_states(units, codes, positions):
+    """Cell states (samples x 34): half-unit h follows the unit at positions[h], the binary cells code[3:0]."""
+    positions = checked_maps(positions)
+    if positions.ndim != 1:
+        raise ModelError("cell states are taken under one map")
+    states = unit_cells(units, codes)
+    return np.concatenate([states[:, positions], states[:, POSITIONS:]], axis=1)
+
+
+def unit_chain(codes, units, before=None):
+    """States ((samples + 1) x 19) of the units and binary cells, led by those of before = (code, unit state), or of the last sample."""
+    codes = checked_codes(codes)
+    units = np.asarray(units, dtype=bool)
+    if units.shape != (len(codes), POSITIONS):
+        raise ModelError(f"{len(codes)} codes need {len(codes)} unit states of {POSITIONS} positions")
+    first = (codes[-1], units[-1]) if before is None else before
+    return unit_cells(np.vstack([first[1], units]), np.append(first[0], codes))
+
+
+def toggled_lsb(codes, units, before=None):
+    """Mean weight in LSB of the cells that toggle a sample."""
+    states = unit_chain(codes, units, before)
+    weight = np.array([16] * POSITIONS + [1, 2, 4, 8])
+    return float(np.mean(np.diff(states.astype(int), axis=0) != 0, axis=0) @ weight)
+
+
 # OUTPUT WITH FINITE CELL IMPEDANCE
 
 def side_levels(currents, conductance, load, on):
@@ -176,6 +321,15 @@ class Dynamics:
             raise ModelError("the step areas must be finite")
 
 
+@dataclasses.dataclass
+class UnitDynamics:
+    """Step areas, and the tail capacitances of the cells summed into units (... x 19)."""
+    rise_area: float
+    fall_area: float
+    crossing: np.ndarray
+    staying: np.ndarray
+
+
 def sample_values(codes, on, currents, conductance, load, dynamics, period=1 / SAMPLE_RATE):
     """Mean differential output over each sample period, for a record that repeats.
 
@@ -203,6 +357,62 @@ def sample_values(codes, on, currents, conductance, load, dynamics, period=1 / S
     charging = -load * (np.sum(charge * state, axis=1) - np.sum(charge * (1 - state), axis=1))
 
     return positive[codes] - negative[codes] + (switching + charging) / period
+
+
+def switched_values(chain, currents, conductance, load, dynamics, period=1 / SAMPLE_RATE):
+    """Mean differential output (draws x samples) of switched elements, each one cell or several that switch together.
+
+    chain holds the elements' states, the state before sample 0 first ((samples + 1) x elements),
+    and currents, conductance and the dynamics' tail capacitances one value an element (or one
+    a draw and element). The terms are those of sample_values, taken for every element that
+    toggles and every one that stays, whatever the code step. The tail charge is summed over
+    four classes: elements that stay on outp, stay on outn, cross into outp and cross out of it.
+    """
+    states = np.asarray(chain, dtype=float).T
+    was, now = states[:, :-1], states[:, 1:]
+
+    # LEVELS
+    positive = load * (currents @ states) / (1 + load * (conductance @ states))
+    negative = load * (currents @ (1 - states)) / (1 + load * (conductance @ (1 - states)))
+    positive_was, positive_now = positive[:, :-1], positive[:, 1:]
+    negative_was, negative_now = negative[:, :-1], negative[:, 1:]
+
+    # SWITCHING
+    into, out = (currents @ moved for moved in ((1 - was) * now, was * (1 - now)))
+    switching = 2 * load * (into * dynamics.rise_area - out * dynamics.fall_area)
+
+    # TAIL CHARGE
+    taken = ((positive_now - positive_was) * (dynamics.staying @ (was * now))
+             - (negative_now - negative_was) * (dynamics.staying @ ((1 - was) * (1 - now)))
+             + (positive_now - negative_was) * (dynamics.crossing @ ((1 - was) * now))
+             - (negative_now - positive_was) * (dynamics.crossing @ (was * (1 - now))))
+    charging = -load * taken
+
+    return positive_now - negative_now + (switching + charging) / period
+
+
+def state_values(states, currents, conductance, load, dynamics, before=None, period=1 / SAMPLE_RATE):
+    """Mean differential output (draws x samples) of each draw's cells through cell states (samples x 34).
+
+    before is the cell state before sample 0; without it sample 0 follows the last.
+    """
+    states = np.asarray(states, dtype=bool)
+    if states.ndim != 2 or states.shape[1] != CELLS:
+        raise ModelError(f"cell states need one row a sample of {CELLS} values")
+    chain = np.vstack([states[-1] if before is None else before, states])
+    return switched_values(chain, np.atleast_2d(currents), conductance, load, dynamics, period)
+
+
+def unit_values(codes, units, positions, currents, conductance, load, dynamics, before=None, period=1 / SAMPLE_RATE):
+    """Mean differential output (draws x samples) through unit states, with one map or one map a draw.
+
+    The two half-units of a unit switch together, so each draw's cells are summed into units
+    by its own map and the states stay the same for every draw. before is the (code, unit
+    state) before sample 0; without it sample 0 follows the last.
+    """
+    chain = unit_chain(codes, units, before)
+    tails = UnitDynamics(dynamics.rise_area, dynamics.fall_area, grouped(dynamics.crossing, positions), grouped(dynamics.staying, positions))
+    return switched_values(chain, grouped(np.atleast_2d(currents), positions), grouped(conductance, positions), load, tails, period)
 
 
 def step_area(previous, code, on, currents, conductance, load, dynamics, period=1 / SAMPLE_RATE):
@@ -251,6 +461,17 @@ def tone_spectrum(cycles, on, currents, conductance, load, dynamics, noise_rms, 
 def noise_samples(count, rms, seed):
     """White noise on each sample, of the rms that .noise of the sources and loads gives over the Nyquist band."""
     return rms * np.random.default_rng(seed).standard_normal(count)
+
+
+def noise_records(draws, count, rms, seed):
+    """White noise records (draws x count), draw d seeded with seed + d as in tone_spectrum."""
+    return np.stack([noise_samples(count, rms, seed + draw) for draw in range(draws)])
+
+
+def record_figures(values, cycles):
+    """SFDR (dBc) and SNDR (dB) of each draw's record (draws x samples) of a coherent tone."""
+    analysed = [spectrum.analyse(record, SAMPLE_RATE, cycles) for record in values]
+    return np.array([result.sfdr_dbc for result in analysed]), np.array([result.sndr_db for result in analysed])
 
 
 # MODEL AGAINST A TRANSISTOR RECORD

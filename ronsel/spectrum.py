@@ -1,4 +1,4 @@
-"""Spectrum of a sampled output record and its spurious-free dynamic range."""
+"""Spectrum of a sampled output record, its spurious-free dynamic range and its SNDR."""
 
 import dataclasses
 import math
@@ -25,6 +25,7 @@ class Spectrum:
     spur_hz: float
     sfdr_dbc: float
     coherent: bool
+    sndr_db: float
 
 
 def sine_codes(samples=SINE_SAMPLES, cycles=SINE_CYCLES):
@@ -52,10 +53,11 @@ def checked_record(record):
 
 
 def analyse(record, sample_rate, cycles):
-    """Spectrum and SFDR of a record that holds the given number of tone periods.
+    """Spectrum, SFDR and SNDR of a record that holds the given number of tone periods.
 
     A whole number of periods is taken without a window. Otherwise the record is
-    windowed, and the tone and each spur are summed over their main lobe.
+    windowed, and the tone and each spur are summed over their main lobe. SNDR sets the
+    tone against every other bin up to half the sample rate, DC (and, windowed, its lobe) left out.
     """
     record = checked_record(record)
     size = len(record)
@@ -80,22 +82,28 @@ def analyse(record, sample_rate, cycles):
         tone = power[tone_bin]
         spurs = power.copy()
         spurs[[0, tone_bin]] = 0
+        excluded = (bins == 0) | (bins == tone_bin)
     else:
         tone_bin = int(round(cycles))
         lobe = np.abs(bins - cycles) <= LOBE
         tone = power[lobe].sum()
         spurs = np.convolve(power, np.ones(2 * LOBE + 1), mode="same")
         spurs[(bins <= 2 * LOBE) | (np.abs(bins - cycles) <= 2 * LOBE)] = 0
+        excluded = lobe | (bins <= LOBE)
     if not tone > 0:
         raise BenchDataError("the record holds no tone")
     worst = int(np.argmax(spurs))
     if not spurs[worst] > 0:
         raise BenchDataError("the record holds no spur above zero, so its SFDR is not defined")
 
+    # the bin at half the sample rate has no mirror, so it counts half
+    weight = np.where(2 * bins == size, 0.5, 1.0)
+    rest = np.sum(np.where(excluded, 0.0, power * weight))
+
     level = 10 * np.log10(np.maximum(power, power[tone_bin] * 1e-15) / power[tone_bin])
     frequency = bins * sample_rate / size
     return Spectrum(frequency, level, cycles * sample_rate / size, float(frequency[worst]),
-                    float(10 * np.log10(tone / spurs[worst])), coherent)
+                    float(10 * np.log10(tone / spurs[worst])), coherent, float(10 * np.log10(tone / rest)))
 
 
 def harmonics(record, cycles, orders):

@@ -297,3 +297,33 @@ def test_comparison_refuses_records_of_other_lengths():
     codes, measured, static, *rest = arguments
     with pytest.raises(model.ModelError, match="differ in number"):
         model.residual_harmonics(codes, measured[:-1], static, *rest, found, 29)
+
+
+# STATE SEQUENCES
+
+@pytest.mark.parametrize("cycles", [11, 463])
+def test_thermometer_states_give_the_code_indexed_sample_values(cycles):
+    # The state path sums each sample's cells by class, so it meets sample_values' sum over
+    # cells to rounding (near 1e-16 V), not bit for bit.
+    rng = np.random.default_rng(7)
+    currents = NOMINAL * (1 + 0.03 * rng.standard_normal((3, 34)))
+    conductance = 2e-6 * rng.random(34)
+    tails = model.Dynamics(-1.0e-9, -1.1e-9, 8e-15 * rng.random(34), 4e-15 * rng.random(34))
+    codes = model.coherent_sine(1024, cycles)
+    for positions in (identity_map(), np.repeat(np.arange(15), 2)[rng.permutation(30)]):
+        states = model.cell_states(model.thermometer(codes), codes, positions)
+        assert np.array_equal(states, model.switching(positions)[codes] > 0)
+        old = np.array([model.sample_values(codes, model.switching(positions), draw, conductance, 250.0, tails) for draw in currents])
+        assert np.allclose(model.state_values(states, currents, conductance, 250.0, tails), old, rtol=0, atol=1e-12)
+        assert np.allclose(model.unit_values(codes, model.thermometer(codes), positions, currents, conductance, 250.0, tails),
+                           old, rtol=0, atol=1e-12)
+
+
+def test_state_path_refuses_states_of_the_wrong_shape():
+    codes = model.coherent_sine(1024, 11)
+    with pytest.raises(model.ModelError):
+        model.state_values(np.zeros((1024, 30)), NOMINAL, np.zeros(34), 250.0, dynamics())
+    with pytest.raises(model.ModelError):
+        model.unit_values(codes, model.thermometer(codes)[:-1], identity_map(), NOMINAL, np.zeros(34), 250.0, dynamics())
+    with pytest.raises(model.ModelError):
+        model.unit_values(codes, model.thermometer(codes), [0] * 30, NOMINAL, np.zeros(34), 250.0, dynamics())

@@ -2,6 +2,7 @@
 
 import json
 import re
+import time
 
 import numpy as np
 
@@ -21,6 +22,7 @@ IREF = 31.37e-6
 TABLE_RATIOS = (0.8, 0.9, 1.0, 1.1, 1.2)  # wide enough for a half-unit a whole atom short
 SINE_SAMPLES, SINE_CYCLES = 1024, 463  # 45.2 MHz
 BAND_CYCLES = (51, 101, 255, SINE_CYCLES)  # about 5, 10, 25 and 45 MHz
+LOW_CYCLES = 11  # 1.07 MHz, steps of at most one unit a sample
 
 # STEP PATTERN
 # Rising steps of half-units 0 to 15 and of 14 to 29 differ by tens of ps at any level, so each pair
@@ -210,6 +212,35 @@ def noise_rms(run, ports):
     return float(match[1])
 
 
+# DEM MODE
+
+def dem_records(sorted_maps, corner, conductance, load, dynamics, noise):
+    """Each draw's records of the low tone and the tone near Nyquist, under its sorted map and the identity map, in both modes.
+
+    One state sequence a tone and mode serves every draw, and each draw's noise is that of tone_spectrum.
+    Yields (cycles, map, mode), the mean weight in LSB of the cells toggled a sample, and the records (draws x samples).
+    """
+    noise_records = model.noise_records(len(corner), SINE_SAMPLES, noise, DRAW_SEED)
+    maps = {"sorted": sorted_maps, "unsorted": identity_map()}
+    for cycles in (LOW_CYCLES, SINE_CYCLES):
+        codes = model.coherent_sine(SINE_SAMPLES, cycles)
+        sequences = {"normal": (model.thermometer(codes), None), "dem": model.dem_record(codes)}
+        for mode, (units, before) in sequences.items():
+            toggled = model.toggled_lsb(codes, units, before)
+            for name, positions in maps.items():
+                values = model.unit_values(codes, units, positions, corner, conductance, load, dynamics, before)
+                yield (cycles, name, mode), toggled, values + noise_records
+
+
+def dem_figures(sorted_maps, corner, conductance, load, dynamics, noise):
+    """SFDR and SNDR that nine draws in ten meet or beat, by (cycles, map, mode), and the toggled weight by (cycles, mode)."""
+    figures, toggled = {}, {}
+    for key, weight, values in dem_records(sorted_maps, corner, conductance, load, dynamics, noise):
+        toggled[(key[0], key[2])] = weight
+        figures[key] = [model.nine_in_ten(draws, higher_is_better=True) for draws in model.record_figures(values, key[0])]
+    return figures, toggled
+
+
 # MAIN
 
 def main():
@@ -260,6 +291,11 @@ def main():
     band_cycles = min(BAND_CYCLES, key=lambda cycles: figures[cycles])
     lsb = 2 * load * nominal_corner.sum() / 255
 
+    # DEM MODE
+    started = time.process_time()
+    dem, toggled = dem_figures(np.array(result.maps), corner, conductance, load, dynamics, noise)
+    dem_seconds = time.process_time() - started
+
     def tone_mhz(cycles):
         return cycles * model.SAMPLE_RATE / SINE_SAMPLES / 1e6
 
@@ -289,6 +325,13 @@ def main():
     print(f"sfdr_unsorted_dbc = {figures['unsorted']:.2f}")
     print(f"sfdr_band_sorted_dbc = {figures[band_cycles]:.2f}")
     print(f"sfdr_band_tone_mhz = {tone_mhz(band_cycles):.2f}")
+    # DEM mode and normal mode beside it, each the figure that nine draws in ten meet or beat
+    for (cycles, name, mode), (dem_sfdr, dem_sndr) in dem.items():
+        print(f"sfdr_{name}_{tone_mhz(cycles):.0f}mhz_{mode}_dbc = {dem_sfdr:.2f}")
+        print(f"sndr_{name}_{tone_mhz(cycles):.0f}mhz_{mode}_db = {dem_sndr:.2f}")
+    for (cycles, mode), weight in toggled.items():
+        print(f"toggled_{tone_mhz(cycles):.0f}mhz_{mode}_lsb = {weight:.2f}")
+    print(f"DEM part: {DRAWS} draws in {dem_seconds:.1f} s of CPU, {model.BURN_IN_RECORDS} records of burn-in")
 
     (run.folder / "model.json").write_text(json.dumps({
         "corner": run.corner, "draws": DRAWS, "noise_lsb": noise / lsb, "atom_sigma_pct": 100 * sigma_tt,
@@ -306,7 +349,12 @@ def main():
                      "frequency_hz": spectra["sorted"].frequency.tolist(),
                      "sorted_dbc": spectra["sorted"].level_dbc.round(3).tolist(),
                      "unsorted_dbc": spectra["unsorted"].level_dbc.round(3).tolist()},
-        "tone_hz": tone_mhz(SINE_CYCLES) * 1e6, "sample_rate_hz": model.SAMPLE_RATE}))
+        "tone_hz": tone_mhz(SINE_CYCLES) * 1e6, "sample_rate_hz": model.SAMPLE_RATE,
+        "dem": {"burn_in_records": model.BURN_IN_RECORDS,
+                "figures": [{"tone_hz": tone_mhz(cycles) * 1e6, "map": name, "mode": mode, "sfdr_dbc": dem_sfdr, "sndr_db": dem_sndr}
+                            for (cycles, name, mode), (dem_sfdr, dem_sndr) in dem.items()],
+                "toggled_lsb": [{"tone_hz": tone_mhz(cycles) * 1e6, "mode": mode, "per_sample": weight}
+                                for (cycles, mode), weight in toggled.items()]}}))
 
 
 if __name__ == "__main__":
