@@ -903,3 +903,112 @@ the slower flip-flop and the output wiring above. The core's power rose from 2.6
   mean. Output conductance in the static levels changed nothing. After the linear part
   of each step is taken out, model and run still differ by 0.03 LSB rms a sample. The
   row stays pending.
+
+DEM mode in the model
+---------------------
+
+The model turns a code sequence into unit states the way the front end does. In normal
+mode the 15 positions hold the thermometer of the code's four MSBs. In DEM mode a step of k
+units switches k of the units that are off on a rise, or of those that are on on a fall.
+They are a run of consecutive candidates that starts at the candidate of rank
+r = (x m) >> 16 and wraps round, where m is the number of candidates and x holds 16 fresh
+bits of the 31-bit LFSR x^31 + x^28 + 1, stepped 16 times a sample from its reset value 1.
+The binary cells follow code[3:0] in both modes, and the map routes each unit to its two
+half-units.
+
+The sample means are taken from the sequence of cell states instead of a code-indexed
+on-matrix. Every cell that toggles takes the switching term of its direction and the
+crossing tail capacitance, and every cell that stays takes the staying one. A DEM step
+that switches one unit on therefore costs what a plain step of one unit costs, and each
+extra pair that a step switches adds its own area difference and crossing charge. With
+thermometer states the state path meets the code-indexed one to about 1e-16 V, but not bit
+for bit, because it sums the tail charge over four classes of cells (staying on outp,
+staying on outn, crossing in, crossing out) instead of cell by cell. The existing rows
+still come from the code-indexed path, unchanged.
+
+The selection does not depend on a draw's currents, so each tone and mode has one state
+sequence for all 2,000 draws. The two half-units of a unit switch together, so each draw's
+cells are summed into units by its own map, and the whole set of draws is then a few
+matrix products.
+
+- **Record wrap.** The tone is coherent, and in normal mode sample 0 follows the last
+  sample of the same record. DEM states do not repeat from one record to the next. The
+  model raises dem_en at the start of a record, with the LFSR just out of reset and the
+  units in the thermometer state of the record's last code, runs two whole records of
+  burn-in and keeps the third. Its sample 0 follows the last sample of the second record,
+  one DEM step away. The burn-in also keeps out the first words after reset (0, 18, 0,
+  260), which take rank 0 and copy the thermometer.
+- **Low tone.** The low tone has 11 periods in 1,024 samples (1.07 MHz). The code moves by
+  at most 8.6 LSB a sample there, so no step needs more than one unit, the dynamic terms
+  are small, and the static error of the units sets the spurs. Both tones hold the same
+  codes in another order, so they share a quantisation floor of 65.67 dBc SFDR and
+  49.95 dB SNDR.
+- **Toggles.** Because only the units that a step needs switch, DEM toggles the same
+  weight of cells as normal mode, though not the same cells: 13.00 LSB a sample at
+  1.07 MHz and 166.30 LSB at 45.21 MHz in both modes (runs below).
+
+Results
+~~~~~~~
+
+Figures from ``signoff sim signoff/ronsel.toml model --corner CORNER`` at commit bb0d9ea
+on 2026-12-21, one corner at a time on one core (6.7, 9.3 and 6.5 CPU minutes at tt,
+ss_cold and ff_hot). The DEM part took 2.7, 2.8 and 3.0 s of CPU of those. Each figure
+is the one that nine draws in ten meet or beat over 2,000 draws, with each draw's noise
+from the noise run as in the sfdr rows, and the identity map stands for a die that was
+never sorted. The normal-mode figures at 45.21 MHz repeat sfdr_sorted and sfdr_unsorted.
+
+======================================  ========  ========  ========
+Figure                                  tt        ss_cold   ff_hot
+======================================  ========  ========  ========
+SFDR 1.07 MHz, identity, normal (dBc)   54.61     53.95     55.37
+SFDR 1.07 MHz, identity, DEM            59.76     59.30     60.30
+SFDR 1.07 MHz, sorted, normal           66.37     66.24     66.34
+SFDR 1.07 MHz, sorted, DEM              66.23     66.09     66.03
+SFDR 45.21 MHz, identity, normal        52.20     49.21     51.25
+SFDR 45.21 MHz, identity, DEM           60.72     57.75     53.60
+SFDR 45.21 MHz, sorted, normal          61.86     60.42     53.83
+SFDR 45.21 MHz, sorted, DEM             61.69     60.75     53.76
+SNDR 1.07 MHz, identity, normal (dB)    48.65     48.75     48.80
+SNDR 1.07 MHz, identity, DEM            48.22     48.23     48.44
+SNDR 1.07 MHz, sorted, normal           50.56     51.11     50.35
+SNDR 1.07 MHz, sorted, DEM              50.49     51.02     50.28
+SNDR 45.21 MHz, identity, normal        46.02     44.10     45.90
+SNDR 45.21 MHz, identity, DEM           45.40     43.44     45.61
+SNDR 45.21 MHz, sorted, normal          47.65     46.10     47.20
+SNDR 45.21 MHz, sorted, DEM             47.52     45.93     47.11
+======================================  ========  ========  ========
+
+DEM helps a die that was never sorted. With the identity map it raises SFDR at 1.07 MHz
+by 4.9 to 5.4 dB at every corner, and at 45.21 MHz by 8.5 dB at tt and ss_cold, where the
+unsorted die's spur comes from the static error. At ff_hot it gains only 2.4 dB near
+Nyquist, because there the level-dependent tail charge (16.47 fF of crossing capacitance
+against 6.07 fF at tt) sets the spur, and DEM does not touch it. SNDR falls by 0.3 to
+0.7 dB, since the static error is spread into noise rather than removed.
+
+DEM does not help a sorted die. The pairing has already cancelled most of the static
+error, and at 1.07 MHz the sorted figure sits near the record's quantisation floor, so DEM
+moves SFDR by -0.31 to +0.33 dB and costs 0.07 to 0.17 dB of SNDR at every corner. It
+adds no toggles, since the toggled weight is the same in both modes, so the loss is the
+remaining static error turned into noise. With DEM an unsorted die comes within 1.1 dB
+of a sorted one near Nyquist at tt, and within 2.7 dB at ss_cold.
+
+- **The LFSR's draws are correlated from sample to sample.** Each candidate should switch
+  with probability k/m. Over 30,000 random codes (``tests/test_dem.py``) position 14 was
+  chosen 4% less often than that, 7.5 standard deviations, and positions 6 and 8 about
+  1.6% more often. With independent uniform words in the same test the rule stays within
+  2.1 standard deviations. The register holds 31 bits and gives 16 of them each sample, so
+  every word is a fixed function of the two before it, and the draw's top bits repeat
+  bits of the word two samples back. The model follows the front end's selection bit
+  for bit, so the share test on random codes stays in as a listed miss, and the fix
+  belongs to the front end. A script outside the project, on the same codes, gave 2.8
+  standard deviations with 31 steps of the register a sample, which has not been tried
+  in the front end. The bench has not been run with independent draws, so what the
+  correlation costs in SFDR is not known from a run.
+- **A step's cost is not its distance from the static level.** The first test of a step
+  that switches an extra pair compared each sample's distance from its static level,
+  and the extra pair came out cheaper. The rise area delays every step, and that linear
+  part dominated the distance. The test now holds the difference between the two steps
+  against the pair's closed-form area difference and crossing charge.
+- **BLAS threads.** Outside signoff the DEM part's matrix products ran on every core, at
+  8.2 s of CPU for 3 s of wall time on 200 draws. signoff runs the bench with
+  ``OPENBLAS_NUM_THREADS=1``, and a run by hand needs the same.
