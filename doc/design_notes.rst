@@ -553,19 +553,19 @@ Figures from ``signoff sim signoff/ronsel.toml model --corner CORNER`` and
 ``signoff sim signoff/ronsel.toml power --corner tt`` at commit 48d896a on 2026-12-21. The
 SFDR is the figure that nine draws in ten meet or beat, sorted map.
 
-=============================  ==========  ==========  ==========
-Figure                         tt          ss_cold     ff_hot
-=============================  ==========  ==========  ==========
-full-scale rise area (ps)      -964.4      -1446.8     -786.8
-full-scale fall area (ps)      -1097.8     -1625.5     -875.4
-crossing tail capacitance (fF) 7.05        0.11        21.10
-staying tail capacitance (fF)  5.33        7.06        20.62
-SFDR at 4.98 MHz (dBc)         57.43       55.21       59.91
-SFDR at 9.86 MHz (dBc)         53.17       50.75       56.32
-SFDR at 24.90 MHz (dBc)        47.08       44.14       50.75
-SFDR at 45.21 MHz (dBc)        43.32       39.63       47.28
-SFDR unsorted, 45.21 MHz       41.43       38.08       44.82
-=============================  ==========  ==========  ==========
+==============================  ==========  ==========  ==========
+Figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+full-scale rise area (ps)       -964.4      -1446.8     -786.8
+full-scale fall area (ps)       -1097.8     -1625.5     -875.4
+crossing tail capacitance (fF)  7.05        0.11        21.10
+staying tail capacitance (fF)   5.33        7.06        20.62
+SFDR at 4.98 MHz (dBc)          57.43       55.21       59.91
+SFDR at 9.86 MHz (dBc)          53.17       50.75       56.32
+SFDR at 24.90 MHz (dBc)         47.08       44.14       50.75
+SFDR at 45.21 MHz (dBc)         43.32       39.63       47.28
+SFDR unsorted, 45.21 MHz        41.43       38.08       44.82
+==============================  ==========  ==========  ==========
 
 On the power bench's sine the residual's second harmonic is -44.09 dBc in the run and
 -43.44 dBc in the model, and the third -64.75 and -63.08 dBc, so dynamic_agreement reads
