@@ -903,3 +903,119 @@ the slower flip-flop and the output wiring above. The core's power rose from 2.6
   mean. Output conductance in the static levels changed nothing. After the linear part
   of each step is taken out, model and run still differ by 0.03 LSB rms a sample. The
   row stays pending.
+
+Sleep mode
+----------
+
+The core has a sleep input, placed after osc_en in its port list and driven by the front
+end's synchronised core_sleep. In sleep the front end parks every half-unit (tsel all
+ones) and holds osc_en low, and the core does two things of its own:
+
+- The latch clock stops. The clock gate's enable is the inverse of osc_en or sleep. The
+  OR gate, the inverter that makes awake from sleep and the bias switches stand at the
+  end of ronsel_core, after every device that draws mismatch, so that the seeded decks
+  keep the draws they had.
+- The bias turns off. Three kit devices beside the bias, in the subcircuit
+  ronsel_bias_sleep, take vbp and vbc to vdd, which turns off every atom, the bias's
+  copies and every cascode, and open the iref path, so that the reference draws nothing.
+
+============  ====================  ==================================================
+Device        Kind, W/L (um)        Sized for
+============  ====================  ==================================================
+vbp pull-up   pfet_01v8, 0.42/1     picoamperes of leakage into the reference awake
+vbc pull-up   pfet_01v8, 0.42/1     the same, against the 16 uA of vbc's diode stack
+mref          nfet_01v8, 4/0.15     little gate area on vbp, a small drop at ss_cold
+============  ====================  ==================================================
+
+The binary cells keep tsel tied low, so they are not parked in sleep. With the bias off
+they carry no current, and they take the code again at the first clock edge after sleep.
+
+An ideal current source into the opened iref pin has no solution, so the sleep benches
+sink the reference through an nMOS mirror (nfet_01v8, W = 100, L = 4) fed by an ideal
+31.37 uA from dvdd. In sleep its output falls into triode and carries only what leaks
+through mref. The pin sits near 0.24 V at ss_cold, below the diode's drain, so there the
+copy reads somewhat low. The wake-up is timed against its own run's final value, so this
+only slows the slew of vbp a little. The benches report the current from vdd and the
+current through iref apart.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/ronsel.toml sleep --corner CORNER`` and ``wakeup --corner
+ss_cold`` on this change (parent ba441e8, 2026-12-21), extracted array, bias and cells:
+
+=========================  ===========  ===========  ===========
+Figure                     tt           ss_cold      ff_hot
+=========================  ===========  ===========  ===========
+current from vdd (uA)      229.76       111.51       457.04
+of it, clocked (uA)        0.68         0.59         0.92
+current through iref (nA)  0.0033       -0.0002      1.75
+wake-up (ns)                            531.52
+=========================  ===========  ===========  ===========
+
+Nearly all of the sleep current is the static bias of the cells' driver rails, about
+7 uA a half-unit cell at tt (an operating point of one parked ronsel_latch, in a deck not
+kept). The rail bias runs from the cell's own vdd and has no input that the core could
+turn off. A sleep input on ronsel_latch that cuts it would leave the leakage of the
+cells' logic, the bias and the clock gate, which these runs do not separate.
+
+Waking takes longer than the bias's own power-up (386 to 411 ns). The mirror sink pulls
+vbp from vdd to ground in about 230 ns at ss_cold while vbc is still near vdd, because vbc
+only falls once the copies conduct. When the cascodes open near 300 ns the sources are
+overdriven, the output overshoots to 136% of full scale near 400 ns, and it enters the
+band at 531 ns as vbp recovers to 0.25 V.
+
+The switches held awake
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/sleep_awake_powerup.sp`` runs the bias's power-up twice in one deck,
+bare and with ronsel_bias_sleep held awake, on the schematic cells (``python3
+scripts/crossed_corners.py --corners CORNER --output build/records/sleep_awake_CORNER.txt
+benches/blocks/sleep_awake_powerup.sp``, one corner a run, on this change). The bias's own
+configuration was also run on the extracted cells, before (ba441e8) and with a copy of
+its power-up deck that adds the switches (``signoff sim signoff/ronsel_bias.toml
+bias_powerup``, uncommitted copy of this change).
+
+=======================================  ===========  ===========  ===========
+Figure                                   tt           ss_cold      ff_hot
+=======================================  ===========  ===========  ===========
+power-up shift, schematic (ns)           +0.62        +0.69        +0.56
+full-scale shift, schematic (ppm)        0            0            2
+drop across mref (mV)                    10.7         8.1          15.7
+power-up, extracted, before (ns)         385.65       410.32       372.81
+power-up, extracted, with switches (ns)  386.25       411.00       373.35
+=======================================  ===========  ===========  ===========
+
+settle at tt read 3.2803 ns before (a clone of ba441e8) and 3.2821 ns with the sleep
+parts, step_area_difference 7.23 and 7.57 ps, and tree_ns 0.4961 and 0.4952 ns
+(``signoff sim signoff/ronsel.toml settle --corner tt``). The parts add no device to the
+clock's path, so we take these for the changed time steps of a larger circuit; that was
+not traced further.
+
+- **mref first slowed the bias.** At W = 8, L = 0.5 the switch slowed the power-up by
+  2.87, 3.03 and 2.71 ns at tt, ss_cold and ff_hot. The shift stayed with the pull-ups
+  removed (2.84 ns at tt) and with the sink started after the supply ramp (2.87 ns), and
+  fell to 0.73 ns at W = 2, so it is the switch's gate area, which joins vbp's
+  capacitance while the switch conducts (all on uncommitted copies of the deck above).
+  At W = 4, L = 0.15 the gate area is a seventh, and the drop at ss_cold stays near 8 mV.
+- **The first current row missed a running clock.** With the OR gate's sleep input tied
+  low in an uncommitted copy, the latch clock ran in sleep and the core drew 315.42 uA at
+  ss_cold, under the 500 uA that the ff_hot figure needs. The clocked part of the
+  current (204.5 uA in that run) now has its own row, sleep_clock_current, at most 5 uA.
+
+Leaving sleep
+~~~~~~~~~~~~~
+
+1. The reference must already sink its 31.37 uA at iref, and clk must run.
+2. The front end lowers core_sleep just after a falling edge of clk. At the same edge
+   tsel leaves all ones for the normal-mode selection (none), hu_d and lsb_d carry the
+   code, and osc_en stays low.
+3. In the core, the pull-ups release vbp and vbc and mref closes. The clock gate's enable
+   rises while clk is low, so the next rising edge of clk clocks every cell.
+4. The output is within 0.5 LSB of full scale 531.52 ns after sleep falls at ss_cold, the
+   row's only corner, against the row's 1 us. Codes before that are not converted
+   accurately.
+
+In sleep the iref pin is open, so the reference must tolerate its own pin falling to vss,
+as a mirror does; a reference held to a current by force would drive the pin to its
+compliance.

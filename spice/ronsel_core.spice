@@ -3,10 +3,10 @@
 + hu_d[29] hu_d[28] hu_d[27] hu_d[26] hu_d[25] hu_d[24] hu_d[23] hu_d[22] hu_d[21] hu_d[20] hu_d[19] hu_d[18] hu_d[17] hu_d[16] hu_d[15] hu_d[14] hu_d[13] hu_d[12] hu_d[11] hu_d[10] hu_d[9] hu_d[8] hu_d[7] hu_d[6] hu_d[5] hu_d[4] hu_d[3] hu_d[2] hu_d[1] hu_d[0]
 + lsb_d[3] lsb_d[2] lsb_d[1] lsb_d[0]
 + tsel[29] tsel[28] tsel[27] tsel[26] tsel[25] tsel[24] tsel[23] tsel[22] tsel[21] tsel[20] tsel[19] tsel[18] tsel[17] tsel[16] tsel[15] tsel[14] tsel[13] tsel[12] tsel[11] tsel[10] tsel[9] tsel[8] tsel[7] tsel[6] tsel[5] tsel[4] tsel[3] tsel[2] tsel[1] tsel[0]
-+ osc_en osc_clk outp outn
++ osc_en sleep osc_clk outp outn
 
 * SOURCES AND BIAS
-xbias vdd vss iref vbp vbc ronsel_bias
+xbias vdd vss iref_bias vbp vbc ronsel_bias
 xarray vdd vbp vbc
 + t[29] t[28] t[27] t[26] t[25] t[24] t[23] t[22] t[21] t[20] t[19] t[18] t[17] t[16] t[15] t[14] t[13] t[12] t[11] t[10] t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
 + b[3] b[2] b[1] b[0]
@@ -54,8 +54,9 @@ xbwire2 b[2] vss sky130_fd_pr__cap_mim_m3_1 W=0.89 L=0.89 MF=1 $ 25 um
 xbwire3 b[3] vss sky130_fd_pr__cap_mim_m3_1 W=1.18 L=1.18 MF=1 $ 41 um
 
 * LATCH CLOCK
-* The latch clock stops while the oscillator runs, so that 34 switching latches cannot pull it.
-xrun osc_en vss vss vdd vdd run sky130_fd_sc_hd__inv_1
+* The latch clock stops while the oscillator runs, so that 34 switching latches cannot pull it, and in
+* sleep. The enable's OR gate stands at the end of the subcircuit with the other sleep parts.
+xrun stop vss vss vdd vdd run sky130_fd_sc_hd__inv_1
 xgate clk run vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_2
 xtree_a gclk vss vss vdd vdd ck_a sky130_fd_sc_hd__clkbuf_8
 xtree_b gclk vss vss vdd vdd ck_b sky130_fd_sc_hd__clkbuf_8
@@ -153,4 +154,25 @@ xload outp outn vss ronsel_load
 * loads is estimated, about 100 um of metal3 (9 fF a side).
 xcwire_p outp vss sky130_fd_pr__cap_mim_m3_1 W=1.95 L=1.95 MF=1
 xcwire_n outn vss sky130_fd_pr__cap_mim_m3_1 W=1.95 L=1.95 MF=1
+
+* SLEEP
+* These parts come last, after every device that draws mismatch, so that seeded decks keep their draws.
+xstop osc_en sleep vss vss vdd vdd stop sky130_fd_sc_hd__or2_1
+xawake sleep vss vss vdd vdd awake sky130_fd_sc_hd__inv_1
+xsleep vdd vss awake iref iref_bias vbp vbc ronsel_bias_sleep
 .ends ronsel_core
+
+* BIAS SLEEP SWITCHES
+* Awake (awake high) the reference flows through mref and both pull-ups are off. In sleep vbp and vbc
+* go to vdd, which turns off every atom, copy and cascode, and mref opens the iref path.
+.subckt ronsel_bias_sleep vdd vss awake iref iref_bias vbp vbc
+* L = 1 holds the off leakage into the reference diode to picoamperes at ff_hot, against 31.37 uA.
+* The pull-up only has to charge vbp's few picofarads once, on the way into sleep.
+xmvbp vbp awake vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the same size for vbc, whose diode stack carries about 16 uA
+xmvbc vbc awake vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Its gate area adds to vbp's capacitance while it conducts, which slowed the bias's power-up by
+* 0.36 ns per um of width at L = 0.5, so it is kept short and narrow. It must still drop little at
+* ss_cold, where the pin sits near 0.24 V, so that the reference sink keeps its headroom.
+xmref iref_bias awake iref vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ronsel_bias_sleep
