@@ -942,7 +942,9 @@ Figures
 ~~~~~~~
 
 ``signoff sim signoff/ronsel.toml sleep --corner CORNER`` and ``wakeup --corner
-ss_cold`` on this change (parent ba441e8, 2026-12-21), extracted array, bias and cells:
+CORNER`` on this change (parent ba441e8, 2026-12-21), extracted array, bias and cells.
+The wakeup row is judged at ss_cold alone; the runs at tt and ff_hot confirm that it is
+the slowest corner:
 
 =========================  ===========  ===========  ===========
 Figure                     tt           ss_cold      ff_hot
@@ -950,7 +952,7 @@ Figure                     tt           ss_cold      ff_hot
 current from vdd (uA)      229.76       111.51       457.04
 of it, clocked (uA)        0.68         0.59         0.92
 current through iref (nA)  0.0033       -0.0002      1.75
-wake-up (ns)                            531.52
+wake-up (ns)               400.31       531.52       370.09
 =========================  ===========  ===========  ===========
 
 Nearly all of the sleep current is the static bias of the cells' driver rails, about
@@ -963,7 +965,10 @@ Waking takes longer than the bias's own power-up (386 to 411 ns). The mirror sin
 vbp from vdd to ground in about 230 ns at ss_cold while vbc is still near vdd, because vbc
 only falls once the copies conduct. When the cascodes open near 300 ns the sources are
 overdriven, the output overshoots to 136% of full scale near 400 ns, and it enters the
-band at 531 ns as vbp recovers to 0.25 V.
+band at 531 ns as vbp recovers to 0.25 V. With reltol = 1e-4 the figure read 530.43 ns,
+and with a 0.3 ns step limit 531.42 ns (uncommitted copies of this change), so the deck
+keeps ngspice's default reltol and a 1 ns step limit, which cost 5.0 CPU minutes against
+9.3 and 5.8.
 
 The switches held awake
 ~~~~~~~~~~~~~~~~~~~~~~~
