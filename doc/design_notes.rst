@@ -961,8 +961,9 @@ kept). The rail bias runs from the cell's own vdd and has no input that the core
 turn off. A sleep input on ronsel_latch that cuts it would leave the leakage of the
 cells' logic, the bias and the clock gate, which these runs do not separate.
 
-Waking takes longer than the bias's own power-up (386 to 411 ns). The mirror sink pulls
-vbp from vdd to ground in about 230 ns at ss_cold while vbc is still near vdd, because vbc
+At ss_cold waking takes 531 ns, against 411 ns for the bias's own power-up from a supply
+ramp. The mirror sink pulls vbp from vdd to ground in about 230 ns while vbc is still near
+vdd, because vbc
 only falls once the copies conduct. When the cascodes open near 300 ns the sources are
 overdriven, the output overshoots to 136% of full scale near 400 ns, and it enters the
 band at 531 ns as vbp recovers to 0.25 V. With reltol = 1e-4 the figure read 530.43 ns,
