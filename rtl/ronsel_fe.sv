@@ -110,12 +110,15 @@ module ronsel_fe (
     endfunction
 
     // DEM DRAWS
-    // The draws for the next sample are registered with each sample, from the code pins and the
-    // LFSR, so that the multiply stays out of the cycle that selects the units. The next sample
-    // has the units of this one on, so its candidates number 15 - n on a rise and n on a fall.
-    logic [3:0]  offset_rising, offset_falling;  // drawn ranks r of the registered sample
+    // After a DEM sample the draws for the next one are registered with it, from the code pins and
+    // the LFSR, so that the multiply stays out of the cycle that selects the units. The next sample
+    // has the units of this one on, so its candidates number 15 - n on a rise and n on a fall. The
+    // first DEM sample after normal mode looks its draws up in a table of its draw against every
+    // number of candidates, registered with the last DEM sample, because the LFSR holds in between.
+    logic [3:0]  offset_rising, offset_falling;  // drawn ranks r of the next DEM sample
+    logic [3:0]  first_draws [16];               // (x * m) >> 16 for every m, x of a first DEM sample
     logic [15:0] next_draw;
-    logic [3:0]  units_off;
+    logic [3:0]  units, units_off;
 
     // sixteen steps of x^31 + x^28 + 1
     function automatic logic [30:0] lfsr_steps(input logic [30:0] state);
@@ -124,16 +127,20 @@ module ronsel_fe (
     endfunction
 
     assign lfsr_next = lfsr_steps(lfsr);
-    assign next_draw = dem_en ? lfsr_steps(lfsr_next) : lfsr_next;
-    assign units_off = 4'd15 - code[7:4];
+    assign next_draw = 16'(lfsr_steps(lfsr_next));
+    assign units = code[7:4] & {4{dem_en}};
+    assign units_off = 4'd15 - units;
 
-    always_ff @(posedge clock or negedge reset_n)
+    always_ff @(posedge dem_clock or negedge reset_n)
         if (!reset_n) begin
             offset_rising  <= 4'd0;
             offset_falling <= 4'd0;
+            for (int choices = 0; choices < 16; choices++) first_draws[choices] <= 4'd0;
         end else begin
             offset_rising  <= 4'((20'(next_draw) * units_off) >> 16);
-            offset_falling <= 4'((20'(next_draw) * code[7:4]) >> 16);
+            offset_falling <= 4'((20'(next_draw) * units) >> 16);
+            for (int choices = 0; choices < 16; choices++)
+                first_draws[choices] <= 4'((20'(next_draw) * 20'(choices)) >> 16);
         end
 
     // DEM SELECTION
@@ -142,7 +149,7 @@ module ronsel_fe (
     // worked out at once and the step's direction picks one. The ranks come from the DEM state
     // register alone, so that the code pins enter late. Outside DEM mode the logic sees constants,
     // so that it does not toggle with the code.
-    logic [3:0]  units, units_before;
+    logic [3:0]  units_before;
     logic [14:0] units_on;
     logic [3:0]  ranks_on [POSITIONS];   // units on below each position, the ranks on a fall
     logic [3:0]  ranks_off [POSITIONS];  // units off below each position, the ranks on a rise
@@ -154,10 +161,9 @@ module ronsel_fe (
     logic [14:0] toggle_rising, toggle_falling;
     logic        rising;
 
-    assign units = code[7:4] & {4{dem_en}};
     assign units_before = code_q[7:4] & {4{dem_en}};
-    assign draw_rising = offset_rising & {4{dem_en}};
-    assign draw_falling = offset_falling & {4{dem_en}};
+    assign draw_rising = dem_q ? offset_rising & {4{dem_en}} : first_draws[4'd15 - units_before];
+    assign draw_falling = dem_q ? offset_falling & {4{dem_en}} : first_draws[units_before];
 
     // units on below a position: three-input counters in a tree, written as gates, because the
     // kit's full adder cells in a chain are too slow for the DEM state's loop

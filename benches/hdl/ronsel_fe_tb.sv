@@ -410,10 +410,14 @@ module ronsel_fe_tb;
 
     // SLEEP
     // Every register behind the clock gate, which must hold while the front end sleeps
-    wire [166:0] gated_registers = {dut.code_q, dut.dem_q, dut.dem_state, dut.thermometer, dut.lfsr, dut.hu_d,
-                                    dut.lsb_d, dut.state, dut.selection, dut.gate_exponent, dut.timer, dut.gate, dut.clear_counter,
-                                    dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
-                                    dut.test_en_pipe, dut.start_pipe};
+    wire [238:0] gated_registers = {dut.code_q, dut.dem_q, dut.dem_state, dut.thermometer, dut.lfsr, dut.hu_d,
+                                    dut.lsb_d, dut.state, dut.selection, dut.gate_exponent, dut.timer, dut.gate,
+                                    dut.clear_counter, dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
+                                    dut.test_en_pipe, dut.start_pipe, dut.offset_rising, dut.offset_falling,
+                                    dut.first_draws[0], dut.first_draws[1], dut.first_draws[2], dut.first_draws[3],
+                                    dut.first_draws[4], dut.first_draws[5], dut.first_draws[6], dut.first_draws[7],
+                                    dut.first_draws[8], dut.first_draws[9], dut.first_draws[10], dut.first_draws[11],
+                                    dut.first_draws[12], dut.first_draws[13], dut.first_draws[14], dut.first_draws[15]};
     int clock_edges = 0;
     int dem_clock_edges = 0;
     int test_clock_edges = 0;
@@ -432,7 +436,7 @@ module ronsel_fe_tb;
     // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
     task automatic fall_asleep(input real offset, input int cycles_asleep);
         int          raised, gated_edges;
-        logic [166:0] held;
+        logic [238:0] held;
         @(negedge clk) #(offset) sleep = 1'b1;
         raised = edges;
         while (core_sleep !== 1'b1) begin
