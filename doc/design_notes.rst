@@ -911,13 +911,16 @@ The front end registers each code on the rising edge of clk and drives hu_d and 
 falling edge, in both modes. In DEM mode the next unit state is worked out from the code pins
 before the rising edge and registered, so only the map routing sits in the half cycle before
 hu_d. The DEM state, the LFSR and the draws for the next sample are registered only in samples
-taken in DEM mode, behind a kit clock gate enabled by dem_en. In normal mode each half-unit is
-set by comparing the registered unit count with its static map position.
+taken in DEM mode, behind a kit clock gate enabled by dem_en. The first DEM sample after normal
+mode takes its draws from a table registered with the last DEM sample, because the LFSR holds
+in between. In normal mode each half-unit is set by comparing the registered unit count with
+its static map position, and the routing muxes carry only the DEM state.
 
 Sleep, test_en and test_start enter through two-flop synchronisers. Every register but the
-synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is off in sleep,
-and the test registers sit behind a second gate that runs in test mode and until they come to
-rest after it. The gated clock gives one more edge after core_sleep rises, so a count in
+reset and sleep synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is
+off in sleep. The DEM registers and the test registers have gates of their own, which take clk
+with the sleep enable as well: the DEM gate runs in DEM samples, and the test gate in test mode
+and until the test registers come to rest after it. The gated clock gives one more edge after core_sleep rises, so a count in
 progress ends with a count of zero, as a fall of test_en does.
 
 =====================  ==========================================================
@@ -956,6 +959,18 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   reset, so it held the step pairs and two map changes and only 52 samples of the sine,
   and the report took the idle osc_clk at its 200 MHz definition. The dump now opens at the
   sine's first sample, and the report removes the osc_clk clock before it reads the activity.
+- **The first DEM sample's draws through the loop.** A table of the draw against every number
+  of candidates, worked out from the LFSR in the same cycle, put the multiply back in front of
+  the rank compare: -4.8 ns at ss_100C_1v60 after clock tree synthesis. The table is now
+  registered with each DEM sample, for the sample after it.
+- **The DEM gates behind the sleep gate.** Fed from the sleep-gated clock, the DEM registers'
+  clock came a gate later than hu_d's and took about 0.3 ns from the half cycle of the DEM
+  routing. Each gate now takes clk, with the sleep enable in its own enable.
+- **Clock trees of clkbuf_16.** The stock tree built every gated clock of under 60 sinks from
+  clkbuf_16, with dummy loads, and delayed the synchronisers to match the gated trees. After
+  clock tree synthesis at tt that tree drew 0.53 of 1.65 mW. The flow now builds it from
+  clkbuf_4 and clkbuf_8 without them, and the ports get no buffers, because the core buffers
+  every input that the front end drives.
 - **The testbench outgrew its time-out.** After the power changes the two long DEM runs
   of 40000 samples took the logic bench past its 5 minutes. They are now 20000 samples each.
 
