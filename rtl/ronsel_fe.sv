@@ -160,8 +160,10 @@ module ronsel_fe (
     // so that it does not toggle with the code.
     logic [3:0]  units_before;
     logic [14:0] units_on;
-    logic [3:0]  ranks_on [POSITIONS];   // units on below each position: the rank on a fall, p less it on a rise
+    logic [3:0]  ranks_on [POSITIONS];   // units on below each position, the ranks on a fall
+    logic [3:0]  ranks_off [POSITIONS];  // units off below each position, the ranks on a rise
     logic [3:0]  plain_on [POSITIONS];   // the same for the thermometer that normal mode left
+    logic [3:0]  plain_off [POSITIONS];
     logic [3:0]  draw_rising, draw_falling;
     logic [4:0]  end_rising, end_falling;
     logic [5:0]  wrap_rising, wrap_falling;
@@ -202,7 +204,9 @@ module ronsel_fe (
     for (genvar position = 0; position < POSITIONS; position++) begin : ranks
         assign units_on[position] = dem_q ? dem_state[position] : above(units_before, 4'(position));
         assign ranks_on[position] = ones_below(dem_state, position);
+        assign ranks_off[position] = ones_below(~dem_state, position);
         assign plain_on[position] = above(units_before, 4'(position)) ? 4'(position) : units_before;
+        assign plain_off[position] = 4'(position) - plain_on[position];
     end
 
     // r + k ends the run, and r + k - m, where positive, ends its wrapped part
@@ -212,43 +216,17 @@ module ronsel_fe (
     assign wrap_falling = 6'(draw_falling) - 6'(units);
     assign rising = units > units_before;
 
-    // a > b, as a sum of products rather than a subtraction
-    function automatic logic exceeds(input logic [3:0] a, input logic [3:0] b);
-        logic [3:0] more, same;
-        more = a & ~b;
-        same = ~(a ^ b);
-        return more[3] | same[3] & more[2] | same[3] & same[2] & more[1] | same[3] & same[2] & same[1] & more[0];
-    endfunction
-
-    // a count of 0 to 14 against a signed threshold
-    function automatic logic count_above(input logic [3:0] ones, input logic [5:0] threshold);
-        return threshold[5] || !threshold[4] && exceeds(ones, threshold[3:0]);
-    endfunction
-
-    function automatic logic count_below(input logic [3:0] ones, input logic [5:0] threshold);
-        return !threshold[5] && (threshold[4] || exceeds(threshold[3:0], ones));
-    endfunction
-
-    // A rise's candidate at p has the rank p - on, for on units on below it, so each of its bounds
-    // becomes a bound on the count of units on, worked out before the count arrives.
-    typedef logic [5:0] bound_t;
-
-    function automatic logic rising_run(input logic [3:0] on, offset, input int position, input bound_t finish, wrap);
-        return !count_above(on, 6'(position) - 6'(offset)) && count_above(on, 6'(position) - finish)
-               || !wrap[5] && count_above(on, 6'(position) - wrap);
-    endfunction
-
-    function automatic logic falling_run(input logic [3:0] on, offset, input bound_t finish, wrap);
-        return !count_below(on, 6'(offset)) && count_below(on, finish) || !wrap[5] && count_below(on, wrap);
+    function automatic logic in_run(input logic [3:0] rank, offset, input logic [4:0] finish, input logic [5:0] wrapped);
+        return rank >= offset && 5'(rank) < finish || !wrapped[5] && 6'(rank) < wrapped;
     endfunction
 
     for (genvar position = 0; position < POSITIONS; position++) begin : toggles
         assign toggle_rising[position] = !units_on[position]
-            && (dem_q ? rising_run(ranks_on[position], draw_rising, position, 6'(end_rising), wrap_rising)
-                      : rising_run(plain_on[position], draw_rising, position, 6'(end_rising), wrap_rising));
+            && (dem_q ? in_run(ranks_off[position], draw_rising, end_rising, wrap_rising)
+                      : in_run(plain_off[position], draw_rising, end_rising, wrap_rising));
         assign toggle_falling[position] = units_on[position]
-            && (dem_q ? falling_run(ranks_on[position], draw_falling, 6'(end_falling), wrap_falling)
-                      : falling_run(plain_on[position], draw_falling, 6'(end_falling), wrap_falling));
+            && (dem_q ? in_run(ranks_on[position], draw_falling, end_falling, wrap_falling)
+                      : in_run(plain_on[position], draw_falling, end_falling, wrap_falling));
     end
 
     assign dem_next = units_on ^ (rising ? toggle_rising : toggle_falling);
