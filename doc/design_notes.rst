@@ -973,6 +973,22 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   every input that the front end drives.
 - **The testbench outgrew its time-out.** After the power changes the two long DEM runs
   of 40000 samples took the logic bench past its 5 minutes. They are now 20000 samples each.
+- **The DEM routing's half cycle after the flow.** The first complete flow run (a92aac4) met
+  the DEM loop but missed setup by 0.16 ns on eleven paths from the DEM routing copy to hu_d:
+  the copy's clock came 0.4 ns late from the DEM gate's tree of about 130 sinks, ahead of two
+  mux4 levels. The DEM gate's enable also slewed past its limit on a weak gate with a long
+  wire. The copy now has a clock gate and a small tree of its own, and one and2_4 drives both
+  enables.
+- **Rank bounds moved onto the count.** Turning a rise's bounds into bounds on the count of
+  units on saved one rank count a position, but put a subtraction of the pin-derived run end in
+  front of every compare. The placed design then missed setup by 1.2 ns on the DEM loop after
+  global routing (run of 200cb09, stopped there), and the change was taken back.
+- **The routing copy's own gate moved the skew onto the loop.** With a small tree of its own,
+  the copy's clock came early, so the DEM loop, launched on the DEM gate's late clock, missed
+  setup into the copy instead (-0.27 ns at the end of the run of d4d70bf). The gated
+  trees are not balanced against each other, because the flow builds them without insertion
+  delay; balancing them, at the cost of the delay buffers that the first tree had, is the next
+  step, with the copy back on the DEM gate.
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5
@@ -984,3 +1000,22 @@ off uniform for most m. A Python run of the same selection with independent draw
 every bound (40000 samples), so the cause is the draw. Each sample takes 16 steps of the
 31-bit register, so the first twelve new bits, the top of x, are sums of bits that the draw
 two samples earlier put in.
+
+Power in the flow's report on the sine, at tt:
+
+==========================================  =========  ==========================================
+Design and report                           mW         Run
+==========================================  =========  ==========================================
+before: steps window, osc_clk at 200 MHz    1.70       the committed record of 1ac2909
+after: the sine, osc_clk idle               1.38       make flow at d4d70bf
+==========================================  =========  ==========================================
+
+The run of a92aac4, before the routing copy had a gate of its own, gave 1.37 mW. The run of
+d4d70bf ends with 31 setup violations, worst -0.27 ns at the slow corner (the DEM loop into the
+routing copy), and no slew, capacitance or hold violation, where the rows allow none and a slack
+of at least 0. The run of a92aac4 ended with 14 (11 setup, worst -0.16 ns, and 3 slew and
+capacitance on the DEM enable). Neither meets the flow's rows, and the goal of 0.8 mW is not
+met. In the placed design at tt (clock tree synthesis, estimated wires) the 30 hu_d flip-flops
+and their outputs drew about 0.26 mW, the compare of the unit count against each half-unit's
+map position with its fanout buffers about 0.15 mW, the clock trees about 0.23 mW and the hold
+buffers on the code pins about 0.04 mW.
