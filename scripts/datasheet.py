@@ -85,7 +85,7 @@ REGISTERS = [
     ("hu_d, lsb_d", "30, 4", "clk falling", "0", "decoded and routed data for the cells"),
     ("selection", 5, "clk rising, at a rise of test_start", "31", "captured test_sel, none selected while test_en is low"),
     ("gate_exponent", 5, "clk rising, at a rise of test_start", "6", "captured 6 + gate_log2"),
-    ("osc_en", 1, "clk rising", "0", "test_en, one cycle later"),
+    ("osc_en", 1, "clk rising", "0", "test_en after its two-flop synchroniser, two to three cycles later"),
     ("counter", 18, "osc_clk rising", "0", "cycles counted in the gate, cleared at every start"),
     ("count, count_valid", "18, 1", "clk rising", "0", "presented count, or zero after the watchdog's 64 cycles"),
 ]
@@ -217,7 +217,10 @@ def read_configuration(name):
 def front_end_ports():
     """Direction and width of every port of the front end, as the RTL declares them."""
     text = need(ROOT / "rtl/ronsel_fe.sv").read_text()
-    ports = re.findall(r"(?m)^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", text)
+    header = re.search(r"(?s)\bmodule\s+ronsel_fe\s*\((.*?)\);", text)
+    if not header:
+        raise DatasheetError("rtl/ronsel_fe.sv has no module ronsel_fe header that can be read")
+    ports = re.findall(r"(?m)^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", header[1])
     if not ports:
         raise DatasheetError("rtl/ronsel_fe.sv declares no ports that can be read")
     missing = [name for _, _, name in ports if name not in FRONT_END_PORTS]
@@ -632,16 +635,16 @@ def document(run, commit, date, output, leave_out):
         "the die's process and MIM capacitors, so the tester first picks a count clock from 100, 90 and 80 MHz that "
         "leaves the ring at least 4% from every ratio p/q of it with q up to 4:",
         "",
-        "1. Release rst_n with clk at 100 MHz, and assert test_en. osc_en follows one cycle later, starting the "
+        "1. Release rst_n with clk at 100 MHz, and assert test_en. osc_en follows two to three cycles later, starting the "
         "oscillator and stopping the latch clock.",
-        "2. Set test_sel to 0 and gate_log2 to 0 (a gate of 2^6 cycles), and raise test_start for one cycle. "
+        "2. Set test_sel to 0 and gate_log2 to 0 (a gate of 2^6 cycles), and raise test_start for two cycles. "
         "count_valid falls, the gate opens 16 cycles later, and count_valid rises with count a few cycles after "
         "the gate closes.",
         "3. Run `python3 -m ronsel.countclock COUNT` on that coarse count. It prints the count clock in MHz. A count "
         "under 9 or over 62 (a ring outside 15 to 96 MHz) is refused with exit status 2, and the die fails.",
         "4. Between counts (count_valid high), change clk to the count clock.",
         "5. For each half-unit from 0 to 29, set test_sel to it and gate_log2 to 8 (a gate of 2^14 cycles of the "
-        "count clock), and raise test_start for one cycle. count_valid rises with count as in step 2. A count of "
+        "count clock), and raise test_start for two cycles. count_valid rises with count as in step 2. A count of "
         "zero means that the watchdog ended it.",
         "6. Write the 30 counts to a file, half-unit 0 first, one a line, and run "
         "`python3 -m ronsel.sorting COUNTS`, which prints the 120-bit map word in hex.",
