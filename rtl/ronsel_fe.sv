@@ -261,9 +261,11 @@ module ronsel_fe (
     logic [29:0] hu_next;
     logic [29:0] hu_plain;
 
+    // DEM routing is an AND-OR against each half-unit's one-hot position from the static map, not
+    // a 15-to-1 mux, because the mux chain overran the half cycle before hu_d at the slow corner.
     always_comb
         for (int half = 0; half < HALF_UNITS; half++)
-            hu_next[half] = map_valid ? thermometer[map[4*half +: 4]] : thermometer[half / 2];
+            hu_next[half] = map_valid ? |(thermometer & holds[half]) : thermometer[half / 2];
 
     for (genvar half = 0; half < HALF_UNITS; half++) begin : plain
         assign hu_plain[half] = above(code_q[7:4], map_valid ? map[4*half +: 4] : 4'(half / 2));
