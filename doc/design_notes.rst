@@ -911,13 +911,16 @@ The front end registers each code on the rising edge of clk and drives hu_d and 
 falling edge, in both modes. In DEM mode the next unit state is worked out from the code pins
 before the rising edge and registered, so only the map routing sits in the half cycle before
 hu_d. The DEM state, the LFSR and the draws for the next sample are registered only in samples
-taken in DEM mode, behind a kit clock gate enabled by dem_en. In normal mode each half-unit is
-set by comparing the registered unit count with its static map position.
+taken in DEM mode, behind a kit clock gate enabled by dem_en. The first DEM sample after normal
+mode takes its draws from a table registered with the last DEM sample, because the LFSR holds
+in between. In normal mode each half-unit is set by comparing the registered unit count with
+its static map position, and the routing muxes carry only the DEM state.
 
 Sleep, test_en and test_start enter through two-flop synchronisers. Every register but the
-synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is off in sleep,
-and the test registers sit behind a second gate that runs in test mode and until they come to
-rest after it. The gated clock gives one more edge after core_sleep rises, so a count in
+reset and sleep synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is
+off in sleep. The DEM registers and the test registers have gates of their own, which take clk
+with the sleep enable as well: the DEM gate runs in DEM samples, and the test gate in test mode
+and until the test registers come to rest after it. The gated clock gives one more edge after core_sleep rises, so a count in
 progress ends with a count of zero, as a fall of test_en does.
 
 =====================  ==========================================================
@@ -956,8 +959,36 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   reset, so it held the step pairs and two map changes and only 52 samples of the sine,
   and the report took the idle osc_clk at its 200 MHz definition. The dump now opens at the
   sine's first sample, and the report removes the osc_clk clock before it reads the activity.
+- **The first DEM sample's draws through the loop.** A table of the draw against every number
+  of candidates, worked out from the LFSR in the same cycle, put the multiply back in front of
+  the rank compare: -4.8 ns at ss_100C_1v60 after clock tree synthesis. The table is now
+  registered with each DEM sample, for the sample after it.
+- **The DEM gates behind the sleep gate.** Fed from the sleep-gated clock, the DEM registers'
+  clock came a gate later than hu_d's and took about 0.3 ns from the half cycle of the DEM
+  routing. Each gate now takes clk, with the sleep enable in its own enable.
+- **Clock trees of clkbuf_16.** The stock tree built every gated clock of under 60 sinks from
+  clkbuf_16, with dummy loads, and delayed the synchronisers to match the gated trees. After
+  clock tree synthesis at tt that tree drew 0.53 of 1.65 mW. The flow now builds it from
+  clkbuf_4 and clkbuf_8 without them, and the ports get no buffers, because the core buffers
+  every input that the front end drives.
 - **The testbench outgrew its time-out.** After the power changes the two long DEM runs
   of 40000 samples took the logic bench past its 5 minutes. They are now 20000 samples each.
+- **The DEM routing's half cycle after the flow.** The first complete flow run (a92aac4) met
+  the DEM loop but missed setup by 0.16 ns on eleven paths from the DEM routing copy to hu_d:
+  the copy's clock came 0.4 ns late from the DEM gate's tree of about 130 sinks, ahead of two
+  mux4 levels. The DEM gate's enable also slewed past its limit on a weak gate with a long
+  wire. The copy now has a clock gate and a small tree of its own, and one and2_4 drives both
+  enables.
+- **Rank bounds moved onto the count.** Turning a rise's bounds into bounds on the count of
+  units on saved one rank count a position, but put a subtraction of the pin-derived run end in
+  front of every compare. The placed design then missed setup by 1.2 ns on the DEM loop after
+  global routing (run of 200cb09, stopped there), and the change was taken back.
+- **The routing copy's own gate moved the skew onto the loop.** With a small tree of its own,
+  the copy's clock came early, so the DEM loop, launched on the DEM gate's late clock, missed
+  setup into the copy instead (-0.27 ns at the end of the run of d4d70bf). The gated
+  trees are not balanced against each other, because the flow builds them without insertion
+  delay; balancing them, at the cost of the delay buffers that the first tree had, is the next
+  step, with the copy back on the DEM gate.
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5
@@ -969,6 +1000,25 @@ off uniform for most m. A Python run of the same selection with independent draw
 every bound (40000 samples), so the cause is the draw. Each sample takes 16 steps of the
 31-bit register, so the first twelve new bits, the top of x, are sums of bits that the draw
 two samples earlier put in.
+
+Power in the flow's report on the sine, at tt:
+
+==========================================  =========  ==========================================
+Design and report                           mW         Run
+==========================================  =========  ==========================================
+before: steps window, osc_clk at 200 MHz    1.70       the committed record of 1ac2909
+after: the sine, osc_clk idle               1.38       make flow at d4d70bf
+==========================================  =========  ==========================================
+
+The run of a92aac4, before the routing copy had a gate of its own, gave 1.37 mW. The run of
+d4d70bf ends with 31 setup violations, worst -0.27 ns at the slow corner (the DEM loop into the
+routing copy), and no slew, capacitance or hold violation, where the rows allow none and a slack
+of at least 0. The run of a92aac4 ended with 14 (11 setup, worst -0.16 ns, and 3 slew and
+capacitance on the DEM enable). Neither meets the flow's rows, and the goal of 0.8 mW is not
+met. In the placed design at tt (clock tree synthesis, estimated wires) the 30 hu_d flip-flops
+and their outputs drew about 0.26 mW, the compare of the unit count against each half-unit's
+map position with its fanout buffers about 0.15 mW, the clock trees about 0.23 mW and the hold
+buffers on the code pins about 0.04 mW.
 
 DEM mode in the model
 ---------------------

@@ -382,16 +382,24 @@ Review of the specification as built
      - test_en, test_start, test_sel and gate_log2 are sampled straight into clk-domain
        flops.
      - breaks the production test
-     - Two-flop synchronisers and capture on the synchronised edge.
-     - Later work: not built yet.
+     - Two-flop synchronisers on test_en and test_start, test_sel and gate_log2 captured
+       on the synchronised edge of test_start, which must come at least two clk cycles
+       after they settle.
+     - The front end's bench (logic_failures, logic_checks) moves the pins from 1 ns
+       before to 1 ns after the clock edge and drops test_en inside the gate, where
+       count_valid must rise with a count of zero; the reset bench (reset_unknowns).
    * - L23
      - The run costs about 413 CPU minutes and 68 minutes on 8 cores, with the flow and
        the faults starting last.
      - eats CI time
      - The lock lists the front end's rows after count_check, so the flow starts early.
-       Decks stopped at their last needed edge and a shorter fault run are later work.
+       The oscillator-alone table stops 10 ns past its last measured edge, and the count
+       deck already stopped within a few ring periods of its last count. The circuit
+       fault aims at the tt row swing (one convert run) and the layout fault at convert,
+       in place of settle and the model at three corners. The count deck's time step is
+       unchanged: no A/B run on both seeds has been made.
      - The whole run timed, each bench's CPU minutes in the README; ``ci_time`` in
-       ``signoff/pending``.
+       ``signoff/pending`` while the run is over 75 minutes.
    * - L24
      - Two design notes no longer matched the code.
      - minor
@@ -427,8 +435,13 @@ Review of the plan beyond the specification
    * - L27
      - A DEM that rotates every sample toggles about 63 LSB of cells a sample.
      - makes the mode worse than no mode
-     - Only the units that the step needs switch.
-     - Later work: the dem_en mode is not built yet.
+     - Only the units that the step needs switch, a run of consecutive candidates from a
+       drawn rank; the model counts toggled cells.
+     - The front end's bench in DEM mode (count of units on, no needless switch,
+       latency, spread of choices), ``tests/test_dem_rtl.py`` (the RTL's unit states
+       against the model's, 3,000 codes), the model's DEM rows at every corner, and
+       convert_dem at tt. The spread of choices is a listed miss (``dem_spread`` in
+       ``signoff/pending``).
    * - L28
      - The ring's MIM capacitors move it by 1.44 times at the count condition, so no
        fixed clock keeps it clear of simple ratios.
@@ -448,10 +461,14 @@ Review of the plan beyond the specification
      - The planned rows bring the run to about 460 CPU minutes, about 76 minutes on 8
        cores.
      - eats CI time
-     - The aim is 75 minutes on 8 cores, new rows aimed at short runs.
-     - The whole run timed in the README; ``ci_time`` in ``signoff/pending``.
+     - The aim is 75 minutes on 8 cores, new rows aimed at short runs: wakeup at
+       ss_cold alone, sleep_current and sleep_clock_current from short runs, convert_dem
+       at tt alone, and the model's DEM rows from about 3 s of its run.
+     - The whole run timed in the README; ``ci_time`` in ``signoff/pending`` while the
+       run is over 75 minutes.
    * - L31
      - Sleep as first planned left the front end's clock tree running.
      - minor
      - Sleep stops the front end's clock tree.
-     - Later work: the sleep mode is not built yet.
+     - The front end's bench (no gated register toggles in sleep); the project's rows
+       sleep_current, sleep_clock_current (every corner) and wakeup (ss_cold).
