@@ -907,7 +907,8 @@ the slower flip-flop and the output wiring above. The core's power rose from 2.6
 DEM mode in the model
 ---------------------
 
-The model turns a code sequence into unit states the way the front end does. In normal
+The model turns a code sequence into unit states as the front end's DEM selection is
+defined (the front end's own DEM mode is not landed, see the next note). In normal
 mode the 15 positions hold the thermometer of the code's four MSBs. In DEM mode a step of k
 units switches k of the units that are off on a rise, or of those that are on on a fall.
 They are a run of consecutive candidates that starts at the candidate of rank
@@ -998,9 +999,9 @@ of a sorted one near Nyquist at tt, and within 2.7 dB at ss_cold.
   1.6% more often. With independent uniform words in the same test the rule stays within
   2.1 standard deviations. The register holds 31 bits and gives 16 of them each sample, so
   every word is a fixed function of the two before it, and the draw's top bits repeat
-  bits of the word two samples back. The model follows the front end's selection bit
+  bits of the word two samples back. The model follows the selection as defined, bit
   for bit, so the share test on random codes stays in as a listed miss, and the fix
-  belongs to the front end. A script outside the project, on the same codes, gave 2.8
+  belongs to the definition and the front end alike. A script outside the project, on the same codes, gave 2.8
   standard deviations with 31 steps of the register a sample, which has not been tried
   in the front end. The bench has not been run with independent draws, so what the
   correlation costs in SFDR is not known from a run.
@@ -1016,9 +1017,11 @@ of a sorted one near Nyquist at tt, and within 2.7 dB at ss_cold.
 Sleep mode
 ----------
 
-The core has a sleep input, placed after osc_en in its port list and driven by the front
-end's synchronised core_sleep. In sleep the front end parks every half-unit (tsel all
-ones) and holds osc_en low, and the core does two things of its own:
+The core has a sleep input, placed after osc_en in its port list, for the front end's
+synchronised core_sleep. The front end that drives it is not landed (next note), so every
+whole-circuit deck ties sleep low and the sleep benches drive it from a source. In sleep
+every half-unit is parked (tsel all ones) and osc_en is low, and the core does two things
+of its own:
 
 - The latch clock stops. The clock gate's enable is the inverse of osc_en or sleep. The
   OR gate, the inverter that makes awake from sleep and the bias switches stand at the
@@ -1122,7 +1125,8 @@ Leaving sleep
 ~~~~~~~~~~~~~
 
 1. The reference must already sink its 31.37 uA at iref, and clk must run.
-2. The front end lowers core_sleep just after a falling edge of clk. At the same edge
+2. core_sleep falls just after a falling edge of clk, as the front end on its branch
+   drives it and as the wakeup bench does. At the same edge
    tsel leaves all ones for the normal-mode selection (none), hu_d and lsb_d carry the
    code, and osc_en stays low.
 3. In the core, the pull-ups release vbp and vbc and mref closes. The clock gate's enable
@@ -1134,3 +1138,33 @@ Leaving sleep
 In sleep the iref pin is open, so the reference must tolerate its own pin falling to vss,
 as a mirror does; a reference held to a current by force would drive the pin to its
 compliance.
+
+Front end modes, not landed
+---------------------------
+
+The front end's dem_en mode, sleep pin and synchronised tester pins were built on a branch
+of their own (fe, last at 5819038). They pass the front end's bench (0 failures in 244,840
+checks, DEM samples against the bench's own model of the selection) and the reset bench,
+and a 3,000-code Icarus run of their DEM unit states matches the model's bit for bit. They
+are not merged, because the DEM selection does not meet the flow's timing at the slow
+corner, and the flow's rows are the specification's.
+
+- **The DEM loop is longer than a cycle.** Counting each candidate's rank and comparing it
+  with the run's bounds takes about 8.5 ns of logic at ss_100C_1v60 after the DEM state's
+  clock gate. Four flows ended short: 14 violations and -0.16 ns with the draws registered
+  ahead (make flow at a92aac4), 31 and -0.27 ns with a routing copy on a gate of its own
+  and small clock trees (d4d70bf), -0.21 ns after global routing with the kit's default
+  clock tree and the normal-mode compare registered from the code pins, and -0.44 ns with
+  a copy of the unit count without reset (both make flow on uncommitted copies of
+  5819038, 2026-12-21). The next step is a selection whose ranks are registered with the
+  state, which changes the selection and so the model.
+- **Routing written as an AND-OR still synthesised to a mux.** The 15-to-1 routing was
+  written as an AND-OR against each half-unit's one-hot map position to shorten the half
+  cycle before hu_d, and Yosys rebuilt the same mux4 chain from it (the run above with the
+  default clock tree).
+- **The power run measured the wrong window.** The front end's power record (1.70 mW)
+  comes from a dump that held the step pairs and two map changes and took the idle
+  osc_clk at its 200 MHz definition. On the branch the dump opens at the sine's first
+  sample and the report drops the osc_clk clock, and the branch's front end reads 1.38 mW;
+  the landed record is unchanged.
+

@@ -383,15 +383,21 @@ Review of the specification as built
        flops.
      - breaks the production test
      - Two-flop synchronisers and capture on the synchronised edge.
-     - Later work: not built yet.
+     - Built and tested on the front end's branch, with pins moved from 1 ns before to 1 ns
+       after the clock edge and test_en dropped inside the gate; not merged while its DEM
+       logic misses the flow's timing (``fe_modes`` in ``signoff/pending``).
    * - L23
      - The run costs about 413 CPU minutes and 68 minutes on 8 cores, with the flow and
        the faults starting last.
      - eats CI time
      - The lock lists the front end's rows after count_check, so the flow starts early.
-       Decks stopped at their last needed edge and a shorter fault run are later work.
+       The oscillator-alone table stops 10 ns past its last measured edge, and the count
+       deck already stopped within a few ring periods of its last count. The circuit
+       fault aims at the tt row swing (one convert run) and the layout fault at convert,
+       in place of settle and the model at three corners. The count deck's time step is
+       unchanged, because no A/B run on both seeds has been made.
      - The whole run timed, each bench's CPU minutes in the README; ``ci_time`` in
-       ``signoff/pending``.
+       ``signoff/pending`` while the run is over 75 minutes.
    * - L24
      - Two design notes no longer matched the code.
      - minor
@@ -427,8 +433,11 @@ Review of the plan beyond the specification
    * - L27
      - A DEM that rotates every sample toggles about 63 LSB of cells a sample.
      - makes the mode worse than no mode
-     - Only the units that the step needs switch.
-     - Later work: the dem_en mode is not built yet.
+     - Only the units that the step needs switch, a run of consecutive candidates from a
+       drawn rank; the model counts toggled cells.
+     - The model's DEM rows at every corner (``tests/test_dem.py`` for the selection). The
+       front end's DEM mode is on its branch, not merged (``fe_modes``), and the spread of
+       choices is a listed miss (``dem_spread``).
    * - L28
      - The ring's MIM capacitors move it by 1.44 times at the count condition, so no
        fixed clock keeps it clear of simple ratios.
@@ -448,10 +457,13 @@ Review of the plan beyond the specification
      - The planned rows bring the run to about 460 CPU minutes, about 76 minutes on 8
        cores.
      - eats CI time
-     - The aim is 75 minutes on 8 cores, new rows aimed at short runs.
-     - The whole run timed in the README; ``ci_time`` in ``signoff/pending``.
+     - The aim is 75 minutes on 8 cores, new rows aimed at short runs: wakeup at ss_cold
+       alone, the sleep rows from short runs, the model's DEM rows from about 3 s of its run.
+     - The whole run timed in the README; ``ci_time`` in ``signoff/pending`` while the run
+       is over 75 minutes.
    * - L31
      - Sleep as first planned left the front end's clock tree running.
      - minor
      - Sleep stops the front end's clock tree.
-     - Later work: the sleep mode is not built yet.
+     - The core's part: sleep_current, sleep_clock_current (every corner) and wakeup
+       (ss_cold). The front end's part is on its branch (``fe_modes``).

@@ -140,7 +140,7 @@ def checked_codes(codes):
 
 
 def select_units(codes, dem, start=None, lfsr=LFSR_RESET):
-    """Unit states (samples x 15) that the front end drives, and the LFSR after the last sample.
+    """Unit states (samples x 15) of the front end's unit selection, and the LFSR after the last sample.
 
     dem is dem_en, a single value or one a sample, and start is the unit state before the
     first sample (every unit off, as after reset, when it is not given). In DEM mode

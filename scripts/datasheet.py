@@ -49,6 +49,8 @@ CORE_PORTS = [
     ("lsb_d", "in", 4, "binary cell data from the front end"),
     ("tsel", "in", 30, "half-unit steered into the oscillator"),
     ("osc_en", "in", 1, "oscillator enable, also gates the latch clock off"),
+    ("sleep", "in", 1, "stops the latch clock and turns the bias off, with every cell parked by tsel; the iref pin "
+                       "opens, so the reference must tolerate its pin falling to vss"),
     ("osc_clk", "out", 1, "oscillator output"),
     ("outp, outn", "out", 1, "differential current output into the two 250 ohm loads"),
 ]
