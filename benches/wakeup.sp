@@ -1,8 +1,8 @@
 * wakeup: the whole core from sleep to the settled full-scale output, clk running
 .include ../spice/ronsel_core.spice
 .include include/sleep_harness.spice
-* 0.3 ns after the second falling edge of the clock source
-.param wake=20.3n
+* 0.3 ns after the second rising edge of the clock source
+.param wake=15.3n
 .options klu noopiter
 
 .control

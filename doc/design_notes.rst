@@ -908,13 +908,23 @@ Front end: DEM, sleep and tester pins
 -------------------------------------
 
 The front end registers each code on the rising edge of clk and drives hu_d and lsb_d on the
-falling edge, in both modes. In DEM mode the next unit state is worked out from the code pins
-before the rising edge and registered, so only the map routing sits in the half cycle before
-hu_d. The DEM state, the LFSR and the draws for the next sample are registered only in samples
-taken in DEM mode, behind a kit clock gate enabled by dem_en. The first DEM sample after normal
-mode takes its draws from a table registered with the last DEM sample, because the LFSR holds
-in between. In normal mode each half-unit is set by comparing the registered unit count with
-its static map position, and the routing muxes carry only the DEM state.
+falling edge, in both modes. In normal mode the registered unit count is decoded once into
+the 15 units, and each half-unit takes its unit through a select on its static map position.
+
+In DEM mode the units stand in a list whose first n entries are on, n being the unit count of
+the last sample; normal mode leaves them in the order of their positions. A rise of k takes
+the m units off as candidates in their list order, a fall the n units on. The draw r turns
+the candidates round to start from the one at rank r, and a rise then switches on the first
+k of them, a fall switches off the last k. Each candidate switches with probability k/m. The
+turn moves each place by an amount that depends only on that place, n and r, so every
+half-unit keeps its own copy of its unit's place and works out its next place and state
+with two compares and a 4-bit add, reading no other half-unit; the two copies of a unit
+agree because they start from the same map position and take the same steps. The shared
+amounts of the next sample (r, n + r, n - r) are worked out from the code pins and
+registered with every sample, DEM or not, so that a first DEM sample finds them ready. Tables
+of r against every m are registered two DEM samples ahead, so that neither the multiply nor
+a table lookup sits in a cycle with the selection. The places, the tables and the LFSR are
+registered only in samples taken in DEM mode, behind a kit clock gate enabled by dem_en.
 
 Sleep, test_en and test_start enter through two-flop synchronisers. Every register but the
 reset and sleep synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is
@@ -987,19 +997,67 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   the copy's clock came early, so the DEM loop, launched on the DEM gate's late clock, missed
   setup into the copy instead (-0.27 ns at the end of the run of d4d70bf). The gated
   trees are not balanced against each other, because the flow builds them without insertion
-  delay; balancing them, at the cost of the delay buffers that the first tree had, is the next
-  step, with the copy back on the DEM gate.
+  delay. The list-order selection below has no routing copy.
+
+- **The rank count was longer than a cycle.** The first DEM selection counted the runs in
+  the positions' own order, so each candidate's rank was a count of the units below it, and
+  counting and comparing took about 8.5 ns of logic at ss_100C_1v60 after the DEM state's
+  clock gate. Four flows ended short: 14 violations and -0.16 ns with the draws registered
+  ahead (make flow at a92aac4), 31 and -0.27 ns with a routing copy on a gate of its own and
+  small clock trees (d4d70bf), -0.21 ns after global routing with the kit's default clock
+  tree and the normal-mode compare registered from the code pins, and -0.44 ns with a copy
+  of the unit count without reset (both make flow on uncommitted copies of 5819038). The
+  selection now counts the runs in a list order that each step turns round, so that every
+  half-unit moves its own place by an amount shared by all, and no count of ranks is left.
+  The model and the bench's reference changed with it.
+- **Routing written as an AND-OR still synthesised to a mux.** The 15-to-1 routing was
+  written as an AND-OR against each half-unit's one-hot map position to shorten the half
+  cycle before hu_d, and Yosys rebuilt the same mux4 chain from it (the run above with the
+  default clock tree). The list order leaves no routing: each half-unit's own place gives
+  its state.
+- **The turn's amounts behind a table lookup.** The first list-order selection looked r up
+  in the registered table by n in the selection's own cycle and added it to n there: the
+  flow met the loop but missed by 0.20 ns after global routing, from a table register
+  through the lookup and two adders into hu_dem (make flow on an uncommitted copy,
+  2026-12-21). The amounts are now registered a sample ahead from the code pins, and the
+  tables two DEM samples ahead.
+- **The LFSR a word behind.** With the tables two samples ahead, the LFSR's reset value was
+  left one word short, and the RTL's unit states parted from the model's at the 13th code
+  of ``tests/test_dem_rtl.py``. The LFSR now resets to the third word and gives its low 16
+  bits to the table without a step in between.
+- **A compare a half-unit decoded once instead.** Decoding the unit count once and taking
+  each half-unit's unit by its map position missed the half cycle before hu_d by 0.39 ns
+  after clock tree synthesis, against 0.18 ns for the compare (make flow on uncommitted
+  copies, 2026-12-21), because synthesis folded the decode into the map's select. The
+  compare stayed.
+- **The map check in front of the code's path.** The check that every position holds two
+  half-units is a chain through all 30 nibbles, and synthesis, which sees no false path,
+  shortened that chain at the cost of the code's path behind it. A kit buffer on each
+  position bit now parts the two.
+- **Adder and majority cells at the slow corner.** The flow extracts the kit's full and
+  half adders from every 4-bit compare and sum, and ABC then builds the compares as ripples
+  of maj3 cells, each 0.6 to 1.1 ns at ss_100C_1v60 (0.85 ns typical in the paths of the
+  runs above). The flow's configuration now has no adder map and does not use maj3. The
+  same sums and compares written out as gates in the RTL were tried first: they slowed the
+  front end's bench in Icarus from about 1.6 to 5 minutes and were taken back.
+- **One dem_q for 150 loads.** dem_q picks every half-unit's place or map position and its
+  hu_d; through its buffer tree it took 1.4 ns of the DEM cycle (-0.03 ns after global
+  routing, make flow on an uncommitted copy, 2026-12-21). It is now five kit flip-flops of
+  six half-units each, since synthesis merges copies written in RTL.
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5
 standard deviations), and each start rank's histogram against uniform (chi-square bound
-(m - 1) + 6 sqrt(2 (m - 1))). These tests are listed by the bench and kept out of its failure
-count. The draw that the selection specifies fails them on the identity map run: position 14
-is chosen about 6.6% less often than k/m (-10 standard deviations) and the start ranks are
-off uniform for most m. A Python run of the same selection with independent draws passes
-every bound (40000 samples), so the cause is the draw. Each sample takes 16 steps of the
+(m - 1) + 6 sqrt(2 (m - 1))), the start rank being the draw of the bench's reference, whose
+unit states hu_d has matched at every sample. These tests are listed by the bench and kept
+out of its failure count, because they are statistical. With the runs counted in the
+positions' own order the draw failed them on the identity map run: position 14 was chosen
+about 6.6% less often than k/m (-10 standard deviations). Each sample takes 16 steps of the
 31-bit register, so the first twelve new bits, the top of x, are sums of bits that the draw
-two samples earlier put in.
+two samples earlier put in. With the runs counted in the list order every test is within its
+bound on both runs (0 of 58 outside; the worst position is 2.24 standard deviations off,
+the worst chi-square 40.0 against 43.6), from the logic bench run by hand on the tree of
+the list-order selection.
 
 Power in the flow's report on the sine, at tt:
 
@@ -1023,15 +1081,15 @@ buffers on the code pins about 0.04 mW.
 DEM mode in the model
 ---------------------
 
-The model turns a code sequence into unit states as the front end's DEM selection is
-defined (the front end's own DEM mode is not landed, see the next note). In normal
-mode the 15 positions hold the thermometer of the code's four MSBs. In DEM mode a step of k
-units switches k of the units that are off on a rise, or of those that are on on a fall.
-They are a run of consecutive candidates that starts at the candidate of rank
-r = (x m) >> 16 and wraps round, where m is the number of candidates and x holds 16 fresh
-bits of the 31-bit LFSR x^31 + x^28 + 1, stepped 16 times a sample from its reset value 1.
-The binary cells follow code[3:0] in both modes, and the map routes each unit to its two
-half-units.
+The model turns a code sequence into unit states as the front end's DEM selection does it.
+In normal mode the 15 positions hold the thermometer of the code's four MSBs. In DEM mode the
+units stand in a list whose first n entries are on, in the positions' own order after normal
+mode. A step of k units switches k of the units that are off on a rise, or of those that are
+on on a fall, taken as candidates in their list order: the candidates are turned round to
+start from the one of rank r = (x m) >> 16, and a rise switches on the first k of them, a
+fall the last k. Here m is the number of candidates and x holds 16 fresh bits of the 31-bit
+LFSR x^31 + x^28 + 1, stepped 16 times a sample from its reset value 1. The binary cells
+follow code[3:0] in both modes, and the map routes each unit to its two half-units.
 
 The sample means are taken from the sequence of cell states instead of a code-indexed
 on-matrix. Every cell that toggles takes the switching term of its direction and the
@@ -1067,60 +1125,66 @@ matrix products.
 Results
 ~~~~~~~
 
-Figures from ``signoff sim signoff/ronsel.toml model --corner CORNER`` at commit bb0d9ea
-on 2026-12-21, one corner at a time on one core (6.7, 9.3 and 6.5 CPU minutes at tt,
-ss_cold and ff_hot). The DEM part took 2.7, 2.8 and 3.0 s of CPU of those. Each figure
-is the one that nine draws in ten meet or beat over 2,000 draws, with each draw's noise
-from the noise run as in the sfdr rows, and the identity map stands for a die that was
-never sorted. The normal-mode figures at 45.21 MHz repeat sfdr_sorted and sfdr_unsorted.
+Figures from ``signoff sim signoff/ronsel.toml model --corner CORNER`` on 2026-12-21, one
+corner at a time on one core, on the working tree that was then committed as the list-order
+selection (the model and its bench as committed). The DEM part took 2.7 to 6.5 s of CPU at
+each corner, on a machine that was running a clean-clone CI beside it. Each figure is the one
+that nine draws in ten meet or beat over 2,000 draws, with each draw's noise from the noise
+run as in the sfdr rows, and the identity map stands for a die that was never sorted. The
+normal-mode figures at 45.21 MHz repeat sfdr_sorted and sfdr_unsorted.
 
 ======================================  ========  ========  ========
 Figure                                  tt        ss_cold   ff_hot
 ======================================  ========  ========  ========
 SFDR 1.07 MHz, identity, normal (dBc)   54.61     53.95     55.37
-SFDR 1.07 MHz, identity, DEM            59.76     59.30     60.30
+SFDR 1.07 MHz, identity, DEM            60.63     60.08     61.24
 SFDR 1.07 MHz, sorted, normal           66.37     66.24     66.34
-SFDR 1.07 MHz, sorted, DEM              66.23     66.09     66.03
-SFDR 45.21 MHz, identity, normal        52.20     49.21     51.25
-SFDR 45.21 MHz, identity, DEM           60.72     57.75     53.60
-SFDR 45.21 MHz, sorted, normal          61.86     60.42     53.83
-SFDR 45.21 MHz, sorted, DEM             61.69     60.75     53.76
+SFDR 1.07 MHz, sorted, DEM              66.17     66.04     65.89
+SFDR 45.21 MHz, identity, normal        52.18     49.26     51.25
+SFDR 45.21 MHz, identity, DEM           60.90     58.60     53.66
+SFDR 45.21 MHz, sorted, normal          61.76     60.51     53.83
+SFDR 45.21 MHz, sorted, DEM             61.62     61.11     53.77
 SNDR 1.07 MHz, identity, normal (dB)    48.65     48.75     48.80
-SNDR 1.07 MHz, identity, DEM            48.22     48.23     48.44
+SNDR 1.07 MHz, identity, DEM            48.22     48.23     48.45
 SNDR 1.07 MHz, sorted, normal           50.56     51.11     50.35
-SNDR 1.07 MHz, sorted, DEM              50.49     51.02     50.28
-SNDR 45.21 MHz, identity, normal        46.02     44.10     45.90
-SNDR 45.21 MHz, identity, DEM           45.40     43.44     45.61
-SNDR 45.21 MHz, sorted, normal          47.65     46.10     47.20
-SNDR 45.21 MHz, sorted, DEM             47.52     45.93     47.11
+SNDR 1.07 MHz, sorted, DEM              50.44     50.97     50.25
+SNDR 45.21 MHz, identity, normal        46.02     44.12     45.90
+SNDR 45.21 MHz, identity, DEM           45.50     43.55     45.66
+SNDR 45.21 MHz, sorted, normal          47.65     46.11     47.20
+SNDR 45.21 MHz, sorted, DEM             47.55     45.97     47.13
 ======================================  ========  ========  ========
 
 DEM helps a die that was never sorted. With the identity map it raises SFDR at 1.07 MHz
-by 4.9 to 5.4 dB at every corner, and at 45.21 MHz by 8.5 dB at tt and ss_cold, where the
-unsorted die's spur comes from the static error. At ff_hot it gains only 2.4 dB near
-Nyquist, because there the level-dependent tail charge (16.47 fF of crossing capacitance
-against 6.07 fF at tt) sets the spur, and DEM does not touch it. SNDR falls by 0.3 to
-0.7 dB, since the static error is spread into noise rather than removed.
+by 5.9 to 6.1 dB at every corner, and at 45.21 MHz by 8.7 dB at tt and 9.3 dB at ss_cold,
+where the unsorted die's spur comes from the static error. At ff_hot it gains only 2.4 dB
+near Nyquist, because there the level-dependent tail charge (16.47 fF of crossing
+capacitance against 6.1 fF at tt) sets the spur, and DEM does not touch it. SNDR falls by
+0.24 to 0.57 dB, since the static error is spread into noise rather than removed.
 
 DEM does not help a sorted die. The pairing has already cancelled most of the static
 error, and at 1.07 MHz the sorted figure sits near the record's quantisation floor, so DEM
-moves SFDR by -0.31 to +0.33 dB and costs 0.07 to 0.17 dB of SNDR at every corner. It
-adds no toggles, since the toggled weight is the same in both modes, so the loss is the
-remaining static error turned into noise. With DEM an unsorted die comes within 1.1 dB
-of a sorted one near Nyquist at tt, and within 2.7 dB at ss_cold.
+moves SFDR by -0.45 to +0.60 dB and costs 0.07 to 0.14 dB of SNDR at every corner. It adds
+no toggles, since the toggled weight is the same in both modes (13.00 LSB a sample at
+1.07 MHz and 166.30 LSB at 45.21 MHz), so the loss is the remaining static error turned
+into noise. With DEM an unsorted die comes within 0.9 dB of a sorted one near Nyquist at
+tt, and within 1.9 dB at ss_cold.
+
+The first selection counted the runs in the positions' own order. It gave 59.76, 59.30 and
+60.30 dBc at 1.07 MHz with the identity map, and 60.72, 57.75 and 53.60 dBc at 45.21 MHz
+(the same bench at commit bb0d9ea); the list order is within 0.9 dB of it everywhere and
+better at 1.07 MHz at every corner.
 
 - **The LFSR's draws are correlated from sample to sample.** Each candidate should switch
-  with probability k/m. Over 30,000 random codes (``tests/test_dem.py``) position 14 was
-  chosen 4% less often than that, 7.5 standard deviations, and positions 6 and 8 about
-  1.6% more often. With independent uniform words in the same test the rule stays within
-  2.1 standard deviations. The register holds 31 bits and gives 16 of them each sample, so
-  every word is a fixed function of the two before it, and the draw's top bits repeat
-  bits of the word two samples back. The model follows the selection as defined, bit
-  for bit, so the share test on random codes stays in as a listed miss, and the fix
-  belongs to the definition and the front end alike. A script outside the project, on the same codes, gave 2.8
-  standard deviations with 31 steps of the register a sample, which has not been tried
-  in the front end. The bench has not been run with independent draws, so what the
-  correlation costs in SFDR is not known from a run.
+  with probability k/m. With the runs counted in the positions' own order, over 30,000
+  random codes (``tests/test_dem.py``) position 14 was chosen 4% less often than that,
+  7.5 standard deviations, and positions 6 and 8 about 1.6% more often; with independent
+  uniform words the rule stayed within 2.1 standard deviations. The register holds 31 bits
+  and gives 16 of them each sample, so every word is a fixed function of the two before
+  it, and the draw's top bits repeat bits of the word two samples back. Counting the runs
+  in the list order, which every step turns round, takes a position's chance off the
+  draw's own pattern: the same test now gives at most 1.94 standard deviations on random
+  codes and 1.30 on the low tone, and both cases pass. The draws themselves are still
+  correlated.
 - **A step's cost is not its distance from the static level.** The first test of a step
   that switches an extra pair compared each sample's distance from its static level,
   and the extra pair came out cheaper. The rise area delays every step, and that linear
@@ -1134,8 +1198,9 @@ Sleep mode
 ----------
 
 The core has a sleep input, placed after osc_en in its port list, for the front end's
-synchronised core_sleep. The front end that drives it is not landed (next note), so every
-whole-circuit deck ties sleep low and the sleep benches drive it from a source. In sleep
+synchronised core_sleep. The whole-circuit decks hold the front end awake and tie the
+core's sleep low, and the sleep benches drive it from a source; the front end's own bench
+checks its sleep pin and core_sleep. In sleep
 every half-unit is parked (tsel all ones) and osc_en is low, and the core does two things
 of its own:
 
@@ -1241,46 +1306,18 @@ Leaving sleep
 ~~~~~~~~~~~~~
 
 1. The reference must already sink its 31.37 uA at iref, and clk must run.
-2. core_sleep falls just after a falling edge of clk, as the front end on its branch
-   drives it and as the wakeup bench does. At the same edge
-   tsel leaves all ones for the normal-mode selection (none), hu_d and lsb_d carry the
-   code, and osc_en stays low.
+2. core_sleep falls just after the second rising edge of clk after sleep falls, from the
+   front end's synchroniser, and the wakeup bench drops it there. With it tsel leaves all
+   ones for the normal-mode selection (none), and osc_en stays low. The first code is
+   registered at the next rising edge and reaches hu_d and lsb_d at the falling edge after it.
 3. In the core, the pull-ups release vbp and vbc and mref closes. The clock gate's enable
-   rises while clk is low, so the next rising edge of clk clocks every cell.
-4. The output is within 0.5 LSB of full scale 531.52 ns after sleep falls at ss_cold, the
-   row's only corner, against the row's 1 us. Codes before that are not converted
-   accurately.
+   rises once clk is low, so the next rising edge of clk clocks every cell.
+4. The output is within 0.5 LSB of full scale within the wakeup row's time after
+   core_sleep falls at ss_cold, the row's only corner, against the row's 1 us (531.52 ns
+   when the bench dropped core_sleep just after a falling edge, half a cycle later). Codes
+   before that are not converted accurately.
 
 In sleep the iref pin is open, so the reference must tolerate its own pin falling to vss,
 as a mirror does; a reference held to a current by force would drive the pin to its
 compliance.
-
-Front end modes, not landed
----------------------------
-
-The front end's dem_en mode, sleep pin and synchronised tester pins were built on a branch
-of their own (fe, last at 5819038). They pass the front end's bench (0 failures in 244,840
-checks, DEM samples against the bench's own model of the selection) and the reset bench,
-and a 3,000-code Icarus run of their DEM unit states matches the model's bit for bit. They
-are not merged, because the DEM selection does not meet the flow's timing at the slow
-corner, and the flow's rows are the specification's.
-
-- **The DEM loop is longer than a cycle.** Counting each candidate's rank and comparing it
-  with the run's bounds takes about 8.5 ns of logic at ss_100C_1v60 after the DEM state's
-  clock gate. Four flows ended short: 14 violations and -0.16 ns with the draws registered
-  ahead (make flow at a92aac4), 31 and -0.27 ns with a routing copy on a gate of its own
-  and small clock trees (d4d70bf), -0.21 ns after global routing with the kit's default
-  clock tree and the normal-mode compare registered from the code pins, and -0.44 ns with
-  a copy of the unit count without reset (both make flow on uncommitted copies of
-  5819038, 2026-12-21). The next step is a selection whose ranks are registered with the
-  state, which changes the selection and so the model.
-- **Routing written as an AND-OR still synthesised to a mux.** The 15-to-1 routing was
-  written as an AND-OR against each half-unit's one-hot map position to shorten the half
-  cycle before hu_d, and Yosys rebuilt the same mux4 chain from it (the run above with the
-  default clock tree).
-- **The power run measured the wrong window.** The front end's power record (1.70 mW)
-  comes from a dump that held the step pairs and two map changes and took the idle
-  osc_clk at its 200 MHz definition. On the branch the dump opens at the sine's first
-  sample and the report drops the osc_clk clock, and the branch's front end reads 1.38 mW;
-  the landed record is unchanged.
 

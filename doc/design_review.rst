@@ -435,13 +435,13 @@ Review of the plan beyond the specification
    * - L27
      - A DEM that rotates every sample toggles about 63 LSB of cells a sample.
      - makes the mode worse than no mode
-     - Only the units that the step needs switch, a run of consecutive candidates from a
-       drawn rank; the model counts toggled cells.
+     - Only the units that the step needs switch, a run of consecutive candidates in
+       the units' list order from a drawn rank; the model counts toggled cells.
      - The front end's bench in DEM mode (count of units on, no needless switch,
-       latency, spread of choices), ``tests/test_dem_rtl.py`` (the RTL's unit states
-       against the model's, 3,000 codes), the model's DEM rows at every corner, and
-       convert_dem at tt. The spread of choices is a listed miss (``dem_spread`` in
-       ``signoff/pending``).
+       latency, spread of choices: every spread test within its bound on both long
+       runs), ``tests/test_dem_rtl.py`` (the RTL's unit states against the model's,
+       3,000 codes), ``tests/test_dem.py`` (the share of every position on random codes
+       and the low tone), the model's DEM rows at every corner, and convert_dem at tt.
    * - L28
      - The ring's MIM capacitors move it by 1.44 times at the count condition, so no
        fixed clock keeps it clear of simple ratios.

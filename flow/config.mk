@@ -12,6 +12,14 @@ export SYNTH_HDL_FRONTEND = slang
 # Without -noabc the adders become slow ripple chains on sky130hd
 export SYNTH_ARGS = -noabc
 
+# No adder map: the kit's full and half adder cells, which the flow would extract from every
+# 4-bit compare and sum, are slow at the slow corner, and the front end's sums are all short.
+export ADDER_MAP_FILE =
+
+# ABC builds every 4-bit compare as a ripple of maj3 cells, each about 0.85 ns at the slow
+# corner, three of them on the DEM cycle and one compare in the half cycle before hu_d.
+export DONT_USE_CELLS = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4
+
 # SLOW AND FAST CORNERS
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -139,43 +139,74 @@ def checked_codes(codes):
     return codes.astype(int)
 
 
-def select_units(codes, dem, start=None, lfsr=LFSR_RESET):
-    """Unit states (samples x 15) of the front end's unit selection, and the LFSR after the last sample.
+@dataclasses.dataclass(frozen=True)
+class Selection:
+    """The front end's selection state between samples.
 
-    dem is dem_en, a single value or one a sample, and start is the unit state before the
-    first sample (every unit off, as after reset, when it is not given). In DEM mode
-    a step of k units switches a run of k consecutive candidates, the units off on a rise or
-    the units on on a fall, from the candidate of rank r = (x m) >> 16 on, wrapping round.
+    order lists the 15 positions, and the first count of them are the units on. Normal mode
+    leaves the positions in their own order, so the units on are 0 to count - 1. lfsr is the
+    LFSR, which steps only in DEM samples.
+    """
+    order: tuple
+    count: int
+    lfsr: int
+
+    @property
+    def units(self):
+        units = np.zeros(POSITIONS, dtype=bool)
+        units[list(self.order[:self.count])] = True
+        return units
+
+
+RESET = Selection(tuple(range(POSITIONS)), 0, LFSR_RESET)
+
+
+def select_units(codes, dem, start=RESET):
+    """Unit states (samples x 15) that the front end drives, and the selection state after the last sample.
+
+    dem is dem_en, a single value or one a sample, and start is the selection state before the
+    first sample (the state after reset when it is not given). In DEM mode a step of k units
+    switches a run of k consecutive candidates in the list order, the units off on a rise or the
+    units on on a fall, and the candidates are turned round so that the run's first member
+    leads (see dem_step).
     """
     codes = checked_codes(codes)
     dem = np.broadcast_to(np.asarray(dem, dtype=bool), codes.shape)
-    state = np.zeros(POSITIONS, dtype=bool) if start is None else np.array(start, dtype=bool)
-    if state.shape != (POSITIONS,):
-        raise ModelError(f"a unit state holds {POSITIONS} values, one a position")
-    plain = thermometer(codes)
-    states = np.empty(plain.shape, dtype=bool)
+    if not isinstance(start, Selection) or sorted(start.order) != list(range(POSITIONS)) \
+            or not 0 <= start.count <= POSITIONS:
+        raise ModelError("a selection state lists the 15 positions once each and a count of units on from 0 to 15")
+    order, count, lfsr = np.array(start.order), start.count, start.lfsr
+    states = np.zeros((len(codes), POSITIONS), dtype=bool)
     for sample, code in enumerate(codes):
         if dem[sample]:
             lfsr, word = lfsr_word(lfsr)
-            state = dem_step(state, code >> 4, word)
+            order = dem_step(order, count, code >> 4, word)
         else:
-            state = plain[sample]
-        states[sample] = state
-    return states, lfsr
+            order = np.arange(POSITIONS)
+        count = code >> 4
+        states[sample, order[:count]] = True
+    return states, Selection(tuple(int(position) for position in order), int(count), lfsr)
 
 
-def dem_step(state, target, word):
-    """The unit state after one DEM sample that needs target units on, with the 16-bit word x of its draw."""
-    count = int(np.sum(state))
-    if target == count:
-        return state
-    candidates = np.flatnonzero(state != (target > count))
-    rank = np.arange(len(candidates))
-    first = word * len(candidates) >> DRAW_BITS
-    chosen = candidates[(rank - first) % len(candidates) < abs(target - count)]
-    state = np.array(state, dtype=bool)
-    state[chosen] = ~state[chosen]
-    return state
+def dem_step(order, count, target, word):
+    """The list order after one DEM sample from count units on to target, with the 16-bit word x of its draw.
+
+    The units on are the first count of the order, the candidates of a rise the rest and those
+    of a fall the units on, m of them in their list order. The draw r = (x m) >> 16 picks the
+    candidate of rank r, and the candidates are turned round to start from it. A rise then
+    switches on the first k of them, and a fall switches off the last k, the run that ends
+    just before rank r. A step of no units leaves the order as it is. Each candidate is
+    switched with probability k/m over a uniform x, as a run of k consecutive ranks is from
+    every start.
+    """
+    order = np.asarray(order)
+    if target > count:
+        first = word * (POSITIONS - count) >> DRAW_BITS
+        return np.concatenate([order[:count], np.roll(order[count:], -first)])
+    if target < count:
+        first = word * count >> DRAW_BITS
+        return np.concatenate([np.roll(order[:count], -first), order[count:]])
+    return order
 
 
 def dem_record(codes, burn_in=BURN_IN_RECORDS):
@@ -187,11 +218,10 @@ def dem_record(codes, burn_in=BURN_IN_RECORDS):
     the record before it, not its own last sample.
     """
     codes = checked_codes(codes)
-    state, lfsr = thermometer(codes[-1:])[0], LFSR_RESET
+    selection = dataclasses.replace(RESET, count=int(codes[-1]) >> 4)
     for _ in range(burn_in + 1):
-        before = state
-        states, lfsr = select_units(codes, True, before, lfsr)
-        state = states[-1]
+        before = selection.units
+        states, selection = select_units(codes, True, selection)
     return states, (int(codes[-1]), before)
 
 

@@ -58,178 +58,25 @@ module ronsel_fe (
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(clock));
 
-    // CODE REGISTER AND UNIT STATE
-    // The next DEM state is worked out from the code pins before the rising edge, so that DEM
-    // mode leaves only the map routing in the half cycle before hu_d. The DEM state and the LFSR
-    // are clocked only in samples taken in DEM mode.
-    logic [7:0]  code_q;
-    logic        dem_q;        // the registered sample was taken in DEM mode
-    logic [14:0] dem_state;    // units on in DEM mode
-    logic [14:0] thermometer;  // the same, a second copy for the map routing
-    logic [14:0] dem_next;
-    logic [30:0] lfsr;
-    logic [30:0] lfsr_next;
-    logic        dem_clock;
+    // CODE REGISTER
+    logic [7:0] code_q;
 
     always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) begin
-            code_q <= 8'd0;
-            dem_q  <= 1'b0;
-        end else begin
-            code_q <= code;
-            dem_q  <= dem_en;
-        end
+        if (!reset_n) code_q <= 8'd0;
+        else          code_q <= code;
 
-    // The DEM enable is one strong kit gate, because it drives two clock gates whose enables the
-    // resizer left on a weak gate with a long wire.
-    logic dem_enable;
-    logic route_clock;
+    // dem_q, high when the registered sample was taken in DEM mode, picks each half-unit's place
+    // or map position and its hu_d, 150 loads in all. It is registered in five copies of six
+    // half-units each, kit flip-flops, because synthesis merges copies written as RTL, and one
+    // register's buffer tree took 1.4 ns of the DEM cycle at the slow corner.
+    localparam int DEM_COPIES = 5;
+    localparam int HALVES_A_COPY = HALF_UNITS / DEM_COPIES;
 
-    sky130_fd_sc_hd__and2_4 dem_enable_gate (.A(dem_en), .B(clock_enable), .X(dem_enable));
-    sky130_fd_sc_hd__dlclkp_1 dem_clock_gate (.CLK(clk), .GATE(dem_enable), .GCLK(dem_clock));
+    logic [DEM_COPIES-1:0] dem_q;
 
-    always_ff @(posedge dem_clock or negedge reset_n)
-        if (!reset_n) begin
-            dem_state <= '0;
-            lfsr      <= 31'h1;
-        end else begin
-            dem_state <= dem_next;
-            lfsr      <= lfsr_next;
-        end
-
-    // The routing's load is kept off the DEM loop's own register by a copy on a clock gate of its
-    // own, whose small tree brings its clock early for the half cycle of the routing. It needs no
-    // reset, because hu_d takes it only after a DEM sample has written it, and without one
-    // synthesis keeps the two apart.
-    sky130_fd_sc_hd__dlclkp_1 route_clock_gate (.CLK(clk), .GATE(dem_enable), .GCLK(route_clock));
-
-    always_ff @(posedge route_clock)
-        thermometer <= dem_next;
-
-    // value > position, bit by bit from the top, so that a constant position folds into a few gates
-    function automatic logic above(input logic [3:0] value, input logic [3:0] position);
-        logic greater, equal;
-        greater = 1'b0;
-        equal = 1'b1;
-        for (int index = 3; index >= 0; index--) begin
-            greater = greater | equal & value[index] & !position[index];
-            equal = equal & value[index] == position[index];
-        end
-        return greater;
-    endfunction
-
-    // DEM DRAWS
-    // After a DEM sample the draws for the next one are registered with it, from the code pins and
-    // the LFSR, so that the multiply stays out of the cycle that selects the units. The next sample
-    // has the units of this one on, so its candidates number 15 - n on a rise and n on a fall. The
-    // first DEM sample after normal mode looks its draws up in a table of its draw against every
-    // number of candidates, registered with the last DEM sample, because the LFSR holds in between.
-    logic [3:0]  offset_rising, offset_falling;  // drawn ranks r of the next DEM sample
-    logic [3:0]  first_draws [16];               // (x * m) >> 16 for every m, x of a first DEM sample
-    logic [15:0] next_draw;
-    logic [3:0]  units, units_off;
-
-    // sixteen steps of x^31 + x^28 + 1
-    function automatic logic [30:0] lfsr_steps(input logic [30:0] state);
-        for (int step = 0; step < 16; step++) state = {state[29:0], state[30] ^ state[27]};
-        return state;
-    endfunction
-
-    assign lfsr_next = lfsr_steps(lfsr);
-    assign next_draw = 16'(lfsr_steps(lfsr_next));
-    assign units = code[7:4] & {4{dem_en}};
-    assign units_off = 4'd15 - units;
-
-    always_ff @(posedge dem_clock or negedge reset_n)
-        if (!reset_n) begin
-            offset_rising  <= 4'd0;
-            offset_falling <= 4'd0;
-            for (int choices = 0; choices < 16; choices++) first_draws[choices] <= 4'd0;
-        end else begin
-            offset_rising  <= 4'((20'(next_draw) * units_off) >> 16);
-            offset_falling <= 4'((20'(next_draw) * units) >> 16);
-            for (int choices = 0; choices < 16; choices++)
-                first_draws[choices] <= 4'((20'(next_draw) * 20'(choices)) >> 16);
-        end
-
-    // DEM SELECTION
-    // The units that switch are a run of k consecutive candidates from the drawn rank r: the ranks
-    // q with r <= q < r + k, and those below r + k - m where the run wraps. Both directions are
-    // worked out at once and the step's direction picks one. The ranks come from the DEM state
-    // register alone, so that the code pins enter late. Outside DEM mode the logic sees constants,
-    // so that it does not toggle with the code.
-    logic [3:0]  units_before;
-    logic [14:0] units_on;
-    logic [3:0]  ranks_on [POSITIONS];   // units on below each position, the ranks on a fall
-    logic [3:0]  ranks_off [POSITIONS];  // units off below each position, the ranks on a rise
-    logic [3:0]  plain_on [POSITIONS];   // the same for the thermometer that normal mode left
-    logic [3:0]  plain_off [POSITIONS];
-    logic [3:0]  draw_rising, draw_falling;
-    logic [4:0]  end_rising, end_falling;
-    logic [5:0]  wrap_rising, wrap_falling;
-    logic [14:0] toggle_rising, toggle_falling;
-    logic        rising;
-
-    assign units_before = code_q[7:4] & {4{dem_en}};
-    assign draw_rising = dem_q ? offset_rising & {4{dem_en}} : first_draws[4'd15 - units_before];
-    assign draw_falling = dem_q ? offset_falling & {4{dem_en}} : first_draws[units_before];
-
-    // units on below a position: three-input counters in a tree, written as gates, because the
-    // kit's full adder cells in a chain are too slow for the DEM state's loop
-    function automatic logic [1:0] count3(input logic a, input logic b, input logic c);
-        return {a & b | c & (a ^ b), a ^ b ^ c};
-    endfunction
-
-    function automatic logic [3:0] ones_below(input logic [14:0] bits, input int position);
-        logic [14:0] below;
-        logic [1:0]  first [5];
-        logic [1:0]  ones, twos;
-        logic [1:0]  twos_low, twos_high;
-        logic [1:0]  fours;
-        below = bits & ((15'd1 << position) - 15'd1);
-        for (int index = 0; index < 5; index++)
-            first[index] = count3(below[3 * index], below[3 * index + 1], below[3 * index + 2]);
-        // weight one: five bits; weight two: five carries
-        ones = count3(first[0][0], first[1][0], first[2][0]);
-        twos = count3(first[3][0], first[4][0], ones[0]);
-        twos_low = count3(first[0][1], first[1][1], first[2][1]);
-        twos_high = count3(first[3][1], first[4][1], ones[1]);
-        // bit 0 is twos[0]; weight two: twos[1], twos_low[0], twos_high[0]; weight four: twos_low[1], twos_high[1]
-        fours = count3(twos[1], twos_low[0], twos_high[0]);
-        return {twos_low[1] & twos_high[1] | (twos_low[1] ^ twos_high[1]) & fours[1],
-                twos_low[1] ^ twos_high[1] ^ fours[1], fours[0], twos[0]};
-    endfunction
-
-    // The first DEM sample starts from the thermometer that normal mode left, whose ranks are plain.
-    for (genvar position = 0; position < POSITIONS; position++) begin : ranks
-        assign units_on[position] = dem_q ? dem_state[position] : above(units_before, 4'(position));
-        assign ranks_on[position] = ones_below(dem_state, position);
-        assign ranks_off[position] = ones_below(~dem_state, position);
-        assign plain_on[position] = above(units_before, 4'(position)) ? 4'(position) : units_before;
-        assign plain_off[position] = 4'(position) - plain_on[position];
+    for (genvar copy = 0; copy < DEM_COPIES; copy++) begin : dem_registers
+        sky130_fd_sc_hd__dfrtp_1 dem_register (.CLK(clock), .D(dem_en), .RESET_B(reset_n), .Q(dem_q[copy]));
     end
-
-    // r + k ends the run, and r + k - m, where positive, ends its wrapped part
-    assign end_rising = 5'(draw_rising) + 5'(units - units_before);
-    assign end_falling = 5'(draw_falling) + 5'(units_before - units);
-    assign wrap_rising = 6'(draw_rising) + 6'(units) - 6'd15;
-    assign wrap_falling = 6'(draw_falling) - 6'(units);
-    assign rising = units > units_before;
-
-    function automatic logic in_run(input logic [3:0] rank, offset, input logic [4:0] finish, input logic [5:0] wrapped);
-        return rank >= offset && 5'(rank) < finish || !wrapped[5] && 6'(rank) < wrapped;
-    endfunction
-
-    for (genvar position = 0; position < POSITIONS; position++) begin : toggles
-        assign toggle_rising[position] = !units_on[position]
-            && (dem_q ? in_run(ranks_off[position], draw_rising, end_rising, wrap_rising)
-                      : in_run(plain_off[position], draw_rising, end_rising, wrap_rising));
-        assign toggle_falling[position] = units_on[position]
-            && (dem_q ? in_run(ranks_on[position], draw_falling, end_falling, wrap_falling)
-                      : in_run(plain_on[position], draw_falling, end_falling, wrap_falling));
-    end
-
-    assign dem_next = units_on ^ (rising ? toggle_rising : toggle_falling);
 
     // MAP CHECK
     // Every position must hold exactly two half-units, else the identity map is used. Thirty
@@ -250,25 +97,169 @@ module ronsel_fe (
         end
     end
 
-    logic map_valid;
+    logic       map_valid;
+    logic [3:0] mapped [HALF_UNITS];    // each half-unit's unit, from the static map pins
+    logic [3:0] position [HALF_UNITS];  // the same after a kit buffer
 
     assign map_valid = &twice;
     assign map_error = !map_valid;
 
-    // ROUTING
-    // Outside DEM mode a half-unit is on when the code's unit count passes its position, a compare
-    // against the static map pins. The DEM state's routing muxes then hold still.
-    logic [29:0] hu_next;
-    logic [29:0] hu_plain;
-
-    // DEM routing is an AND-OR against each half-unit's one-hot position from the static map, not
-    // a 15-to-1 mux, because the mux chain overran the half cycle before hu_d at the slow corner.
     always_comb
         for (int half = 0; half < HALF_UNITS; half++)
-            hu_next[half] = map_valid ? |(thermometer & holds[half]) : thermometer[half / 2];
+            mapped[half] = map_valid ? map[4*half +: 4] : 4'(half / 2);
+
+    // The map check is a chain through all 30 half-units. Synthesis sees no false path, so it
+    // would shorten that chain at the cost of the code's own path behind it, which has only the
+    // half cycle before hu_d. A kit buffer on each position bit parts the two, so that each is
+    // mapped for its own depth.
+    for (genvar half = 0; half < HALF_UNITS; half++) begin : cut
+        for (genvar index = 0; index < 4; index++) begin : bits
+            sky130_fd_sc_hd__buf_1 position_buffer (.A(mapped[half][index]), .X(position[half][index]));
+        end
+    end
+
+    // DEM SELECTION
+    // The units stand in a list whose first n entries are on, n the unit count of the registered
+    // sample; normal mode leaves them in the order of their positions. A rise of k takes the m
+    // units off, a fall the n units on, as candidates in their list order. The drawn rank r turns
+    // the candidates round to start from the one at rank r; a rise then switches on the first k
+    // of them and a fall switches off the last k. Each candidate switches with probability k/m.
+    //
+    // Every half-unit keeps its own copy of its unit's place in the list, and the turn moves
+    // each place by an amount that depends only on that place, n and r, so no half-unit needs
+    // another's state: the loop is a compare and a 4-bit add a half-unit, with no count of ranks.
+    // The copies of a unit's two half-units agree, because they start from the same position
+    // and take the same steps. The map is therefore changed only in normal mode.
+    //
+    // The registers below are clocked only in samples taken in DEM mode, behind a kit clock gate.
+    // The DEM enable is one strong kit gate, because it drives the gate's enable across the block.
+    logic dem_enable;
+    logic dem_clock;
+
+    sky130_fd_sc_hd__and2_4 dem_enable_gate (.A(dem_en), .B(clock_enable), .X(dem_enable));
+    sky130_fd_sc_hd__dlclkp_1 dem_clock_gate (.CLK(clk), .GATE(dem_enable), .GCLK(dem_clock));
+
+    // DEM DRAWS
+    // A DEM sample's draw is r = (x m) >> 16, with x the 16 new bits of the LFSR after 16 steps
+    // and m its count of candidates. Tables of r against every m are registered two DEM samples
+    // ahead: draws_next for the next DEM sample and draws_after for the one after it, so that no
+    // multiply enters a cycle with the code pins. The LFSR is a word ahead of draws_after, so
+    // that its low 16 bits are the next table's x without a step in between, and it holds in
+    // normal mode. After reset the tables hold the draws of the first two words, 0 and 18, which
+    // are 0 for every m, and the LFSR holds the third word.
+    localparam logic [30:0] LFSR_THIRD_WORD = 31'h120000;  // 1 after 48 steps
+
+    logic [30:0] lfsr;
+    logic [30:0] lfsr_next;
+    logic [3:0]  draws_next [16];   // by m; m = 0 is never a count of candidates
+    logic [3:0]  draws_after [16];
+
+    // sixteen steps of x^31 + x^28 + 1
+    function automatic logic [30:0] lfsr_steps(input logic [30:0] state);
+        for (int step = 0; step < 16; step++) state = {state[29:0], state[30] ^ state[27]};
+        return state;
+    endfunction
+
+    assign lfsr_next = lfsr_steps(lfsr);
+
+    always_ff @(posedge dem_clock or negedge reset_n)
+        if (!reset_n) begin
+            lfsr <= LFSR_THIRD_WORD;
+            for (int choices = 0; choices < 16; choices++) begin
+                draws_next[choices]  <= 4'd0;
+                draws_after[choices] <= 4'd0;
+            end
+        end else begin
+            lfsr <= lfsr_next;
+            for (int choices = 0; choices < 16; choices++) begin
+                draws_next[choices]  <= draws_after[choices];
+                draws_after[choices] <= 4'((20'(lfsr[15:0]) * 20'(choices)) >> 16);
+            end
+        end
+
+    // THE TURN OF THE NEXT SAMPLE
+    // How far a step turns each place depends only on n, the draws and the place itself, so the
+    // shared amounts of the next sample are worked out from the code pins, which give its n, and
+    // registered with every sample, DEM or not, so that they are ready for a first DEM sample.
+    // A sample taken in DEM mode uses up draws_next, so the next one draws from draws_after.
+    logic [3:0] pin_units;           // n of the next sample
+    logic [3:0] pin_rise_draw, pin_fall_draw;
+    logic [3:0] rise_draw;           // r of a rise
+    logic [3:0] rise_wrap;           // n + r of a rise: the places n to n + r - 1 wrap round
+    logic [3:0] fall_draw;           // r of a fall
+    logic [3:0] fall_lift;           // n - r of a fall, what the wrapped places 0 to r - 1 gain
+
+    assign pin_units = code[7:4];
+    assign pin_rise_draw = dem_en ? draws_after[4'd15 - pin_units] : draws_next[4'd15 - pin_units];
+    assign pin_fall_draw = dem_en ? draws_after[pin_units] : draws_next[pin_units];
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            rise_draw <= 4'd0;
+            rise_wrap <= 4'd0;
+            fall_draw <= 4'd0;
+            fall_lift <= 4'd0;
+        end else begin
+            rise_draw <= pin_rise_draw;
+            rise_wrap <= pin_units + pin_rise_draw;
+            fall_draw <= pin_fall_draw;
+            fall_lift <= pin_units - pin_fall_draw;
+        end
+
+    // THE STEP
+    // Outside DEM mode the counts and amounts are held at zero, so that nothing here toggles
+    // with the code.
+    logic [3:0] units;         // units on after the step, from the code pins
+    logic [3:0] units_before;  // n, units on before it
+    logic [3:0] step_rise_draw, step_rise_wrap, step_fall_draw, step_fall_lift;
+    logic       rising, falling;
+
+    assign units = code[7:4] & {4{dem_en}};
+    assign units_before = code_q[7:4] & {4{dem_en}};
+    assign step_rise_draw = rise_draw & {4{dem_en}};
+    assign step_rise_wrap = rise_wrap & {4{dem_en}};
+    assign step_fall_draw = fall_draw & {4{dem_en}};
+    assign step_fall_lift = fall_lift & {4{dem_en}};
+    assign rising = units > units_before;
+    assign falling = units < units_before;
+
+    // A unit's place after the step. On a rise the units off, at places n to 14, turn round by r
+    // among themselves: those below n + r move up by m - r = 15 - (n + r) and the others down by
+    // r. On a fall the units on, at places 0 to n - 1, turn the same way: those below r move up by
+    // n - r and the others down by r. Sums are 4-bit.
+    function automatic logic [3:0] place_after(input logic [3:0] now, input logic [3:0] count,
+                                               input logic [3:0] up_draw, input logic [3:0] up_wrap,
+                                               input logic [3:0] down_draw, input logic [3:0] down_lift,
+                                               input logic up, input logic down);
+        if (up && now >= count) return (now < up_wrap) ? now + ~up_wrap : now - up_draw;
+        if (down && now < count) return (now < down_draw) ? now + down_lift : now - down_draw;
+        return now;
+    endfunction
+
+    logic [3:0]  place [HALF_UNITS];       // each half-unit's unit's place in the list
+    logic [3:0]  place_start [HALF_UNITS];
+    logic [3:0]  place_next [HALF_UNITS];
+    logic [29:0] hu_dem;                   // each half-unit's state in the DEM sample
+
+    // The places need no reset: hu_d takes hu_dem only after a DEM sample has written both.
+    for (genvar half = 0; half < HALF_UNITS; half++) begin : places
+        assign place_start[half] = dem_q[half / HALVES_A_COPY] ? place[half] : position[half];
+        assign place_next[half] = place_after(place_start[half], units_before, step_rise_draw, step_rise_wrap,
+                                              step_fall_draw, step_fall_lift, rising, falling);
+
+        always_ff @(posedge dem_clock) begin
+            place[half]  <= place_next[half];
+            hu_dem[half] <= place_next[half] < units;
+        end
+    end
+
+    // ROUTING
+    // Outside DEM mode a half-unit is on when the code's unit count passes its position, a
+    // compare against the static map pins.
+    logic [29:0] hu_plain;
 
     for (genvar half = 0; half < HALF_UNITS; half++) begin : plain
-        assign hu_plain[half] = above(code_q[7:4], map_valid ? map[4*half +: 4] : 4'(half / 2));
+        assign hu_plain[half] = code_q[7:4] > position[half];
     end
 
     // Latch data changes on the falling edge, half a period from the latches' rising edge.
@@ -277,7 +268,8 @@ module ronsel_fe (
             hu_d  <= '0;
             lsb_d <= '0;
         end else begin
-            hu_d  <= dem_q ? hu_next : hu_plain;
+            for (int half = 0; half < HALF_UNITS; half++)
+                hu_d[half] <= dem_q[half / HALVES_A_COPY] ? hu_dem[half] : hu_plain[half];
             lsb_d <= code_q[3:0];
         end
 

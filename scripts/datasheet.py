@@ -62,7 +62,8 @@ FRONT_END_PORTS = {
              "the first sample converted after sleep falls is the one at the third rising edge of clk",
     "code": "sample, registered on the rising edge of clk",
     "dem_en": "dynamic element matching, registered with each sample; the same setup and hold as code",
-    "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h",
+    "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h; static: changed only "
+           "while dem_en is low, because DEM mode reads it at its first sample",
     "test_en": "test mode, asynchronous: osc_en follows it two to three clk cycles later through a two-flop "
                "synchroniser, and tsel falls with it at once",
     "test_sel": "half-unit to count, 0 to 29; settled no later than the rise of test_start, so at least two clk "
@@ -85,6 +86,11 @@ FRONT_END_PORTS = {
 REGISTERS = [
     ("code_q", 8, "clk rising", "0", "the registered code"),
     ("hu_d, lsb_d", "30, 4", "clk falling", "0", "decoded and routed data for the cells"),
+    ("place, hu_dem", "30 x 4, 30", "clk rising, in DEM samples", "none", "each half-unit's place in the DEM list "
+     "and its state; a DEM sample after normal mode starts from the map's positions"),
+    ("lfsr", 31, "clk rising, in DEM samples", "0x120000", "x^31 + x^28 + 1, 16 steps a DEM sample"),
+    ("rise_draw, rise_wrap, fall_draw, fall_lift", "4 each", "clk rising", "0", "the next sample's DEM turn, "
+     "from the code pins and the registered tables of draws"),
     ("selection", 5, "clk rising, at a rise of test_start", "31", "captured test_sel, none selected while test_en is low"),
     ("gate_exponent", 5, "clk rising, at a rise of test_start", "6", "captured 6 + gate_log2"),
     ("osc_en", 1, "clk rising", "0", "test_en after its two-flop synchroniser, two to three cycles later"),
@@ -605,6 +611,26 @@ def document(run, commit, date, output, leave_out):
         "",
         "A code registered on a rising edge of clk reaches hu_d and lsb_d on the falling edge that follows, and "
         "the cells take it on the next rising edge of ck, so the output follows the code by one clock cycle.",
+        "",
+        "## Modes",
+        "",
+        "DEM mode (dem_en high, sample by sample): only the units that a code step needs switch. The units stand "
+        "in a list whose first n entries are on; a rise of k takes the units off as candidates in their list "
+        "order, a fall the units on, the candidates are turned round to start from a drawn rank r = (x m) >> 16 "
+        "(x 16 bits of a 31-bit LFSR, m the number of candidates), and a rise switches on the first k of them, "
+        "a fall the last k. The count of units on always equals the code's thermometer value, the binary cells "
+        "are untouched, and the latency is that of normal mode. A DEM sample after normal mode starts from the "
+        "map's positions, so the map is changed only while dem_en is low. DEM raises the SFDR of a die that was "
+        "never sorted and does not help a sorted one (design notes, \"DEM mode in the model\").",
+        "",
+        "Sleep (sleep high): after two rising edges of clk the front end raises core_sleep, parks every cell "
+        "(tsel all ones) and holds osc_en low, and from the fourth it stops its own clock. The core stops the "
+        "latch clock and turns the bias off; its current in sleep is the sleep_current row and the clock gate's "
+        "the sleep_clock_current row. The iref pin opens, so the reference must tolerate its pin falling to vss. "
+        "To leave sleep: keep the reference sinking its current and clk running, and lower sleep. core_sleep "
+        "falls at the second rising edge of clk, the code at the third rising edge is the first one converted, "
+        "and the output is within 0.5 LSB of full scale within the wakeup row's time after core_sleep falls (at ss_cold, the slowest "
+        "corner for it); codes before that are not converted accurately.",
         "",
         "## Operating conditions",
         "",

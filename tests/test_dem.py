@@ -39,28 +39,51 @@ def test_one_lfsr_step_shifts_in_the_xor_of_bits_30_and_27():
 
 # ONE SELECTION
 
-def test_draw_picks_the_first_candidate_by_rank_and_the_run_wraps_round():
-    full = np.ones(15, dtype=bool)
-    # word 0xffff over 15 candidates gives r = 14, so ranks 14, 0 and 1 switch off
-    assert np.flatnonzero(~model.dem_step(full, 12, 0xFFFF)).tolist() == [0, 1, 14]
-    # four units on; a rise of 3 has the 11 off units as candidates, and 4680 gives r = 0
+def units(order, count):
     state = np.zeros(15, dtype=bool)
-    state[[2, 5, 6, 9]] = True
-    risen = model.dem_step(state, 7, 4680)
-    assert np.flatnonzero(risen & ~state).tolist() == [0, 1, 3]
-    # 0x8000 over the 11 gives r = 5, the candidate at position 8
-    risen = model.dem_step(state, 7, 0x8000)
-    assert np.flatnonzero(risen & ~state).tolist() == [8, 10, 11]
-    assert model.dem_step(state, 4, 0x8000) is state
+    state[list(order[:count])] = True
+    return state
+
+
+def test_draw_turns_the_candidates_round_to_start_from_rank_r():
+    plain = np.arange(15)
+    # word 0xffff over 15 units on gives r = 14: the units on are turned round to start from the
+    # one at rank 14, and the last three of that order, ranks 11, 12 and 13, switch off
+    fallen = model.dem_step(plain, 15, 12, 0xFFFF)
+    assert fallen.tolist() == [14] + list(range(14))
+    assert np.flatnonzero(~units(fallen, 12)).tolist() == [11, 12, 13]
+    # four units on in the list order 2, 5, 6, 9, then the eleven others; a rise of 3 has those
+    # eleven as candidates, and 4680 gives r = 0, so the first three of them switch on
+    order = np.array([2, 5, 6, 9, 0, 1, 3, 4, 7, 8, 10, 11, 12, 13, 14])
+    risen = model.dem_step(order, 4, 7, 4680)
+    assert np.array_equal(risen, order)
+    assert np.flatnonzero(units(risen, 7) & ~units(order, 4)).tolist() == [0, 1, 3]
+    # 0x8000 over the eleven gives r = 5, the candidate at position 8, and the run wraps round
+    # the candidates: 8, 10 and 11 switch on, and the candidates before rank 5 go to the end
+    risen = model.dem_step(order, 4, 7, 0x8000)
+    assert risen.tolist() == [2, 5, 6, 9, 8, 10, 11, 12, 13, 14, 0, 1, 3, 4, 7]
+    assert np.flatnonzero(units(risen, 7) & ~units(order, 4)).tolist() == [8, 10, 11]
+    # a fall of one from the four on with r = (0x8000 * 4) >> 16 = 2 switches off rank 1, position 5
+    fallen = model.dem_step(order, 4, 3, 0x8000)
+    assert fallen[:4].tolist() == [6, 9, 2, 5]
+    assert np.flatnonzero(units(order, 4) & ~units(fallen, 3)).tolist() == [5]
+    assert model.dem_step(order, 4, 4, 0x8000) is order
+
+
+def test_a_selection_state_must_list_every_position_once():
+    with pytest.raises(model.ModelError, match="15 positions once each"):
+        model.select_units([16, 32], True, model.Selection(tuple(range(14)) + (0,), 1, 1))
+    with pytest.raises(model.ModelError, match="count of units on"):
+        model.select_units([16, 32], True, model.Selection(tuple(range(15)), 16, 1))
 
 
 # SEQUENCES
 
 def test_normal_mode_is_the_thermometer_and_leaves_the_lfsr_alone():
     codes = random_codes(300, 1)
-    states, lfsr = model.select_units(codes, False)
+    states, selection = model.select_units(codes, False)
     assert np.array_equal(states, model.thermometer(codes))
-    assert lfsr == model.LFSR_RESET
+    assert selection.lfsr == model.LFSR_RESET and selection.order == tuple(range(15))
     assert np.array_equal(model.thermometer([0, 15, 16, 255]).sum(axis=1), [0, 0, 1, 15])
 
 
@@ -85,7 +108,7 @@ def test_dem_picks_positions_other_than_the_thermometer():
 def test_dem_en_switches_the_mode_sample_by_sample():
     codes = random_codes(12, 3)
     dem = [False, False, True, True, True, False, False, True, True, False, True, True]
-    states, lfsr = model.select_units(codes, dem)
+    states, selection = model.select_units(codes, dem)
     plain = model.thermometer(codes)
     off = ~np.array(dem)
     assert np.array_equal(states[off], plain[off])
@@ -93,9 +116,11 @@ def test_dem_en_switches_the_mode_sample_by_sample():
     expected = model.LFSR_RESET
     for _ in range(7):
         expected, _ = model.lfsr_word(expected)
-    assert lfsr == expected
-    # the first DEM sample goes on from the thermometer state that normal mode left
-    assert np.array_equal(states[2], model.dem_step(plain[1], codes[2] >> 4, 0))
+    assert selection.lfsr == expected
+    # the first DEM sample goes on from the thermometer state that normal mode left, with the
+    # positions in their own order; the first word after reset is 0
+    order = model.dem_step(np.arange(15), codes[1] >> 4, codes[2] >> 4, 0)
+    assert np.array_equal(states[2], units(order, codes[2] >> 4))
 
 
 def share_deviation(codes, states):
@@ -127,23 +152,20 @@ SHARE_BOUND = 4  # standard deviations; the draw's own bias, under 1 in 4,000, i
 def test_the_selection_rule_gives_every_position_k_over_m_with_independent_uniform_words(name):
     codes = SHARE_CODES[name]
     words = np.random.default_rng(6).integers(0, 1 << 16, len(codes))
-    state, states = np.zeros(15, dtype=bool), []
+    order, count, states = np.arange(15), 0, []
     for code, word in zip(codes, words):
-        state = model.dem_step(state, code >> 4, int(word))
-        states.append(state)
+        order, count = model.dem_step(order, count, code >> 4, int(word)), code >> 4
+        states.append(units(order, count))
     deviation, least = share_deviation(codes, np.array(states))
     assert least > 1000
     assert np.all(np.abs(deviation) < SHARE_BOUND)
 
 
 # The specified draw takes 16 fresh bits a sample from a 31-bit register, so each word is a
-# fixed function of the two before it. On random codes position 14 is chosen 4 % less often
-# than k/m, 7.5 standard deviations, and that case stays in as a listed miss. On the low tone
-# it is chosen 9 % less often, which at 3.96 standard deviations passes just inside the bound.
-@pytest.mark.parametrize("name", [
-    pytest.param("random", marks=pytest.mark.xfail(strict=True, reason="the LFSR's words are correlated from sample to "
-                                                   "sample, so the edge positions are chosen less often than k/m")),
-    "low tone"])
+# fixed function of the two before it. While the runs were counted in the positions' own order,
+# position 14 was chosen 4 % less often than k/m on random codes (7.5 standard deviations); with
+# the runs counted in the list order, which the runs themselves reshuffle, both cases pass.
+@pytest.mark.parametrize("name", SHARE_CODES)
 def test_every_position_is_chosen_in_proportion_to_k_over_m_with_the_lfsr(name):
     codes = SHARE_CODES[name]
     states, _ = model.select_units(codes, True)
@@ -156,9 +178,9 @@ def test_burn_in_ends_on_the_state_before_the_kept_record():
     codes = model.coherent_sine(1024, 11)
     states, before = model.dem_record(codes, burn_in=2)
     assert before[0] == codes[-1]
-    first, lfsr = model.select_units(codes, True, model.thermometer(codes[-1:])[0])
-    second, lfsr = model.select_units(codes, True, first[-1], lfsr)
-    third, _ = model.select_units(codes, True, second[-1], lfsr)
+    first, selection = model.select_units(codes, True, model.Selection(tuple(range(15)), codes[-1] >> 4, model.LFSR_RESET))
+    second, selection = model.select_units(codes, True, selection)
+    third, _ = model.select_units(codes, True, selection)
     assert np.array_equal(before[1], second[-1]) and np.array_equal(states, third)
     # sample 0 follows the last sample of the record before, one DEM step away
     assert np.sum(states[0] != before[1]) == abs((codes[0] >> 4) - (codes[-1] >> 4))

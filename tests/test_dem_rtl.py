@@ -1,7 +1,4 @@
-import shutil
-
 import numpy as np
-import pytest
 
 from ronsel import model
 from ronsel.benches import icarus
@@ -11,7 +8,6 @@ CODES = 3000
 SEED = 5
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_front_end_dem_states_match_the_model(tmp_path):
     codes = np.random.default_rng(SEED).integers(0, 256, CODES)
     (tmp_path / "codes.txt").write_text("\n".join(str(code) for code in codes) + "\n")

@@ -14,6 +14,7 @@ module ronsel_fe_tb;
     localparam int  SYNC_CYCLES = 3;       // from a tester pin through its synchroniser, rounded up
     localparam real SPREAD_SIGMAS = 4.5;   // bound on each position's selections
     localparam real UNIFORM_SIGMAS = 6.0;  // bound on each start-rank histogram's chi-square
+    localparam int  SLEEP_HELD = 435;      // bits of the registers behind the clock gates
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
@@ -342,37 +343,45 @@ module ronsel_fe_tb;
     endtask
 
     // DEM REFERENCE
-    // The selection as written for the model, one call for each rising edge of clk.
+    // The selection as written for the model, one call for each rising edge of clk: the units in
+    // a list whose first model_count entries are on, turned round among the candidates by the draw.
     logic [30:0] model_lfsr = 31'h1;
     logic [14:0] model_units = '0;
+    int          model_order [POSITIONS];
+    int          model_count = 0;
+    int          model_choices = 0;  // m and r of the last DEM step that switched units, 0 after any other sample
+    int          model_rank = 0;
 
-    function automatic logic [14:0] plain(input int units);
-        for (int position = 0; position < POSITIONS; position++) plain[position] = position < units;
-    endfunction
+    initial foreach (model_order[place]) model_order[place] = place;
 
     task automatic model_sample(input logic [7:0] value, input logic dem);
-        int          units, units_on, steps, choices, offset, rank;
+        int          units, steps, first, last, offset;
+        int          turned [POSITIONS];
         logic [15:0] draw;
         bit          rising;
         units = value / 16;
-        if (dem !== 1'b1) begin
-            model_units = plain(units);
-            return;
-        end
-        repeat (16) model_lfsr = {model_lfsr[29:0], model_lfsr[30] ^ model_lfsr[27]};
-        draw = model_lfsr[15:0];
-        units_on = $countones(model_units);
-        rising = units > units_on;
-        steps = rising ? units - units_on : units_on - units;
-        choices = rising ? POSITIONS - units_on : units_on;
-        if (steps == 0) return;
-        offset = int'((longint'(draw) * choices) >>> 16);
-        rank = 0;
-        for (int position = 0; position < POSITIONS; position++)
-            if (model_units[position] != rising) begin
-                if ((rank - offset + choices) % choices < steps) model_units[position] = !model_units[position];
-                rank++;
+        model_choices = 0;
+        if (dem !== 1'b1) foreach (model_order[place]) model_order[place] = place;
+        else begin
+            repeat (16) model_lfsr = {model_lfsr[29:0], model_lfsr[30] ^ model_lfsr[27]};
+            draw = model_lfsr[15:0];
+            rising = units > model_count;
+            steps = rising ? units - model_count : model_count - units;
+            if (steps > 0) begin
+                // the candidates stand at places first to last - 1
+                first = rising ? model_count : 0;
+                last = rising ? POSITIONS : model_count;
+                model_choices = last - first;
+                offset = int'((longint'(draw) * model_choices) >>> 16);
+                model_rank = rising ? offset : (offset + model_count - steps) % model_count;
+                for (int rank = 0; rank < model_choices; rank++)
+                    turned[rank] = model_order[first + (rank + offset) % model_choices];
+                for (int rank = 0; rank < model_choices; rank++) model_order[first + rank] = turned[rank];
             end
+        end
+        model_count = units;
+        model_units = '0;
+        for (int place = 0; place < model_count; place++) model_units[model_order[place]] = 1'b1;
     endtask
 
     // The model follows every rising edge that the front end registers a sample on: all but those
@@ -410,14 +419,21 @@ module ronsel_fe_tb;
 
     // SLEEP
     // Every register behind the clock gate, which must hold while the front end sleeps
-    wire [238:0] gated_registers = {dut.code_q, dut.dem_q, dut.dem_state, dut.thermometer, dut.lfsr, dut.hu_d,
+    logic [119:0] places;
+    logic [127:0] draws;
+
+    always_comb foreach (places[bit_index]) places[bit_index] = dut.place[bit_index / 4][bit_index % 4];
+    always_comb
+        for (int choices = 0; choices < 16; choices++) begin
+            draws[4*choices +: 4] = dut.draws_next[choices];
+            draws[64 + 4*choices +: 4] = dut.draws_after[choices];
+        end
+
+    wire [SLEEP_HELD-1:0] gated_registers = {dut.code_q, dut.dem_q, places, dut.hu_dem, dut.lfsr, dut.hu_d,
                                     dut.lsb_d, dut.state, dut.selection, dut.gate_exponent, dut.timer, dut.gate,
                                     dut.clear_counter, dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
-                                    dut.test_en_pipe, dut.start_pipe, dut.offset_rising, dut.offset_falling,
-                                    dut.first_draws[0], dut.first_draws[1], dut.first_draws[2], dut.first_draws[3],
-                                    dut.first_draws[4], dut.first_draws[5], dut.first_draws[6], dut.first_draws[7],
-                                    dut.first_draws[8], dut.first_draws[9], dut.first_draws[10], dut.first_draws[11],
-                                    dut.first_draws[12], dut.first_draws[13], dut.first_draws[14], dut.first_draws[15]};
+                                    dut.test_en_pipe, dut.start_pipe,
+                                    draws, dut.rise_draw, dut.rise_wrap, dut.fall_draw, dut.fall_lift};
     int clock_edges = 0;
     int dem_clock_edges = 0;
     int test_clock_edges = 0;
@@ -426,7 +442,6 @@ module ronsel_fe_tb;
 
     always @(posedge dut.clock) clock_edges++;
     always @(posedge dut.dem_clock) dem_clock_edges++;
-    always @(posedge dut.route_clock) dem_clock_edges++;
     always @(posedge dut.test_clock) test_clock_edges++;
 
     always @(posedge clk) begin
@@ -437,7 +452,7 @@ module ronsel_fe_tb;
     // sleep is raised offset ns after a falling edge of clk, while the codes go on changing
     task automatic fall_asleep(input real offset, input int cycles_asleep);
         int          raised, gated_edges;
-        logic [238:0] held;
+        logic [SLEEP_HELD-1:0] held;
         @(negedge clk) #(offset) sleep = 1'b1;
         raised = edges;
         while (core_sleep !== 1'b1) begin
@@ -504,37 +519,30 @@ module ronsel_fe_tb;
         foreach (starts[choices, rank]) starts[choices][rank] = 0;
     endtask
 
-    // One step seen on hu_d: each candidate's share, and the rank that the run started at
+    // One step seen on hu_d: each candidate's share, and from the reference, whose state hu_d
+    // has matched, the rank in the list order that the run of switched candidates started at
     task automatic add_step(input logic [14:0] earlier, input logic [14:0] later, input int units);
-        int  steps, choices, rank, first;
+        int  steps, choices;
         bit  rising;
-        bit  switched [POSITIONS];
         real share;
         rising = units > $countones(earlier);
         steps = rising ? units - $countones(earlier) : $countones(earlier) - units;
         choices = rising ? POSITIONS - $countones(earlier) : $countones(earlier);
         if (steps == 0) return;
         share = real'(steps) / choices;
-        rank = 0;
         for (int position = 0; position < POSITIONS; position++)
             if (earlier[position] != rising) begin
                 expected_selections[position] += share;
                 variance[position] += share * (1.0 - share);
                 if (later[position] != earlier[position]) selections[position] += 1;
-                switched[rank] = later[position] != earlier[position];
-                rank++;
             end
-        if (steps == choices) return;
-        first = -1;
-        for (rank = 0; rank < choices; rank++)
-            if (switched[rank] && !switched[(rank + choices - 1) % choices]) first = rank;
-        if (first >= 0) starts[choices][first]++;
+        if (steps < choices && model_choices == choices) starts[choices][model_rank]++;
     endtask
 
     // The draw that the selection specifies is correlated between samples (the top twelve bits of
-    // one draw are a fixed function of the draw two samples before), and over a long run it leaves
-    // the end positions measurably off k/m. These tests are therefore listed with their figures and
-    // kept out of the failure count.
+    // one draw are a fixed function of the draw two samples before). While the runs were counted
+    // in the positions' own order, that left the end positions measurably off k/m; the tests are
+    // statistical, so they are listed with their figures and kept out of the failure count.
     int spread_tests, spread_misses;
 
     task automatic spread_test(input bit good, input string message);
@@ -689,7 +697,7 @@ module ronsel_fe_tb;
         repeat (20) @(negedge clk) #1 code = 8'($unsigned($random(seed)));
         dem_en = 1'b0;
         @(negedge clk) #1;
-        check("DEM clock edges in DEM mode", dem_clock_edges - value, 40);
+        check("DEM clock edges in DEM mode", dem_clock_edges - value, 20);
         end_case();
 
         // DEM MODE

@@ -31,7 +31,7 @@ xcloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 
 * INPUTS
 * 100 MHz clock, first rising edge at 5 ns. Code 255 throughout, osc_en low. Sleep and tsel fall together
-* at wake, as the front end's outputs change just after a falling edge of clk.
+* at wake, as the front end's core_sleep and tsel change just after a rising edge of clk.
 vclock clock_source 0 pulse(0 {dvdd} 5n 100p 100p 4.9n 10n)
 vsleep asleep 0 pwl(0 {dvdd} {wake} {dvdd} {wake + 100p} 0)
 vcode code 0 {dvdd}
