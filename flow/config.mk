@@ -45,3 +45,8 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 
 # The core buffers every input that the front end drives, so the ports get no buffers of their own.
 export DONT_BUFFER_PORTS = 1
+
+# No pins on the right edge: the power grid's last met4 strap runs along it, and its vias' met3
+# pads left eleven met3 spacing violations against the pins there that detailed routing could
+# not clear.
+export PLACE_PINS_ARGS = -exclude right:*
