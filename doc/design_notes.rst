@@ -1044,6 +1044,17 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   hu_d; through its buffer tree it took 1.4 ns of the DEM cycle (-0.03 ns after global
   routing, make flow on an uncommitted copy, 2026-12-21). It is now five kit flip-flops of
   six half-units each, since synthesis merges copies written in RTL.
+- **Hold buffers on the selection's cycle.** The code pins reach hu_dem through a compare,
+  and the DEM clock comes about 2.4 ns after clk, so the flow's hold repair put delay cells
+  of about 1.2 ns at the slow corner in front of hu_dem, on the long paths as well. Kit delay
+  cells on the step's own copy of the pins were tried (make flow on an uncommitted copy,
+  2026-12-21): the hold repair still put one at hu_dem and the run ended no better (+0.03 ns
+  after clock tree synthesis against +0.06 ns without them), so they were taken back.
+- **Pins beside the last power strap.** With the list-order front end the die is 410 um
+  across and the power grid's last met4 strap runs along its right edge; the met3 pads of
+  its vias stood too close to the met3 pins there, and detailed routing ended each
+  iteration with the same eleven spacing violations (make flow on an uncommitted copy,
+  2026-12-21). The flow places no pins on the right edge.
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5
@@ -1065,18 +1076,24 @@ Power in the flow's report on the sine, at tt:
 Design and report                           mW         Run
 ==========================================  =========  ==========================================
 before: steps window, osc_clk at 200 MHz    1.70       the committed record of 1ac2909
-after: the sine, osc_clk idle               1.38       make flow at d4d70bf
+rank count: the sine, osc_clk idle          1.38       make flow at d4d70bf
+list order: the sine, osc_clk idle          1.99       make flow at 6d773a9 (the record)
 ==========================================  =========  ==========================================
 
-The run of a92aac4, before the routing copy had a gate of its own, gave 1.37 mW. The run of
-d4d70bf ends with 31 setup violations, worst -0.27 ns at the slow corner (the DEM loop into the
-routing copy), and no slew, capacitance or hold violation, where the rows allow none and a slack
-of at least 0. The run of a92aac4 ended with 14 (11 setup, worst -0.16 ns, and 3 slew and
-capacitance on the DEM enable). Neither meets the flow's rows, and the goal of 0.8 mW is not
-met. In the placed design at tt (clock tree synthesis, estimated wires) the 30 hu_d flip-flops
-and their outputs drew about 0.26 mW, the compare of the unit count against each half-unit's
-map position with its fanout buffers about 0.15 mW, the clock trees about 0.23 mW and the hold
-buffers on the code pins about 0.04 mW.
+The run of 6d773a9 (its tree held uncommitted edits of the design notes only, so the record
+reads 6d773a9-dirty) ends with no violation, setup slack +0.182 ns and hold slack +0.114 ns
+at the slow and fast corners, and meets the flow's rows. A copy of it with the flow's setup
+repair margin at 0.15 ns gave +0.199 ns and 2.04 mW (make flow on an uncommitted copy,
+2026-12-21); the margin is not kept. The list order costs 0.61 mW in normal mode against
+the rank count, and the goal of 0.8 mW is further off. The parts that toggle with the code
+in normal mode now include the registers of the next sample's turn, clocked every sample,
+and their table lookups by the code pins; the power of each part has not been broken down
+for this run. The runs of a92aac4 and d4d70bf, with the rank count, ended with 14 and 31
+violations (worst -0.16 and -0.27 ns). In the placed design of d4d70bf at tt (clock tree
+synthesis, estimated wires) the 30 hu_d flip-flops and their outputs drew about 0.26 mW,
+the compare of the unit count against each half-unit's map position with its fanout
+buffers about 0.15 mW, the clock trees about 0.23 mW and the hold buffers on the code pins
+about 0.04 mW.
 
 DEM mode in the model
 ---------------------
