@@ -382,10 +382,12 @@ Review of the specification as built
      - test_en, test_start, test_sel and gate_log2 are sampled straight into clk-domain
        flops.
      - breaks the production test
-     - Two-flop synchronisers and capture on the synchronised edge.
-     - Built and tested on the front end's branch, with pins moved from 1 ns before to 1 ns
-       after the clock edge and test_en dropped inside the gate; not merged while its DEM
-       logic misses the flow's timing (``fe_modes`` in ``signoff/pending``).
+     - Two-flop synchronisers on test_en and test_start, test_sel and gate_log2 captured
+       on the synchronised edge of test_start, which must come at least two clk cycles
+       after they settle.
+     - The front end's bench (logic_failures, logic_checks) moves the pins from 1 ns
+       before to 1 ns after the clock edge and drops test_en inside the gate, where
+       count_valid must rise with a count of zero; the reset bench (reset_unknowns).
    * - L23
      - The run costs about 413 CPU minutes and 68 minutes on 8 cores, with the flow and
        the faults starting last.
@@ -395,7 +397,7 @@ Review of the specification as built
        deck already stopped within a few ring periods of its last count. The circuit
        fault aims at the tt row swing (one convert run) and the layout fault at convert,
        in place of settle and the model at three corners. The count deck's time step is
-       unchanged, because no A/B run on both seeds has been made.
+       unchanged: no A/B run on both seeds has been made.
      - The whole run timed, each bench's CPU minutes in the README; ``ci_time`` in
        ``signoff/pending`` while the run is over 75 minutes.
    * - L24
@@ -433,11 +435,13 @@ Review of the plan beyond the specification
    * - L27
      - A DEM that rotates every sample toggles about 63 LSB of cells a sample.
      - makes the mode worse than no mode
-     - Only the units that the step needs switch, a run of consecutive candidates from a
-       drawn rank; the model counts toggled cells.
-     - The model's DEM rows at every corner (``tests/test_dem.py`` for the selection). The
-       front end's DEM mode is on its branch, not merged (``fe_modes``), and the spread of
-       choices is a listed miss (``dem_spread``).
+     - Only the units that the step needs switch, a run of consecutive candidates in
+       the units' list order from a drawn rank; the model counts toggled cells.
+     - The front end's bench in DEM mode (count of units on, no needless switch,
+       latency, spread of choices: every spread test within its bound on both long
+       runs), ``tests/test_dem_rtl.py`` (the RTL's unit states against the model's,
+       3,000 codes), ``tests/test_dem.py`` (the share of every position on random codes
+       and the low tone), the model's DEM rows at every corner, and convert_dem at tt.
    * - L28
      - The ring's MIM capacitors move it by 1.44 times at the count condition, so no
        fixed clock keeps it clear of simple ratios.
@@ -457,13 +461,14 @@ Review of the plan beyond the specification
      - The planned rows bring the run to about 460 CPU minutes, about 76 minutes on 8
        cores.
      - eats CI time
-     - The aim is 75 minutes on 8 cores, new rows aimed at short runs: wakeup at ss_cold
-       alone, the sleep rows from short runs, the model's DEM rows from about 3 s of its run.
-     - The whole run timed in the README; ``ci_time`` in ``signoff/pending`` while the run
-       is over 75 minutes.
+     - The aim is 75 minutes on 8 cores, new rows aimed at short runs: wakeup at
+       ss_cold alone, sleep_current and sleep_clock_current from short runs, convert_dem
+       at tt alone, and the model's DEM rows from about 3 s of its run.
+     - The whole run timed in the README; ``ci_time`` in ``signoff/pending`` while the
+       run is over 75 minutes.
    * - L31
      - Sleep as first planned left the front end's clock tree running.
      - minor
      - Sleep stops the front end's clock tree.
-     - The core's part: sleep_current, sleep_clock_current (every corner) and wakeup
-       (ss_cold). The front end's part is on its branch (``fe_modes``).
+     - The front end's bench (no gated register toggles in sleep); the project's rows
+       sleep_current, sleep_clock_current (every corner) and wakeup (ss_cold).

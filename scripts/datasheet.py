@@ -58,28 +58,42 @@ CORE_PORTS = [
 FRONT_END_PORTS = {
     "clk": "DAC clock, 100 MHz",
     "rst_n": "asynchronous reset, active low, released through a two-flop synchroniser",
+    "sleep": "asynchronous, through a two-flop synchroniser: parks every cell and stops the front end's clock; "
+             "the first sample converted after sleep falls is the one at the third rising edge of clk",
     "code": "sample, registered on the rising edge of clk",
-    "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h",
-    "test_en": "test mode",
-    "test_sel": "half-unit to count, 0 to 29",
-    "test_start": "a rising edge starts one count and captures test_sel and gate_log2",
-    "gate_log2": "gate of 2^G clk cycles, G = 6 + gate_log2",
+    "dem_en": "dynamic element matching, registered with each sample; the same setup and hold as code",
+    "map": "pair position (0 to 14) of each half-unit, half-unit h in bits 4h+3 to 4h; static: changed only "
+           "while dem_en is low, because DEM mode reads it at its first sample",
+    "test_en": "test mode, asynchronous: osc_en follows it two to three clk cycles later through a two-flop "
+               "synchroniser, and tsel falls with it at once",
+    "test_sel": "half-unit to count, 0 to 29; settled no later than the rise of test_start, so at least two clk "
+                "cycles before the synchronised edge that captures it, and held until count_valid falls",
+    "test_start": "asynchronous, at least two clk cycles high and two low: a rise starts one count and captures "
+                  "test_sel and gate_log2 two to three clk cycles later, after a two-flop synchroniser; count_valid "
+                  "falls then",
+    "gate_log2": "gate of 2^G clk cycles, G = 6 + gate_log2; settled and held as test_sel",
     "osc_clk": "oscillator output, asynchronous to clk",
     "hu_d": "half-unit data, changes on the falling edge of clk",
     "lsb_d": "binary cell data, changes on the falling edge of clk",
-    "tsel": "one-hot selection in test mode, else zero",
-    "osc_en": "test_en registered on clk, enables the oscillator and gates the latch clock off",
+    "tsel": "one-hot selection in test mode, all ones in sleep, else zero",
+    "osc_en": "test_en registered on clk, enables the oscillator and gates the latch clock off; low in sleep",
     "count": "oscillator cycles in the gate, saturating at all ones",
     "count_valid": "count is stable and belongs to the last start",
     "map_error": "a position is not held by exactly two half-units, so the identity map is used",
+    "core_sleep": "sleep after its synchroniser, to the core, which stops the latch clock and turns the bias off",
 }
 
 REGISTERS = [
     ("code_q", 8, "clk rising", "0", "the registered code"),
     ("hu_d, lsb_d", "30, 4", "clk falling", "0", "decoded and routed data for the cells"),
+    ("place, hu_dem", "30 x 4, 30", "clk rising, in DEM samples", "none", "each half-unit's place in the DEM list "
+     "and its state; a DEM sample after normal mode starts from the map's positions"),
+    ("lfsr", 31, "clk rising, in DEM samples", "0x120000", "x^31 + x^28 + 1, 16 steps a DEM sample"),
+    ("rise_draw, rise_wrap, fall_draw, fall_lift", "4 each", "clk rising", "0", "the next sample's DEM turn, "
+     "from the code pins and the registered tables of draws"),
     ("selection", 5, "clk rising, at a rise of test_start", "31", "captured test_sel, none selected while test_en is low"),
     ("gate_exponent", 5, "clk rising, at a rise of test_start", "6", "captured 6 + gate_log2"),
-    ("osc_en", 1, "clk rising", "0", "test_en, one cycle later"),
+    ("osc_en", 1, "clk rising", "0", "test_en after its two-flop synchroniser, two to three cycles later"),
     ("counter", 18, "osc_clk rising", "0", "cycles counted in the gate, cleared at every start"),
     ("count, count_valid", "18, 1", "clk rising", "0", "presented count, or zero after the watchdog's 64 cycles"),
 ]
@@ -211,7 +225,10 @@ def read_configuration(name):
 def front_end_ports():
     """Direction and width of every port of the front end, as the RTL declares them."""
     text = need(ROOT / "rtl/ronsel_fe.sv").read_text()
-    ports = re.findall(r"(?m)^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", text)
+    header = re.search(r"(?s)\bmodule\s+ronsel_fe\s*\((.*?)\);", text)
+    if not header:
+        raise DatasheetError("rtl/ronsel_fe.sv has no module ronsel_fe header that can be read")
+    ports = re.findall(r"(?m)^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", header[1])
     if not ports:
         raise DatasheetError("rtl/ronsel_fe.sv declares no ports that can be read")
     missing = [name for _, _, name in ports if name not in FRONT_END_PORTS]
@@ -595,6 +612,26 @@ def document(run, commit, date, output, leave_out):
         "A code registered on a rising edge of clk reaches hu_d and lsb_d on the falling edge that follows, and "
         "the cells take it on the next rising edge of ck, so the output follows the code by one clock cycle.",
         "",
+        "## Modes",
+        "",
+        "DEM mode (dem_en high, sample by sample): only the units that a code step needs switch. The units stand "
+        "in a list whose first n entries are on; a rise of k takes the units off as candidates in their list "
+        "order, a fall the units on, the candidates are turned round to start from a drawn rank r = (x m) >> 16 "
+        "(x 16 bits of a 31-bit LFSR, m the number of candidates), and a rise switches on the first k of them, "
+        "a fall the last k. The count of units on always equals the code's thermometer value, the binary cells "
+        "are untouched, and the latency is that of normal mode. A DEM sample after normal mode starts from the "
+        "map's positions, so the map is changed only while dem_en is low. DEM raises the SFDR of a die that was "
+        "never sorted and does not help a sorted one (design notes, \"DEM mode in the model\").",
+        "",
+        "Sleep (sleep high): after two rising edges of clk the front end raises core_sleep, parks every cell "
+        "(tsel all ones) and holds osc_en low, and from the fourth it stops its own clock. The core stops the "
+        "latch clock and turns the bias off; its current in sleep is the sleep_current row and the clock gate's "
+        "the sleep_clock_current row. The iref pin opens, so the reference must tolerate its pin falling to vss. "
+        "To leave sleep: keep the reference sinking its current and clk running, and lower sleep. core_sleep "
+        "falls at the second rising edge of clk, the code at the third rising edge is the first one converted, "
+        "and the output is within 0.5 LSB of full scale within the wakeup row's time after core_sleep falls (at ss_cold, the slowest "
+        "corner for it); codes before that are not converted accurately.",
+        "",
         "## Operating conditions",
         "",
         "The supply runs from 1.62 to 1.98 V and the temperature from -40 to 125 C. Every row is judged at "
@@ -626,16 +663,16 @@ def document(run, commit, date, output, leave_out):
         "the die's process and MIM capacitors, so the tester first picks a count clock from 100, 90 and 80 MHz that "
         "leaves the ring at least 4% from every ratio p/q of it with q up to 4:",
         "",
-        "1. Release rst_n with clk at 100 MHz, and assert test_en. osc_en follows one cycle later, starting the "
+        "1. Release rst_n with clk at 100 MHz, and assert test_en. osc_en follows two to three cycles later, starting the "
         "oscillator and stopping the latch clock.",
-        "2. Set test_sel to 0 and gate_log2 to 0 (a gate of 2^6 cycles), and raise test_start for one cycle. "
+        "2. Set test_sel to 0 and gate_log2 to 0 (a gate of 2^6 cycles), and raise test_start for two cycles. "
         "count_valid falls, the gate opens 16 cycles later, and count_valid rises with count a few cycles after "
         "the gate closes.",
         "3. Run `python3 -m ronsel.countclock COUNT` on that coarse count. It prints the count clock in MHz. A count "
         "under 9 or over 62 (a ring outside 15 to 96 MHz) is refused with exit status 2, and the die fails.",
         "4. Between counts (count_valid high), change clk to the count clock.",
         "5. For each half-unit from 0 to 29, set test_sel to it and gate_log2 to 8 (a gate of 2^14 cycles of the "
-        "count clock), and raise test_start for one cycle. count_valid rises with count as in step 2. A count of "
+        "count clock), and raise test_start for two cycles. count_valid rises with count as in step 2. A count of "
         "zero means that the watchdog ended it.",
         "6. Write the 30 counts to a file, half-unit 0 first, one a line, and run "
         "`python3 -m ronsel.sorting COUNTS`, which prints the 120-bit map word in hex.",
