@@ -1087,8 +1087,12 @@ repair margin at 0.15 ns gave +0.199 ns and 2.04 mW (make flow on an uncommitted
 2026-12-21); the margin is not kept. The list order costs 0.61 mW in normal mode against
 the rank count, and the goal of 0.8 mW is further off. The parts that toggle with the code
 in normal mode now include the registers of the next sample's turn, clocked every sample,
-and their table lookups by the code pins; the power of each part has not been broken down
-for this run. The runs of a92aac4 and d4d70bf, with the rank count, ended with 14 and 31
+and their table lookups by the code pins. Summed instance by instance from the record's own
+report at tt (``report_power -instances`` on the routed design of 6d773a9, run by hand), the
+resizer's buffers drew 0.32 mW, the clock buffers 0.31 mW, the hu_d and hu_dem flip-flops
+0.27 mW, the hold buffers on the code pins 0.19 mW and the turn's 16 registers 0.135 mW.
+Synthesis folded the turn's gating by dem_en into each half-unit's logic, so the turn's
+nets and their buffer trees still toggle in normal mode. The runs of a92aac4 and d4d70bf, with the rank count, ended with 14 and 31
 violations (worst -0.16 and -0.27 ns). In the placed design of d4d70bf at tt (clock tree
 synthesis, estimated wires) the 30 hu_d flip-flops and their outputs drew about 0.26 mW,
 the compare of the unit count against each half-unit's map position with its fanout
