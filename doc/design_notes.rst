@@ -1334,9 +1334,9 @@ Leaving sleep
 3. In the core, the pull-ups release vbp and vbc and mref closes. The clock gate's enable
    rises once clk is low, so the next rising edge of clk clocks every cell.
 4. The output is within 0.5 LSB of full scale within the wakeup row's time after
-   core_sleep falls at ss_cold, the row's only corner, against the row's 1 us (531.52 ns
-   when the bench dropped core_sleep just after a falling edge, half a cycle later). Codes
-   before that are not converted accurately.
+   core_sleep falls at ss_cold, the row's only corner, against the row's 1 us: 527.52 ns in
+   the clean-clone run of e6335fe, and 531.52 ns when the bench dropped core_sleep just
+   after a falling edge, half a cycle later. Codes before that are not converted accurately.
 
 In sleep the iref pin is open, so the reference must tolerate its own pin falling to vss,
 as a mirror does; a reference held to a current by force would drive the pin to its

@@ -28,57 +28,75 @@ rows of cells, and the links of the clock trees and the outputs between the rows
 estimated from the floorplan in `spice/ronsel_core.spice`. The model rows come from the
 model bench, which takes its parameters from runs of the extracted array, the oscillator,
 the load and the whole core at the same corner. The figures come from one run of
-`.ci/run` (`make test`) in a clean clone of commit 243191d on 2026-12-21, on a machine
+`.ci/run` (`make test`) in a clean clone of commit e6335fe on 2026-12-21, on a machine
 with 8 cores. That run ended SIGNOFF PASS for the array's, the bias's and the switch
 cell's configurations and SIGNOFF OPEN for `signoff/ronsel.toml`, whose only open item is
-the project's row dynamic_agreement (listed in `signoff/pending` with three attempts),
-and exited 0.
+the project's row dynamic_agreement (listed in `signoff/pending` with three attempts).
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
 | count_check | <= 2 counts | 0 (2 seeds) | | | drawn array, bias and cells | met |
 | ramp | <= 0.5 LSB | 0.0019 | | | drawn array, bias and cells | met |
-| dnl_sorted | <= 0.5 LSB | 0.087 to 0.323 (6 seeds) | 0.098 to 0.344 | 0.077 to 0.292 | drawn array, bias and cells | met |
+| dnl_sorted | <= 0.5 LSB | 0.078 to 0.218 (6 seeds) | 0.079 to 0.230 | 0.071 to 0.197 | drawn array, bias and cells | met |
 | dnl_unsorted | printed | 0.324 to 0.463 | 0.350 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
 | inl_p90_sorted | <= 0.5 LSB | 0.297 | 0.321 | 0.267 | model (2,000 draws) | met |
 | inl_p90_unsorted | printed | 0.748 | 0.808 | 0.671 | model | |
-| sfdr_sorted (stretch) | >= 55 dBc | 61.86 | 60.42 | 53.83 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
-| sfdr_unsorted | printed | 52.20 | 49.21 | 51.25 | model | |
-| model_agreement | <= 0.15 LSB | 0.0022 to 0.0025 (3 seeds) | | | model against the whole circuit | met |
+| sfdr_sorted (stretch) | >= 55 dBc | 61.76 | 60.51 | 53.83 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
+| sfdr_unsorted | printed | 52.18 | 49.26 | 51.25 | model | |
+| model_agreement | <= 0.15 LSB | 0.0022 to 0.0026 (3 seeds) | | | model against the whole circuit | met |
 | convert | <= 0.5 LSB | 0.0260 | 0.0469 | 0.0181 | drawn array, bias and cells | met |
 | settle | <= 5 ns | 3.28 | 4.38 | 3.05 | drawn array, bias and cells | met |
-| power | <= 6 mW | 4.78 (core 3.08, front end 1.70) | | | drawn array, bias and cells; front end from the flow | met |
-| osc_gain | >= 0.5 | 1.162 | 0.852 | 1.128 | drawn array, bias and cells | met |
+| power | <= 6 mW | 5.07 (core 3.08, front end 1.99) | | | drawn array, bias and cells; front end from the flow | met |
+| osc_gain | >= 0.5 | 1.141 | 0.833 | 1.155 | drawn array, bias and cells | met |
 | test_saturation | <= 0.1 % | 0.0107 to 0.0111 (2 seeds) | 0.0285 to 0.0299 | 0.0064 to 0.0069 | drawn array, bias and cells | met |
 | logic_failures | <= 0 | 0 | | | RTL in Icarus | met |
-| logic_checks | >= 1000 | 15,827 | | | RTL in Icarus | met |
+| logic_checks | >= 1000 | 244,840 | | | RTL in Icarus | met |
 | reset_unknowns | <= 0 | 0 | | | RTL in Icarus | met |
 | flow_violations | <= 0 | 0 | | | routed front end | met |
-| setup_slack | >= 0 ns | +0.219 (slow and fast, 5% derate) | | | routed front end | met |
-| hold_slack | >= 0 ns | +0.159 (slow and fast, 5% derate) | | | routed front end | met |
-| dynamic_agreement (project) | <= 2 dB | 3.44 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
-| step_area_difference (project) | <= 20 ps | 7.23 | 12.60 | 6.67 | drawn array, bias and cells | met |
+| setup_slack | >= 0 ns | +0.182 (slow and fast, 5% derate) | | | routed front end | met |
+| hold_slack | >= 0 ns | +0.114 (slow and fast, 5% derate) | | | routed front end | met |
+| dynamic_agreement (project) | <= 2 dB | 3.75 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
+| swing (project) | 0.475 to 0.525 V | 0.500 | | | drawn array, bias and cells | met |
+| convert_dem (project, stretch) | <= 0.5 LSB | 0.0261 | | | drawn array, bias and cells, dem_en high | met |
+| step_area_difference (project) | <= 20 ps | 7.57 | 12.15 | 6.70 | drawn array, bias and cells | met |
 | tree_skew (project) | <= 5 ps | 0.04 | 0.08 | 0.04 | drawn array, bias and cells | met |
+| sleep_current (project) | <= 500 uA | 229.76 | 111.51 | 457.04 | drawn array, bias and cells | met |
+| sleep_clock_current (project) | <= 5 uA | 0.68 | 0.59 | 0.92 | drawn array, bias and cells | met |
+| wakeup (project) | <= 1000 ns | | 527.52 | | drawn array, bias and cells | met |
 | fullscale (array's own row) | 0.95 to 1.05 mA | 0.99968 | 0.99925 | 0.99998 | drawn array and bias | met |
 | powerup (bias's own row) | <= 1000 ns | 386 | 410 | 373 | drawn bias and array | met |
 | crossing_difference (switch cell's own row) | <= 10 ps | 1.97 | 3.16 | 2.05 | drawn cell, array and bias | met |
+
+The model's DEM rows, printed beside the same figures in normal mode (stretch rows of the
+project, each the figure that nine draws in ten meet or beat, same run):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SFDR 1.07 MHz, identity map, normal / DEM (dBc) | 54.61 / 60.63 | 53.95 / 60.08 | 55.37 / 61.24 |
+| SFDR 1.07 MHz, sorted map, normal / DEM | 66.37 / 66.17 | 66.24 / 66.04 | 66.34 / 65.89 |
+| SFDR 45.21 MHz, identity map, normal / DEM | 52.18 / 60.90 | 49.26 / 58.60 | 51.25 / 53.66 |
+| SFDR 45.21 MHz, sorted map, normal / DEM | 61.76 / 61.62 | 60.51 / 61.11 | 53.83 / 53.77 |
+| SNDR 1.07 MHz, identity map, normal / DEM (dB) | 48.65 / 48.22 | 48.75 / 48.23 | 48.80 / 48.45 |
+| SNDR 1.07 MHz, sorted map, normal / DEM | 50.56 / 50.44 | 51.11 / 50.97 | 50.35 / 50.25 |
+| SNDR 45.21 MHz, identity map, normal / DEM | 46.02 / 45.50 | 44.12 / 43.55 | 45.90 / 45.66 |
+| SNDR 45.21 MHz, sorted map, normal / DEM | 47.65 / 47.55 | 46.11 / 45.97 | 47.20 / 47.13 |
 
 The switch cell has two equal slaves, so a cell crosses as fast in either direction. As
 drawn, with its real clock tree, tail and loads, its gates cross 0.53 ns after ck at tt,
 0.96 ns at ss_cold and 0.38 ns at ff_hot (the switch cell's configuration in the same run), twice the
 schematic's time, because the minimum-size flip-flop drives its own wiring. The
-full-scale step's rising and falling areas differ by 7.2, 12.6 and 6.7 ps.
+full-scale step's rising and falling areas differ by 7.6, 12.2 and 6.7 ps.
 
 The SFDR figures are the value that nine draws in ten meet or beat, for a 45.2 MHz
 full-scale tone, and come from sample means, so they leave out the sinc of the hold. The
 model also converts tones of 4.98, 9.86 and 24.90 MHz, and the worst of the four is
-60.13, 59.64 and 53.63 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
+60.08, 59.79 and 53.63 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
 level-dependent charge sets the figure: the model's step pairs fit 16.5 fF of effective
 crossing tail capacitance there against 6.1 fF at tt (design notes, "Drawn bias and
 switch cells", and `signoff/pending`). On the power bench's own sine, with each code's
 static level taken out, the transistors' residual second and third harmonics are -66.30
-and -69.40 dBc and the model's -67.27 and -65.96 dBc, so the model overstates the third
-by 3.4 dB, past the project's 2 dB. The model's noise is an estimate from `.noise` of the
+and -69.56 dBc and the model's -67.36 and -65.81 dBc, so the model overstates the third
+by 3.7 dB, past the project's 2 dB. The model's noise is an estimate from `.noise` of the
 sources and loads (0.011 to 0.015 LSB rms over the Nyquist band), because ngspice has no
 periodic noise analysis.
 
@@ -97,47 +115,70 @@ with the ring 11.0 and 10.3% from the nearest simple ratio (`doc/records/count_c
 the ring at the count condition on every process and passive corner). The drawn array
 measures 60.4 by 156.5 um (9,450 um2), the bias 64.4 by 35.0 um (2,251 um2) and each
 switch cell 24.0 by 37.1 um (890 um2); each has zero errors in both of the kit's DRC decks
-and an LVS match. The front end routes in the kit's stock flow at 2,246 cells. All four
+and an LVS match. The front end routes in the kit's stock flow at 7,215 cells without
+taps and fillers (2,246 before the DEM logic), and draws 1.99 mW on the power deck's sine
+against the aim of 0.8 mW (`fe_power` in `signoff/pending`). All four
 planted faults were caught in the same run: a load resistor drawn twice as long fails
-settle (5.60 to 6.87 ns), a half-unit drawn with seven atoms fails inl_p90_sorted
-(0.955 to 0.963 LSB), the map read in reversed nibble order fails logic_failures (1,342
+swing (0.8545 V), a half-unit drawn with seven atoms fails convert at every corner (0.700
+to 0.721 LSB), the map read in reversed nibble order fails logic_failures (89,450
 failures), and an atom's drain on the neighbouring tail track fails LVS.
 
 The datasheet, `doc/datasheet.md`, is generated from this run by `make datasheet`.
 
+## Modes
+
+Beside normal mode the converter has two modes that the specification does not ask for.
+
+- **DEM (dem_en high, sample by sample).** Only the units that a code step needs switch,
+  chosen from the candidates by a draw of a 31-bit LFSR: the units stand in a list whose
+  first n entries are on, the candidates are turned round to start from the drawn rank, and
+  a rise switches on the first k of them, a fall the last k. The count of units on always
+  equals the code's thermometer value, the binary cells are untouched, and the latency is
+  that of normal mode. The front end's bench checks every DEM sample against its own
+  reference and the spread of choices over 40,000 samples; `tests/test_dem_rtl.py` holds
+  the RTL's unit states to the model's over 3,000 codes; convert_dem converts the convert
+  sequence in DEM mode on transistors at tt. In the model DEM raises the SFDR of a die
+  that was never sorted by about 6 dB at 1.07 MHz and by 8.7 to 9.3 dB at 45.21 MHz at tt
+  and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not help
+  a sorted die (design notes, "DEM mode in the model").
+- **Sleep (sleep high).** The front end parks every cell and stops its own clock, and
+  the core stops the latch clock and turns the bias off. Leaving sleep takes the bias's own
+  start-up; the datasheet gives the sequence.
+
 ## Sign-off time
 
-The clean-clone run of 243191d took 78 minutes of wall time (4,692 s for the whole
-`.ci/run`, 441 CPU minutes of user and system time), past the 75 minutes on 8 cores that
-the project allows, so `ci_time` stands in `signoff/pending`. Each bench's CPU minutes,
-from the run folders of that run (`scripts/bench_minutes.py`, which takes a run's wall
-time as its CPU time because signoff gives each run a core; the flow runs on 2 threads and
-prints its own CPU minutes), against its budget:
+The clean-clone run of e6335fe took 123 minutes of wall time (7,359 s for the whole
+`.ci/run`), past the 75 minutes on 8 cores that the project allows and past CI's 120, so
+`ci_time` stands in `signoff/pending`. Each bench's minutes, from the run folders of that
+run (`scripts/bench_minutes.py`, which takes a run's wall time as its CPU time because
+signoff gives each run a core; the flow runs on 2 threads), against the run of 243191d:
 
-| Bench | Runs | CPU minutes a run | Budget a run | Total |
-|---|---|---|---|---|
-| count | 2 | 31.7 | 25 | 63.5 |
-| ramp | 1 | 19.6 | 30 | 19.6 |
-| dnl | 18 | 4.0 | 6 | 71.5 |
-| model | 3 | 6.6 | 5 | 19.9 |
-| agree | 3 | 4.7 | 8 | 14.1 |
-| convert | 3 | 3.6 | 5 | 10.8 |
-| settle | 3 | 6.0 | 4 | 18.1 |
-| power (with the step pairs) | 1 | 24.9 | 10 | 24.9 |
-| osc | 3 | 9.2 | 5 | 27.5 |
-| testmode | 6 | 17.7 | 4 | 106.3 |
-| logic, reset, flow | 3 | 0.1, 0.0 and 11.1 | 15 together | 11.2 |
-| bias_powerup (the bias's configuration) | 3 | 1.1 | 3 | 3.3 |
-| latch_crossing (the switch cell's configuration) | 3 | 6.2 | 3 | 18.6 |
-| planted faults (settle, model, logic) and the array's configuration | | | 35 in all | about 30 (the faults took 736 s of wall time) |
+| Bench | Runs | Minutes a run | Longest | Total | Total in the run of 243191d |
+|---|---|---|---|---|---|
+| count | 2 | 47.7 | 49.1 | 95.3 | 63.5 |
+| ramp | 1 | 31.1 | 31.1 | 31.1 | 19.6 |
+| dnl | 18 | 6.9 | 7.7 | 123.8 | 71.5 |
+| model | 3 | 11.1 | 12.3 | 33.3 | 19.9 |
+| agree | 3 | 7.9 | 8.2 | 23.8 | 14.1 |
+| convert | 3 | 5.7 | 6.1 | 17.1 | 10.8 |
+| convert_dem | 1 | 5.0 | 5.0 | 5.0 | (new) |
+| settle | 3 | 8.4 | 8.9 | 25.3 | 18.1 |
+| power (with the step pairs) | 1 | 36.9 | 36.9 | 36.9 | 24.9 |
+| osc | 3 | 13.4 | 14.8 | 40.2 | 27.5 |
+| testmode | 6 | 37.6 | 55.2 | 225.6 | 106.3 |
+| sleep | 3 | 2.3 | 3.5 | 7.0 | (new) |
+| wakeup | 1 | 7.7 | 7.7 | 7.7 | (new) |
+| logic, reset, flow | 3 | 1.5, 0.0 and 29.5 | | 31.0 | 11.2 |
+| all benches of `signoff/ronsel.toml` | | | | 703.2 | 441 for the whole run |
 
-The drawn cells add about 10,000 capacitors and their nodes to every whole-circuit deck,
-and every bench on the whole core costs 20 to 40% more than on the schematic cells (the
-run of 81086ab took 53 minutes and 321 CPU minutes). testmode at ss_cold is the longest
-run, 25 minutes for its 31 operating points, and ends the run. No deck has been made
-cheaper since the cells were drawn. On 2 cores the CPU minutes alone
-would take about 220 minutes, past CI's 120, so the project needs a machine of at least
-6 cores.
+Every whole-circuit bench costs 40 to 110% more than in the run of 243191d. Since then the
+core gained its sleep switches and the front end its DEM logic, 120 kit buffers on the map
+positions and five kit flip-flops for dem_q, which every cosimulated deck runs in Icarus;
+which of them costs the time has not been measured. The machine ran nothing else beside
+the run but one power report of about 2 minutes on one core. testmode at ss_cold took 55 minutes
+of its 60-minute time-out, so the run is one slow machine away from failing on it. The
+flow's own run grew from 11 to 47 CPU minutes with the DEM logic. No deck has been made
+cheaper since.
 
 ## Use
 
@@ -175,7 +216,7 @@ every failing item stands in `signoff/pending` with its reason.
 | `layout/` | The Magic Tcl scripts that draw ronsel_array, ronsel_bias and the four switch cells, and the plot script |
 | `spice/ronsel_core.spice` | The level above: the cells, the osc bus, the tail routes of the floorplan, 0 V current senses and the latch clock path |
 | `spice/startup/.spiceinit` | ngspice start-up for the decks that the project runs outside signoff (records), with the settings that signoff gives its own runs |
-| `rtl/ronsel_fe.sv` | Front end: decode, map routing, test control and counter |
+| `rtl/ronsel_fe.sv` | Front end: decode and map routing, DEM selection, sleep, test control with synchronised tester pins, and counter |
 | `flow/` | The front end's configuration and constraints for the stock OpenROAD flow, and its power script |
 | `ronsel/` | Sorting procedure, count path, measurements and the benches' scripts |
 | `benches/` | Whole-circuit decks, the front end's cosimulation driver and Icarus testbenches, and block decks under `benches/blocks/` |
