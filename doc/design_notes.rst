@@ -1055,6 +1055,11 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   its vias stood too close to the met3 pins there, and detailed routing ended each
   iteration with the same eleven spacing violations (make flow on an uncommitted copy,
   2026-12-21). The flow places no pins on the right edge.
+- **The wakeup bench half a cycle off the front end.** The bench dropped sleep and tsel just
+  after a falling edge of clk, as planned before the front end's synchroniser was written;
+  the landed front end moves core_sleep and tsel just after a rising edge. The bench now
+  drops them 0.3 ns after its second rising edge (527.52 ns against 531.52 ns before, at
+  ss_cold, clean-clone run of e6335fe).
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5

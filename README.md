@@ -111,7 +111,7 @@ output, and the largest output excursion after the fall of ck is 0.082 LSB. The
 oscillator runs at 75.0, 57.4 and 64.1 MHz at tt, ss_cold and ff_hot in the whole core
 with clk running at 100 MHz. Counts are taken at 27 C and 1.8 V with a count clock of
 100, 90 or 80 MHz that a coarse count picks; the count bench's two seeds counted at 90 MHz,
-with the ring 11.0 and 10.3% from the nearest simple ratio (`doc/records/count_clock.txt` gives
+with the ring 10.9 and 10.3% from the nearest simple ratio (`doc/records/count_clock.txt` gives
 the ring at the count condition on every process and passive corner). The drawn array
 measures 60.4 by 156.5 um (9,450 um2), the bias 64.4 by 35.0 um (2,251 um2) and each
 switch cell 24.0 by 37.1 um (890 um2); each has zero errors in both of the kit's DRC decks
@@ -137,7 +137,8 @@ Beside normal mode the converter has two modes that the specification does not a
   that of normal mode. The front end's bench checks every DEM sample against its own
   reference and the spread of choices over 40,000 samples; `tests/test_dem_rtl.py` holds
   the RTL's unit states to the model's over 3,000 codes; convert_dem converts the convert
-  sequence in DEM mode on transistors at tt. In the model DEM raises the SFDR of a die
+  sequence in DEM mode on transistors at tt. In the model (clean-clone run of e6335fe,
+  the table above) DEM raises the SFDR of a die
   that was never sorted by about 6 dB at 1.07 MHz and by 8.7 to 9.3 dB at 45.21 MHz at tt
   and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not help
   a sorted die (design notes, "DEM mode in the model").
@@ -153,23 +154,30 @@ The clean-clone run of e6335fe took 123 minutes of wall time (7,359 s for the wh
 run (`scripts/bench_minutes.py`, which takes a run's wall time as its CPU time because
 signoff gives each run a core; the flow runs on 2 threads), against the run of 243191d:
 
-| Bench | Runs | Minutes a run | Longest | Total | Total in the run of 243191d |
-|---|---|---|---|---|---|
-| count | 2 | 47.7 | 49.1 | 95.3 | 63.5 |
-| ramp | 1 | 31.1 | 31.1 | 31.1 | 19.6 |
-| dnl | 18 | 6.9 | 7.7 | 123.8 | 71.5 |
-| model | 3 | 11.1 | 12.3 | 33.3 | 19.9 |
-| agree | 3 | 7.9 | 8.2 | 23.8 | 14.1 |
-| convert | 3 | 5.7 | 6.1 | 17.1 | 10.8 |
-| convert_dem | 1 | 5.0 | 5.0 | 5.0 | (new) |
-| settle | 3 | 8.4 | 8.9 | 25.3 | 18.1 |
-| power (with the step pairs) | 1 | 36.9 | 36.9 | 36.9 | 24.9 |
-| osc | 3 | 13.4 | 14.8 | 40.2 | 27.5 |
-| testmode | 6 | 37.6 | 55.2 | 225.6 | 106.3 |
-| sleep | 3 | 2.3 | 3.5 | 7.0 | (new) |
-| wakeup | 1 | 7.7 | 7.7 | 7.7 | (new) |
-| logic, reset, flow | 3 | 1.5, 0.0 and 29.5 | | 31.0 | 11.2 |
-| all benches of `signoff/ronsel.toml` | | | | 703.2 | 441 for the whole run |
+| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of 243191d |
+|---|---|---|---|---|---|---|
+| count | 2 | 47.7 | 49.1 | 25 | 95.3 | 63.5 |
+| ramp | 1 | 31.1 | 31.1 | 30 | 31.1 | 19.6 |
+| dnl | 18 | 6.9 | 7.7 | 6 | 123.8 | 71.5 |
+| model | 3 | 11.1 | 12.3 | 5 | 33.3 | 19.9 |
+| agree | 3 | 7.9 | 8.2 | 8 | 23.8 | 14.1 |
+| convert | 3 | 5.7 | 6.1 | 5 | 17.1 | 10.8 |
+| convert_dem | 1 | 5.0 | 5.0 | none set | 5.0 | (new) |
+| settle | 3 | 8.4 | 8.9 | 4 | 25.3 | 18.1 |
+| power (with the step pairs) | 1 | 36.9 | 36.9 | 10 | 36.9 | 24.9 |
+| osc | 3 | 13.4 | 14.8 | 5 | 40.2 | 27.5 |
+| testmode | 6 | 37.6 | 55.2 | 4 | 225.6 | 106.3 |
+| sleep | 3 | 2.3 | 3.5 | 2 | 7.0 | (new) |
+| wakeup | 1 | 7.7 | 7.7 | 6 | 7.7 | (new) |
+| logic, reset, flow | 3 | 1.5, 0.0 and 29.5 wall (flow: 47.1 CPU on 2 threads) | | 15 together | 31.0 | 11.2 |
+| bias_powerup (the bias's configuration) | 3 | 1.6 | 1.6 | 3 | 4.7 | 3.3 |
+| latch_crossing (the switch cell's configuration) | 3 | 5.4 | 5.6 | 3 | 16.1 | 18.6 |
+| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 8.3 wall | about 12 |
+| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 703.2 | 441 for the whole run |
+
+The budget is the plan's (architecture, "Corners and benches"). Only agree and the bias's
+power-up are within it; ramp, convert and sleep are just over, and the rest by a factor of
+1.3 (dnl) to 9 (testmode). convert_dem has no budget of its own in the plan.
 
 Every whole-circuit bench costs 40 to 110% more than in the run of 243191d. Since then the
 core gained its sleep switches and the front end its DEM logic, 120 kit buffers on the map
