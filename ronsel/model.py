@@ -153,9 +153,14 @@ class Selection:
 
     @property
     def units(self):
-        units = np.zeros(POSITIONS, dtype=bool)
-        units[list(self.order[:self.count])] = True
-        return units
+        return units_on(self.order, self.count)
+
+
+def units_on(order, count):
+    """The unit state (15 values) of a list order whose first count positions are on."""
+    units = np.zeros(POSITIONS, dtype=bool)
+    units[list(order[:count])] = True
+    return units
 
 
 RESET = Selection(tuple(range(POSITIONS)), 0, LFSR_RESET)
@@ -167,8 +172,8 @@ def select_units(codes, dem, start=RESET):
     dem is dem_en, a single value or one a sample, and start is the selection state before the
     first sample (the state after reset when it is not given). In DEM mode a step of k units
     switches a run of k consecutive candidates in the list order, the units off on a rise or the
-    units on on a fall, and the candidates are turned round so that the run's first member
-    leads (see dem_step).
+    units on on a fall, after the candidates are turned round to start from the drawn rank
+    (see dem_step).
     """
     codes = checked_codes(codes)
     dem = np.broadcast_to(np.asarray(dem, dtype=bool), codes.shape)
@@ -184,7 +189,7 @@ def select_units(codes, dem, start=RESET):
         else:
             order = np.arange(POSITIONS)
         count = code >> 4
-        states[sample, order[:count]] = True
+        states[sample] = units_on(order, count)
     return states, Selection(tuple(int(position) for position in order), int(count), lfsr)
 
 

@@ -207,8 +207,8 @@ module ronsel_fe (
         end
 
     // THE STEP
-    // Outside DEM mode the counts and amounts are held at zero, so that nothing here toggles
-    // with the code.
+    // Outside DEM mode the counts and amounts are held at zero here, so that the half-units'
+    // logic sees constants; the turn's registers above still follow the code in every sample.
     logic [3:0] units;         // units on after the step, from the code pins
     logic [3:0] units_before;  // n, units on before it
     logic [3:0] step_rise_draw, step_rise_wrap, step_fall_draw, step_fall_lift;

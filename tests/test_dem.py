@@ -39,34 +39,28 @@ def test_one_lfsr_step_shifts_in_the_xor_of_bits_30_and_27():
 
 # ONE SELECTION
 
-def units(order, count):
-    state = np.zeros(15, dtype=bool)
-    state[list(order[:count])] = True
-    return state
-
-
 def test_draw_turns_the_candidates_round_to_start_from_rank_r():
     plain = np.arange(15)
     # word 0xffff over 15 units on gives r = 14: the units on are turned round to start from the
     # one at rank 14, and the last three of that order, ranks 11, 12 and 13, switch off
     fallen = model.dem_step(plain, 15, 12, 0xFFFF)
     assert fallen.tolist() == [14] + list(range(14))
-    assert np.flatnonzero(~units(fallen, 12)).tolist() == [11, 12, 13]
+    assert np.flatnonzero(~model.units_on(fallen, 12)).tolist() == [11, 12, 13]
     # four units on in the list order 2, 5, 6, 9, then the eleven others; a rise of 3 has those
     # eleven as candidates, and 4680 gives r = 0, so the first three of them switch on
     order = np.array([2, 5, 6, 9, 0, 1, 3, 4, 7, 8, 10, 11, 12, 13, 14])
     risen = model.dem_step(order, 4, 7, 4680)
     assert np.array_equal(risen, order)
-    assert np.flatnonzero(units(risen, 7) & ~units(order, 4)).tolist() == [0, 1, 3]
+    assert np.flatnonzero(model.units_on(risen, 7) & ~model.units_on(order, 4)).tolist() == [0, 1, 3]
     # 0x8000 over the eleven gives r = 5, the candidate at position 8, and the run wraps round
     # the candidates: 8, 10 and 11 switch on, and the candidates before rank 5 go to the end
     risen = model.dem_step(order, 4, 7, 0x8000)
     assert risen.tolist() == [2, 5, 6, 9, 8, 10, 11, 12, 13, 14, 0, 1, 3, 4, 7]
-    assert np.flatnonzero(units(risen, 7) & ~units(order, 4)).tolist() == [8, 10, 11]
+    assert np.flatnonzero(model.units_on(risen, 7) & ~model.units_on(order, 4)).tolist() == [8, 10, 11]
     # a fall of one from the four on with r = (0x8000 * 4) >> 16 = 2 switches off rank 1, position 5
     fallen = model.dem_step(order, 4, 3, 0x8000)
     assert fallen[:4].tolist() == [6, 9, 2, 5]
-    assert np.flatnonzero(units(order, 4) & ~units(fallen, 3)).tolist() == [5]
+    assert np.flatnonzero(model.units_on(order, 4) & ~model.units_on(fallen, 3)).tolist() == [5]
     assert model.dem_step(order, 4, 4, 0x8000) is order
 
 
@@ -120,7 +114,7 @@ def test_dem_en_switches_the_mode_sample_by_sample():
     # the first DEM sample goes on from the thermometer state that normal mode left, with the
     # positions in their own order; the first word after reset is 0
     order = model.dem_step(np.arange(15), codes[1] >> 4, codes[2] >> 4, 0)
-    assert np.array_equal(states[2], units(order, codes[2] >> 4))
+    assert np.array_equal(states[2], model.units_on(order, codes[2] >> 4))
 
 
 def share_deviation(codes, states):
@@ -155,7 +149,7 @@ def test_the_selection_rule_gives_every_position_k_over_m_with_independent_unifo
     order, count, states = np.arange(15), 0, []
     for code, word in zip(codes, words):
         order, count = model.dem_step(order, count, code >> 4, int(word)), code >> 4
-        states.append(units(order, count))
+        states.append(model.units_on(order, count))
     deviation, least = share_deviation(codes, np.array(states))
     assert least > 1000
     assert np.all(np.abs(deviation) < SHARE_BOUND)
