@@ -126,76 +126,79 @@ xosc_load osc_clk 0 0 dvdd dvdd osc_sensed sky130_fd_sc_hd__buf_2
 * LATCH STATES
 * Every cell holds d = 1, so q is high and outp is on. With ck low the master follows d and the slaves hold q and qb.
 * Gmin stepping drops nodesets, and the cell's two slaves are separate latches that settle alike, so
-* q and qb would rise together and pull both gates down. An .ic holds sb low and s high through every
-* step of a transient's operating point; it costs about twice an op.
-.nodeset v(xcore.xcell0.m)={vdd} v(xcore.xcell0.mb)=0 v(xcore.xcell0.q)={vdd} v(xcore.xcell0.qb)=0
-.ic v(xcore.xcell0.sb)=0 v(xcore.xcell0.s)={vdd}
-.nodeset v(xcore.xcell1.m)={vdd} v(xcore.xcell1.mb)=0 v(xcore.xcell1.q)={vdd} v(xcore.xcell1.qb)=0
-.ic v(xcore.xcell1.sb)=0 v(xcore.xcell1.s)={vdd}
-.nodeset v(xcore.xcell2.m)={vdd} v(xcore.xcell2.mb)=0 v(xcore.xcell2.q)={vdd} v(xcore.xcell2.qb)=0
-.ic v(xcore.xcell2.sb)=0 v(xcore.xcell2.s)={vdd}
-.nodeset v(xcore.xcell3.m)={vdd} v(xcore.xcell3.mb)=0 v(xcore.xcell3.q)={vdd} v(xcore.xcell3.qb)=0
-.ic v(xcore.xcell3.sb)=0 v(xcore.xcell3.s)={vdd}
-.nodeset v(xcore.xcell4.m)={vdd} v(xcore.xcell4.mb)=0 v(xcore.xcell4.q)={vdd} v(xcore.xcell4.qb)=0
-.ic v(xcore.xcell4.sb)=0 v(xcore.xcell4.s)={vdd}
-.nodeset v(xcore.xcell5.m)={vdd} v(xcore.xcell5.mb)=0 v(xcore.xcell5.q)={vdd} v(xcore.xcell5.qb)=0
-.ic v(xcore.xcell5.sb)=0 v(xcore.xcell5.s)={vdd}
-.nodeset v(xcore.xcell6.m)={vdd} v(xcore.xcell6.mb)=0 v(xcore.xcell6.q)={vdd} v(xcore.xcell6.qb)=0
-.ic v(xcore.xcell6.sb)=0 v(xcore.xcell6.s)={vdd}
-.nodeset v(xcore.xcell7.m)={vdd} v(xcore.xcell7.mb)=0 v(xcore.xcell7.q)={vdd} v(xcore.xcell7.qb)=0
-.ic v(xcore.xcell7.sb)=0 v(xcore.xcell7.s)={vdd}
-.nodeset v(xcore.xcell8.m)={vdd} v(xcore.xcell8.mb)=0 v(xcore.xcell8.q)={vdd} v(xcore.xcell8.qb)=0
-.ic v(xcore.xcell8.sb)=0 v(xcore.xcell8.s)={vdd}
-.nodeset v(xcore.xcell9.m)={vdd} v(xcore.xcell9.mb)=0 v(xcore.xcell9.q)={vdd} v(xcore.xcell9.qb)=0
-.ic v(xcore.xcell9.sb)=0 v(xcore.xcell9.s)={vdd}
-.nodeset v(xcore.xcell10.m)={vdd} v(xcore.xcell10.mb)=0 v(xcore.xcell10.q)={vdd} v(xcore.xcell10.qb)=0
-.ic v(xcore.xcell10.sb)=0 v(xcore.xcell10.s)={vdd}
-.nodeset v(xcore.xcell11.m)={vdd} v(xcore.xcell11.mb)=0 v(xcore.xcell11.q)={vdd} v(xcore.xcell11.qb)=0
-.ic v(xcore.xcell11.sb)=0 v(xcore.xcell11.s)={vdd}
-.nodeset v(xcore.xcell12.m)={vdd} v(xcore.xcell12.mb)=0 v(xcore.xcell12.q)={vdd} v(xcore.xcell12.qb)=0
-.ic v(xcore.xcell12.sb)=0 v(xcore.xcell12.s)={vdd}
-.nodeset v(xcore.xcell13.m)={vdd} v(xcore.xcell13.mb)=0 v(xcore.xcell13.q)={vdd} v(xcore.xcell13.qb)=0
-.ic v(xcore.xcell13.sb)=0 v(xcore.xcell13.s)={vdd}
-.nodeset v(xcore.xcell14.m)={vdd} v(xcore.xcell14.mb)=0 v(xcore.xcell14.q)={vdd} v(xcore.xcell14.qb)=0
-.ic v(xcore.xcell14.sb)=0 v(xcore.xcell14.s)={vdd}
-.nodeset v(xcore.xcell15.m)={vdd} v(xcore.xcell15.mb)=0 v(xcore.xcell15.q)={vdd} v(xcore.xcell15.qb)=0
-.ic v(xcore.xcell15.sb)=0 v(xcore.xcell15.s)={vdd}
-.nodeset v(xcore.xcell16.m)={vdd} v(xcore.xcell16.mb)=0 v(xcore.xcell16.q)={vdd} v(xcore.xcell16.qb)=0
-.ic v(xcore.xcell16.sb)=0 v(xcore.xcell16.s)={vdd}
-.nodeset v(xcore.xcell17.m)={vdd} v(xcore.xcell17.mb)=0 v(xcore.xcell17.q)={vdd} v(xcore.xcell17.qb)=0
-.ic v(xcore.xcell17.sb)=0 v(xcore.xcell17.s)={vdd}
-.nodeset v(xcore.xcell18.m)={vdd} v(xcore.xcell18.mb)=0 v(xcore.xcell18.q)={vdd} v(xcore.xcell18.qb)=0
-.ic v(xcore.xcell18.sb)=0 v(xcore.xcell18.s)={vdd}
-.nodeset v(xcore.xcell19.m)={vdd} v(xcore.xcell19.mb)=0 v(xcore.xcell19.q)={vdd} v(xcore.xcell19.qb)=0
-.ic v(xcore.xcell19.sb)=0 v(xcore.xcell19.s)={vdd}
-.nodeset v(xcore.xcell20.m)={vdd} v(xcore.xcell20.mb)=0 v(xcore.xcell20.q)={vdd} v(xcore.xcell20.qb)=0
-.ic v(xcore.xcell20.sb)=0 v(xcore.xcell20.s)={vdd}
-.nodeset v(xcore.xcell21.m)={vdd} v(xcore.xcell21.mb)=0 v(xcore.xcell21.q)={vdd} v(xcore.xcell21.qb)=0
-.ic v(xcore.xcell21.sb)=0 v(xcore.xcell21.s)={vdd}
-.nodeset v(xcore.xcell22.m)={vdd} v(xcore.xcell22.mb)=0 v(xcore.xcell22.q)={vdd} v(xcore.xcell22.qb)=0
-.ic v(xcore.xcell22.sb)=0 v(xcore.xcell22.s)={vdd}
-.nodeset v(xcore.xcell23.m)={vdd} v(xcore.xcell23.mb)=0 v(xcore.xcell23.q)={vdd} v(xcore.xcell23.qb)=0
-.ic v(xcore.xcell23.sb)=0 v(xcore.xcell23.s)={vdd}
-.nodeset v(xcore.xcell24.m)={vdd} v(xcore.xcell24.mb)=0 v(xcore.xcell24.q)={vdd} v(xcore.xcell24.qb)=0
-.ic v(xcore.xcell24.sb)=0 v(xcore.xcell24.s)={vdd}
-.nodeset v(xcore.xcell25.m)={vdd} v(xcore.xcell25.mb)=0 v(xcore.xcell25.q)={vdd} v(xcore.xcell25.qb)=0
-.ic v(xcore.xcell25.sb)=0 v(xcore.xcell25.s)={vdd}
-.nodeset v(xcore.xcell26.m)={vdd} v(xcore.xcell26.mb)=0 v(xcore.xcell26.q)={vdd} v(xcore.xcell26.qb)=0
-.ic v(xcore.xcell26.sb)=0 v(xcore.xcell26.s)={vdd}
-.nodeset v(xcore.xcell27.m)={vdd} v(xcore.xcell27.mb)=0 v(xcore.xcell27.q)={vdd} v(xcore.xcell27.qb)=0
-.ic v(xcore.xcell27.sb)=0 v(xcore.xcell27.s)={vdd}
-.nodeset v(xcore.xcell28.m)={vdd} v(xcore.xcell28.mb)=0 v(xcore.xcell28.q)={vdd} v(xcore.xcell28.qb)=0
-.ic v(xcore.xcell28.sb)=0 v(xcore.xcell28.s)={vdd}
-.nodeset v(xcore.xcell29.m)={vdd} v(xcore.xcell29.mb)=0 v(xcore.xcell29.q)={vdd} v(xcore.xcell29.qb)=0
-.ic v(xcore.xcell29.sb)=0 v(xcore.xcell29.s)={vdd}
-.nodeset v(xcore.xlsb0.m)={vdd} v(xcore.xlsb0.mb)=0 v(xcore.xlsb0.q)={vdd} v(xcore.xlsb0.qb)=0
-.ic v(xcore.xlsb0.sb)=0 v(xcore.xlsb0.s)={vdd}
-.nodeset v(xcore.xlsb1.m)={vdd} v(xcore.xlsb1.mb)=0 v(xcore.xlsb1.q)={vdd} v(xcore.xlsb1.qb)=0
-.ic v(xcore.xlsb1.sb)=0 v(xcore.xlsb1.s)={vdd}
-.nodeset v(xcore.xlsb2.m)={vdd} v(xcore.xlsb2.mb)=0 v(xcore.xlsb2.q)={vdd} v(xcore.xlsb2.qb)=0
-.ic v(xcore.xlsb2.sb)=0 v(xcore.xlsb2.s)={vdd}
-.nodeset v(xcore.xlsb3.m)={vdd} v(xcore.xlsb3.mb)=0 v(xcore.xlsb3.q)={vdd} v(xcore.xlsb3.qb)=0
-.ic v(xcore.xlsb3.sb)=0 v(xcore.xlsb3.s)={vdd}
+* q and qb would rise together and pull both gates down. A source holds sb low and s high in each cell,
+* the state that the slaves keep by themselves, so it carries only leakage (under 40 pA at tt, normal mode
+* and the first park). An .ic held the same nodes,
+* but ngspice clears each held node's row by a search of every node in every iteration, which on the
+* extracted core took 80% of an operating point's time (41.6 s of analysis against 7.2 s, at tt).
+vhold_xcell0_sb xcore.xcell0.sb 0 0
+vhold_xcell0_s xcore.xcell0.s 0 {vdd}
+vhold_xcell1_sb xcore.xcell1.sb 0 0
+vhold_xcell1_s xcore.xcell1.s 0 {vdd}
+vhold_xcell2_sb xcore.xcell2.sb 0 0
+vhold_xcell2_s xcore.xcell2.s 0 {vdd}
+vhold_xcell3_sb xcore.xcell3.sb 0 0
+vhold_xcell3_s xcore.xcell3.s 0 {vdd}
+vhold_xcell4_sb xcore.xcell4.sb 0 0
+vhold_xcell4_s xcore.xcell4.s 0 {vdd}
+vhold_xcell5_sb xcore.xcell5.sb 0 0
+vhold_xcell5_s xcore.xcell5.s 0 {vdd}
+vhold_xcell6_sb xcore.xcell6.sb 0 0
+vhold_xcell6_s xcore.xcell6.s 0 {vdd}
+vhold_xcell7_sb xcore.xcell7.sb 0 0
+vhold_xcell7_s xcore.xcell7.s 0 {vdd}
+vhold_xcell8_sb xcore.xcell8.sb 0 0
+vhold_xcell8_s xcore.xcell8.s 0 {vdd}
+vhold_xcell9_sb xcore.xcell9.sb 0 0
+vhold_xcell9_s xcore.xcell9.s 0 {vdd}
+vhold_xcell10_sb xcore.xcell10.sb 0 0
+vhold_xcell10_s xcore.xcell10.s 0 {vdd}
+vhold_xcell11_sb xcore.xcell11.sb 0 0
+vhold_xcell11_s xcore.xcell11.s 0 {vdd}
+vhold_xcell12_sb xcore.xcell12.sb 0 0
+vhold_xcell12_s xcore.xcell12.s 0 {vdd}
+vhold_xcell13_sb xcore.xcell13.sb 0 0
+vhold_xcell13_s xcore.xcell13.s 0 {vdd}
+vhold_xcell14_sb xcore.xcell14.sb 0 0
+vhold_xcell14_s xcore.xcell14.s 0 {vdd}
+vhold_xcell15_sb xcore.xcell15.sb 0 0
+vhold_xcell15_s xcore.xcell15.s 0 {vdd}
+vhold_xcell16_sb xcore.xcell16.sb 0 0
+vhold_xcell16_s xcore.xcell16.s 0 {vdd}
+vhold_xcell17_sb xcore.xcell17.sb 0 0
+vhold_xcell17_s xcore.xcell17.s 0 {vdd}
+vhold_xcell18_sb xcore.xcell18.sb 0 0
+vhold_xcell18_s xcore.xcell18.s 0 {vdd}
+vhold_xcell19_sb xcore.xcell19.sb 0 0
+vhold_xcell19_s xcore.xcell19.s 0 {vdd}
+vhold_xcell20_sb xcore.xcell20.sb 0 0
+vhold_xcell20_s xcore.xcell20.s 0 {vdd}
+vhold_xcell21_sb xcore.xcell21.sb 0 0
+vhold_xcell21_s xcore.xcell21.s 0 {vdd}
+vhold_xcell22_sb xcore.xcell22.sb 0 0
+vhold_xcell22_s xcore.xcell22.s 0 {vdd}
+vhold_xcell23_sb xcore.xcell23.sb 0 0
+vhold_xcell23_s xcore.xcell23.s 0 {vdd}
+vhold_xcell24_sb xcore.xcell24.sb 0 0
+vhold_xcell24_s xcore.xcell24.s 0 {vdd}
+vhold_xcell25_sb xcore.xcell25.sb 0 0
+vhold_xcell25_s xcore.xcell25.s 0 {vdd}
+vhold_xcell26_sb xcore.xcell26.sb 0 0
+vhold_xcell26_s xcore.xcell26.s 0 {vdd}
+vhold_xcell27_sb xcore.xcell27.sb 0 0
+vhold_xcell27_s xcore.xcell27.s 0 {vdd}
+vhold_xcell28_sb xcore.xcell28.sb 0 0
+vhold_xcell28_s xcore.xcell28.s 0 {vdd}
+vhold_xcell29_sb xcore.xcell29.sb 0 0
+vhold_xcell29_s xcore.xcell29.s 0 {vdd}
+vhold_xlsb0_sb xcore.xlsb0.sb 0 0
+vhold_xlsb0_s xcore.xlsb0.s 0 {vdd}
+vhold_xlsb1_sb xcore.xlsb1.sb 0 0
+vhold_xlsb1_s xcore.xlsb1.s 0 {vdd}
+vhold_xlsb2_sb xcore.xlsb2.sb 0 0
+vhold_xlsb2_s xcore.xlsb2.s 0 {vdd}
+vhold_xlsb3_sb xcore.xlsb3.sb 0 0
+vhold_xlsb3_s xcore.xlsb3.s 0 {vdd}
 * ring nodes near their trip point, a start from which the oscillator alone converges
 .nodeset v(xcore.xosc.n[1])=0.9 v(xcore.xosc.n[2])=0.9 v(xcore.xosc.n[3])=0.9 v(xcore.xosc.n[4])=0.9 v(xcore.xosc.n[5])=0.9
 

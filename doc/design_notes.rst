@@ -1347,3 +1347,31 @@ In sleep the iref pin is open, so the reference must tolerate its own pin fallin
 as a mirror does; a reference held to a current by force would drive the pin to its
 compliance.
 
+
+Sign-off time
+~~~~~~~~~~~~~
+
+- **Held nodes cost most of an operating point.** The decks held both slaves of every cell
+  by ``.ic`` (68 nodes), and testmode's 31 operating points took 53 s each at tt. A
+  profile (perf on ngspice-45, testmode's deck at tt, 2026-12-22) put about 80% of the
+  time in one loop: in every iteration of a transient's operating point ngspice clears
+  each held node's row by looking up every node of the circuit in the matrix, and the
+  extracted core has thousands of nodes. The cell nodesets cost the same in the first
+  iterations. The same operating point with each held node tied to a source, and the
+  cells' nodesets dropped, took 7.2 s of analysis against 41.6 s, in the same 333 to 335
+  iterations, and every tail and bus current agreed to 3e-11 of its value. The holding
+  sources carry leakage only, under 40 pA. testmode now holds the slaves with sources
+  (its two tt samples took 295 s by ``signoff sim``, against about 27 minutes a sample
+  before), and the harnesses hold them with a switch from a source that opens in the
+  first picosecond of the transient. convert at tt gave the same outputs to 3 nV and the
+  same figures (0.026 LSB, 0.5 V), and sleep at tt the same four currents to the last
+  printed digit (229.764 uA), each by ``signoff sim`` beside the run before the change.
+- **The plain op of the currents deck now holds the slaves too.** ``.ic`` acts only in
+  a transient's operating point, so the whole-core ``op`` that reads each half-unit's
+  current (count, dnl, model and agree) ran with both slaves free, which settle alike.
+  The switch holds them in every analysis, so that op now reads the currents in the
+  state that the transient starts from, every cell steering into outn. On seed 1 at tt
+  (the currents deck run by hand on the extracted cells with and without the change,
+  2026-12-22) every half-unit's current fell by 0.0047 to 0.0063%, and their order, which
+  the sort and the count bench's choice of half-units take, stayed the same. That op was
+  not slowed by the ``.ic``, which it ignores (16 to 18 s a deck either way).

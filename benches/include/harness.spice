@@ -109,13 +109,78 @@ xosc_load osc_clk 0 0 dvdd dvdd osc_sensed sky130_fd_sc_hd__buf_2
 * The two slaves of a cell are separate latches, and the operating point settles both alike (both
 * switches on at tt and ss_cold, both off at ff_hot), which leaves the bias recovering for about
 * 100 ns. Holding sb high and s low through the transient's operating point starts every cell
-* steering into outn, the state that the reset code 0 gives.
-.ic v(xcore.xcell0.sb)={vdd} v(xcore.xcell0.s)=0 v(xcore.xcell1.sb)={vdd} v(xcore.xcell1.s)=0 v(xcore.xcell2.sb)={vdd} v(xcore.xcell2.s)=0 v(xcore.xcell3.sb)={vdd} v(xcore.xcell3.s)=0
-.ic v(xcore.xcell4.sb)={vdd} v(xcore.xcell4.s)=0 v(xcore.xcell5.sb)={vdd} v(xcore.xcell5.s)=0 v(xcore.xcell6.sb)={vdd} v(xcore.xcell6.s)=0 v(xcore.xcell7.sb)={vdd} v(xcore.xcell7.s)=0
-.ic v(xcore.xcell8.sb)={vdd} v(xcore.xcell8.s)=0 v(xcore.xcell9.sb)={vdd} v(xcore.xcell9.s)=0 v(xcore.xcell10.sb)={vdd} v(xcore.xcell10.s)=0 v(xcore.xcell11.sb)={vdd} v(xcore.xcell11.s)=0
-.ic v(xcore.xcell12.sb)={vdd} v(xcore.xcell12.s)=0 v(xcore.xcell13.sb)={vdd} v(xcore.xcell13.s)=0 v(xcore.xcell14.sb)={vdd} v(xcore.xcell14.s)=0 v(xcore.xcell15.sb)={vdd} v(xcore.xcell15.s)=0
-.ic v(xcore.xcell16.sb)={vdd} v(xcore.xcell16.s)=0 v(xcore.xcell17.sb)={vdd} v(xcore.xcell17.s)=0 v(xcore.xcell18.sb)={vdd} v(xcore.xcell18.s)=0 v(xcore.xcell19.sb)={vdd} v(xcore.xcell19.s)=0
-.ic v(xcore.xcell20.sb)={vdd} v(xcore.xcell20.s)=0 v(xcore.xcell21.sb)={vdd} v(xcore.xcell21.s)=0 v(xcore.xcell22.sb)={vdd} v(xcore.xcell22.s)=0 v(xcore.xcell23.sb)={vdd} v(xcore.xcell23.s)=0
-.ic v(xcore.xcell24.sb)={vdd} v(xcore.xcell24.s)=0 v(xcore.xcell25.sb)={vdd} v(xcore.xcell25.s)=0 v(xcore.xcell26.sb)={vdd} v(xcore.xcell26.s)=0 v(xcore.xcell27.sb)={vdd} v(xcore.xcell27.s)=0
-.ic v(xcore.xcell28.sb)={vdd} v(xcore.xcell28.s)=0 v(xcore.xcell29.sb)={vdd} v(xcore.xcell29.s)=0 v(xcore.xlsb0.sb)={vdd} v(xcore.xlsb0.s)=0 v(xcore.xlsb1.sb)={vdd} v(xcore.xlsb1.s)=0
-.ic v(xcore.xlsb2.sb)={vdd} v(xcore.xlsb2.s)=0 v(xcore.xlsb3.sb)={vdd} v(xcore.xlsb3.s)=0
+* steering into outn, the state that the reset code 0 gives. A switch from a source holds each node
+* and opens in the first picosecond of the transient, with 1 Tohm left across it. An .ic held the same
+* nodes, but ngspice clears each held node's row by a search of every node in every iteration of the
+* operating point, which on the extracted core took 80% of the operating point's time.
+vhold_high hold_high 0 {vdd}
+vhold_on hold_on 0 pwl(0 1 1p 0)
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
+shold_xcell0_sb xcore.xcell0.sb hold_high hold_on 0 hold_switch
+shold_xcell0_s xcore.xcell0.s 0 hold_on 0 hold_switch
+shold_xcell1_sb xcore.xcell1.sb hold_high hold_on 0 hold_switch
+shold_xcell1_s xcore.xcell1.s 0 hold_on 0 hold_switch
+shold_xcell2_sb xcore.xcell2.sb hold_high hold_on 0 hold_switch
+shold_xcell2_s xcore.xcell2.s 0 hold_on 0 hold_switch
+shold_xcell3_sb xcore.xcell3.sb hold_high hold_on 0 hold_switch
+shold_xcell3_s xcore.xcell3.s 0 hold_on 0 hold_switch
+shold_xcell4_sb xcore.xcell4.sb hold_high hold_on 0 hold_switch
+shold_xcell4_s xcore.xcell4.s 0 hold_on 0 hold_switch
+shold_xcell5_sb xcore.xcell5.sb hold_high hold_on 0 hold_switch
+shold_xcell5_s xcore.xcell5.s 0 hold_on 0 hold_switch
+shold_xcell6_sb xcore.xcell6.sb hold_high hold_on 0 hold_switch
+shold_xcell6_s xcore.xcell6.s 0 hold_on 0 hold_switch
+shold_xcell7_sb xcore.xcell7.sb hold_high hold_on 0 hold_switch
+shold_xcell7_s xcore.xcell7.s 0 hold_on 0 hold_switch
+shold_xcell8_sb xcore.xcell8.sb hold_high hold_on 0 hold_switch
+shold_xcell8_s xcore.xcell8.s 0 hold_on 0 hold_switch
+shold_xcell9_sb xcore.xcell9.sb hold_high hold_on 0 hold_switch
+shold_xcell9_s xcore.xcell9.s 0 hold_on 0 hold_switch
+shold_xcell10_sb xcore.xcell10.sb hold_high hold_on 0 hold_switch
+shold_xcell10_s xcore.xcell10.s 0 hold_on 0 hold_switch
+shold_xcell11_sb xcore.xcell11.sb hold_high hold_on 0 hold_switch
+shold_xcell11_s xcore.xcell11.s 0 hold_on 0 hold_switch
+shold_xcell12_sb xcore.xcell12.sb hold_high hold_on 0 hold_switch
+shold_xcell12_s xcore.xcell12.s 0 hold_on 0 hold_switch
+shold_xcell13_sb xcore.xcell13.sb hold_high hold_on 0 hold_switch
+shold_xcell13_s xcore.xcell13.s 0 hold_on 0 hold_switch
+shold_xcell14_sb xcore.xcell14.sb hold_high hold_on 0 hold_switch
+shold_xcell14_s xcore.xcell14.s 0 hold_on 0 hold_switch
+shold_xcell15_sb xcore.xcell15.sb hold_high hold_on 0 hold_switch
+shold_xcell15_s xcore.xcell15.s 0 hold_on 0 hold_switch
+shold_xcell16_sb xcore.xcell16.sb hold_high hold_on 0 hold_switch
+shold_xcell16_s xcore.xcell16.s 0 hold_on 0 hold_switch
+shold_xcell17_sb xcore.xcell17.sb hold_high hold_on 0 hold_switch
+shold_xcell17_s xcore.xcell17.s 0 hold_on 0 hold_switch
+shold_xcell18_sb xcore.xcell18.sb hold_high hold_on 0 hold_switch
+shold_xcell18_s xcore.xcell18.s 0 hold_on 0 hold_switch
+shold_xcell19_sb xcore.xcell19.sb hold_high hold_on 0 hold_switch
+shold_xcell19_s xcore.xcell19.s 0 hold_on 0 hold_switch
+shold_xcell20_sb xcore.xcell20.sb hold_high hold_on 0 hold_switch
+shold_xcell20_s xcore.xcell20.s 0 hold_on 0 hold_switch
+shold_xcell21_sb xcore.xcell21.sb hold_high hold_on 0 hold_switch
+shold_xcell21_s xcore.xcell21.s 0 hold_on 0 hold_switch
+shold_xcell22_sb xcore.xcell22.sb hold_high hold_on 0 hold_switch
+shold_xcell22_s xcore.xcell22.s 0 hold_on 0 hold_switch
+shold_xcell23_sb xcore.xcell23.sb hold_high hold_on 0 hold_switch
+shold_xcell23_s xcore.xcell23.s 0 hold_on 0 hold_switch
+shold_xcell24_sb xcore.xcell24.sb hold_high hold_on 0 hold_switch
+shold_xcell24_s xcore.xcell24.s 0 hold_on 0 hold_switch
+shold_xcell25_sb xcore.xcell25.sb hold_high hold_on 0 hold_switch
+shold_xcell25_s xcore.xcell25.s 0 hold_on 0 hold_switch
+shold_xcell26_sb xcore.xcell26.sb hold_high hold_on 0 hold_switch
+shold_xcell26_s xcore.xcell26.s 0 hold_on 0 hold_switch
+shold_xcell27_sb xcore.xcell27.sb hold_high hold_on 0 hold_switch
+shold_xcell27_s xcore.xcell27.s 0 hold_on 0 hold_switch
+shold_xcell28_sb xcore.xcell28.sb hold_high hold_on 0 hold_switch
+shold_xcell28_s xcore.xcell28.s 0 hold_on 0 hold_switch
+shold_xcell29_sb xcore.xcell29.sb hold_high hold_on 0 hold_switch
+shold_xcell29_s xcore.xcell29.s 0 hold_on 0 hold_switch
+shold_xlsb0_sb xcore.xlsb0.sb hold_high hold_on 0 hold_switch
+shold_xlsb0_s xcore.xlsb0.s 0 hold_on 0 hold_switch
+shold_xlsb1_sb xcore.xlsb1.sb hold_high hold_on 0 hold_switch
+shold_xlsb1_s xcore.xlsb1.s 0 hold_on 0 hold_switch
+shold_xlsb2_sb xcore.xlsb2.sb hold_high hold_on 0 hold_switch
+shold_xlsb2_s xcore.xlsb2.s 0 hold_on 0 hold_switch
+shold_xlsb3_sb xcore.xlsb3.sb hold_high hold_on 0 hold_switch
+shold_xlsb3_s xcore.xlsb3.s 0 hold_on 0 hold_switch
