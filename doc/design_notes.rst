@@ -1375,3 +1375,18 @@ Sign-off time
   2026-12-22) every half-unit's current fell by 0.0047 to 0.0063%, and their order, which
   the sort and the count bench's choice of half-units take, stayed the same. That op was
   not slowed by the ``.ic``, which it ignores (16 to 18 s a deck either way).
+- **The count deck keeps trtol at 1.** With trtol 3 both seeds' count runs at tt took
+  1,954 s against 3,338 s, but the deck's own table ran 0.5 to 0.8% slower (74.51 against
+  74.94 MHz at the median on seed 1, 80.18 against 80.82 on seed 2) and three of the four
+  counts fell by one (54, 52, 58 and 55 against 55, 52, 59 and 56). count_check read 0
+  counts either way, because the path takes the deck's own table, but the counts and the
+  table are not the same, so the step is not loosened (``signoff sim`` count at tt, both
+  seeds, side by side, 2026-12-22).
+- **The power deck takes trtol 3.** The power bench's 857 ns with step shapes is the last
+  run to end in a whole sign-off run, because its row comes late in the specification and
+  signoff starts the runs in the rows' order. At trtol 3 it took 1,869 s against 2,661 s.
+  power_mw read 5.0720 against 5.0713 mW, every step's area moved by 1.2 to 1.8 ps of
+  about 1,400 ps in the same direction (the difference between the full-scale rise and fall
+  by under 0.2 ps), the residual harmonics by 0.07 to 0.65 dB, and harmonic_error_db read
+  3.686 against 3.784 dB (``signoff sim`` power at tt, side by side, 2026-12-22). The model
+  bench's step decks, whose areas set the model's figures at every corner, keep trtol 1.

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ronsel.benches.common import core_deck
 from ronsel.benches.osc import frequency
 from ronsel.benches.settle import crossing
 from ronsel.waves import BenchDataError
@@ -39,3 +40,19 @@ def test_crossing_missing_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(BenchDataError):
         crossing(time, np.zeros_like(time), 0.9, 0.0, True)
+
+
+def options_line(deck):
+    return next(line for line in deck.split("\n") if line.startswith(".options"))
+
+
+def test_core_deck_options_by_kind():
+    assert options_line(core_deck({"bench": "none"}, "op")) == ".options klu xtrtol=7"
+    assert options_line(core_deck({"bench": "count"}, "op", oscillator=True)) == ".options klu"
+    assert options_line(core_deck({"bench": "step"}, "op", dynamics=True)) == ".options klu reltol=1e-4"
+    assert options_line(core_deck({"bench": "power"}, "op", dynamics=True, trtol=3)) == ".options klu reltol=1e-4 xtrtol=3"
+
+
+def test_core_deck_refuses_a_trtol_outside_the_step_decks():
+    with pytest.raises(ValueError):
+        core_deck({"bench": "dnl"}, "op", trtol=3)

@@ -102,17 +102,20 @@ def startup_environment():
     return environment
 
 
-def core_deck(plusargs, control, extra="", oscillator=False, dynamics=False):
+def core_deck(plusargs, control, extra="", oscillator=False, dynamics=False, trtol=1):
     """The whole circuit with the front end, as the plain decks build it.
 
     Without the oscillator running, trtol stays at 7 in spite of the XSPICE devices, which
     cuts the time points to a third for the same settled levels. A running ring keeps 1,
     because the looser step locks it to clk. A deck that reads step shapes (dynamics) keeps
-    trtol at 1 and tightens reltol to 1e-4, because both looser settings move a step's area
-    by 10 ps or more.
+    trtol at 1 unless told otherwise and tightens reltol to 1e-4, because both looser
+    settings move a step's area by 10 ps or more.
     """
+    if trtol != 1 and not dynamics:
+        raise ValueError("only a deck that reads step shapes takes its own trtol")
     arguments = " ".join(f'"+{key}:{value}"' for key, value in plusargs.items())
-    options = ".options klu reltol=1e-4" if dynamics else ".options klu" if oscillator else ".options klu xtrtol=7"
+    loosened = f" xtrtol={trtol:g}" if trtol != 1 else ""
+    options = f".options klu reltol=1e-4{loosened}" if dynamics else ".options klu" if oscillator else ".options klu xtrtol=7"
     return "\n".join([
         f'.model frontend d_cosim simulation="ivlng" sim_args=["./ronsel_drive.vvp" {arguments}] delay=300p',
         f".include {ROOT}/spice/ronsel_core.spice",

@@ -15,6 +15,11 @@ from ronsel.spectrum import SINE_CYCLES, sine_codes
 from ronsel.waves import BenchDataError, read_events, read_wave
 
 STOP = 857e-9  # the last sample's period ends at about 855 ns
+
+# This run ends every whole sign-off run, so it takes trtol 3. Against trtol 1 every step's area
+# moved by 1.2 to 1.8 ps of about 1,400 ps, the residual harmonics by up to 0.65 dB, the power by
+# 0.02%, and the run took 31 minutes against 44 (signoff sim at tt side by side, 2026-12-22).
+TRTOL = 3
 CELL_LINE = re.compile(r"(?m)^cell (\d+) (\S+)$")
 
 
@@ -63,7 +68,7 @@ def sine_edges(edges):
 
 def main():
     run = Run()
-    log = run.simulate("core", core_deck({"bench": "power"}, deck(), dynamics=True))
+    log = run.simulate("core", core_deck({"bench": "power"}, deck(), dynamics=True, trtol=TRTOL))
     events = read_events(run.folder / "events.txt")
     wave = read_wave(run.folder / "wave.txt")
     half = supply(run.header) / 2
