@@ -1387,6 +1387,6 @@ Sign-off time
   signoff starts the runs in the rows' order. At trtol 3 it took 1,869 s against 2,661 s.
   power_mw read 5.0720 against 5.0713 mW, every step's area moved by 1.2 to 1.8 ps of
   about 1,400 ps in the same direction (the difference between the full-scale rise and fall
-  by under 0.2 ps), the residual harmonics by 0.07 to 0.65 dB, and harmonic_error_db read
+  by 0.57 ps, 7.93 against 7.36 ps), the residual harmonics by 0.07 to 0.65 dB, and harmonic_error_db read
   3.686 against 3.784 dB (``signoff sim`` power at tt, side by side, 2026-12-22). The model
   bench's step decks, whose areas set the model's figures at every corner, keep trtol 1.
