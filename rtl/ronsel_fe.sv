@@ -66,9 +66,9 @@ module ronsel_fe (
         else          code_q <= code;
 
     // dem_q, high when the registered sample was taken in DEM mode, picks each half-unit's place
-    // or map position and its hu_d, 150 loads in all. It is registered in five copies of six
-    // half-units each, kit flip-flops, because synthesis merges copies written as RTL, and one
-    // register's buffer tree took 1.4 ns of the DEM cycle at the slow corner.
+    // or map position, 120 loads in all. It is registered in five copies of six half-units each,
+    // kit flip-flops, because synthesis merges copies written as RTL, and one register's buffer
+    // tree took 1.4 ns of the DEM cycle at the slow corner.
     localparam int DEM_COPIES = 5;
     localparam int HALVES_A_COPY = HALF_UNITS / DEM_COPIES;
 
@@ -177,49 +177,29 @@ module ronsel_fe (
             end
         end
 
-    // THE TURN OF THE NEXT SAMPLE
-    // How far a step turns each place depends only on n, the draws and the place itself, so the
-    // shared amounts of the next sample are worked out from the code pins, which give its n, and
-    // registered with every sample, DEM or not, so that they are ready for a first DEM sample.
-    // A sample taken in DEM mode uses up draws_next, so the next one draws from draws_after.
-    logic [3:0] pin_units;           // n of the next sample
-    logic [3:0] pin_rise_draw, pin_fall_draw;
-    logic [3:0] rise_draw;           // r of a rise
-    logic [3:0] rise_wrap;           // n + r of a rise: the places n to n + r - 1 wrap round
-    logic [3:0] fall_draw;           // r of a fall
-    logic [3:0] fall_lift;           // n - r of a fall, what the wrapped places 0 to r - 1 gain
-
-    assign pin_units = code[7:4];
-    assign pin_rise_draw = dem_en ? draws_after[4'd15 - pin_units] : draws_next[4'd15 - pin_units];
-    assign pin_fall_draw = dem_en ? draws_after[pin_units] : draws_next[pin_units];
-
-    always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) begin
-            rise_draw <= 4'd0;
-            rise_wrap <= 4'd0;
-            fall_draw <= 4'd0;
-            fall_lift <= 4'd0;
-        end else begin
-            rise_draw <= pin_rise_draw;
-            rise_wrap <= pin_units + pin_rise_draw;
-            fall_draw <= pin_fall_draw;
-            fall_lift <= pin_units - pin_fall_draw;
-        end
-
     // THE STEP
-    // Outside DEM mode the counts and amounts are held at zero here, so that the half-units'
-    // logic sees constants; the turn's registers above still follow the code in every sample.
+    // The step takes n from code_q and the new count from the code pins, and looks its draws up
+    // in draws_next, which after a DEM sample already holds the table of the next one.
+    // Outside DEM mode both counts are held at zero by kit gates, so that the lookups and every
+    // half-unit's step logic stay still. Gates written in RTL were folded by synthesis into each
+    // half-unit's logic, which then toggled with the code.
     logic [3:0] units;         // units on after the step, from the code pins
     logic [3:0] units_before;  // n, units on before it
-    logic [3:0] step_rise_draw, step_rise_wrap, step_fall_draw, step_fall_lift;
+    logic [3:0] rise_draw;     // r of a rise
+    logic [3:0] rise_wrap;     // n + r of a rise: the places n to n + r - 1 wrap round
+    logic [3:0] fall_draw;     // r of a fall
+    logic [3:0] fall_lift;     // n - r of a fall, what the wrapped places 0 to r - 1 gain
     logic       rising, falling;
 
-    assign units = code[7:4] & {4{dem_en}};
-    assign units_before = code_q[7:4] & {4{dem_en}};
-    assign step_rise_draw = rise_draw & {4{dem_en}};
-    assign step_rise_wrap = rise_wrap & {4{dem_en}};
-    assign step_fall_draw = fall_draw & {4{dem_en}};
-    assign step_fall_lift = fall_lift & {4{dem_en}};
+    for (genvar index = 0; index < 4; index++) begin : count_gates
+        sky130_fd_sc_hd__and2_1 units_gate (.A(code[4 + index]), .B(dem_en), .X(units[index]));
+        sky130_fd_sc_hd__and2_1 units_before_gate (.A(code_q[4 + index]), .B(dem_en), .X(units_before[index]));
+    end
+
+    assign rise_draw = draws_next[4'd15 - units_before];
+    assign fall_draw = draws_next[units_before];
+    assign rise_wrap = units_before + rise_draw;
+    assign fall_lift = units_before - fall_draw;
     assign rising = units > units_before;
     assign falling = units < units_before;
 
@@ -236,32 +216,23 @@ module ronsel_fe (
         return now;
     endfunction
 
-    logic [3:0]  place [HALF_UNITS];       // each half-unit's unit's place in the list
-    logic [3:0]  place_start [HALF_UNITS];
-    logic [3:0]  place_next [HALF_UNITS];
-    logic [29:0] hu_dem;                   // each half-unit's state in the DEM sample
+    logic [3:0] place [HALF_UNITS];        // each half-unit's unit's place in the list
+    logic [3:0] place_start [HALF_UNITS];
+    logic [3:0] place_next [HALF_UNITS];
 
-    // The places need no reset: hu_d takes hu_dem only after a DEM sample has written both.
+    // The places need no reset: dem_q selects them only after a DEM sample has written them.
     for (genvar half = 0; half < HALF_UNITS; half++) begin : places
         assign place_start[half] = dem_q[half / HALVES_A_COPY] ? place[half] : position[half];
-        assign place_next[half] = place_after(place_start[half], units_before, step_rise_draw, step_rise_wrap,
-                                              step_fall_draw, step_fall_lift, rising, falling);
+        assign place_next[half] = place_after(place_start[half], units_before, rise_draw, rise_wrap,
+                                              fall_draw, fall_lift, rising, falling);
 
-        always_ff @(posedge dem_clock) begin
-            place[half]  <= place_next[half];
-            hu_dem[half] <= place_next[half] < units;
-        end
+        always_ff @(posedge dem_clock)
+            place[half] <= place_next[half];
     end
 
     // ROUTING
-    // Outside DEM mode a half-unit is on when the code's unit count passes its position, a
-    // compare against the static map pins.
-    logic [29:0] hu_plain;
-
-    for (genvar half = 0; half < HALF_UNITS; half++) begin : plain
-        assign hu_plain[half] = code_q[7:4] > position[half];
-    end
-
+    // A half-unit is on when the code's unit count passes its place, which outside DEM mode is its
+    // position in the static map. After a DEM sample the place is the one that sample wrote.
     // Latch data changes on the falling edge, half a period from the latches' rising edge.
     always_ff @(negedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -269,7 +240,7 @@ module ronsel_fe (
             lsb_d <= '0;
         end else begin
             for (int half = 0; half < HALF_UNITS; half++)
-                hu_d[half] <= dem_q[half / HALVES_A_COPY] ? hu_dem[half] : hu_plain[half];
+                hu_d[half] <= code_q[7:4] > place_start[half];
             lsb_d <= code_q[3:0];
         end
 

@@ -14,7 +14,7 @@ module ronsel_fe_tb;
     localparam int  SYNC_CYCLES = 3;       // from a tester pin through its synchroniser, rounded up
     localparam real SPREAD_SIGMAS = 4.5;   // bound on each position's selections
     localparam real UNIFORM_SIGMAS = 6.0;  // bound on each start-rank histogram's chi-square
-    localparam int  SLEEP_HELD = 435;      // bits of the registers behind the clock gates
+    localparam int  SLEEP_HELD = 389;      // bits of the registers behind the clock gates
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
@@ -429,11 +429,11 @@ module ronsel_fe_tb;
             draws[64 + 4*choices +: 4] = dut.draws_after[choices];
         end
 
-    wire [SLEEP_HELD-1:0] gated_registers = {dut.code_q, dut.dem_q, places, dut.hu_dem, dut.lfsr, dut.hu_d,
+    wire [SLEEP_HELD-1:0] gated_registers = {dut.code_q, dut.dem_q, places, dut.lfsr, dut.hu_d,
                                     dut.lsb_d, dut.state, dut.selection, dut.gate_exponent, dut.timer, dut.gate,
                                     dut.clear_counter, dut.count, dut.count_valid, dut.done_sync, dut.oscillator_on,
                                     dut.test_en_pipe, dut.start_pipe,
-                                    draws, dut.rise_draw, dut.rise_wrap, dut.fall_draw, dut.fall_lift};
+                                    draws};
     int clock_edges = 0;
     int dem_clock_edges = 0;
     int test_clock_edges = 0;
