@@ -908,8 +908,8 @@ Front end: DEM, sleep and tester pins
 -------------------------------------
 
 The front end registers each code on the rising edge of clk and drives hu_d and lsb_d on the
-falling edge, in both modes. In normal mode the registered unit count is decoded once into
-the 15 units, and each half-unit takes its unit through a select on its static map position.
+falling edge, in both modes. Each half-unit is on when the registered unit count passes its
+place, which in normal mode is its static map position.
 
 In DEM mode the units stand in a list whose first n entries are on, n being the unit count of
 the last sample; normal mode leaves them in the order of their positions. A rise of k takes
@@ -917,14 +917,15 @@ the m units off as candidates in their list order, a fall the n units on. The dr
 the candidates round to start from the one at rank r, and a rise then switches on the first
 k of them, a fall switches off the last k. Each candidate switches with probability k/m. The
 turn moves each place by an amount that depends only on that place, n and r, so every
-half-unit keeps its own copy of its unit's place and works out its next place and state
-with two compares and a 4-bit add, reading no other half-unit; the two copies of a unit
-agree because they start from the same map position and take the same steps. The shared
-amounts of the next sample (r, n + r, n - r) are worked out from the code pins and
-registered with every sample, DEM or not, so that a first DEM sample finds them ready. Tables
-of r against every m are registered two DEM samples ahead, so that neither the multiply nor
-a table lookup sits in a cycle with the selection. The places, the tables and the LFSR are
-registered only in samples taken in DEM mode, behind a kit clock gate enabled by dem_en.
+half-unit keeps its own copy of its unit's place and works out its next place with two
+compares and a 4-bit add, reading no other half-unit; the two copies of a unit agree because
+they start from the same map position and take the same steps. The shared amounts (r, n + r,
+n - r) are looked up in the DEM cycle, by the registered count, in a table of r against every
+m. The tables are registered two DEM samples ahead, so that the multiply does not sit in a
+cycle with the selection. Outside DEM mode two sets of kit and2 gates hold the step's counts
+at zero, so the lookups and every half-unit's step logic stay still. The places, the tables
+and the LFSR are registered only in samples taken in DEM mode, behind a kit clock gate
+enabled by dem_en.
 
 Sleep, test_en and test_start enter through two-flop synchronisers. Every register but the
 reset and sleep synchronisers sits behind a kit clock gate (sky130_fd_sc_hd__dlclkp_1) that is
@@ -1060,6 +1061,33 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   the landed front end moves core_sleep and tsel just after a rising edge. The bench now
   drops them 0.3 ns after its second rising edge (527.52 ns against 531.52 ns before, at
   ss_cold, clean-clone run of e6335fe).
+- **The turn's gating folded into every half-unit.** The turn's amounts were registered
+  every sample from the code pins, and synthesis folded their gating by dem_en, written as
+  RTL ANDs, into each half-unit's logic. In normal mode the 16 turn registers, their table
+  lookups and the step logic of every half-unit toggled with the code, and the code pins
+  reached hu_dem through a compare, so the hold repair delayed them by about 1.2 ns at the
+  slow corner. The turn's registers and hu_dem are gone. The amounts are looked up from
+  code_q in the DEM cycle, the step's counts are gated by kit and2 cells, which synthesis
+  cannot fold, and hu_d compares the registered count with the place or map position. An
+  Icarus run of the old and new front ends side by side on 400,000 random samples, with
+  dem_en, the map, sleep, the tester pins and rst_n changing, gave no difference on any
+  output at 1 ns steps (199,365 DEM samples). After clock tree synthesis at tt (estimated
+  wires) the front end fell from 2.00 to 1.09 mW, and the routed run gives 1.07 mW (below).
+  The lookup in the DEM cycle had missed by 0.20 ns when hu_dem's compare was in that cycle
+  as well; the worst setup slack after clock tree synthesis is now +0.12 ns, on the half
+  cycle from dem_q to hu_d.
+- **Offsets a half-unit grew the netlist.** The first cut took each rise's bound from the
+  place's offset above n, so that a single add followed the lookup. Its two extra sums a
+  half-unit gave 8,260 cells against 7,299. The sums n + r and n - r are now shared after
+  the lookup (7,281 cells).
+- **Sample pins on one edge.** Placing clk, code, dem_en, hu_d and lsb_d on 150 um of the
+  left edge pulled the hu_d flip-flops there but left each compare beside its half-unit's
+  place, and the resizer drove the long D nets with buf_12: 1.19 mW after clock tree
+  synthesis against 1.09. The pins are placed freely as before.
+- **Denser placement.** A placement density of 0.65 in place of 0.45 gave 1.05 mW after
+  clock tree synthesis. It was not taken up, because denser placements left thousands of
+  met1 shorts (front end flow, above) and the saving is small. A sink cluster diameter of
+  600 um in place of 300 um built the same clock trees.
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5
@@ -1082,27 +1110,53 @@ Design and report                           mW         Run
 ==========================================  =========  ==========================================
 before: steps window, osc_clk at 200 MHz    1.70       the committed record of 1ac2909
 rank count: the sine, osc_clk idle          1.38       make flow at d4d70bf
-list order: the sine, osc_clk idle          1.99       make flow at 6d773a9 (the record)
+list order: the sine, osc_clk idle          1.99       make flow at 6d773a9
+turn looked up in the DEM cycle             1.07       make flow at f8b51ca (the record)
 ==========================================  =========  ==========================================
 
-The run of 6d773a9 (its tree held uncommitted edits of the design notes only, so the record
-reads 6d773a9-dirty) ends with no violation, setup slack +0.182 ns and hold slack +0.114 ns
-at the slow and fast corners, and meets the flow's rows. A copy of it with the flow's setup
-repair margin at 0.15 ns gave +0.199 ns and 2.04 mW (make flow on an uncommitted copy,
-2026-12-21); the margin is not kept. The list order costs 0.61 mW in normal mode against
-the rank count, and the goal of 0.8 mW is further off. The parts that toggle with the code
-in normal mode now include the registers of the next sample's turn, clocked every sample,
-and their table lookups by the code pins. Summed instance by instance from the record's own
-report at tt (``report_power -instances`` on the routed design of 6d773a9, run by hand), the
-resizer's buffers drew 0.32 mW, the clock buffers 0.31 mW, the hu_d and hu_dem flip-flops
-0.27 mW, the hold buffers on the code pins 0.19 mW and the turn's 16 registers 0.135 mW.
-Synthesis folded the turn's gating by dem_en into each half-unit's logic, so the turn's
-nets and their buffer trees still toggle in normal mode. The runs of a92aac4 and d4d70bf, with the rank count, ended with 14 and 31
-violations (worst -0.16 and -0.27 ns). In the placed design of d4d70bf at tt (clock tree
-synthesis, estimated wires) the 30 hu_d flip-flops and their outputs drew about 0.26 mW,
-the compare of the unit count against each half-unit's map position with its fanout
-buffers about 0.15 mW, the clock trees about 0.23 mW and the hold buffers on the code pins
-about 0.04 mW.
+The run of 6d773a9 (its tree held uncommitted edits of the design notes only, so its record
+read 6d773a9-dirty) ended with no violation, setup slack +0.182 ns and hold slack +0.114 ns.
+A copy of it with the flow's setup repair margin at 0.15 ns gave +0.199 ns and 2.04 mW (make
+flow on an uncommitted copy, 2026-12-21); the margin is not kept. In that run the turn's
+registers and the step logic of every half-unit toggled with the code in normal mode (the
+turn's gating, above). The runs of a92aac4 and d4d70bf, with the rank count, ended with 14
+and 31 violations (worst -0.16 and -0.27 ns). In the placed design of d4d70bf at tt (clock
+tree synthesis, estimated wires) the 30 hu_d flip-flops and their outputs drew about
+0.26 mW, the compare of the unit count against each half-unit's map position with its
+fanout buffers about 0.15 mW, the clock trees about 0.23 mW and the hold buffers on the code
+pins about 0.04 mW.
+
+The run of f8b51ca ends with no violation, setup slack +0.045 ns and hold slack +0.104 ns at
+the slow and fast corners, and draws 1.07 mW, still over the goal of 0.8 mW. It took 64.4 CPU
+minutes on 2 threads and 34.9 minutes of wall time. Detailed routing took 52.0 of the CPU
+minutes: its first pass left 4,929 violations, and it routed clean twice, before and after
+the antenna repair. Summed instance by instance from the same report at tt
+(``report_power -instances`` on the routed design of f8b51ca, run by hand):
+
+==============================================  =======
+Instances                                       mW
+==============================================  =======
+resizer buffers (1,140)                         0.274
+of which the trees of code_q's unit count (10)  0.195
+clock buffers (27)                              0.258
+hu_d flip-flops (30)                            0.221
+other logic, mostly the 30 compares             0.129
+code_q flip-flops (8)                           0.055
+other flip-flops (182, most of them gated off)  0.041
+hold buffers (29)                               0.036
+of which on the code pins (16)                  0.029
+lsb_d flip-flops (4)                            0.026
+dem_q flip-flops (5)                            0.020
+clock gates (3)                                 0.011
+==============================================  =======
+
+What is left moves in every sample of normal mode: the clocks of 57 flip-flops, each of
+which draws about 4 uW at 100 MHz with its data still, code_q's unit count through its buffer
+trees to the 30 compares, and the 30 outputs. Each compare is placed beside its half-unit's
+place and map logic, which is still on a die 406 um across, so those trees, the clock trees
+and the nets into hu_d are long. The hold buffers on the code pins make up for the gated
+clock's insertion delay, about 2.2 ns at the slow corner against the pins' 0.5 ns minimum
+input delay.
 
 DEM mode in the model
 ---------------------

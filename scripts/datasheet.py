@@ -85,12 +85,11 @@ FRONT_END_PORTS = {
 
 REGISTERS = [
     ("code_q", 8, "clk rising", "0", "the registered code"),
-    ("hu_d, lsb_d", "30, 4", "clk falling", "0", "decoded and routed data for the cells"),
-    ("place, hu_dem", "30 x 4, 30", "clk rising, in DEM samples", "none", "each half-unit's place in the DEM list "
-     "and its state; a DEM sample after normal mode starts from the map's positions"),
+    ("hu_d, lsb_d", "30, 4", "clk falling", "0", "each half-unit's state, the registered unit count against its "
+     "place or map position, and the registered LSBs"),
+    ("place", "30 x 4", "clk rising, in DEM samples", "none", "each half-unit's place in the DEM list; a DEM sample "
+     "after normal mode starts from the map's positions"),
     ("lfsr", 31, "clk rising, in DEM samples", "0x120000", "x^31 + x^28 + 1, 16 steps a DEM sample"),
-    ("rise_draw, rise_wrap, fall_draw, fall_lift", "4 each", "clk rising", "0", "the next sample's DEM turn, "
-     "from the code pins and the registered tables of draws"),
     ("selection", 5, "clk rising, at a rise of test_start", "31", "captured test_sel, none selected while test_en is low"),
     ("gate_exponent", 5, "clk rising, at a rise of test_start", "6", "captured 6 + gate_log2"),
     ("osc_en", 1, "clk rising", "0", "test_en after its two-flop synchroniser, two to three cycles later"),
