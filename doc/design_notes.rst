@@ -1086,8 +1086,10 @@ test_en, test_start    acted on 2 to 3 cycles after the pin moves
   synthesis against 1.09. The pins are placed freely as before.
 - **Denser placement.** A placement density of 0.65 in place of 0.45 gave 1.05 mW after
   clock tree synthesis. It was not taken up, because denser placements left thousands of
-  met1 shorts (front end flow, above) and the saving is small. A sink cluster diameter of
-  600 um in place of 300 um built the same clock trees.
+  met1 shorts (front end flow, above) and the saving is small. Leaving out buf_12 and buf_16,
+  which drive code_q's unit count, also gave 1.05 mW, but with setup slack of +0.003 ns after
+  clock tree synthesis against +0.12 ns. A sink cluster diameter of 600 um in place of 300 um
+  built the same clock trees.
 
 The DEM spread is tested over the two long runs with uniform codes: each position's
 selections against the sum of k/m over the samples where it was a candidate (bound 4.5
