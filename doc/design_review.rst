@@ -397,9 +397,13 @@ Review of the specification as built
        deck already stopped within a few ring periods of its last count. The circuit
        fault aims at the tt row swing (one convert run) and the layout fault at convert,
        in place of settle and the model at three corners. The count deck's time step is
-       unchanged: no A/B run on both seeds has been made.
-     - The whole run timed, each bench's CPU minutes in the README; ``ci_time`` in
-       ``signoff/pending`` while the run is over 75 minutes.
+       unchanged, because an A/B run on both seeds at trtol 3 moved its table by 0.5 to
+       0.8% and three of four counts by one. The decks hold the cells' slaves with sources
+       and switches in place of ``.ic``, which cut testmode to a fifth, and the power deck,
+       the last run of the rows, takes trtol 3 after an A/B run at tt.
+     - The whole run timed, each bench's CPU minutes in the README (clean-clone run of
+       42712da, 118 minutes); ``ci_time`` in ``signoff/pending`` while the run is over
+       75 minutes.
    * - L24
      - Two design notes no longer matched the code.
      - minor

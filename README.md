@@ -28,7 +28,7 @@ rows of cells, and the links of the clock trees and the outputs between the rows
 estimated from the floorplan in `spice/ronsel_core.spice`. The model rows come from the
 model bench, which takes its parameters from runs of the extracted array, the oscillator,
 the load and the whole core at the same corner. The figures come from one run of
-`.ci/run` (`make test`) in a clean clone of commit e6335fe on 2026-12-21, on a machine
+`.ci/run` (`make test`) in a clean clone of commit 42712da on 2026-12-22, on a machine
 with 8 cores. That run ended SIGNOFF PASS for the array's, the bias's and the switch
 cell's configurations and SIGNOFF OPEN for `signoff/ronsel.toml`, whose only open item is
 the project's row dynamic_agreement (listed in `signoff/pending` with three attempts).
@@ -41,21 +41,21 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 | dnl_unsorted | printed | 0.324 to 0.463 | 0.350 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
 | inl_p90_sorted | <= 0.5 LSB | 0.297 | 0.321 | 0.267 | model (2,000 draws) | met |
 | inl_p90_unsorted | printed | 0.748 | 0.808 | 0.671 | model | |
-| sfdr_sorted (stretch) | >= 55 dBc | 61.76 | 60.51 | 53.83 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
-| sfdr_unsorted | printed | 52.18 | 49.26 | 51.25 | model | |
+| sfdr_sorted (stretch) | >= 55 dBc | 61.65 | 60.56 | 53.82 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
+| sfdr_unsorted | printed | 52.19 | 49.28 | 51.24 | model | |
 | model_agreement | <= 0.15 LSB | 0.0022 to 0.0026 (3 seeds) | | | model against the whole circuit | met |
 | convert | <= 0.5 LSB | 0.0260 | 0.0469 | 0.0181 | drawn array, bias and cells | met |
 | settle | <= 5 ns | 3.28 | 4.38 | 3.05 | drawn array, bias and cells | met |
-| power | <= 6 mW | 5.07 (core 3.08, front end 1.99) | | | drawn array, bias and cells; front end from the flow | met |
-| osc_gain | >= 0.5 | 1.141 | 0.833 | 1.155 | drawn array, bias and cells | met |
+| power | <= 6 mW | 4.15 (core 3.08, front end 1.07) | | | drawn array, bias and cells; front end from the flow | met |
+| osc_gain | >= 0.5 | 1.102 | 0.874 | 1.158 | drawn array, bias and cells | met |
 | test_saturation | <= 0.1 % | 0.0107 to 0.0111 (2 seeds) | 0.0285 to 0.0299 | 0.0064 to 0.0069 | drawn array, bias and cells | met |
 | logic_failures | <= 0 | 0 | | | RTL in Icarus | met |
 | logic_checks | >= 1000 | 244,840 | | | RTL in Icarus | met |
 | reset_unknowns | <= 0 | 0 | | | RTL in Icarus | met |
 | flow_violations | <= 0 | 0 | | | routed front end | met |
-| setup_slack | >= 0 ns | +0.182 (slow and fast, 5% derate) | | | routed front end | met |
-| hold_slack | >= 0 ns | +0.114 (slow and fast, 5% derate) | | | routed front end | met |
-| dynamic_agreement (project) | <= 2 dB | 3.75 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
+| setup_slack | >= 0 ns | +0.045 (slow and fast, 5% derate) | | | routed front end | met |
+| hold_slack | >= 0 ns | +0.105 (slow and fast, 5% derate) | | | routed front end | met |
+| dynamic_agreement (project) | <= 2 dB | 3.69 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
 | swing (project) | 0.475 to 0.525 V | 0.500 | | | drawn array, bias and cells | met |
 | convert_dem (project, stretch) | <= 0.5 LSB | 0.0261 | | | drawn array, bias and cells, dem_en high | met |
 | step_area_difference (project) | <= 20 ps | 7.57 | 12.15 | 6.70 | drawn array, bias and cells | met |
@@ -111,13 +111,13 @@ output, and the largest output excursion after the fall of ck is 0.082 LSB. The
 oscillator runs at 75.0, 57.4 and 64.1 MHz at tt, ss_cold and ff_hot in the whole core
 with clk running at 100 MHz. Counts are taken at 27 C and 1.8 V with a count clock of
 100, 90 or 80 MHz that a coarse count picks; the count bench's two seeds counted at 90 MHz,
-with the ring 10.9 and 10.3% from the nearest simple ratio (`doc/records/count_clock.txt` gives
+with the ring 11.0 and 10.2% from the nearest simple ratio (`doc/records/count_clock.txt` gives
 the ring at the count condition on every process and passive corner). The drawn array
 measures 60.4 by 156.5 um (9,450 um2), the bias 64.4 by 35.0 um (2,251 um2) and each
 switch cell 24.0 by 37.1 um (890 um2); each has zero errors in both of the kit's DRC decks
-and an LVS match. The front end routes in the kit's stock flow at 7,215 cells without
-taps and fillers (2,246 before the DEM logic), and draws 1.99 mW on the power deck's sine
-against the aim of 0.8 mW (`fe_power` in `signoff/pending`). All four
+and an LVS match. The front end routes in the kit's stock flow at 7,832 cells without
+taps and fillers (`make flow` at f8b51ca; 2,246 before the DEM logic), and draws 1.07 mW on
+the power deck's sine against the aim of 0.8 mW (`fe_power` in `signoff/pending`). All four
 planted faults were caught in the same run: a load resistor drawn twice as long fails
 swing (0.8545 V), a half-unit drawn with seven atoms fails convert at every corner (0.700
 to 0.721 LSB), the map read in reversed nibble order fails logic_failures (89,450
@@ -137,56 +137,55 @@ Beside normal mode the converter has two modes that the specification does not a
   that of normal mode. The front end's bench checks every DEM sample against its own
   reference and the spread of choices over 40,000 samples; `tests/test_dem_rtl.py` holds
   the RTL's unit states to the model's over 3,000 codes; convert_dem converts the convert
-  sequence in DEM mode on transistors at tt. In the model (clean-clone run of e6335fe,
+  sequence in DEM mode on transistors at tt. In the model (clean-clone run of 42712da,
   the table above) DEM raises the SFDR of a die
-  that was never sorted by about 6 dB at 1.07 MHz and by 8.7 to 9.3 dB at 45.21 MHz at tt
-  and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not help
-  a sorted die (design notes, "DEM mode in the model").
+  that was never sorted by 5.9 to 6.1 dB at 1.07 MHz and by 8.6 to 9.4 dB at 45.21 MHz at
+  tt and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not
+  help a sorted die (design notes, "DEM mode in the model").
 - **Sleep (sleep high).** The front end parks every cell and stops its own clock, and
   the core stops the latch clock and turns the bias off. Leaving sleep takes the bias's own
   start-up; the datasheet gives the sequence.
 
 ## Sign-off time
 
-The clean-clone run of e6335fe took 123 minutes of wall time (7,359 s for the whole
-`.ci/run`), past the 75 minutes on 8 cores that the project allows and past CI's 120, so
-`ci_time` stands in `signoff/pending`. Each bench's minutes, from the run folders of that
-run (`scripts/bench_minutes.py`, which takes a run's wall time as its CPU time because
-signoff gives each run a core; the flow runs on 2 threads), against the run of 243191d:
+The clean-clone run of 42712da took 118 minutes of wall time (7,065 s for the whole
+`.ci/run`), past the 75 minutes on 8 cores that the project allows, so `ci_time` stands
+in `signoff/pending`. The tests and the array's, bias's and switch cell's configurations
+took 15 minutes, the rows of `signoff/ronsel.toml` 91.5 and its planted faults 11. The
+machine was slower than in the run of e6335fe (123 minutes): the two benches that did not
+change, the bias's power-up and the switch cell's crossing deck, took 1.7 times as long.
+Each bench's minutes, from the run folders (`scripts/bench_minutes.py`, which takes a
+run's wall time as its CPU time because signoff gives each run a core; the flow runs on 2
+threads), against the run of e6335fe:
 
-| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of 243191d |
+| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of e6335fe |
 |---|---|---|---|---|---|---|
-| count | 2 | 47.7 | 49.1 | 25 | 95.3 | 63.5 |
-| ramp | 1 | 31.1 | 31.1 | 30 | 31.1 | 19.6 |
-| dnl | 18 | 6.9 | 7.7 | 6 | 123.8 | 71.5 |
-| model | 3 | 11.1 | 12.3 | 5 | 33.3 | 19.9 |
-| agree | 3 | 7.9 | 8.2 | 8 | 23.8 | 14.1 |
-| convert | 3 | 5.7 | 6.1 | 5 | 17.1 | 10.8 |
-| convert_dem | 1 | 5.0 | 5.0 | none set | 5.0 | (new) |
-| settle | 3 | 8.4 | 8.9 | 4 | 25.3 | 18.1 |
-| power (with the step pairs) | 1 | 36.9 | 36.9 | 10 | 36.9 | 24.9 |
-| osc | 3 | 13.4 | 14.8 | 5 | 40.2 | 27.5 |
-| testmode | 6 | 37.6 | 55.2 | 4 | 225.6 | 106.3 |
-| sleep | 3 | 2.3 | 3.5 | 2 | 7.0 | (new) |
-| wakeup | 1 | 7.7 | 7.7 | 6 | 7.7 | (new) |
-| logic, reset, flow | 3 | 1.5, 0.0 and 29.5 wall (flow: 47.1 CPU on 2 threads) | | 15 together | 31.0 | 11.2 |
-| bias_powerup (the bias's configuration) | 3 | 1.6 | 1.6 | 3 | 4.7 | 3.3 |
-| latch_crossing (the switch cell's configuration) | 3 | 5.4 | 5.6 | 3 | 16.1 | 18.6 |
-| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 8.3 wall | about 12 |
-| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 703.2 | 441 for the whole run |
+| count | 2 | 68.7 | 69.4 | 25 | 137.3 | 95.3 |
+| ramp | 1 | 43.4 | 43.4 | 30 | 43.4 | 31.1 |
+| dnl | 18 | 8.6 | 9.6 | 6 | 154.1 | 123.8 |
+| model | 3 | 12.2 | 12.4 | 5 | 36.6 | 33.3 |
+| agree | 3 | 8.5 | 9.1 | 8 | 25.4 | 23.8 |
+| convert | 3 | 6.1 | 6.3 | 5 | 18.3 | 17.1 |
+| convert_dem | 1 | 7.0 | 7.0 | none set | 7.0 | 5.0 |
+| settle | 3 | 11.1 | 11.5 | 4 | 33.2 | 25.3 |
+| power (with the step pairs) | 1 | 37.2 | 37.2 | 10 | 37.2 | 36.9 |
+| osc | 3 | 18.8 | 19.6 | 5 | 56.3 | 40.2 |
+| testmode | 6 | 8.8 | 12.3 | 4 | 52.9 | 225.6 |
+| sleep | 3 | 2.0 | 2.1 | 2 | 6.1 | 7.0 |
+| wakeup | 1 | 9.9 | 9.9 | 6 | 9.9 | 7.7 |
+| logic, reset, flow | 3 | 2.7, 0.0 and 43.8 wall (flow: 72.2 CPU on 2 threads) | | 15 together | 46.5 | 31.0 |
+| bias_powerup (the bias's configuration) | 3 | 2.7 | 3.2 | 3 | 8.2 | 4.7 |
+| latch_crossing (the switch cell's configuration) | 3 | 9.3 | 9.8 | 3 | 27.9 | 16.1 |
+| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 11.2 wall | 8.3 wall |
+| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 664.2 | 703.2 |
 
-The budget is the plan's (architecture, "Corners and benches"). Only agree and the bias's
-power-up are within it; ramp, convert and sleep are just over, and the rest by a factor of
-1.3 (dnl) to 9 (testmode). convert_dem has no budget of its own in the plan.
-
-Every whole-circuit bench costs 40 to 110% more than in the run of 243191d. Since then the
-core gained its sleep switches and the front end its DEM logic, 120 kit buffers on the map
-positions and five kit flip-flops for dem_q, which every cosimulated deck runs in Icarus;
-which of them costs the time has not been measured. The machine ran nothing else beside
-the run but one power report of about 2 minutes on one core. testmode at ss_cold took 55 minutes
-of its 60-minute time-out, so the run is one slow machine away from failing on it. The
-flow's own run grew from 11 to 47 CPU minutes with the DEM logic. No deck has been made
-cheaper since.
+The budget is the plan's (architecture, "Corners and benches"). testmode's operating
+points are a fifth of their former cost, because the decks hold each cell's slaves with
+sources and switches in place of `.ic`, whose row clearing in ngspice took 80% of every
+whole-core operating point, and the power deck runs at trtol 3 (design notes, "Sign-off
+time"). The power run, whose row comes late in the specification, still ends the rows: it
+started 55 minutes into them and took 37. The count runs took 69 minutes each, and the
+flow 72 CPU minutes, most of it in detailed routing.
 
 ## Use
 
