@@ -126,11 +126,11 @@ xosc_load osc_clk 0 0 dvdd dvdd osc_sensed sky130_fd_sc_hd__buf_2
 * LATCH STATES
 * Every cell holds d = 1, so q is high and outp is on. With ck low the master follows d and the slaves hold q and qb.
 * Gmin stepping drops nodesets, and the cell's two slaves are separate latches that settle alike, so
-* q and qb would rise together and pull both gates down. A source holds sb low and s high in each cell,
-* the state that the slaves keep by themselves, so it carries only leakage (under 40 pA at tt, normal mode
-* and the first park). An .ic held the same nodes,
-* but ngspice clears each held node's row by a search of every node in every iteration, which on the
-* extracted core took 80% of an operating point's time (41.6 s of analysis against 7.2 s, at tt).
+* q and qb would rise together and pull both gates down. A source holds sb low and s high in each
+* cell, the state that the slaves keep by themselves, so it carries only leakage (under 40 pA at tt,
+* normal mode and the first park). An .ic held the same nodes, but ngspice clears each held node's row
+* by a search of every node in every iteration, which on the extracted core took 80% of an operating
+* point's time (41.6 s of analysis against 7.2 s, at tt).
 vhold_xcell0_sb xcore.xcell0.sb 0 0
 vhold_xcell0_s xcore.xcell0.s 0 {vdd}
 vhold_xcell1_sb xcore.xcell1.sb 0 0
