@@ -240,14 +240,14 @@ that run, and the plan was fixed before the work that answers it.
      - The bias takes about 160 ns to settle at power-up at ss_cold, and a cell
        released from test mode holds no defined state until the next edge of ck.
      - minor
-     - The datasheet states the power-up time and that the first sample after test
-       mode is not valid.
+     - The datasheet states the power-up time and that the first two samples after test
+       mode are not valid.
      - The row ``powerup`` of ``signoff/ronsel_bias.toml``, on the drawn bias with the
        drawn array's gates, and the datasheet (``make datasheet``), section "Power-up and
-       test mode", which takes its power-up times from that row and its rule for leaving
-       test mode from ``make test-exit-record`` (whole circuit at ss_cold: no sample after
-       the fall of test_en off by more than 0.03 LSB; the rule stands because one corner
-       and one parked half-unit were run).
+       test mode", which takes its power-up times from that row. The rule for leaving test
+       mode is covered by the front end's RTL: test_en passes a two-flop synchroniser and
+       the osc_en register, so osc_en falls on the third rising edge of clk after test_en
+       falls, and the front end's bench checks osc_en low three cycles after the fall.
 
 Review of the revised plan
 --------------------------

@@ -43,7 +43,8 @@ AGREE_KEYS = ("seed", "codes", "model_sorted_lsb", "model_unsorted_lsb", "transi
 
 CORE_PORTS = [
     ("vdd, vss", "supply", 1, "analog supply and ground"),
-    ("iref", "in", 1, "reference current, 31.37 uA drawn out of the pin (one half-unit)"),
+    ("iref", "in", 1, "reference current, 31.37 uA drawn out of the pin (one half-unit); the pin sits near 0.24 V at ss_cold, "
+     "and the reference must hold its current down to that voltage, or the full scale falls and power-up is slower"),
     ("clk", "in", 1, "DAC clock, 100 MHz"),
     ("hu_d", "in", 30, "half-unit data from the front end"),
     ("lsb_d", "in", 4, "binary cell data from the front end"),
@@ -164,7 +165,7 @@ def read_record(name, patterns):
 
 
 def power_up_section(run, source):
-    """The bias's power-up time from the run's powerup row, and the samples after test mode from a recorded run."""
+    """The bias's power-up time from the run's powerup row, and the samples lost on leaving test mode."""
     corners, _ = read_configuration("ronsel_bias")
     folder = run / "ronsel_bias"
     values = [(corner, value) for row, corner, _, value, _ in read_values(folder / "spec/values.csv") if row == "powerup"]
@@ -179,25 +180,16 @@ def power_up_section(run, source):
     array = "drawn array's gates" if "ronsel_array" in extracted else "gates of the array schematic"
     settled = ", ".join(f"{float(times[corner['name']]):.0f} ns at {corner['name']}" for corner in corners[:-1])
     settled += f" and {float(times[corners[-1]['name']]):.0f} ns at {corners[-1]['name']}"
-    exit_record, (lost, header) = read_record("test_mode_exit.txt", (r"samples_lost = (\d+)", r"# Written by .* at commit (\S+)\."))
-    samples = re.findall(r"(?m)^sample \d+: code +(\d+) +error +(\S+) LSB", exit_record)
-    if not samples:
-        raise DatasheetError("doc/records/test_mode_exit.txt lists no samples")
-    worst = max(abs(float(error)) for _, error in samples)
-    first = f"the first {int(lost[1])} samples"
     return [
         "- After the supply reaches its final value, the output current settles to 0.5 LSB of its final value "
         f"in {settled}. These are the figures of row powerup in configuration ronsel_bias of {source}, where the "
         f"{bias} powers up the {array} after a 10 ns supply ramp, and the full scale flows into one of the load's "
         "resistors (bias_powerup bench). Codes applied before then are not valid.",
-        "- The first sample after test mode is not valid, and the system must discard it. The latch clock is "
-        "gated off in test mode and each cell keeps its state. osc_en falls on the first rising edge of clk after "
-        "test_en falls, and the clock gate passes the edge after that, so a code registered while test_en is still "
-        "high is not converted. In the one run of leaving test mode (whole circuit at ss_cold, half-unit 0 parked, "
-        f"the first new code given with the fall of test_en), {'no sample' if int(lost[1]) == 0 else first} after "
-        f"the fall of test_en missed its level by more than 0.5 LSB, and the largest error was {worst:.3f} LSB "
-        f"(`make test-exit-record` at commit {header[1]}, doc/records/test_mode_exit.txt). Other corners and other "
-        "parked half-units were not run, so the rule stands.",
+        "- The first two samples after test mode are not valid, and the system must discard them. The latch clock "
+        "is gated off in test mode and each cell keeps its state. osc_en falls on the third rising edge of clk "
+        "after test_en falls, through the synchroniser, and the clock gate passes the edge after that, so the first "
+        "two codes registered after test_en falls are not converted and the output holds its level from before "
+        "test mode.",
     ]
 
 
@@ -573,7 +565,8 @@ def document(run, commit, date, output, leave_out):
         "## Description",
         "",
         "Ronsel is an 8-bit, 100 MS/s current-steering transmit DAC on SKY130. A full scale of 1 mA is steered "
-        "between two 250 ohm res_high_po loads, for a differential swing of 0.5 Vpp. The four MSBs drive 15 "
+        "between two 250 ohm res_high_po loads, for a differential swing of 0.5 Vpp at tt. The full-scale current "
+        "holds at every corner, so the swing follows the spread of the res_high_po loads. The four MSBs drive 15 "
         "thermometer units, each a pair of half-unit sources of 8 LSB, and the four LSBs drive binary cells of "
         "1, 2, 4 and 8 LSB.",
         "",
@@ -640,7 +633,9 @@ def document(run, commit, date, output, leave_out):
               [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typical")]
                for corner in corners]),
         "",
-        "The benches drive clk at 100 MHz, draw 31.37 uA out of iref and load each output with 1 pF.",
+        "The benches drive clk at 100 MHz through a kit clkbuf_4, draw 31.37 uA out of iref from an ideal sink and load "
+        "each output with 1 pF. Settle is timed from the 50 % point of clk at the core's pin, and a slower clk edge "
+        "adds to it.",
         "",
         "## Figures",
         "",
@@ -677,7 +672,7 @@ def document(run, commit, date, output, leave_out):
         "`python3 -m ronsel.sorting COUNTS`, which prints the 120-bit map word in hex.",
         "7. Return clk to 100 MHz, drive the map pins with that word (half-unit h in bits 4h+3 to 4h) and check "
         "that map_error is low.",
-        "8. Release test_en. The first sample after that is not valid.",
+        "8. Release test_en. The first two samples after that are not valid.",
         "",
         "A count at a gate of 2^14 takes 2^14 + 16 cycles and a few more for the synchronisers, 164 us at 100 MHz "
         "and 205 us at 80 MHz, so the 30 counts take 5 to 6 ms.",

@@ -2,8 +2,10 @@
 
 Ronsel is an 8-bit, 100 MS/s current-steering transmit DAC on SKY130. A full scale of
 1 mA is steered between two 250 ohm res_high_po loads, for a differential swing of
-0.5 Vpp. The four MSBs drive 15 thermometer units, each a pair of half-unit sources
-of 8 LSB, and the four LSBs drive binary cells of 1, 2, 4 and 8 LSB.
+0.5 Vpp at tt. The full-scale current holds at every corner, so the swing follows the
+spread of the res_high_po loads. The four MSBs drive 15 thermometer units, each a pair
+of half-unit sources of 8 LSB, and the four LSBs drive binary cells of 1, 2, 4 and 8
+LSB.
 
 The half-units are sorted in production without a comparator or an ADC. A test mode
 steers one half-unit at a time into a current-starved ring oscillator, the front end
@@ -205,7 +207,7 @@ From the project's root:
 | `make flow` | The front end through the kit's stock OpenROAD flow in `build/flow`, with its violations, slack and power at tt; renews `doc/records/front_end_power.txt`. |
 | `make crossed-corners` | Every block deck at the crossings of the specification's ranges, written to `doc/records/crossed_corners.txt`. |
 | `make agree-record` | Model DNL against transistor DNL at all 255 transitions of one seed, whole circuit at tt, written to `doc/records/agree_all_codes.txt` with every transition over 0.15 LSB listed (about 22 CPU minutes). CI's agree bench compares only the 15 unit transitions and the 15 binary transitions of the first segment. |
-| `make test-exit-record` | The whole circuit at ss_cold leaving test mode with a parked half-unit, each sample after the fall of test_en against its level, written to `doc/records/test_mode_exit.txt` (about 5 CPU minutes). |
+| `make test-exit-record` | The whole circuit at ss_cold leaving test mode with a parked half-unit, each sample after the fall of test_en against its level, written to `doc/records/test_mode_exit.txt` (about 5 CPU minutes). The committed record was taken at commit 3a4af02, before test_en passed a synchroniser, and does not describe this front end; the datasheet does not cite it. |
 
 `make test` needs the sign-off command `signoff` on PATH, with ngspice, xschem, Icarus
 Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys, the OpenROAD flow scripts under
