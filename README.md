@@ -30,7 +30,7 @@ rows of cells, and the links of the clock trees and the outputs between the rows
 estimated from the floorplan in `spice/ronsel_core.spice`. The model rows come from the
 model bench, which takes its parameters from runs of the extracted array, the oscillator,
 the load and the whole core at the same corner. The figures come from one run of
-`.ci/run` (`make test`) in a clean clone of commit 42712da on 2026-12-22, on a machine
+`.ci/run` (`make test`) in a clean clone of commit fefe399 on 2026-12-22, on a machine
 with 8 cores. That run ended SIGNOFF PASS for the array's, the bias's and the switch
 cell's configurations and SIGNOFF OPEN for `signoff/ronsel.toml`, whose only open item is
 the project's row dynamic_agreement (listed in `signoff/pending` with three attempts).
@@ -60,7 +60,7 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 | dynamic_agreement (project) | <= 2 dB | 3.69 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
 | swing (project) | 0.475 to 0.525 V | 0.500 | | | drawn array, bias and cells | met |
 | convert_dem (project, stretch) | <= 0.5 LSB | 0.0261 | | | drawn array, bias and cells, dem_en high | met |
-| step_area_difference (project) | <= 20 ps | 7.57 | 12.15 | 6.70 | drawn array, bias and cells | met |
+| step_area_difference (project) | <= 20 ps | 7.61 | 12.43 | 6.69 | drawn array, bias and cells | met |
 | tree_skew (project) | <= 5 ps | 0.04 | 0.08 | 0.04 | drawn array, bias and cells | met |
 | sleep_current (project) | <= 500 uA | 229.76 | 111.51 | 457.04 | drawn array, bias and cells | met |
 | sleep_clock_current (project) | <= 5 uA | 0.68 | 0.59 | 0.92 | drawn array, bias and cells | met |
@@ -75,29 +75,29 @@ project, each the figure that nine draws in ten meet or beat, same run):
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | SFDR 1.07 MHz, identity map, normal / DEM (dBc) | 54.61 / 60.63 | 53.95 / 60.08 | 55.37 / 61.24 |
-| SFDR 1.07 MHz, sorted map, normal / DEM | 66.37 / 66.17 | 66.24 / 66.04 | 66.34 / 65.89 |
-| SFDR 45.21 MHz, identity map, normal / DEM | 52.18 / 60.90 | 49.26 / 58.60 | 51.25 / 53.66 |
-| SFDR 45.21 MHz, sorted map, normal / DEM | 61.76 / 61.62 | 60.51 / 61.11 | 53.83 / 53.77 |
+| SFDR 1.07 MHz, sorted map, normal / DEM | 66.37 / 66.17 | 66.24 / 66.02 | 66.34 / 65.89 |
+| SFDR 45.21 MHz, identity map, normal / DEM | 52.19 / 60.83 | 49.28 / 58.63 | 51.24 / 53.65 |
+| SFDR 45.21 MHz, sorted map, normal / DEM | 61.65 / 61.52 | 60.56 / 61.11 | 53.82 / 53.75 |
 | SNDR 1.07 MHz, identity map, normal / DEM (dB) | 48.65 / 48.22 | 48.75 / 48.23 | 48.80 / 48.45 |
 | SNDR 1.07 MHz, sorted map, normal / DEM | 50.56 / 50.44 | 51.11 / 50.97 | 50.35 / 50.25 |
-| SNDR 45.21 MHz, identity map, normal / DEM | 46.02 / 45.50 | 44.12 / 43.55 | 45.90 / 45.66 |
+| SNDR 45.21 MHz, identity map, normal / DEM | 46.01 / 45.50 | 44.12 / 43.55 | 45.90 / 45.66 |
 | SNDR 45.21 MHz, sorted map, normal / DEM | 47.65 / 47.55 | 46.11 / 45.97 | 47.20 / 47.13 |
 
 The switch cell has two equal slaves, so a cell crosses as fast in either direction. As
 drawn, with its real clock tree, tail and loads, its gates cross 0.53 ns after ck at tt,
 0.96 ns at ss_cold and 0.38 ns at ff_hot (the switch cell's configuration in the same run), twice the
 schematic's time, because the minimum-size flip-flop drives its own wiring. The
-full-scale step's rising and falling areas differ by 7.6, 12.2 and 6.7 ps.
+full-scale step's rising and falling areas differ by 7.6, 12.4 and 6.7 ps.
 
 The SFDR figures are the value that nine draws in ten meet or beat, for a 45.2 MHz
 full-scale tone, and come from sample means, so they leave out the sinc of the hold. The
 model also converts tones of 4.98, 9.86 and 24.90 MHz, and the worst of the four is
-60.08, 59.79 and 53.63 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
+60.06, 59.71 and 53.63 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
 level-dependent charge sets the figure: the model's step pairs fit 16.5 fF of effective
 crossing tail capacitance there against 6.1 fF at tt (design notes, "Drawn bias and
 switch cells", and `signoff/pending`). On the power bench's own sine, with each code's
-static level taken out, the transistors' residual second and third harmonics are -66.30
-and -69.56 dBc and the model's -67.36 and -65.81 dBc, so the model overstates the third
+static level taken out, the transistors' residual second and third harmonics are -66.02
+and -69.51 dBc and the model's -67.17 and -65.83 dBc, so the model overstates the third
 by 3.7 dB, past the project's 2 dB. The model's noise is an estimate from `.noise` of the
 sources and loads (0.011 to 0.015 LSB rms over the Nyquist band), because ngspice has no
 periodic noise analysis.
@@ -139,7 +139,7 @@ Beside normal mode the converter has two modes that the specification does not a
   that of normal mode. The front end's bench checks every DEM sample against its own
   reference and the spread of choices over 40,000 samples; `tests/test_dem_rtl.py` holds
   the RTL's unit states to the model's over 3,000 codes; convert_dem converts the convert
-  sequence in DEM mode on transistors at tt. In the model (clean-clone run of 42712da,
+  sequence in DEM mode on transistors at tt. In the model (clean-clone run of fefe399,
   the table above) DEM raises the SFDR of a die
   that was never sorted by 5.9 to 6.1 dB at 1.07 MHz and by 8.6 to 9.4 dB at 45.21 MHz at
   tt and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not
@@ -150,44 +150,45 @@ Beside normal mode the converter has two modes that the specification does not a
 
 ## Sign-off time
 
-The clean-clone run of 42712da took 118 minutes of wall time (7,065 s for the whole
-`.ci/run`), past the 75 minutes on 8 cores that the project allows, so `ci_time` stands
-in `signoff/pending`. The tests and the array's, bias's and switch cell's configurations
-took 15 minutes, the rows of `signoff/ronsel.toml` 91.5 and its planted faults 11. The
-machine was slower than in the run of e6335fe (123 minutes): the two benches that did not
-change, the bias's power-up and the switch cell's crossing deck, took 1.7 times as long.
-Each bench's minutes, from the run folders (`scripts/bench_minutes.py`, which takes a
-run's wall time as its CPU time because signoff gives each run a core; the flow runs on 2
-threads), against the run of e6335fe:
+The clean-clone run of fefe399 took 46.5 minutes of wall time (2,789 s for the whole
+`.ci/run`), within the 75 minutes on 8 cores that the project allows. The same benches
+took 118 minutes in the clean-clone run of 42712da and 90 minutes in CI's run of e73d8f2,
+on slower machines, so `ci_time` stands in `signoff/pending`. The tests and the array's,
+bias's and switch cell's configurations took 4 minutes, the rows of `signoff/ronsel.toml`
+37 and its planted faults 5. The benches did not change between the two clean-clone runs,
+and each took 0.28 to 0.48 times as long as in the run of 42712da. Each bench's minutes,
+from the run folders (`scripts/bench_minutes.py`, which takes a run's wall time as its CPU
+time because signoff gives each run a core; the flow runs on 2 threads), against the run
+of 42712da:
 
-| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of e6335fe |
+| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of 42712da |
 |---|---|---|---|---|---|---|
-| count | 2 | 68.7 | 69.4 | 25 | 137.3 | 95.3 |
-| ramp | 1 | 43.4 | 43.4 | 30 | 43.4 | 31.1 |
-| dnl | 18 | 8.6 | 9.6 | 6 | 154.1 | 123.8 |
-| model | 3 | 12.2 | 12.4 | 5 | 36.6 | 33.3 |
-| agree | 3 | 8.5 | 9.1 | 8 | 25.4 | 23.8 |
-| convert | 3 | 6.1 | 6.3 | 5 | 18.3 | 17.1 |
-| convert_dem | 1 | 7.0 | 7.0 | none set | 7.0 | 5.0 |
-| settle | 3 | 11.1 | 11.5 | 4 | 33.2 | 25.3 |
-| power (with the step pairs) | 1 | 37.2 | 37.2 | 10 | 37.2 | 36.9 |
-| osc | 3 | 18.8 | 19.6 | 5 | 56.3 | 40.2 |
-| testmode | 6 | 8.8 | 12.3 | 4 | 52.9 | 225.6 |
-| sleep | 3 | 2.0 | 2.1 | 2 | 6.1 | 7.0 |
-| wakeup | 1 | 9.9 | 9.9 | 6 | 9.9 | 7.7 |
-| logic, reset, flow | 3 | 2.7, 0.0 and 43.8 wall (flow: 72.2 CPU on 2 threads) | | 15 together | 46.5 | 31.0 |
-| bias_powerup (the bias's configuration) | 3 | 2.7 | 3.2 | 3 | 8.2 | 4.7 |
-| latch_crossing (the switch cell's configuration) | 3 | 9.3 | 9.8 | 3 | 27.9 | 16.1 |
-| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 11.2 wall | 8.3 wall |
-| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 664.2 | 703.2 |
+| count | 2 | 28.8 | 29.3 | 25 | 57.5 | 137.3 |
+| ramp | 1 | 18.5 | 18.5 | 30 | 18.5 | 43.4 |
+| dnl | 18 | 3.4 | 3.7 | 6 | 60.9 | 154.1 |
+| model | 3 | 5.6 | 5.9 | 5 | 16.8 | 36.6 |
+| agree | 3 | 4.0 | 4.1 | 8 | 12.1 | 25.4 |
+| convert | 3 | 2.5 | 2.7 | 5 | 7.6 | 18.3 |
+| convert_dem | 1 | 2.9 | 2.9 | none set | 2.9 | 7.0 |
+| settle | 3 | 4.1 | 4.2 | 4 | 12.3 | 33.2 |
+| power (with the step pairs) | 1 | 14.6 | 14.6 | 10 | 14.6 | 37.2 |
+| osc | 3 | 7.0 | 7.2 | 5 | 21.0 | 56.3 |
+| testmode | 6 | 3.5 | 5.0 | 4 | 21.3 | 52.9 |
+| sleep | 3 | 0.7 | 0.8 | 2 | 2.2 | 6.1 |
+| wakeup | 1 | 4.0 | 4.0 | 6 | 4.0 | 9.9 |
+| logic, reset, flow | 3 | 0.9, 0.0 and 14.9 wall (flow: 23.7 CPU on 2 threads) | | 15 together | 15.8 | 46.5 |
+| bias_powerup (the bias's configuration) | 3 | 0.8 | 0.8 | 3 | 2.3 | 8.2 |
+| latch_crossing (the switch cell's configuration) | 3 | 2.6 | 2.7 | 3 | 7.7 | 27.9 |
+| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 5.2 wall | 11.2 wall |
+| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 267.6 | 664.2 |
 
 The budget is the plan's (architecture, "Corners and benches"). testmode's operating
 points are a fifth of their former cost, because the decks hold each cell's slaves with
 sources and switches in place of `.ic`, whose row clearing in ngspice took 80% of every
 whole-core operating point, and the power deck runs at trtol 3 (design notes, "Sign-off
 time"). The power run, whose row comes late in the specification, still ends the rows: it
-started 55 minutes into them and took 37. The count runs took 69 minutes each, and the
-flow 72 CPU minutes, most of it in detailed routing.
+started 22.5 minutes into them and took 14.6. The count runs took 29 minutes each, and the
+flow 24 CPU minutes, 11.4 minutes of wall time of it in detailed routing.
 
 ## Use
 
