@@ -43,8 +43,9 @@ AGREE_KEYS = ("seed", "codes", "model_sorted_lsb", "model_unsorted_lsb", "transi
 
 CORE_PORTS = [
     ("vdd, vss", "supply", 1, "analog supply and ground"),
-    ("iref", "in", 1, "reference current, 31.37 uA drawn out of the pin (one half-unit); the pin sits near 0.24 V at ss_cold, "
-     "and the reference must hold its current down to that voltage, or the full scale falls and power-up is slower"),
+    ("iref", "in", 1, "reference current, 31.37 uA drawn out of the pin (one half-unit); the pin sits near 0.24 V at ss_cold "
+     "(sleep benches by signoff sim on the change after ba441e8, design notes, \"Sleep mode\"), and the reference "
+     "must hold its current down to that voltage, or the full scale falls and power-up is slower"),
     ("clk", "in", 1, "DAC clock, 100 MHz"),
     ("hu_d", "in", 30, "half-unit data from the front end"),
     ("lsb_d", "in", 4, "binary cell data from the front end"),
