@@ -30,7 +30,7 @@ rows of cells, and the links of the clock trees and the outputs between the rows
 estimated from the floorplan in `spice/ronsel_core.spice`. The model rows come from the
 model bench, which takes its parameters from runs of the extracted array, the oscillator,
 the load and the whole core at the same corner. The figures come from one run of
-`.ci/run` (`make test`) in a clean clone of commit fefe399 on 2026-12-22, on a machine
+`.ci/run` (`make test`) in a clean clone of commit aa6a605 on 2026-12-22, on a machine
 with 8 cores. That run ended SIGNOFF PASS for the array's, the bias's and the switch
 cell's configurations and SIGNOFF OPEN for `signoff/ronsel.toml`, whose only open item is
 the project's row dynamic_agreement (listed in `signoff/pending` with three attempts).
@@ -38,7 +38,7 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
 | count_check | <= 2 counts | 0 (2 seeds) | | | drawn array, bias and cells | met |
-| ramp | <= 0.5 LSB | 0.0019 | | | drawn array, bias and cells | met |
+| ramp | 1 | 18.7 | 18.7 | 30 | 18.7 | 43.4 |
 | dnl_sorted | <= 0.5 LSB | 0.078 to 0.218 (6 seeds) | 0.079 to 0.230 | 0.071 to 0.197 | drawn array, bias and cells | met |
 | dnl_unsorted | printed | 0.324 to 0.463 | 0.350 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
 | inl_p90_sorted | <= 0.5 LSB | 0.297 | 0.321 | 0.267 | model (2,000 draws) | met |
@@ -46,8 +46,8 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 | sfdr_sorted (stretch) | >= 55 dBc | 61.65 | 60.56 | 53.82 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
 | sfdr_unsorted | printed | 52.19 | 49.28 | 51.24 | model | |
 | model_agreement | <= 0.15 LSB | 0.0022 to 0.0026 (3 seeds) | | | model against the whole circuit | met |
-| convert | <= 0.5 LSB | 0.0260 | 0.0469 | 0.0181 | drawn array, bias and cells | met |
-| settle | <= 5 ns | 3.28 | 4.38 | 3.05 | drawn array, bias and cells | met |
+| convert | 3 | 3.1 | 3.2 | 5 | 9.3 | 18.3 |
+| settle | 3 | 4.7 | 4.9 | 4 | 14.1 | 33.2 |
 | power | <= 6 mW | 4.15 (core 3.08, front end 1.07) | | | drawn array, bias and cells; front end from the flow | met |
 | osc_gain | >= 0.5 | 1.102 | 0.874 | 1.158 | drawn array, bias and cells | met |
 | test_saturation | <= 0.1 % | 0.0107 to 0.0111 (2 seeds) | 0.0285 to 0.0299 | 0.0064 to 0.0069 | drawn array, bias and cells | met |
@@ -139,7 +139,7 @@ Beside normal mode the converter has two modes that the specification does not a
   that of normal mode. The front end's bench checks every DEM sample against its own
   reference and the spread of choices over 40,000 samples; `tests/test_dem_rtl.py` holds
   the RTL's unit states to the model's over 3,000 codes; convert_dem converts the convert
-  sequence in DEM mode on transistors at tt. In the model (clean-clone run of fefe399,
+  sequence in DEM mode on transistors at tt. In the model (clean-clone run of aa6a605,
   the table above) DEM raises the SFDR of a die
   that was never sorted by 5.9 to 6.1 dB at 1.07 MHz and by 8.6 to 9.4 dB at 45.21 MHz at
   tt and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not
@@ -150,45 +150,45 @@ Beside normal mode the converter has two modes that the specification does not a
 
 ## Sign-off time
 
-The clean-clone run of fefe399 took 46.5 minutes of wall time (2,789 s for the whole
-`.ci/run`), within the 75 minutes on 8 cores that the project allows. The same benches
-took 118 minutes in the clean-clone run of 42712da and 90 minutes in CI's run of e73d8f2,
-on slower machines, so `ci_time` stands in `signoff/pending`. The tests and the array's,
-bias's and switch cell's configurations took 4 minutes, the rows of `signoff/ronsel.toml`
-37 and its planted faults 5. The benches did not change between the two clean-clone runs,
-and each took 0.28 to 0.48 times as long as in the run of 42712da. Each bench's minutes,
-from the run folders (`scripts/bench_minutes.py`, which takes a run's wall time as its CPU
-time because signoff gives each run a core; the flow runs on 2 threads), against the run
-of 42712da:
+The clean-clone run of aa6a605 took 48.7 minutes of wall time (2,920 s for the whole
+`.ci/run`), within the 75 minutes on 8 cores that the project allows; that of fefe399 took
+46.5. The same benches took 118 minutes in the clean-clone run of 42712da and 90 minutes
+in CI's run of e73d8f2, on slower machines, so `ci_time` stands in `signoff/pending`. The
+tests and the array's, bias's and switch cell's configurations took 4 minutes, the rows of
+`signoff/ronsel.toml` 39 and its planted faults 6. The benches did not change between the
+clean-clone runs of 42712da and aa6a605, and each took 0.28 to 0.53 times as long in the
+second. Each bench's minutes, from the run folders (`scripts/bench_minutes.py`, which
+takes a run's wall time as its CPU time because signoff gives each run a core; the flow
+runs on 2 threads), against the run of 42712da:
 
 | Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of 42712da |
 |---|---|---|---|---|---|---|
-| count | 2 | 28.8 | 29.3 | 25 | 57.5 | 137.3 |
-| ramp | 1 | 18.5 | 18.5 | 30 | 18.5 | 43.4 |
-| dnl | 18 | 3.4 | 3.7 | 6 | 60.9 | 154.1 |
-| model | 3 | 5.6 | 5.9 | 5 | 16.8 | 36.6 |
-| agree | 3 | 4.0 | 4.1 | 8 | 12.1 | 25.4 |
-| convert | 3 | 2.5 | 2.7 | 5 | 7.6 | 18.3 |
-| convert_dem | 1 | 2.9 | 2.9 | none set | 2.9 | 7.0 |
-| settle | 3 | 4.1 | 4.2 | 4 | 12.3 | 33.2 |
-| power (with the step pairs) | 1 | 14.6 | 14.6 | 10 | 14.6 | 37.2 |
-| osc | 3 | 7.0 | 7.2 | 5 | 21.0 | 56.3 |
-| testmode | 6 | 3.5 | 5.0 | 4 | 21.3 | 52.9 |
+| count | 2 | 29.9 | 30.4 | 25 | 59.8 | 137.3 |
+| ramp | 1 | 18.7 | 18.7 | 30 | 18.7 | 43.4 |
+| dnl | 18 | 3.4 | 3.9 | 6 | 61.5 | 154.1 |
+| model | 3 | 6.0 | 6.2 | 5 | 18.0 | 36.6 |
+| agree | 3 | 4.5 | 4.5 | 8 | 13.4 | 25.4 |
+| convert | 3 | 3.1 | 3.2 | 5 | 9.3 | 18.3 |
+| convert_dem | 1 | 3.1 | 3.1 | none set | 3.1 | 7.0 |
+| settle | 3 | 4.7 | 4.9 | 4 | 14.1 | 33.2 |
+| power (with the step pairs) | 1 | 15.5 | 15.5 | 10 | 15.5 | 37.2 |
+| osc | 3 | 7.2 | 7.3 | 5 | 21.6 | 56.3 |
+| testmode | 6 | 3.6 | 5.1 | 4 | 21.7 | 52.9 |
 | sleep | 3 | 0.7 | 0.8 | 2 | 2.2 | 6.1 |
-| wakeup | 1 | 4.0 | 4.0 | 6 | 4.0 | 9.9 |
-| logic, reset, flow | 3 | 0.9, 0.0 and 14.9 wall (flow: 23.7 CPU on 2 threads) | | 15 together | 15.8 | 46.5 |
+| wakeup | 1 | 4.6 | 4.6 | 6 | 4.6 | 9.9 |
+| logic, reset, flow | 3 | 0.8, 0.0 and 15.1 wall (flow: 24.3 CPU on 2 threads) | | 15 together | 15.9 | 46.5 |
 | bias_powerup (the bias's configuration) | 3 | 0.8 | 0.8 | 3 | 2.3 | 8.2 |
-| latch_crossing (the switch cell's configuration) | 3 | 2.6 | 2.7 | 3 | 7.7 | 27.9 |
-| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 5.2 wall | 11.2 wall |
-| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 267.6 | 664.2 |
+| latch_crossing (the switch cell's configuration) | 3 | 2.6 | 2.7 | 3 | 7.8 | 27.9 |
+| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 5.6 wall | 11.2 wall |
+| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 279.5 | 664.2 |
 
 The budget is the plan's (architecture, "Corners and benches"). testmode's operating
 points are a fifth of their former cost, because the decks hold each cell's slaves with
 sources and switches in place of `.ic`, whose row clearing in ngspice took 80% of every
 whole-core operating point, and the power deck runs at trtol 3 (design notes, "Sign-off
 time"). The power run, whose row comes late in the specification, still ends the rows: it
-started 22.5 minutes into them and took 14.6. The count runs took 29 minutes each, and the
-flow 24 CPU minutes, 11.4 minutes of wall time of it in detailed routing.
+started 23.2 minutes into them and took 15.5. The count runs took 30 minutes each, and the
+flow 24 CPU minutes, 11.7 minutes of wall time of it in detailed routing.
 
 ## Use
 
