@@ -38,7 +38,7 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
 | count_check | <= 2 counts | 0 (2 seeds) | | | drawn array, bias and cells | met |
-| ramp | 1 | 18.7 | 18.7 | 30 | 18.7 | 43.4 |
+| ramp | <= 0.5 LSB | 0.0019 | | | drawn array, bias and cells | met |
 | dnl_sorted | <= 0.5 LSB | 0.078 to 0.218 (6 seeds) | 0.079 to 0.230 | 0.071 to 0.197 | drawn array, bias and cells | met |
 | dnl_unsorted | printed | 0.324 to 0.463 | 0.350 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
 | inl_p90_sorted | <= 0.5 LSB | 0.297 | 0.321 | 0.267 | model (2,000 draws) | met |
@@ -46,8 +46,8 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 | sfdr_sorted (stretch) | >= 55 dBc | 61.65 | 60.56 | 53.82 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
 | sfdr_unsorted | printed | 52.19 | 49.28 | 51.24 | model | |
 | model_agreement | <= 0.15 LSB | 0.0022 to 0.0026 (3 seeds) | | | model against the whole circuit | met |
-| convert | 3 | 3.1 | 3.2 | 5 | 9.3 | 18.3 |
-| settle | 3 | 4.7 | 4.9 | 4 | 14.1 | 33.2 |
+| convert | <= 0.5 LSB | 0.0260 | 0.0469 | 0.0181 | drawn array, bias and cells | met |
+| settle | <= 5 ns | 3.28 | 4.38 | 3.05 | drawn array, bias and cells | met |
 | power | <= 6 mW | 4.15 (core 3.08, front end 1.07) | | | drawn array, bias and cells; front end from the flow | met |
 | osc_gain | >= 0.5 | 1.102 | 0.874 | 1.158 | drawn array, bias and cells | met |
 | test_saturation | <= 0.1 % | 0.0107 to 0.0111 (2 seeds) | 0.0285 to 0.0299 | 0.0064 to 0.0069 | drawn array, bias and cells | met |
