@@ -514,7 +514,10 @@ proc latch_cell {name switch_width test_width test_fingers driver_width enable_w
     set c2_top [expr {$c2_bottom + $height_c2}]
     set pulldown_max [expr {max(1.0, $driver_width, $finger)}]
     set base_pulldown [expr {$c2_top + 0.2 + 0.33 + $pulldown_max}]
-    set y_rd [expr {$base_pulldown + 0.23}]
+    # The native followers' diffusion carries hvi 0.185 um past its edge, and the kit's rules keep
+    # any diff or tap outside hvi 0.18 um from it (hvdifftap.23), so this rail's tap, 0.07 um
+    # inside the rail, starts 0.37 um above that row: 0.3 um to the rail.
+    set y_rd [expr {$base_pulldown + 0.3}]
 
     # RAILS
     draw_rail nsubdiff $y_ra -$half $half
