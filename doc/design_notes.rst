@@ -848,6 +848,15 @@ whole-circuit row. The oscillator and the loads are still schematics.
   2026-12-21, after commit cd293a9).
 - **Time step in the crossing deck.** With a 20 ps step limit ngspice stopped at the
   last time point with "Timestep too small" at two stop times, so the deck uses 10 ps.
+- **The top rail's tap and the followers' hvi.** The native followers (nfet_03v3_nvt) are
+  3.3 V devices, and Magic writes hvi 0.185 um past their diffusion. The kit's rules keep
+  any diff or tap outside hvi 0.18 um from it (hvdifftap.23), and neither DRC deck that
+  signoff runs flags a tap nearer than that: both passed the cells with the vss rail
+  0.23 um above the pull-down row, its tap 0.115 um from hvi in two places in each cell.
+  The rail sits 0.3 um above the row, which leaves 0.185 um, and ``tests/test_layout_hvi.py``
+  draws the four cells and measures them with KLayout. The switch tier above moved up with
+  the rail; latch_crossing at tt reads 1.97 ps (``signoff sim`` at 5d889fb), as in the
+  clean-clone run of aa6a605.
 
 Floorplan of the tails
 ~~~~~~~~~~~~~~~~~~~~~~

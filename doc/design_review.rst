@@ -402,8 +402,8 @@ Review of the specification as built
        and switches in place of ``.ic``, which cut testmode to a fifth, and the power deck,
        the last run of the rows, takes trtol 3 after an A/B run at tt.
      - The whole run timed, each bench's CPU minutes in the README (clean-clone run of
-       aa6a605, 48.7 minutes; 118 minutes for the same benches in that of 42712da on a
-       slower machine); ``ci_time`` in ``signoff/pending`` while a run on the slower
+       5d889fb, 81.9 minutes; 48.7 minutes for the same benches in that of aa6a605 on a
+       faster machine); ``ci_time`` in ``signoff/pending`` while a run on the slower
        machines is over 75 minutes.
    * - L24
      - Two design notes no longer matched the code.

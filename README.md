@@ -30,7 +30,7 @@ rows of cells, and the links of the clock trees and the outputs between the rows
 estimated from the floorplan in `spice/ronsel_core.spice`. The model rows come from the
 model bench, which takes its parameters from runs of the extracted array, the oscillator,
 the load and the whole core at the same corner. The figures come from one run of
-`.ci/run` (`make test`) in a clean clone of commit aa6a605 on 2026-12-22, on a machine
+`.ci/run` (`make test`) in a clean clone of commit 5d889fb on 2026-12-25, on a machine
 with 8 cores. That run ended SIGNOFF PASS for the array's, the bias's and the switch
 cell's configurations and SIGNOFF OPEN for `signoff/ronsel.toml`, whose only open item is
 the project's row dynamic_agreement (listed in `signoff/pending` with three attempts).
@@ -39,28 +39,28 @@ the project's row dynamic_agreement (listed in `signoff/pending` with three atte
 |---|---|---|---|---|---|---|
 | count_check | <= 2 counts | 0 (2 seeds) | | | drawn array, bias and cells | met |
 | ramp | <= 0.5 LSB | 0.0019 | | | drawn array, bias and cells | met |
-| dnl_sorted | <= 0.5 LSB | 0.078 to 0.218 (6 seeds) | 0.079 to 0.230 | 0.071 to 0.197 | drawn array, bias and cells | met |
-| dnl_unsorted | printed | 0.324 to 0.463 | 0.350 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
+| dnl_sorted | <= 0.5 LSB | 0.079 to 0.218 (6 seeds) | 0.080 to 0.231 | 0.071 to 0.197 | drawn array, bias and cells | met |
+| dnl_unsorted | printed | 0.324 to 0.463 | 0.349 to 0.500 | 0.291 to 0.415 | drawn array, bias and cells | |
 | inl_p90_sorted | <= 0.5 LSB | 0.297 | 0.321 | 0.267 | model (2,000 draws) | met |
 | inl_p90_unsorted | printed | 0.748 | 0.808 | 0.671 | model | |
-| sfdr_sorted (stretch) | >= 55 dBc | 61.65 | 60.56 | 53.82 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
-| sfdr_unsorted | printed | 52.19 | 49.28 | 51.24 | model | |
-| model_agreement | <= 0.15 LSB | 0.0022 to 0.0026 (3 seeds) | | | model against the whole circuit | met |
+| sfdr_sorted (stretch) | >= 55 dBc | 61.89 | 60.67 | 53.84 | model | met at tt and ss_cold, not met at ff_hot, listed in `signoff/pending` |
+| sfdr_unsorted | printed | 52.19 | 49.31 | 51.25 | model | |
+| model_agreement | <= 0.15 LSB | 0.0023 to 0.0028 (3 seeds) | | | model against the whole circuit | met |
 | convert | <= 0.5 LSB | 0.0260 | 0.0469 | 0.0181 | drawn array, bias and cells | met |
 | settle | <= 5 ns | 3.28 | 4.38 | 3.05 | drawn array, bias and cells | met |
 | power | <= 6 mW | 4.15 (core 3.08, front end 1.07) | | | drawn array, bias and cells; front end from the flow | met |
-| osc_gain | >= 0.5 | 1.102 | 0.874 | 1.158 | drawn array, bias and cells | met |
-| test_saturation | <= 0.1 % | 0.0107 to 0.0111 (2 seeds) | 0.0285 to 0.0299 | 0.0064 to 0.0069 | drawn array, bias and cells | met |
+| osc_gain | >= 0.5 | 1.136 | 0.845 | 1.127 | drawn array, bias and cells | met |
+| test_saturation | <= 0.1 % | 0.0110 to 0.0114 (2 seeds) | 0.0292 to 0.0302 | 0.0062 to 0.0066 | drawn array, bias and cells | met |
 | logic_failures | <= 0 | 0 | | | RTL in Icarus | met |
 | logic_checks | >= 1000 | 244,840 | | | RTL in Icarus | met |
 | reset_unknowns | <= 0 | 0 | | | RTL in Icarus | met |
 | flow_violations | <= 0 | 0 | | | routed front end | met |
 | setup_slack | >= 0 ns | +0.045 (slow and fast, 5% derate) | | | routed front end | met |
 | hold_slack | >= 0 ns | +0.105 (slow and fast, 5% derate) | | | routed front end | met |
-| dynamic_agreement (project) | <= 2 dB | 3.69 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
+| dynamic_agreement (project) | <= 2 dB | 3.45 | | | model against the whole circuit's sine | not met, listed in `signoff/pending` |
 | swing (project) | 0.475 to 0.525 V | 0.500 | | | drawn array, bias and cells | met |
 | convert_dem (project, stretch) | <= 0.5 LSB | 0.0261 | | | drawn array, bias and cells, dem_en high | met |
-| step_area_difference (project) | <= 20 ps | 7.61 | 12.43 | 6.69 | drawn array, bias and cells | met |
+| step_area_difference (project) | <= 20 ps | 7.83 | 11.65 | 6.73 | drawn array, bias and cells | met |
 | tree_skew (project) | <= 5 ps | 0.04 | 0.08 | 0.04 | drawn array, bias and cells | met |
 | sleep_current (project) | <= 500 uA | 229.76 | 111.51 | 457.04 | drawn array, bias and cells | met |
 | sleep_clock_current (project) | <= 5 uA | 0.68 | 0.59 | 0.92 | drawn array, bias and cells | met |
@@ -74,31 +74,31 @@ project, each the figure that nine draws in ten meet or beat, same run):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SFDR 1.07 MHz, identity map, normal / DEM (dBc) | 54.61 / 60.63 | 53.95 / 60.08 | 55.37 / 61.24 |
-| SFDR 1.07 MHz, sorted map, normal / DEM | 66.37 / 66.17 | 66.24 / 66.02 | 66.34 / 65.89 |
-| SFDR 45.21 MHz, identity map, normal / DEM | 52.19 / 60.83 | 49.28 / 58.63 | 51.24 / 53.65 |
-| SFDR 45.21 MHz, sorted map, normal / DEM | 61.65 / 61.52 | 60.56 / 61.11 | 53.82 / 53.75 |
-| SNDR 1.07 MHz, identity map, normal / DEM (dB) | 48.65 / 48.22 | 48.75 / 48.23 | 48.80 / 48.45 |
+| SFDR 1.07 MHz, identity map, normal / DEM (dBc) | 54.61 / 60.63 | 53.94 / 60.08 | 55.37 / 61.24 |
+| SFDR 1.07 MHz, sorted map, normal / DEM | 66.37 / 66.17 | 66.25 / 66.02 | 66.34 / 65.89 |
+| SFDR 45.21 MHz, identity map, normal / DEM | 52.19 / 60.95 | 49.31 / 58.70 | 51.25 / 53.67 |
+| SFDR 45.21 MHz, sorted map, normal / DEM | 61.89 / 61.75 | 60.67 / 61.11 | 53.84 / 53.77 |
+| SNDR 1.07 MHz, identity map, normal / DEM (dB) | 48.65 / 48.22 | 48.75 / 48.22 | 48.80 / 48.45 |
 | SNDR 1.07 MHz, sorted map, normal / DEM | 50.56 / 50.44 | 51.11 / 50.97 | 50.35 / 50.25 |
-| SNDR 45.21 MHz, identity map, normal / DEM | 46.01 / 45.50 | 44.12 / 43.55 | 45.90 / 45.66 |
-| SNDR 45.21 MHz, sorted map, normal / DEM | 47.65 / 47.55 | 46.11 / 45.97 | 47.20 / 47.13 |
+| SNDR 45.21 MHz, identity map, normal / DEM | 46.01 / 45.50 | 44.13 / 43.55 | 45.90 / 45.67 |
+| SNDR 45.21 MHz, sorted map, normal / DEM | 47.65 / 47.55 | 46.12 / 45.98 | 47.20 / 47.13 |
 
 The switch cell has two equal slaves, so a cell crosses as fast in either direction. As
 drawn, with its real clock tree, tail and loads, its gates cross 0.53 ns after ck at tt,
 0.96 ns at ss_cold and 0.38 ns at ff_hot (the switch cell's configuration in the same run), twice the
 schematic's time, because the minimum-size flip-flop drives its own wiring. The
-full-scale step's rising and falling areas differ by 7.6, 12.4 and 6.7 ps.
+full-scale step's rising and falling areas differ by 7.8, 11.7 and 6.7 ps.
 
 The SFDR figures are the value that nine draws in ten meet or beat, for a 45.2 MHz
 full-scale tone, and come from sample means, so they leave out the sinc of the hold. The
 model also converts tones of 4.98, 9.86 and 24.90 MHz, and the worst of the four is
-60.06, 59.71 and 53.63 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
+60.13, 59.62 and 53.64 dBc at tt, ss_cold and ff_hot, each at 24.90 MHz. At ff_hot the
 level-dependent charge sets the figure: the model's step pairs fit 16.5 fF of effective
 crossing tail capacitance there against 6.1 fF at tt (design notes, "Drawn bias and
 switch cells", and `signoff/pending`). On the power bench's own sine, with each code's
-static level taken out, the transistors' residual second and third harmonics are -66.02
-and -69.51 dBc and the model's -67.17 and -65.83 dBc, so the model overstates the third
-by 3.7 dB, past the project's 2 dB. The model's noise is an estimate from `.noise` of the
+static level taken out, the transistors' residual second and third harmonics are -65.99
+and -69.28 dBc and the model's -67.18 and -65.83 dBc, so the model overstates the third
+by 3.4 dB, past the project's 2 dB. The model's noise is an estimate from `.noise` of the
 sources and loads (0.011 to 0.015 LSB rms over the Nyquist band), because ngspice has no
 periodic noise analysis.
 
@@ -109,21 +109,26 @@ DNL holds the dnl bench's seeds at every corner (`tests/test_dnl_spread.py`, fro
 `make dnl-record`).
 
 At ss_cold settle splits into 0.83 ns of clock tree, 0.99 ns of latch and 2.57 ns of
-output, and the largest output excursion after the fall of ck is 0.082 LSB. The
+output, and the largest output excursion after the fall of ck is 0.080 LSB. The
 oscillator runs at 75.0, 57.4 and 64.1 MHz at tt, ss_cold and ff_hot in the whole core
 with clk running at 100 MHz. Counts are taken at 27 C and 1.8 V with a count clock of
 100, 90 or 80 MHz that a coarse count picks; the count bench's two seeds counted at 90 MHz,
 with the ring 11.0 and 10.2% from the nearest simple ratio (`doc/records/count_clock.txt` gives
 the ring at the count condition on every process and passive corner). The drawn array
 measures 60.4 by 156.5 um (9,450 um2), the bias 64.4 by 35.0 um (2,251 um2) and each
-switch cell 24.0 by 37.1 um (890 um2); each has zero errors in both of the kit's DRC decks
-and an LVS match. The front end routes in the kit's stock flow at 7,832 cells without
-taps and fillers (`make flow` at f8b51ca; 2,246 before the DEM logic), and draws 1.07 mW on
-the power deck's sine against the aim of 0.8 mW (`fe_power` in `signoff/pending`). All four
-planted faults were caught in the same run: a load resistor drawn twice as long fails
-swing (0.8545 V), a half-unit drawn with seven atoms fails convert at every corner (0.700
-to 0.721 LSB), the map read in reversed nibble order fails logic_failures (89,450
-failures), and an atom's drain on the neighbouring tail track fails LVS.
+switch cell 24.0 by 37.2 um (892 um2); each has zero errors in both of the kit's DRC decks
+and an LVS match. Neither deck flags diff or tap nearer than 0.18 um to hvi (the kit's
+hvdifftap.23), which Magic writes around the switch cells' native followers, so
+`tests/test_layout_hvi.py` draws the four switch cells and measures it: none is nearer.
+The front end routes in the kit's stock flow at 7,832 cells without taps and fillers
+(`make flow` at f8b51ca; 2,246 before the DEM logic), and draws 1.07 mW on the power
+deck's sine against the aim of 0.8 mW (`fe_power` in `signoff/pending`). All four planted
+faults of the sign-off configurations were caught in the same run: a load resistor drawn
+twice as long fails swing (0.8545 V), a half-unit drawn with seven atoms fails convert at
+every corner (0.700 to 0.721 LSB), the map read in reversed nibble order fails
+logic_failures (89,450 failures), and an atom's drain on the neighbouring tail track fails
+LVS. The hvi test's own planted fault, the switch cells' top rail 0.23 um above the
+followers' row, gives two places at 0.115 um in each cell.
 
 The datasheet, `doc/datasheet.md`, is generated from this run by `make datasheet`.
 
@@ -139,10 +144,10 @@ Beside normal mode the converter has two modes that the specification does not a
   that of normal mode. The front end's bench checks every DEM sample against its own
   reference and the spread of choices over 40,000 samples; `tests/test_dem_rtl.py` holds
   the RTL's unit states to the model's over 3,000 codes; convert_dem converts the convert
-  sequence in DEM mode on transistors at tt. In the model (clean-clone run of aa6a605,
+  sequence in DEM mode on transistors at tt. In the model (clean-clone run of 5d889fb,
   the table above) DEM raises the SFDR of a die
-  that was never sorted by 5.9 to 6.1 dB at 1.07 MHz and by 8.6 to 9.4 dB at 45.21 MHz at
-  tt and ss_cold (2.4 dB at ff_hot), at a cost of 0.24 to 0.57 dB of SNDR, and does not
+  that was never sorted by 5.9 to 6.1 dB at 1.07 MHz and by 8.8 to 9.4 dB at 45.21 MHz at
+  tt and ss_cold (2.4 dB at ff_hot), at a cost of 0.23 to 0.58 dB of SNDR, and does not
   help a sorted die (design notes, "DEM mode in the model").
 - **Sleep (sleep high).** The front end parks every cell and stops its own clock, and
   the core stops the latch clock and turns the bias off. Leaving sleep takes the bias's own
@@ -150,45 +155,45 @@ Beside normal mode the converter has two modes that the specification does not a
 
 ## Sign-off time
 
-The clean-clone run of aa6a605 took 48.7 minutes of wall time (2,920 s for the whole
-`.ci/run`), within the 75 minutes on 8 cores that the project allows; that of fefe399 took
-46.5. The same benches took 118 minutes in the clean-clone run of 42712da and 90 minutes
-in CI's run of e73d8f2, on slower machines, so `ci_time` stands in `signoff/pending`. The
-tests and the array's, bias's and switch cell's configurations took 4 minutes, the rows of
-`signoff/ronsel.toml` 39 and its planted faults 6. The benches did not change between the
-clean-clone runs of 42712da and aa6a605, and each took 0.28 to 0.53 times as long in the
-second. Each bench's minutes, from the run folders (`scripts/bench_minutes.py`, which
-takes a run's wall time as its CPU time because signoff gives each run a core; the flow
-runs on 2 threads), against the run of 42712da:
+The clean-clone run of 5d889fb on 2026-12-25 took 81.9 minutes of wall time (4,915 s for
+the whole `.ci/run`), past the 75 minutes on 8 cores that the project allows, so `ci_time`
+stands in `signoff/pending`. The clean-clone run of aa6a605 took 48.7 minutes on the same
+benches on 2026-12-22, on a faster machine: each bench took 1.3 to 2.9 times as long in
+the run of 5d889fb (the bias's power-up bench, unchanged, 2.2 minutes a run against 0.8),
+so the machine's speed sets the figure. The tests and the array's, bias's and switch
+cell's configurations took 10.5 minutes, the rows of `signoff/ronsel.toml` 64.6 and its
+planted faults 6.8. Each bench's minutes, from the run folders (`scripts/bench_minutes.py`,
+which takes a run's wall time as its CPU time because signoff gives each run a core; the
+flow runs on 2 threads), against the run of aa6a605:
 
-| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of 42712da |
+| Bench | Runs | CPU minutes a run | Longest | Budget a run | Total | Total in the run of aa6a605 |
 |---|---|---|---|---|---|---|
-| count | 2 | 29.9 | 30.4 | 25 | 59.8 | 137.3 |
-| ramp | 1 | 18.7 | 18.7 | 30 | 18.7 | 43.4 |
-| dnl | 18 | 3.4 | 3.9 | 6 | 61.5 | 154.1 |
-| model | 3 | 6.0 | 6.2 | 5 | 18.0 | 36.6 |
-| agree | 3 | 4.5 | 4.5 | 8 | 13.4 | 25.4 |
-| convert | 3 | 3.1 | 3.2 | 5 | 9.3 | 18.3 |
-| convert_dem | 1 | 3.1 | 3.1 | none set | 3.1 | 7.0 |
-| settle | 3 | 4.7 | 4.9 | 4 | 14.1 | 33.2 |
-| power (with the step pairs) | 1 | 15.5 | 15.5 | 10 | 15.5 | 37.2 |
-| osc | 3 | 7.2 | 7.3 | 5 | 21.6 | 56.3 |
-| testmode | 6 | 3.6 | 5.1 | 4 | 21.7 | 52.9 |
-| sleep | 3 | 0.7 | 0.8 | 2 | 2.2 | 6.1 |
-| wakeup | 1 | 4.6 | 4.6 | 6 | 4.6 | 9.9 |
-| logic, reset, flow | 3 | 0.8, 0.0 and 15.1 wall (flow: 24.3 CPU on 2 threads) | | 15 together | 15.9 | 46.5 |
-| bias_powerup (the bias's configuration) | 3 | 0.8 | 0.8 | 3 | 2.3 | 8.2 |
-| latch_crossing (the switch cell's configuration) | 3 | 2.6 | 2.7 | 3 | 7.8 | 27.9 |
-| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 5.6 wall | 11.2 wall |
-| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 279.5 | 664.2 |
+| count | 2 | 51.4 | 52.0 | 25 | 102.8 | 59.8 |
+| ramp | 1 | 32.5 | 32.5 | 30 | 32.5 | 18.7 |
+| dnl | 18 | 6.1 | 6.6 | 6 | 109.6 | 61.5 |
+| model | 3 | 10.7 | 11.3 | 5 | 32.2 | 18.0 |
+| agree | 3 | 7.6 | 8.4 | 8 | 22.9 | 13.4 |
+| convert | 3 | 4.9 | 5.0 | 5 | 14.6 | 9.3 |
+| convert_dem | 1 | 4.5 | 4.5 | none set | 4.5 | 3.1 |
+| settle | 3 | 7.8 | 8.3 | 4 | 23.5 | 14.1 |
+| power (with the step pairs) | 1 | 23.7 | 23.7 | 10 | 23.7 | 15.5 |
+| osc | 3 | 11.8 | 13.5 | 5 | 35.4 | 21.6 |
+| testmode | 6 | 5.6 | 7.7 | 4 | 33.6 | 21.7 |
+| sleep | 3 | 1.2 | 1.4 | 2 | 3.6 | 2.2 |
+| wakeup | 1 | 6.2 | 6.2 | 6 | 6.2 | 4.6 |
+| logic, reset, flow | 3 | 1.8, 0.0 and 33.2 wall (flow: 53.0 CPU on 2 threads) | | 15 together | 35.0 | 15.9 |
+| bias_powerup (the bias's configuration) | 3 | 2.2 | 2.3 | 3 | 6.6 | 2.3 |
+| latch_crossing (the switch cell's configuration) | 3 | 6.3 | 6.6 | 3 | 18.8 | 7.8 |
+| planted faults (ronsel) | 3 | | | 35 in all, with the array's configuration | 6.8 wall | 5.6 wall |
+| all benches of `signoff/ronsel.toml` | | | | about 350 in all | 480.1 | 279.5 |
 
 The budget is the plan's (architecture, "Corners and benches"). testmode's operating
 points are a fifth of their former cost, because the decks hold each cell's slaves with
 sources and switches in place of `.ic`, whose row clearing in ngspice took 80% of every
 whole-core operating point, and the power deck runs at trtol 3 (design notes, "Sign-off
 time"). The power run, whose row comes late in the specification, still ends the rows: it
-started 23.2 minutes into them and took 15.5. The count runs took 30 minutes each, and the
-flow 24 CPU minutes, 11.7 minutes of wall time of it in detailed routing.
+started 40.9 minutes into them and took 23.7. The count runs took 51 and 52 minutes, and
+the flow 53 CPU minutes, 24.8 minutes of wall time of it in detailed routing.
 
 ## Use
 
